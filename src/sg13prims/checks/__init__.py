@@ -1,0 +1,2 @@
+class CheckError(RuntimeError):
+    """A check that cannot run; it never passes."""

@@ -1,0 +1,229 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from ..kit import CUTS, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
+from . import CheckError
+
+HELP = "every NMOS gate sits in a closed ptap ring inside a closed NWell/nBuLay ring on the right supply"
+NAME = "guard"
+SUPPLY_FOR_VSS = "VDDD"
+SUPPLY_OTHER = "VDDH"
+
+
+@dataclass
+class Ring:
+    polygon: db.Polygon
+    hole: db.Polygon
+
+    @property
+    def area(self):
+        return self.hole.area()
+
+    def encloses(self, polygon):
+        return (db.Region(polygon) - db.Region(self.hole)).is_empty()
+
+    def inside(self, other):
+        return (db.Region(self.polygon) - db.Region(other.hole)).is_empty()
+
+
+def interior_point(polygon):
+    """A point strictly inside the polygon, for probing its net."""
+    part = polygon.decompose_convex()[0]
+    points = list(part.each_point())
+    x = sum(point.x for point in points) // len(points)
+    y = sum(point.y for point in points) // len(points)
+    return db.Point(x, y)
+
+
+def rings_of(region):
+    found = []
+    for polygon in region.merged().each():
+        for index in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(index)))
+            found.append(Ring(polygon, hole))
+    return found
+
+
+def innermost(rings, polygon):
+    around = [ring for ring in rings if ring.encloses(polygon)]
+    return min(around, key=lambda ring: (ring.area, ring.hole.bbox().left, ring.hole.bbox().bottom), default=None)
+
+
+# INPUT
+
+def load(path, top_name=None):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"no such file: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except Exception as error:
+        raise CheckError(f"cannot read {path} as a layout: {str(error).splitlines()[0]}")
+    if top_name:
+        top = layout.cell(top_name)
+        if top is None:
+            raise CheckError(f"no cell {top_name} in {path}")
+    else:
+        tops = layout.top_cells()
+        if not tops:
+            raise CheckError(f"{path} holds no cells")
+        if len(tops) > 1:
+            names = ", ".join(sorted(cell.name for cell in tops)) or "none"
+            raise CheckError(f"{path} has {len(tops)} top cells ({names}), name one with --top")
+        top = tops[0]
+    top.flatten(-1, True)
+    return layout, top
+
+
+def flat(layout, top, name):
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index))
+
+
+# CONNECTIVITY
+
+class Nets:
+    """Nets of the flattened top cell, traced from the taps and wells up to TopMetal2."""
+
+    def __init__(self, layout, top):
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+        def make(name):
+            return self.l2n.make_layer(layout.layer(*LAYERS[name]), name)
+
+        activ, gatpoly, psd = make("Activ"), make("GatPoly"), make("pSD")
+        nwell, nbulay, cont = make("NWell"), make("nBuLay"), make("Cont")
+
+        # DERIVED LAYERS
+        diffusion = activ - gatpoly
+        self.ptap = (diffusion & psd) - nwell
+        ntap = (diffusion - psd) & nwell
+        nsd = (diffusion - psd) - nwell
+        psd_in_nwell = (diffusion & psd) & nwell
+        iso_well = (nwell & nbulay).holes() - nwell
+        self.nwell = nwell
+        for region, name in ((self.ptap, "ptap"), (ntap, "ntap"), (nsd, "nsd"),
+                             (psd_in_nwell, "psd_in_nwell"), (iso_well, "iso_well")):
+            self.l2n.register(region, name)
+
+        # WELLS AND TAPS
+        for region in (iso_well, nwell, nbulay):
+            self.l2n.connect(region)
+        self.l2n.connect(iso_well, self.ptap)
+        self.l2n.connect(nwell, ntap)
+        self.l2n.connect(nwell, nbulay)
+        for region in (self.ptap, ntap, nsd, psd_in_nwell, gatpoly):
+            self.l2n.connect(region)
+            self.l2n.connect(region, cont)
+
+        # METAL STACK AND LABELS
+        below = cont
+        for name in METALS:
+            metal = make(name)
+            self.l2n.connect(metal)
+            self.l2n.connect(below, metal)
+            for datatype in (PIN_DATATYPE, TEXT_DATATYPE):
+                number = LAYERS[name][0]
+                text = self.l2n.make_text_layer(layout.layer(number, datatype), f"{name}_{datatype}")
+                self.l2n.connect(metal, text)
+            if name in CUTS:
+                below = make(CUTS[name])
+                self.l2n.connect(metal, below)
+        self.l2n.extract_netlist()
+
+    def name(self, region, polygon):
+        net = self.l2n.probe_net(region, interior_point(polygon))
+        if net is None:
+            return None
+        return net.name or ""
+
+
+# CHECK
+
+def where(layout, polygon):
+    box = polygon.bbox()
+    return f"({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) um"
+
+
+def net_findings(layout, nets, well_ring, iso_ring):
+    findings = []
+    well = nets.name(nets.ptap, well_ring.polygon)
+    supply = nets.name(nets.nwell, iso_ring.polygon)
+    well_at, iso_at = where(layout, well_ring.polygon), where(layout, iso_ring.polygon)
+
+    for label, net, at in (("p-well ptap ring", well, well_at), ("isolation ring", supply, iso_at)):
+        if net is None:
+            findings.append(f"{label} at {at}: no net could be traced")
+        elif net == "":
+            findings.append(f"{label} at {at}: its net has no label")
+        elif "," in net:
+            findings.append(f"{label} at {at}: labels {net} short on one net")
+    if findings:
+        return findings
+
+    expected = SUPPLY_FOR_VSS if well == "VSS" else SUPPLY_OTHER
+    if supply != expected:
+        findings.append(f"isolation ring at {iso_at}: on {supply}, must be {expected} for a p-well on {well}")
+    return findings
+
+
+def check(path, top_name=None):
+    """Findings of the guard check, one string each; an empty list passes."""
+    layout, top = load(path, top_name)
+    activ, gatpoly, psd = flat(layout, top, "Activ"), flat(layout, top, "GatPoly"), flat(layout, top, "pSD")
+    nwell, nbulay = flat(layout, top, "NWell"), flat(layout, top, "nBuLay")
+
+    gates = ((gatpoly & activ) - nwell - psd).merged()
+    if gates.is_empty():
+        raise CheckError(f"no NMOS gate (GatPoly over Activ outside NWell and pSD) in {top.name}")
+    ptap_rings = rings_of((activ & psd) - nwell)
+    iso_rings = rings_of(nwell & nbulay)
+
+    findings = []
+    pairs = {}
+    for gate in sorted(gates.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+        at = where(layout, gate)
+        iso = innermost(iso_rings, gate)
+        if iso is None:
+            findings.append(f"gate at {at}: no closed NWell/nBuLay ring around it")
+        inside = [ring for ring in ptap_rings if iso is None or ring.inside(iso)]
+        well = innermost(inside, gate)
+        if well is None:
+            if iso is not None and innermost(ptap_rings, gate) is not None:
+                findings.append(f"gate at {at}: no closed ptap ring inside its isolation ring")
+            else:
+                findings.append(f"gate at {at}: no closed ptap ring around it")
+        if iso is not None and well is not None:
+            pairs.setdefault((id(well), id(iso)), (well, iso))
+
+    if pairs:
+        nets = Nets(layout, top)
+        for well, iso in pairs.values():
+            findings += net_findings(layout, nets, well, iso)
+    return findings
+
+
+def add_arguments(parser):
+    parser.add_argument("gds", help="layout to check (GDS or OASIS)")
+    parser.add_argument("--top", help="top cell, needed when the file has several")
+
+
+def main(args):
+    try:
+        findings = check(args.gds, args.top)
+    except CheckError as error:
+        findings = [f"cannot run: {error}"]
+    except Exception as error:
+        findings = [f"cannot run: {type(error).__name__}: {error}"]
+    for finding in findings:
+        print(f"{NAME}: {finding}")
+    if findings:
+        print(f"{NAME}: FAIL ({len(findings)} findings)")
+        return 1
+    print(f"{NAME}: PASS")
+    return 0

@@ -1,0 +1,109 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from .kit import DBU, LAYERS, PIN_DATATYPE, TEXT_DATATYPE, layer, new_layout
+from .quantities import Typed
+
+
+def units(value_um):
+    return int(round(value_um / DBU))
+
+
+def box(x1, y1, x2, y2):
+    return db.Box(units(min(x1, x2)), units(min(y1, y2)), units(max(x1, x2)), units(max(y1, y2)))
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nets: dict  # terminal name to net name, in the model's pin order
+    params: dict = field(default_factory=dict)
+
+    def spice(self):
+        pins = " ".join(self.nets.values())
+        values = " ".join(f"{key}={value}" for key, value in self.params.items())
+        return f"X{self.name} {pins} {self.model} {values}".rstrip()
+
+
+@dataclass
+class Pin:
+    net: str
+    layer: str
+    box: db.Box  # in database units
+    direction: str = "INOUT"
+    use: str = "SIGNAL"
+
+
+class Primitive(Typed):
+    """A typed object that writes a SPICE subcircuit, a GDS cell and a LEF macro."""
+
+    ports = ()
+
+    def __init__(self, name=None, **values):
+        super().__init__(**values)
+        self.name = name or type(self).__name__.lower()
+        self._cell = None
+        self.pins = []
+
+    # NETLIST
+
+    def devices(self):
+        return []
+
+    def spice(self):
+        lines = [f".subckt {self.name} {' '.join(self.ports)}"]
+        lines += [device.spice() for device in self.devices()]
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    # LAYOUT
+
+    def draw(self, layout, cell):
+        raise NotImplementedError
+
+    def layout(self, layout=None):
+        if self._cell is not None and (layout is None or self._cell.layout() is layout):
+            return self._cell
+        layout = layout or new_layout()
+        self._layout = layout  # a cell dies with its layout
+        cell = layout.create_cell(self.name)
+        self.pins = []
+        self.draw(layout, cell)
+        self._cell = cell
+        return cell
+
+    def add_pin(self, cell, net, layer_name, shape_box, direction="INOUT", use="SIGNAL"):
+        layout = cell.layout()
+        cell.shapes(layer(layout, layer_name, PIN_DATATYPE)).insert(shape_box)
+        center = shape_box.center()
+        text = db.Text(net, db.Trans(center))
+        cell.shapes(layer(layout, layer_name, PIN_DATATYPE)).insert(text)
+        cell.shapes(layer(layout, layer_name, TEXT_DATATYPE)).insert(text)
+        self.pins.append(Pin(net, layer_name, shape_box, direction, use))
+
+    def write_gds(self, path):
+        cell = self.layout()
+        cell.layout().write(str(path))
+        return path
+
+    # ABSTRACT
+
+    def lef(self):
+        from .lef import macro
+        return macro(self)
+
+
+def rect(cell, layer_name, x1, y1, x2, y2):
+    shape_box = box(x1, y1, x2, y2)
+    cell.shapes(layer(cell.layout(), layer_name)).insert(shape_box)
+    return shape_box
+
+
+def region(cell, layer_name):
+    number, datatype = LAYERS[layer_name]
+    index = cell.layout().find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))

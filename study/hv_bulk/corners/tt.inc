@@ -1,0 +1,8 @@
+* corner tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include diodes.lib
+.param vdd=1.2 vddh=3.3
+.temp 27

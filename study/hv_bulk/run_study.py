@@ -1,0 +1,280 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+RUNS = HERE / "runs"
+SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+
+F0 = 1.84e9
+PERIOD = 1 / F0
+STEPS_PER_PERIOD = 256
+CYCLES = 60
+CYCLES_KEPT = 20
+RLOAD = 200.0
+LIMIT_LV = 1.6
+LIMIT_HV_BULK = 1.6
+LIMIT_HV_TERMINAL = 3.0
+LIMIT_ISOLATION = 0.1
+
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+
+ATTEMPTS = {
+    "a1": "a1_bulk_vss.cir",
+    "a2": "a2_split_wells.cir",
+    "a3": "a3_stacked2.cir",
+    "a3x": "a3_stacked3.cir",
+}
+
+# TUNING SWEEPS AT SS_HOT
+def tuning_runs():
+    runs = []
+
+    def add(key, label, **overrides):
+        runs.append(("tune_%s_%s" % (key, label), ATTEMPTS[key], "ss_hot", overrides))
+
+    for ltank, ctank in (("18n", "0.2p"), ("18n", "0.14p"), ("24n", "0.05p")):
+        add("a1", "l%s_c%s" % (ltank, ctank), ltank=ltank, ctank=ctank)
+
+    for width, fingers in (("500u", 50), ("300u", 30)):
+        for ltank in ("6n", "8n", "10n", "12n"):
+            add("a2", "w%s_l%s" % (width, ltank), ltank=ltank, ctank="0.01p", whv1=width, whv2=width, nghv=fingers)
+    for ltank in ("6n", "8n"):
+        add("a2", "w1000u_l%s" % ltank, ltank=ltank, ctank="0.01p", whv1="1000u", whv2="1000u", nghv=100)
+    for ltank in ("8n", "10n"):
+        add("a2", "vcas1.9_l%s" % ltank, ltank=ltank, ctank="0.01p", vcas=1.9)
+    add("a2", "vg2.9", vg2=2.9)
+
+    for ltank in ("8n", "10n", "12n"):
+        for cc2, cg2 in (("0.1p", "0.01p"), ("0.3p", "0.5p")):
+            add("a3", "l%s_cc%s_cg%s" % (ltank, cc2, cg2), ltank=ltank, ctank="0.01p", cc2=cc2, cg2=cg2)
+    for ltank in ("10n", "12n"):
+        add("a3", "w300u_l%s" % ltank, ltank=ltank, ctank="0.01p", whv1="300u", whv2="300u", nghv=30)
+
+    for ltank in ("6n", "8n"):
+        for vb2, vb3 in ((2.6, 3.0), (2.4, 2.9)):
+            add("a3x", "l%s_vb%s_%s" % (ltank, vb2, vb3), ltank=ltank, vb2=vb2, vb3=vb3)
+
+    # Isolation-well capacitance taken out, to show how much of the loss it carries.
+    for key in ("a2", "a3", "a3x"):
+        add(key, "no_well_cap", wbox="2.2u", lbox="2.2u")
+    return runs
+
+
+# DECK HANDLING
+def devices(deck_text):
+    found = []
+    for line in deck_text.splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "xX" and fields[5] in ("sg13_lv_nmos", "sg13_hv_nmos"):
+            name, drain, gate, source, bulk, model = fields[:6]
+            found.append((name.lower(), model, drain.lower(), gate.lower(), source.lower(), bulk.lower()))
+    return found
+
+
+def apply_overrides(deck_text, overrides):
+    for key, value in overrides.items():
+        pattern = re.compile(r"^(\.param\b.*?\b%s=)(\S+)" % re.escape(key), re.MULTILINE)
+        deck_text, count = pattern.subn(lambda match: match.group(1) + str(value), deck_text)
+        if count != 1:
+            raise ValueError("parameter %s found %d times" % (key, count))
+    return deck_text
+
+
+def read_raw(path):
+    blob = path.read_bytes()
+    marker = blob.index(b"Binary:\n") + len(b"Binary:\n")
+    header = blob[:marker].decode()
+    names = []
+    count = int(re.search(r"No. Variables:\s*(\d+)", header).group(1))
+    points = int(re.search(r"No. Points:\s*(\d+)", header).group(1))
+    body = header.split("Variables:\n", 1)[1].splitlines()
+    for line in body[:count]:
+        names.append(line.split()[1].lower())
+    data = np.frombuffer(blob[marker:marker + 8 * count * points], dtype="<f8").reshape(points, count)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+# NGSPICE RUN
+def run_one(name, deck, corner, overrides):
+    folder = RUNS / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    text = apply_overrides((HERE / deck).read_text(), overrides)
+    (folder / "deck.cir").write_text(text)
+    shutil.copy(HERE / "corners" / (corner + ".inc"), folder / "corner.inc")
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    start = time.time()
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    elapsed = time.time() - start
+
+    # Keep the log small. PSP prints one SOA line per device and time point, and the lines
+    # printed before the transient come from operating-point iterations, so they are dropped.
+    soa = {}
+    kept = []
+    transient = False
+    for line in result.stdout.splitlines():
+        transient = transient or "Initial Transient Solution" in line
+        match = re.search(r"OSDI\(debug\) n\.(\S+?)\.n\S+: PSP103VA: (\w+)=(\S+) has exceeded", line)
+        if match:
+            if transient:
+                key = (match.group(1), match.group(2).lower())
+                soa[key] = max(soa.get(key, 0.0), abs(float(match.group(3))))
+            line = line[:line.index("OSDI(debug)")]
+            if not line.strip():
+                continue
+        kept.append(line)
+    summary = ["SOA model check in transient: %s %s max %.3f" % (dev, quantity, value)
+               for (dev, quantity), value in sorted(soa.items())]
+    (folder / "ng.log").write_text("\n".join(kept + summary) + "\n")
+    if result.returncode != 0 or not (folder / "run.raw").exists():
+        raise RuntimeError("ngspice failed in %s" % folder)
+    return folder, text, elapsed, soa
+
+
+# POST-PROCESSING
+def evaluate(folder, deck_text):
+    wave = read_raw(folder / "run.raw")
+    time_axis = wave["time"]
+
+    def node(name):
+        return np.zeros_like(time_axis) if name in ("0", "vss") else wave["v(%s)" % name]
+
+    start = (CYCLES - CYCLES_KEPT) * PERIOD
+    samples = CYCLES_KEPT * STEPS_PER_PERIOD
+    grid = start + np.arange(samples) * PERIOD / STEPS_PER_PERIOD
+    differential = np.interp(grid, time_axis, node("outp") - node("outn"))
+    spectrum = np.fft.rfft(differential) / samples
+    amplitude = 2 * abs(spectrum[CYCLES_KEPT])
+    p_out = amplitude ** 2 / (2 * RLOAD)
+
+    supply = -node("vpa") * wave["i(vpa)"]
+    window = time_axis >= start - 1e-15
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    p_dc = integrate(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+
+    steady = time_axis >= start
+    figures = {key: [0.0, "", 0.0, 0.0] for key in ("lv_peak", "hv_bulk", "hv_terminal", "iso_forward")}
+
+    def keep(key, waveform, label):
+        index = int(np.argmax(waveform))
+        entry = figures[key]
+        if waveform[index] > entry[0]:
+            entry[:3] = [float(waveform[index]), label, time_axis[index] / PERIOD]
+        entry[3] = max(entry[3], float(np.max(waveform[steady])))
+
+    each_hv = []
+    for name, model, drain, gate, source, bulk in devices(deck_text):
+        d, g, s, b = node(drain), node(gate), node(source), node(bulk)
+        pairs = {"vgs": g - s, "vgd": g - d, "vgb": g - b, "vds": d - s, "vdb": d - b, "vsb": s - b}
+        if model == "sg13_hv_nmos":
+            each_hv.append("%s:%.2f" % (name, max(np.max(abs(pairs["vdb"])), np.max(abs(pairs["vsb"])))))
+        if model == "sg13_lv_nmos":
+            groups = {"lv_peak": pairs}
+        else:
+            groups = {"hv_bulk": {key: pairs[key] for key in ("vdb", "vsb")},
+                      "hv_terminal": {key: pairs[key] for key in ("vgs", "vgd", "vgb", "vds")}}
+        for figure, members in groups.items():
+            for key, value in members.items():
+                keep(figure, abs(value), "%s %s" % (name, key))
+        if model == "sg13_hv_nmos" and bulk not in ("0", "vss"):
+            keep("iso_forward", np.clip(b - node("vddh"), 0, None), "%s well" % name)
+
+    drain_peak = float(max(np.max(node("outp")[steady]), np.max(node("outn")[steady])))
+    result = {
+        "pout_dbm": 10 * np.log10(p_out / 1e-3),
+        "drain_eff_pct": 100 * p_out / p_dc,
+        "pdc_mw": 1e3 * p_dc,
+        "drain_peak_v": drain_peak,
+        "hv_bulk_each": " ".join(each_hv),
+    }
+    for key, (value, label, cycle, steady_value) in figures.items():
+        result[key + "_v"] = value
+        result[key + "_at"] = label
+        result[key + "_cycle"] = cycle
+        result[key + "_steady_v"] = steady_value
+    return result
+
+
+def verdict(row):
+    failed = []
+    if row["hv_bulk_v"] > LIMIT_HV_BULK:
+        failed.append("hv_bulk")
+    if row["pout_dbm"] < 11:
+        failed.append("pout")
+    if row["drain_eff_pct"] < 45:
+        failed.append("eff")
+    if row["lv_peak_v"] > LIMIT_LV:
+        failed.append("lv")
+    if row["hv_terminal_v"] > LIMIT_HV_TERMINAL:
+        failed.append("hv_terminal")
+    if row["iso_forward_v"] > LIMIT_ISOLATION:
+        failed.append("isolation")
+    return "pass" if not failed else "fail:" + "+".join(failed)
+
+
+def job(spec):
+    name, deck, corner, overrides = spec
+    folder, text, elapsed, soa = run_one(name, deck, corner, overrides)
+    row = {"run": name, "deck": deck, "corner": corner,
+           "overrides": " ".join("%s=%s" % item for item in overrides.items())}
+    row.update(evaluate(folder, text))
+    row["verdict"] = verdict(row)
+    row["sim_s"] = elapsed
+    (folder / "run.raw").unlink()
+    print("%-26s %6.2f dBm %5.1f %% pk %.2f | hv_bulk %.2f/%.2f %s @%.1f | hv_term %.2f/%.2f %s | lv %.2f/%.2f | iso %.2f | %s %.1f s" % (
+        name, row["pout_dbm"], row["drain_eff_pct"], row["drain_peak_v"], row["hv_bulk_v"], row["hv_bulk_steady_v"],
+        row["hv_bulk_at"], row["hv_bulk_cycle"], row["hv_terminal_v"], row["hv_terminal_steady_v"], row["hv_terminal_at"],
+        row["lv_peak_v"], row["lv_peak_steady_v"], row["iso_forward_v"], row["verdict"], elapsed), flush=True)
+    return row
+
+
+def write_csv(path, rows, command):
+    columns = ["run", "deck", "corner", "overrides", "pout_dbm", "drain_eff_pct", "pdc_mw", "drain_peak_v",
+               "hv_bulk_v", "hv_bulk_at", "hv_bulk_cycle", "hv_bulk_steady_v",
+               "hv_terminal_v", "hv_terminal_at", "hv_terminal_cycle", "hv_terminal_steady_v",
+               "lv_peak_v", "lv_peak_at", "lv_peak_cycle", "lv_peak_steady_v",
+               "iso_forward_v", "iso_forward_at", "iso_forward_cycle", "iso_forward_steady_v", "hv_bulk_each", "verdict", "sim_s"]
+    with open(path, "w", newline="") as handle:
+        handle.write("# made by %s\n" % command)
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: ("%.3f" % value if isinstance(value, float) else value) for key, value in row.items()})
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--tune", action="store_true", help="run the tuning sweeps into tuning.csv")
+    parser.add_argument("--only", nargs="*", help="attempt keys to run, default all")
+    parser.add_argument("--jobs", type=int, default=3)
+    args = parser.parse_args()
+
+    if args.tune:
+        specs = tuning_runs()
+        target = HERE / "tuning.csv"
+    else:
+        keys = args.only or list(ATTEMPTS)
+        specs = [("%s_%s" % (key, corner), ATTEMPTS[key], corner, {}) for key in keys for corner in CORNERS]
+        target = HERE / "results.csv"
+
+    with ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
+        rows = list(pool.map(job, specs))
+    write_csv(target, rows, " ".join(["study/hv_bulk/run_study.py"] + sys.argv[1:]))
+
+
+if __name__ == "__main__":
+    main()
