@@ -13,8 +13,10 @@ views:
 signoff: views
 	signoff run $(CONFIG)
 
+# pytest exits 5 when it collects nothing, which must not read as a pass
 test: views
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests"; exit 1; fi; exit $$status
 	signoff run $(CONFIG)
 
 clean:

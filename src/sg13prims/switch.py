@@ -199,7 +199,8 @@ class SwitchPair(Primitive):
         for net, bus, centre in (("GP", v["gate_buses"][1], middle - exit_width), ("GN", v["gate_buses"][0],
                                                                                    middle + exit_width)):
             x1, x2 = _snap(centre - exit_width / 2), _snap(centre + exit_width / 2)
-            rect(cell, "Metal3", x1, outer.bottom, x2, y(bus[1]))
+            # both exits reach the upper bus, so they have one length and cross the other bus once
+            rect(cell, "Metal3", x1, outer.bottom, x2, y(v["gate_buses"][0][1]))
             ViaStack(bottom="Metal2", top="Metal3", width=f"{_snap(x2 - x1)} um",
                      height=f"{_snap(bus[1] - bus[0])} um").draw_at(cell, x1, y(bus[0]))
             self.add_pin(cell, net, "Metal3", db.DBox(x1, outer.bottom, x2, outer.bottom + 1.0).to_itype(0.001),
@@ -273,7 +274,8 @@ class SwitchPair(Primitive):
             centre = self.unit_x(index) + width / 2
             target = far if letter == "A" else near
             x1, x2 = _snap(centre - stub / 2), _snap(centre + stub / 2)
-            rect(cell, "TopMetal1", x1, v["out_bottom"], x2, target[1])
+            # every stub rises to the far bus, so both sides have one stub length and one bus crossing
+            rect(cell, "TopMetal1", x1, v["out_bottom"], x2, far[1])
             ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{_snap(x2 - x1)} um",
                      height=f"{_snap(target[1] - target[0])} um").draw_at(cell, x1, target[0])
         self.geometry["top"] = far[1]
@@ -320,7 +322,7 @@ class SwitchPair(Primitive):
         rect(cell, "Metal1", stub_left[0], bar[1], stub_right[1], bar[3])
         bus = v["gate_buses"][0 if self.pattern[index] == "B" else 1]
         for x1, x2 in (stub_left, stub_right):
-            rect(cell, "Metal1", x1, bus[0], x2, bar[3])
+            rect(cell, "Metal1", x1, v["gate_buses"][1][0], x2, bar[3])  # one length on both sides
             ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(x2 - x1)} um",
                      height=f"{_snap(bus[1] - bus[0])} um").draw_at(cell, x1, bus[0])
 

@@ -1,0 +1,69 @@
+import pytest
+
+from sg13prims.kit import line_limit_ma
+from sg13prims.quantities import ParamError
+from sg13prims.strap import Strap, ViaStack
+
+
+# NARROW AND WIDE LINES
+
+def test_narrow_metal1_line_at_035_ma_passes():
+    strap = Strap(layer="Metal1", current="0.35 mA", length="10 um", width="0.16 um")
+    assert strap.drawn_width == pytest.approx(0.16)
+
+
+def test_narrow_metal1_line_at_037_ma_fails():
+    with pytest.raises(ParamError, match="0.360 mA"):
+        Strap(layer="Metal1", current="0.37 mA", length="10 um", width="0.16 um")
+
+
+@pytest.mark.parametrize("layer_name, width, limit", [
+    ("Metal1", 0.36, 0.36),
+    ("Metal1", 0.40, 0.40),
+    ("Metal2", 0.30, 0.6),
+    ("Metal2", 0.31, 0.62),
+    ("TopMetal1", 2.0, 30.0),
+    ("TopMetal2", 2.0, 32.0),
+])
+def test_line_limits(layer_name, width, limit):
+    assert line_limit_ma(layer_name, width) == pytest.approx(limit)
+
+
+def test_line_below_minimum_width_fails():
+    with pytest.raises(ValueError):
+        line_limit_ma("Metal2", 0.19)
+
+
+def test_width_follows_current():
+    assert Strap(layer="Metal2", current="0.5 mA", length="5 um").drawn_width == pytest.approx(0.2)
+    assert Strap(layer="Metal2", current="6 mA", length="5 um").drawn_width == pytest.approx(3.0)
+    assert Strap(layer="TopMetal1", current="30 mA", length="5 um").drawn_width == pytest.approx(2.0)
+
+
+def test_resistance_against_hand_calculation():
+    strap = Strap(layer="Metal2", current="2 mA", length="100 um", width="1 um")
+    assert strap.resistance() == pytest.approx(0.088 * 100)
+
+
+# CUT ARRAYS
+
+def test_via_stack_count_and_capacity():
+    stack = ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um")
+    assert stack.count("Via1") == 4  # (1 - 0.1 + 0.22) / 0.41 = 2.7, two by two
+    with pytest.raises(ParamError, match="carry 1.60 mA"):
+        ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um", current="1.7 mA")
+
+
+def test_via_stack_refuses_a_plate_that_needs_slits():
+    with pytest.raises(ParamError, match="slits"):
+        ViaStack(bottom="Metal2", top="Metal3", width="31 um", height="31 um")
+
+
+def test_via_stack_refuses_top_metal_below_its_width():
+    with pytest.raises(ParamError, match="TopMetal1 needs 1.64"):
+        ViaStack(bottom="Metal5", top="TopMetal1", width="1.5 um", height="5 um")
+
+
+def test_via_stack_refuses_upside_down():
+    with pytest.raises(ParamError, match="above bottom"):
+        ViaStack(bottom="Metal3", top="Metal2", width="1 um", height="1 um")

@@ -74,7 +74,7 @@ In every stacked run the worst HV bulk voltage is on the lowest HV device (gate 
 
 ## Conclusion
 
-No attempt meets `hv_bulk_peak_voltage` (1.6 V) at all three corners without breaking another row. The baseline meets power, efficiency, LV, HV terminal and isolation rows at every corner and fails only the HV bulk row (2.98 V to 3.32 V). Both stacked arrangements fail the 45 % efficiency row at ss_hot by 10 to 29 points, miss 11 dBm at ss_hot, and still exceed 1.6 V on the lower HV device at ff_cold. We do not recommend laying out either stacked switch cell on this evidence. The HV bulk row needs a different remedy. A drain peak below 1.6 V at 11 dBm needs a differential load near 90 Ω and VPA near 0.5 V, which was not simulated here. The other way out is a change to the row itself.
+No attempt meets `hv_bulk_peak_voltage` (1.6 V) at all three corners without breaking another row. The baseline meets power, efficiency, LV, HV terminal and isolation rows at every corner and fails only the HV bulk row (2.98 V to 3.32 V). Both stacked arrangements fail the 45 % efficiency row at ss_hot by 10 to 29 points, miss 11 dBm at ss_hot, and still exceed 1.6 V on the lower HV device at ff_cold. We do not recommend laying out either stacked switch cell on this evidence. The HV bulk row needs a different remedy. A drain peak below 1.6 V at 11 dBm needs a differential load near 90 Ω and VPA near 0.5 V, which was not simulated here. The switching cell is therefore laid out as the baseline, and the HV bulk row stays open until the three attempts are repeated on the extracted block at every corner and recorded as its out-of-reach list.
 
 ## Not run
 

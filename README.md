@@ -1,0 +1,43 @@
+# sg13prims and pa_core
+
+`sg13prims` is a Python library of typed layout primitives for the IHP SG13G2 open PDK. Each primitive is an object
+whose parameters carry a unit and the kit limit they come from, and it writes a SPICE subcircuit, a GDS cell drawn
+with `klayout.db` and the kit's `SG13_dev` PCells, and a LEF macro. `pa_core` is the block that proves it: the
+switching core of a differential, cascoded inverse class D power amplifier with its tapered driver, for the phase
+path of a polar NB-IoT transmitter at 1.84 GHz.
+
+## Commands
+
+```
+make        # build the views and sign off the block
+make test   # run the tests, then sign off
+```
+
+`make views` alone writes `build/gds/`, `build/spice/` and `build/lef/`. CI runs `.ci/run`, which installs the
+Python packages, calls `make test` and prints the open items of `signoff/pending`.
+
+## Tools
+
+The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen, KLayout with the SG13G2 DRC
+deck, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.10 or later with numpy, scipy, pint, klayout and
+pytest (`.ci/run` installs them with pip).
+
+`signoff` is the sign-off of this project. It runs the kit's DRC, LVS (Magic and Netgen), extraction, the benches
+on the extracted netlists at the corners of the specification, the faults and the lock. Only a run whose last
+line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
+which is not a sign-off.
+
+KLayout's SG13G2 LVS deck is not used in CI, because the sign-off LVS is Magic and Netgen. It can be run by hand
+while drawing.
+
+## Layout
+
+| path | contents |
+| --- | --- |
+| `src/sg13prims/` | quantities, primitives, LEF writer, own layout checks (`python -m sg13prims.checks guard GDS`) |
+| `src/pa_core/` | the cells of the block and the view writer |
+| `signoff/` | sign-off configuration, the copy of the locked limits, the open items |
+| `lef/` | committed LEF views, held to their rebuilt twins |
+| `doc/` | design notes, the design review table, studies and reports |
+| `study/` | schematic studies outside CI |
+| `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
