@@ -8,13 +8,16 @@ path of a polar NB-IoT transmitter at 1.84 GHz.
 
 ## Commands
 
+On a fresh machine with the tools below, two commands set up and run everything:
+
 ```
-make        # build the views and sign off the block
-make test   # run the tests, then sign off
+python3 -m pip install numpy scipy pint klayout pytest
+make test
 ```
 
-`make views` alone writes `build/gds/`, `build/spice/` and `build/lef/`. CI runs `.ci/run`, which installs the
-Python packages, calls `make test` and prints the open items of `signoff/pending`.
+`make test` builds the views, runs the tests and signs off the block. `make` builds the views and signs off without
+the tests, and `make views` alone writes `build/gds/`, `build/spice/` and `build/lef/`. CI runs `.ci/run`, which
+installs the Python packages, calls `make test` and prints the open items of `signoff/pending`.
 
 ## Tools
 
