@@ -25,6 +25,7 @@ XN outp_n outn_n gp gn vcas 0 vddd pa_switch
 
 .control
 set num_threads=1
+set numdgt=10
 
 ac lin 1 1.84e9 1.84e9
 let omega = 2*pi*1.84e9

@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed once before design work began, by reviewers who saw only the requirements and the plan.
-A second set of cases was raised later by reading the plan and the specification. Each finding below gives the
+The findings R1 to R9 come from the design review of the plan, held before design work began on the requirements
+and the plan alone. S1 and S2 are cases raised later by reading the plan and the specification. Each row gives the
 failing case, its severity, the fix, and what covers it now or which open item will. Rows that name an open item
 are not covered yet.
 

@@ -12,7 +12,7 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
 DECKS = {"cap": "switch_cap.sp", "tran": "switch_tran.sp"}
-LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s+from=.*)?\s*$", re.MULTILINE)
 TOLERANCE = 0.01
 
 F0 = 1.84e9
