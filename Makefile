@@ -21,3 +21,21 @@ test: views
 
 clean:
 	rm -rf build
+
+# CHARACTERISATION BENCHES
+# Run after signoff run, which empties build/signoff and writes the extracted netlist; not part of CI.
+EXTRACTED ?= build/signoff/pa_core/netlists/pa_switch.spice
+SCHEMATIC ?= build/spice/pa_switch.spice
+BENCH_RUNS ?= build/benches
+
+.PHONY: benches
+
+benches: views
+	@test -s $(EXTRACTED) || { echo "benches: no $(EXTRACTED), run make signoff first" >&2; exit 1; }
+	mkdir -p $(BENCH_RUNS)
+	$(PYTHON) -m pa_core.measure.extracted $(EXTRACTED) --spice-check > $(BENCH_RUNS)/strap.txt
+	$(PYTHON) -m pa_core.measure.bench cap $(EXTRACTED) --run $(BENCH_RUNS)/cap_extracted > $(BENCH_RUNS)/cap_extracted.txt
+	$(PYTHON) -m pa_core.measure.bench cap $(SCHEMATIC) --run $(BENCH_RUNS)/cap_schematic > $(BENCH_RUNS)/cap_schematic.txt
+	$(PYTHON) -m pa_core.measure.bench tran $(EXTRACTED) --run $(BENCH_RUNS)/tran_extracted > $(BENCH_RUNS)/tran_extracted.txt
+	$(PYTHON) -m pa_core.measure.bench tran $(SCHEMATIC) --run $(BENCH_RUNS)/tran_schematic > $(BENCH_RUNS)/tran_schematic.txt
+	@cd $(BENCH_RUNS) && grep -H . strap.txt cap_*.txt tran_*.txt

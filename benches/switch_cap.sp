@@ -6,15 +6,15 @@ pa_switch off-state drain capacitance at 1.84 GHz
 .temp 27
 
 * BIAS
-.param f0=1.84e9 vpa=1.2 vcas=1.8 vddd=1.2 vsin=10m
+.param f0=1.84e9 vpa=1.2 vcas=1.8 vddd=1.2
 VGP gp 0 0
 VGN gn 0 0
 VCAS vcas 0 {vcas}
 VDDD vddd 0 {vddd}
 
 * AC ON OUTP
-* The sine is used by the transient only, as a second figure for the P side.
-VOP_P outp_p 0 DC {vpa} AC 1 SIN({vpa} {vsin} {f0})
+* The sine is used by the transient only. Its 10 mV amplitude is repeated in the control block.
+VOP_P outp_p 0 DC {vpa} AC 1 SIN({vpa} 10m {f0})
 VON_P outn_p 0 DC {vpa}
 XP outp_p outn_p gp gn vcas 0 vddd pa_switch
 
@@ -44,7 +44,7 @@ linearize
 let quadrature = -i(vop_p)*cos(2*pi*1.84e9*time)
 let window = quadrature[1024,2047]
 let cdrain_p_tran_ff = 1e15*2*mean(window)/(10e-3*2*pi*1.84e9)
-print length(window) cdrain_p_tran_ff
+print cdrain_p_tran_ff
 quit
 .endc
 

@@ -43,7 +43,7 @@ write tran.raw v(outp) v(outn) v(vpa) i(vpa)
 let psupply = -v(vpa)*i(vpa)
 meas tran pdc_meas avg psupply from=21.73913043e-9 to=32.60869565e-9
 fourier 1.84e9 v(outp,outn)
-rusage totanalysis
+rusage time
 quit
 .endc
 

@@ -6,14 +6,14 @@ MACRO pa_switch
   CLASS BLOCK ;
   FOREIGN pa_switch 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 131.080 BY 63.350 ;
+  SIZE 131.080 BY 69.950 ;
   SYMMETRY X Y ;
   PIN OUTP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 3.400 60.350 127.680 63.350 ;
+        RECT 3.400 64.950 127.680 69.950 ;
     END
   END OUTP
   PIN OUTN
@@ -21,7 +21,7 @@ MACRO pa_switch
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 3.400 54.850 127.680 57.850 ;
+        RECT 3.400 57.450 127.680 62.450 ;
     END
   END OUTN
   PIN GP
@@ -45,7 +45,7 @@ MACRO pa_switch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 49.150 1.000 49.750 ;
+        RECT 0.000 50.750 1.000 51.350 ;
     END
   END VCAS
   PIN VSS
@@ -53,7 +53,7 @@ MACRO pa_switch
     USE GROUND ;
     PORT
       LAYER TopMetal1 ;
-        RECT 3.400 18.600 127.680 22.600 ;
+        RECT 3.400 18.400 127.680 24.400 ;
     END
   END VSS
   PIN VDDD
@@ -66,19 +66,19 @@ MACRO pa_switch
   END VDDD
   OBS
     LAYER Metal1 ;
-      RECT 0.030 0.030 131.050 55.720 ;
+      RECT 0.030 0.030 131.050 58.320 ;
     LAYER Metal2 ;
-      RECT 0.000 3.400 131.080 52.350 ;
+      RECT 0.000 3.400 131.080 54.950 ;
     LAYER Metal3 ;
-      RECT 3.400 0.000 127.680 52.350 ;
+      RECT 3.400 0.000 127.680 54.950 ;
     LAYER Metal4 ;
-      RECT 3.400 18.400 127.680 52.350 ;
+      RECT 3.400 18.400 127.680 54.950 ;
     LAYER Metal5 ;
-      RECT 3.400 18.400 127.680 52.350 ;
+      RECT 3.400 18.400 127.680 54.950 ;
     LAYER TopMetal1 ;
-      RECT 3.400 18.400 127.680 63.350 ;
+      RECT 3.400 18.400 127.680 69.950 ;
     LAYER TopMetal2 ;
-      RECT 3.400 54.850 127.680 63.350 ;
+      RECT 3.400 57.450 127.680 69.950 ;
   END
 END pa_switch
 

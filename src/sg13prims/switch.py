@@ -37,7 +37,10 @@ class SwitchPair(Primitive):
     TAP = 0.36          # p-well tap column, Activ and Metal1
     TAP_GAP = 0.7       # tap Activ to device Activ, TGO.b beyond the thick oxide
     SWITCH_NODE_BAR = 1.0
-    OUT_BAR = 2.0
+    OUT_BAR = 3.0       # two rows of TopVia1
+    OUT_BUS = 5.0       # two rows of TopVia2 where a stub meets its bus
+    OUT_STUB = 16.0
+    VSS_BAR = 6.0       # the source strap runs to one pin, so it is wider than its current needs
     BUS_GAP = 1.0
 
     def __init__(self, name=None, **values):
@@ -124,7 +127,7 @@ class SwitchPair(Primitive):
         v["switch_top"] = sw.um("finger_width")
         v["gate_bar"] = sw.gate_bar_box()[1:4:2]
         v["vss_top"] = _snap(v["gate_bar"][0] - self.BAR_GAP)
-        v["vss_bottom"] = _snap(v["vss_top"] - max(self.vss_strap.drawn_width, 1.64) - 0.4)
+        v["vss_bottom"] = _snap(v["vss_top"] - max(self.vss_strap.drawn_width, self.VSS_BAR))
         v["node_bottom"] = _snap(v["switch_top"] + self.LINE_GAP)
         v["node_top"] = _snap(v["node_bottom"] + self.SWITCH_NODE_BAR)
         v["cascode_bottom"] = _snap(v["node_top"] + self.LINE_GAP)
@@ -249,7 +252,7 @@ class SwitchPair(Primitive):
             rect(cell, "Metal2", 0, low, total, high)
 
         # source strap on TopMetal1
-        strap = self.vss_strap.drawn_width
+        strap = v["vss_top"] - v["vss_bottom"]
         middle = (v["vss_bottom"] + v["vss_top"]) / 2
         strap_box = (0, _snap(middle - strap / 2), total, _snap(middle + strap / 2))
         # the stacks are inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
@@ -263,13 +266,14 @@ class SwitchPair(Primitive):
         self.geometry["vss_strap"] = strap_box
 
         # output buses on TopMetal2, A units to OUTP
-        bus = max(self.out_bus.drawn_width, 3.0)
+        bus = max(self.out_bus.drawn_width, self.OUT_BUS)
         near = (_snap(v["out_top"] + 2.5), _snap(v["out_top"] + 2.5 + bus))
         far = (_snap(near[1] + 2.5), _snap(near[1] + 2.5 + bus))
         rect(cell, "TopMetal2", 0, near[0], total, near[1])
         rect(cell, "TopMetal2", 0, far[0], total, far[1])
         self.geometry["out_buses"] = {"OUTN": near, "OUTP": far}
-        stub = max(self.out_stub.drawn_width, 4.0)
+        # TopVia2 is 1.1 ohm a cut, so the stubs are wide to keep the drain strap near its budget
+        stub = max(self.out_stub.drawn_width, min(self.OUT_STUB, _snap(width - 2 * 1.64 - 2.0)))
         for index, letter in enumerate(self.pattern):
             centre = self.unit_x(index) + width / 2
             target = far if letter == "A" else near
@@ -277,7 +281,8 @@ class SwitchPair(Primitive):
             # every stub rises to the far bus, so both sides have one stub length and one bus crossing
             rect(cell, "TopMetal1", x1, v["out_bottom"], x2, far[1])
             ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{_snap(x2 - x1)} um",
-                     height=f"{_snap(target[1] - target[0])} um").draw_at(cell, x1, target[0])
+                     height=f"{_snap(target[1] - target[0])} um",
+                     current=f"{self.value('current', 'mA') / self.units_per_side} mA").draw_at(cell, x1, target[0])
         self.geometry["top"] = far[1]
 
     def draw_unit_wiring(self, cell, index, left, sx, cx, v):

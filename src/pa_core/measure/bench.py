@@ -94,12 +94,11 @@ def cap(folder, netlist):
     deck = BENCHES / DECKS["cap"]
     prepare(folder, deck, netlist)
     log, wall = ngspice(folder, deck.name)
-    found = figures(log, ["cdrain_p_ff", "cdrain_n_ff", "gdrain_p_us", "gdrain_n_us", "cdrain_p_tran_ff"])
-    rows = [(name, found[name]) for name in ("cdrain_p_ff", "cdrain_n_ff", "gdrain_p_us", "gdrain_n_us",
-                                                "cdrain_p_tran_ff")]
-    rows += [("cdrain_p_tran_error", relative(found["cdrain_p_tran_ff"], found["cdrain_p_ff"])),
-             ("wall_s", wall)]
-    return rows, [rows[-2][1]]
+    names = ["cdrain_p_ff", "cdrain_n_ff", "gdrain_p_us", "gdrain_n_us", "cdrain_p_tran_ff"]
+    found = figures(log, names)
+    error = relative(found["cdrain_p_tran_ff"], found["cdrain_p_ff"])
+    rows = [(name, found[name]) for name in names] + [("cdrain_p_tran_error", error), ("wall_s", wall)]
+    return rows, [error]
 
 
 # TRANSIENT
@@ -126,13 +125,13 @@ def tran(folder, netlist):
         raise BenchError("ngspice printed no analysis time")
     amplitude, pout, pdc = output_figures(read_raw(folder / "tran.raw"))
     pout_fourier = fourier_magnitude(log) ** 2 / (2 * RLOAD)
+    errors = [relative(pout_fourier, pout), relative(found["pdc_meas"], pdc)]
     rows = [("wall_s", wall), ("ngspice_analysis_s", float(analysis.group(1))),
             ("vout_fund_v", amplitude), ("pout_mw", 1e3 * pout), ("pout_dbm", 10 * math.log10(pout / 1e-3)),
             ("pdc_mw", 1e3 * pdc), ("drain_efficiency", pout / pdc),
             ("pout_fourier_mw", 1e3 * pout_fourier), ("pdc_meas_mw", 1e3 * found["pdc_meas"]),
-            ("pout_fourier_error", relative(pout_fourier, pout)),
-            ("pdc_meas_error", relative(found["pdc_meas"], pdc))]
-    return rows, [rows[-2][1], rows[-1][1]]
+            ("pout_fourier_error", errors[0]), ("pdc_meas_error", errors[1])]
+    return rows, errors
 
 
 def main(argv=None):

@@ -140,13 +140,13 @@ class Network:
     """Conductance graph of a resistor list, each group of nodes shorted into one."""
 
     def __init__(self, resistors, groups):
-        self.key = {}
+        self.group_of = {}
         for label, nodes in groups.items():
             if not nodes:
                 raise NetlistError("group %s is empty" % label)
             for node in nodes:
-                if self.key.setdefault(node, label) != label:
-                    raise NetlistError("node %s is in groups %s and %s" % (node, self.key[node], label))
+                if self.group_of.setdefault(node, label) != label:
+                    raise NetlistError("node %s is in groups %s and %s" % (node, self.group_of[node], label))
         present = {node for resistor in resistors for node in (resistor.a, resistor.b)}
         for label, nodes in groups.items():
             missing = sorted(set(nodes) - present)
@@ -154,7 +154,7 @@ class Network:
                 raise NetlistError("node %s of %s is on no resistor" % (missing[0], label))
 
         def key(node):
-            return self.key.get(node, ("node", node))
+            return self.group_of.get(node, ("node", node))
 
         self.names = sorted({key(node) for node in present}, key=str)
         self.index = {name: number for number, name in enumerate(self.names)}
@@ -170,7 +170,8 @@ class Network:
         home = labels[self.index[reference]]
         for name in required:
             if labels[self.index[name]] != home:
-                raise NetlistError("%s is not connected to %s through resistors" % (name[-1], reference))
+                shown = name[1] if isinstance(name, tuple) else name
+                raise NetlistError("%s is not connected to %s through resistors" % (shown, reference))
         return np.flatnonzero(labels == home)
 
     def reduced(self, reference, required):
@@ -190,20 +191,21 @@ def effective_resistance(resistors, source, sinks):
         return 0.0
 
     # Every sink must reach the source before the sinks are shorted, or a floating one is hidden.
-    Network(resistors, {"source": source}).connected("source", [("node", node) for node in sinks])
+    label = " ".join(sorted(source))
+    Network(resistors, {label: source}).connected(label, [("node", node) for node in sinks])
 
-    network = Network(resistors, {"source": source, "sinks": sinks})
-    laplacian, order = network.reduced("sinks", ["source"])
+    network = Network(resistors, {label: source, "terminals": sinks})
+    laplacian, order = network.reduced("terminals", [label])
     current = np.zeros(laplacian.shape[0])
-    current[order["source"]] = 1.0
-    return float(splu(laplacian).solve(current)[order["source"]])
+    current[order[label]] = 1.0
+    return float(splu(laplacian).solve(current)[order[label]])
 
 
 def point_resistances(resistors, pin, nodes):
     """Resistance from the pin to each node on its own, the other nodes left open."""
     nodes = sorted(set(nodes) - {pin})
-    network = Network(resistors, {"pin": {pin}})
-    laplacian, order = network.reduced("pin", [("node", node) for node in nodes])
+    network = Network(resistors, {pin: {pin}})
+    laplacian, order = network.reduced(pin, [("node", node) for node in nodes])
     solver = splu(laplacian)
     result = {}
     for node in nodes:
@@ -231,7 +233,8 @@ def spice_deck(resistors, pin, sinks):
         return "0" if name in sinks else name
 
     lines = ["strap resistance of %s" % pin]
-    lines += ["R%d %s %s %.9g" % (number, node(r.a), node(r.b), r.value) for number, r in enumerate(resistors)]
+    lines += ["R%d %s %s %.9g" % (number, node(r.a), node(r.b), r.value) for number, r in enumerate(resistors)
+              if not {r.a, r.b} <= sinks]
     lines += ["Iin 0 %s 1" % pin, ".option rshunt=1e15", ".control", "op", "print v(%s)" % pin, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -304,9 +307,9 @@ def measure(netlist, check_spice=False):
         if pin not in {node for r in resistors for node in (r.a, r.b)}:
             raise NetlistError("pin node %s not found on net %s" % (pin, net))
         total = effective_resistance(resistors, {pin}, nodes)
-        (low_node, low), (high_node, high) = spread(point_resistances(resistors, pin, nodes))
+        (_, low), (_, high) = spread(point_resistances(resistors, pin, nodes))
         rows += [("rstrap_%s_ohm" % label, total), ("terminals_%s" % label, len(nodes)),
-                 ("rfinger_min_%s_ohm" % label, low), ("rfinger_max_%s_ohm" % label, high)]
+                 ("rterminal_min_%s_ohm" % label, low), ("rterminal_max_%s_ohm" % label, high)]
         if check_spice and label == "outp":
             checks.append((label, total, spice_resistance(resistors, pin, nodes)))
     for label, (net, upper, lower) in switch_nodes(side, cascodes).items():
