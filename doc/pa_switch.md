@@ -49,20 +49,22 @@ and the current divides by conductance.
 | cascode, 0.83 um pitch | Metal1 0.21 um, Metal2 0.59 um | 1.20 mA | 0.27 mA of 0.36 mA | 0.93 mA of 1.18 mA |
 
 The widths of the other straps follow from their currents through `Strap`: gate bars and gate stubs of 3.25 um
-Metal1, gate buses and exits of 6.5 um Metal2 and Metal3, a 4 um TopMetal1 source strap, 4 um TopMetal1 output
-stubs and 3 um TopMetal2 output buses.
+Metal1, and gate buses and exits of 6.5 um Metal2 and Metal3. The source strap (6 um of TopMetal1), the output
+stubs (16 um of TopMetal1) and the output buses (5 um of TopMetal2) are wider than their currents need, because
+they set the strap resistance. A TopVia2 cut is 1.1 ohm, so each stub meets its bus with 16 cuts.
 
 ## Sign-off
 
-`signoff run signoff/pa_core.toml` passes DRC, LVS, extraction and LEF for `pa_switch`.
+`signoff run signoff/pa_core.toml` passes DRC, LVS, extraction and LEF for `pa_switch`, with the figures below.
+DRC took 14 s, LVS 4 s and extraction 8 s in that run.
 
 | item | result |
 | --- | --- |
 | DRC, kit KLayout deck without density | no violation |
 | LVS, Magic and Netgen | 8 devices and 7 ports match |
-| extraction (rc) | 260 finger devices, 2888 resistors, 1273 fF of wiring |
-| LEF | 7 pins, 131.08 um by 63.35 um |
-| area | 8,304 um2 |
+| extraction (rc) | 260 finger devices, 2867 resistors, 1308 fF of wiring |
+| LEF | 7 pins, 131.08 um by 69.95 um |
+| area | 9,169 um2 |
 | faults | `guard_ring_removed` fails the `guard` check, `cascode_gate_open` fails LVS |
 
 The drain capacitance, the strap resistance from pin to devices and the time of one extracted transient are in
