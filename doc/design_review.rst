@@ -53,8 +53,9 @@ are not covered yet.
      - A finger-split extracted core takes 109 s to 153 s per transient, too slow for CI.
      - serious
      - Fingers as wide as the current density allows, single-threaded runs, and the first extracted cell timed.
-     - ``pa_switch`` uses 10 um fingers, 260 devices after extraction. The transient time is in the report
-       on the extracted switching cell.
+     - ``pa_switch`` uses 10 um fingers, 260 devices after extraction. One extracted transient took 245 s at
+       tt on one thread (report on the extracted switching cell), about 1 s per finger device, so the CI bench
+       plan stays open until the device count or the bench list is cut.
    * - R8
      - The PCell draws 0.16 um Metal1 lines, which carry 0.53 mA at 21 mA in 5 um fingers, over 0.36 mA.
      - serious
