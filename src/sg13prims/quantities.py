@@ -1,4 +1,5 @@
 import math
+import re
 
 import pint
 
@@ -100,3 +101,23 @@ class Typed:
 
     def value(self, name, unit):
         return self._values[name].to(unit).magnitude
+
+
+class NetName(Param):
+    """A net name: a letter, then letters, digits, underscores or brackets."""
+
+    pattern = re.compile(r"^[A-Za-z][A-Za-z0-9_\[\]<>!]*$")
+
+    def __init__(self, default=None, source="", choices=None):
+        super().__init__(None, default=default, source=source, choices=choices)
+
+    def check(self, owner, value):
+        if value is None:
+            if self.default is None:
+                self._fail(owner, "missing", "a value is required")
+            value = self.default
+        if not isinstance(value, str) or not self.pattern.match(value):
+            self._fail(owner, value, "is not a net name")
+        if self.choices is not None and value not in self.choices:
+            self._fail(owner, value, f"must be one of {sorted(self.choices)}")
+        return value

@@ -1,12 +1,11 @@
 import math
-import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from .kit import CUT_RULES, layer
 from .primitive import Primitive, box, rect
-from .quantities import Param, ParamError
+from .quantities import NetName, Param, ParamError
 
 GRID = 0.005
 
@@ -44,25 +43,6 @@ def snap(value_um):
 
 def snap_down(value_um):
     return math.floor(value_um / GRID + 1e-9) * GRID
-
-
-class NetName(Param):
-
-    pattern = re.compile(r"^[A-Za-z][A-Za-z0-9_\[\]<>!]*$")
-
-    def __init__(self, default=None, source="", choices=None):
-        super().__init__(None, default=default, source=source, choices=choices)
-
-    def check(self, owner, value):
-        if value is None:
-            if self.default is None:
-                self._fail(owner, "missing", "a value is required")
-            value = self.default
-        if not isinstance(value, str) or not self.pattern.match(value):
-            self._fail(owner, value, "is not a net name")
-        if self.choices is not None and value not in self.choices:
-            self._fail(owner, value, f"must be one of {sorted(self.choices)}")
-        return value
 
 
 def reject(owner, name, value, why, source):
