@@ -1,6 +1,5 @@
 import klayout.db as db
 
-from .kit import SHEET_RESISTANCE
 from .mos import MosArray
 from .primitive import Device, Primitive, rect, units
 from .quantities import Param, ParamError
@@ -165,10 +164,8 @@ class SwitchPair(Primitive):
         nest.place(cell)
         dx, dy = margin, _snap(margin - v["bottom"])
         cell.insert(db.CellInstArray(array.cell_index(), db.Trans(db.Vector(units(dx), units(dy)))))
-        self.nest = nest
         outer = nest.outer
-        substrate, isolation, well = (ring for ring, _ in nest.rings)
-        iso_origin = nest.rings[1][1]
+        isolation, iso_origin = nest.rings[1]
 
         def y(value):
             return _snap(value + dy)
@@ -252,9 +249,6 @@ class SwitchPair(Primitive):
             rect(cell, "Metal2", 0, low, total, high)
 
         # source strap on TopMetal1
-        strap = v["vss_top"] - v["vss_bottom"]
-        middle = (v["vss_bottom"] + v["vss_top"]) / 2
-        strap_box = (0, _snap(middle - strap / 2), total, _snap(middle + strap / 2))
         # the stacks are inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
         for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
             rect(cell, metal, 0, v["vss_bottom"], total, v["vss_top"])
@@ -262,8 +256,7 @@ class SwitchPair(Primitive):
             left = self.unit_x(index) + 0.2
             ViaStack(bottom="Metal2", top="TopMetal1", width=f"{_snap(width - 0.4)} um",
                      height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um").draw_at(cell, left, v["vss_bottom"])
-        rect(cell, "TopMetal1", *strap_box)
-        self.geometry["vss_strap"] = strap_box
+        self.geometry["vss_strap"] = (0, v["vss_bottom"], total, v["vss_top"])
 
         # output buses on TopMetal2, A units to OUTP
         bus = max(self.out_bus.drawn_width, self.OUT_BUS)
@@ -283,7 +276,6 @@ class SwitchPair(Primitive):
             ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{_snap(x2 - x1)} um",
                      height=f"{_snap(target[1] - target[0])} um",
                      current=f"{self.value('current', 'mA') / self.units_per_side} mA").draw_at(cell, x1, target[0])
-        self.geometry["top"] = far[1]
 
     def draw_unit_wiring(self, cell, index, left, sx, cx, v):
         sw, ca = self.switch, self.cascode
