@@ -1,5 +1,7 @@
 import math
 
+import klayout.db as db
+
 from .kit import CUT_RULES, METALS, SHEET_RESISTANCE, line_limit_ma, pcell
 from .primitive import Device, Primitive, rect
 from .quantities import Param, ParamError
@@ -13,7 +15,6 @@ DEVICES = {
     "sg13_lv_pmos": dict(pcell="pmos", length=(0.13, 10.0), pitch=0.51, hv=False),
 }
 PCELL_LINE = (0.07, 0.23)  # Metal1 line of the PCell, left and right edge from the line origin
-POLY_END = 0.18            # GatPoly end cap (Gat.c)
 ACTIV_EDGE = 0.07          # Activ edge to the first line origin
 
 
@@ -123,18 +124,11 @@ class MosArray(Primitive):
     def active_width(self):
         return _snap(self.fingers * self.pitch + 0.3)
 
-    def drain_line_resistance(self):
-        """Resistance of one line stack along the finger, end to end."""
-        widths = self.line_widths()
-        conductance = sum(widths[m] / SHEET_RESISTANCE[m] for m in self.layers)
-        return self.um("finger_width") / conductance
-
     def draw(self, layout, cell):
         finger = self.um("finger_width")
         total = _snap(finger * self.fingers, 0.01)
         device = pcell(layout, DEVICES[self.model]["pcell"], w=f"{total:g}u", l=f"{self.um('length'):g}u",
                        ng=self.fingers)
-        import klayout.db as db
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
         self.draw_lines(cell, finger)
         self.draw_gate_bar(cell, finger)

@@ -1,8 +1,9 @@
 import math
 
-from .kit import ARRAY_SPACE, CUT_CURRENT, CUT_RULES, CUTS, METALS, METAL_RULES, SHEET_RESISTANCE, line_limit_ma
+from .kit import (ARRAY_SPACE, CURRENT_LIMITS, CUT_CURRENT, CUT_RULES, CUTS, METALS, METAL_RULES, SHEET_RESISTANCE,
+                  line_limit_ma)
 from .primitive import Primitive, rect
-from .quantities import Param
+from .quantities import Param, ParamError
 
 DENSITY_SOURCE = "SG13G2 Process Specification, section 2.15 Maximum Current Densities"
 
@@ -39,7 +40,6 @@ class ViaStack(Primitive):
                             f"{self.value('current', 'mA'):.2f} mA ({DENSITY_SOURCE})")
 
     def _raise(self, why):
-        from .quantities import ParamError
         raise ParamError(f"{type(self).__name__} {self.name}: {why}")
 
     def cuts(self):
@@ -110,7 +110,6 @@ class Strap(Primitive):
             self.drawn_width = self.um("width")
             limit = line_limit_ma(self.layer, self.drawn_width)
             if limit < self.value("current", "mA") - 1e-9:
-                from .quantities import ParamError
                 raise ParamError(f"Strap.width = {self.drawn_width} um: {self.layer} carries {limit:.3f} mA, "
                                  f"below {self.value('current', 'mA'):.3f} mA ({DENSITY_SOURCE})")
 
@@ -119,7 +118,6 @@ class Strap(Primitive):
         minimum = METAL_RULES[layer_name]["width"]
         if line_limit_ma(layer_name, minimum) >= current_ma:
             return minimum
-        from .kit import CURRENT_LIMITS
         rule = CURRENT_LIMITS[layer_name]
         width = current_ma / rule["density"]
         if rule["narrow"] is not None:
