@@ -16,6 +16,7 @@ DEVICES = {
 }
 PCELL_LINE = (0.07, 0.23)  # Metal1 line of the PCell, left and right edge from the line origin
 ACTIV_EDGE = 0.07          # Activ edge to the first line origin
+POLY_CONTACT = 0.3         # Cnt.a with Cnt.d on both sides, the shortest poly bar that holds a contact
 
 
 class MosArray(Primitive):
@@ -152,17 +153,23 @@ class MosArray(Primitive):
                     bottom = _snap(start + row * (size + space))
                     rect(cell, cut, _snap(centre - size / 2), bottom, _snap(centre + size / 2), bottom + size)
 
-    def gate_bar_box(self):
-        """Metal1 gate bar below the fingers, over the whole poly bar: (x1, y1, x2, y2)."""
+    def gate_span(self):
+        """Left and right end of the poly bar, wide enough for one contact under a single finger."""
         left = self.gate_x(0) - self.um("length") / 2
         right = self.gate_x(self.fingers - 1) + self.um("length") / 2
+        short = POLY_CONTACT - (right - left)
+        if short > 0:
+            left, right = left - short / 2, right + short / 2
+        return _snap(left), _snap(right)
+
+    def gate_bar_box(self):
+        """Metal1 gate bar below the fingers, over the whole poly bar: (x1, y1, x2, y2)."""
+        left, right = self.gate_span()
         top = -0.25
-        return (_snap(left), _snap(top - self.um("gate_bar")), _snap(right), top)
+        return (left, _snap(top - self.um("gate_bar")), right, top)
 
     def draw_gate_bar(self, cell, finger):
-        length = self.um("length")
-        left = _snap(self.gate_x(0) - length / 2)
-        right = _snap(self.gate_x(self.fingers - 1) + length / 2)
+        left, right = self.gate_span()
         poly_top, poly_bottom = -0.15, -0.62
         rect(cell, "GatPoly", left, poly_bottom, right, poly_top)
         x1, y1, x2, y2 = self.gate_bar_box()

@@ -1,0 +1,333 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from .bench import CYCLES, KEPT, PERIOD
+
+ROOT = Path(__file__).resolve().parents[3]
+DECK = ROOT / "benches" / "driver_tran.sp"
+LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
+POINTS = 512  # resampled points per cycle
+DRIVER_NET = "xdrv"
+
+
+class DriverError(RuntimeError):
+    pass
+
+
+# RAW FILE
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file holding exactly one real plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise DriverError(f"no raw file {path}")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise DriverError(f"{path} is no binary raw file")
+    header = blob[:marker].decode(errors="replace")
+    fields = dict(re.findall(r"^([A-Za-z. ]+):\s*(.*)$", header, re.MULTILINE))
+
+    flags = fields.get("Flags", "").split()
+    if not flags:
+        raise DriverError(f"{path} has no Flags line")
+    if "complex" in flags or flags[0] != "real":
+        raise DriverError(f"{path} holds {' '.join(flags)} data, not a real plot")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise DriverError(f"{path} has no variable or point count")
+
+    listing = header.split("Variables:\n", 1)
+    rows = listing[1].splitlines() if len(listing) == 2 else []
+    names = []
+    for row in rows[:count]:
+        parts = row.split()
+        if len(parts) < 3 or parts[0] != str(len(names)):
+            raise DriverError(f"{path}: garbled variable line {row!r}")
+        names.append(parts[1].lower())
+    if len(names) != count or names[0] != "time":
+        raise DriverError(f"{path} lists {len(names)} of {count} variables, or none is time")
+
+    data = blob[marker + len(b"Binary:\n"):]
+    size = 8 * count * points
+    if len(data) < size:
+        raise DriverError(f"{path} is cut short: {len(data)} of {size} bytes")
+    if len(data) > size:
+        if b"Plotname:" in data[size:size + 4096] or b"Title:" in data[size:size + 4096]:
+            raise DriverError(f"{path} holds more than one plot")
+        raise DriverError(f"{path} has {len(data) - size} bytes past its last point")
+    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise DriverError(f"{path} holds values that are not finite")
+    wave = {name: values[:, index] for index, name in enumerate(names)}
+    if np.any(np.diff(wave["time"]) <= 0):
+        raise DriverError(f"{path}: time does not increase")
+    return wave
+
+
+# WAVEFORM FIGURES
+
+def window(wave, cycles=KEPT, total=CYCLES, period=PERIOD):
+    """Uniform grid over the last `cycles` of the run."""
+    stop = wave["time"][-1]
+    if stop < total * period * (1 - 1e-6):
+        raise DriverError(f"transient stopped at {stop:.4g} s, before {total} cycles")
+    start = (total - cycles) * period
+    return start + np.arange(cycles * POINTS + 1) * period / POINTS
+
+
+def level_crossings(time, values, level, direction):
+    """Times at which `values` passes `level` going up (+1) or down (-1), by linear interpolation."""
+    above = values >= level
+    if direction > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    first, second = values[index], values[index + 1]
+    fraction = (level - first) / (second - first)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge_times(time, values, rail, direction):
+    """10 to 90 % times of every whole rising (+1) or falling (-1) edge, against the rails 0 and `rail`."""
+    low, high = 0.1 * rail, 0.9 * rail
+    start_level, end_level = (low, high) if direction > 0 else (high, low)
+    starts = level_crossings(time, values, start_level, direction)
+    ends = level_crossings(time, values, end_level, direction)
+    found = []
+    for end in ends:
+        before = starts[starts < end]
+        if before.size:
+            found.append(end - before[-1])
+    if not found:
+        raise DriverError("no whole %s edge between 10 and 90 %% of %.3g V" % (
+            "rising" if direction > 0 else "falling", rail))
+    return np.array(found)
+
+
+def crossing_offsets(time, plus, minus, rail):
+    """Voltage at each crossing of the two gates, as percent of the rail away from mid-rail."""
+    difference = plus - minus
+    found = []
+    for direction in (1, -1):
+        for moment in level_crossings(time, difference, 0.0, direction):
+            voltage = np.interp(moment, time, plus)
+            found.append(100 * (voltage - rail / 2) / rail)
+    if not found:
+        raise DriverError("the two gates never cross")
+    return np.array(found)
+
+
+def worst_crossing(offsets):
+    """A crossing below mid-rail is the one that matters, else the one furthest above it."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size == 0:
+        raise DriverError("no crossing to judge")
+    return float(offsets.min()) if offsets.min() < 0 else float(offsets.max())
+
+
+def skews(time, plus, minus, rail, period=PERIOD):
+    """Lag of each edge of the minus side behind the same edge of the plus side half a period earlier."""
+    found = []
+    for direction in (1, -1):
+        plus_edges = level_crossings(time, plus, rail / 2, direction)
+        minus_edges = level_crossings(time, minus, rail / 2, direction)
+        if not minus_edges.size:
+            continue
+        for edge in plus_edges:
+            lag = minus_edges - edge - period / 2
+            nearest = lag[np.argmin(abs(lag))]
+            if abs(nearest) < period / 4:
+                found.append(nearest)
+    if not found:
+        raise DriverError("no pair of like edges on the two sides")
+    return np.array(found)
+
+
+def worst_magnitude(values):
+    """The value furthest from zero, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise DriverError("no value to judge")
+    return float(values[np.argmax(abs(values))])
+
+
+def junction_forward(wave, nodes, vss, vdd):
+    """Largest forward bias of a drain or source junction on the named nodes, clipped at zero, and its node."""
+    worst, where = 0.0, None
+    for node in nodes:
+        key = f"v({node})"
+        if key not in wave:
+            raise DriverError(f"no vector {key} in the run")
+        values = wave[key]
+        forward = max(float(np.max(vss - values)), float(np.max(values - vdd)), 0.0)
+        if where is None or forward > worst:
+            worst, where = forward, node
+    if where is None:
+        raise DriverError("no node to judge for junction forward bias")
+    return worst, where
+
+
+def rms(values):
+    return float(np.sqrt(np.mean(np.square(values))))
+
+
+# BENCH FIGURES
+
+def vector(wave, name):
+    if name not in wave:
+        raise DriverError(f"no vector {name} in the run")
+    return wave[name]
+
+
+def figures(wave, rail, stage_nets):
+    """Every figure of the driver bench, over the last cycles of the run."""
+    grid = window(wave)
+    axis = wave["time"]
+    inside = axis >= grid[0]
+    time = axis[inside]
+    gates = {side: vector(wave, f"v(g{side})")[inside] for side in "pn"}
+
+    rows = []
+    for side in "pn":
+        for direction, word in ((1, "rise"), (-1, "fall")):
+            rows.append((f"g{side}_{word}_ps", 1e12 * float(edge_times(time, gates[side], rail, direction).max())))
+    rows.append(("crossing_error_pct", worst_crossing(crossing_offsets(time, gates["p"], gates["n"], rail))))
+    rows.append(("drive_skew_ps", 1e12 * worst_magnitude(skews(time, gates["p"], gates["n"], rail))))
+
+    supply = np.interp(grid, axis, -vector(wave, "v(vddd)") * vector(wave, "i(vddd)"))
+    rows.append(("driver_power_mw", 1e3 * float(np.mean(supply[:-1]))))
+    for side in "pn":
+        current = np.interp(grid, axis, vector(wave, f"i(vg{side})"))
+        rows.append((f"gate_current_{side}_ma", 1e3 * rms(current[:-1])))
+
+    nodes = [f"{DRIVER_NET}.{net.lower()}" for net in stage_nets if net not in ("GP", "GN")] + ["gp", "gn"]
+    sliced = {key: values[inside] for key, values in wave.items()}
+    forward, node = junction_forward(sliced, nodes, 0.0, rail)
+    rows.append(("junction_forward_v", forward))
+    return rows, node
+
+
+# CORNERS AND RUNS
+
+def corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise DriverError(f"no limits file {path}")
+    found = {}
+    for corner in tomllib.loads(path.read_text()).get("corner", []):
+        found[corner["name"]] = dict(process=corner["process"], vdd=float(corner["vdd"]), temp=float(corner["temp"]))
+    if not found:
+        raise DriverError(f"{path} lists no corner")
+    return found
+
+
+def substitute(text, pattern, replacement):
+    lines, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise DriverError(f"the deck must hold one line matching {pattern!r}, not {count}")
+    return lines
+
+
+def render(deck_text, corner):
+    text = substitute(deck_text, r"^\.lib cornerMOSlv\.lib mos_tt$", f".lib cornerMOSlv.lib mos_{corner['process']}")
+    text = substitute(text, r"^\.lib cornerMOShv\.lib mos_tt$", f".lib cornerMOShv.lib mos_{corner['process']}")
+    text = substitute(text, r"^\.temp 27$", f".temp {corner['temp']:g}")
+    return substitute(text, r"^\.param vddd=1\.2$", f".param vddd={corner['vdd']:g}")
+
+
+def prepare(folder, corner, files, deck=DECK):
+    """Fresh run folder with the deck at the corner and each netlist under the name the deck includes."""
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    for needed in [deck, spiceinit, *files.values()]:
+        if not Path(needed).is_file():
+            raise DriverError(f"missing {needed}")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / Path(deck).name).write_text(render(Path(deck).read_text(), corner))
+    for name, source in files.items():
+        shutil.copy(source, folder / name)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    return folder / Path(deck).name
+
+
+def ngspice(folder, deck_name, timeout=600):
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    start = time.perf_counter()
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, timeout=timeout,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise DriverError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise DriverError(f"ngspice ran past {timeout} s in {folder}")
+    (Path(folder) / "ngspice.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise DriverError(f"ngspice exited with {result.returncode}, see {Path(folder) / 'ngspice.log'}")
+    if re.search(r"^\s*Error", result.stdout, re.MULTILINE | re.IGNORECASE):
+        raise DriverError(f"ngspice reported an error, see {Path(folder) / 'ngspice.log'}")
+    return time.perf_counter() - start
+
+
+def stage_nets_of(netlist_text):
+    """Output nets of the driver stages, from the drains of its subcircuit."""
+    body = re.search(r"^\.subckt pa_driver\b.*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not body:
+        raise DriverError("no pa_driver subcircuit in the driver netlist")
+    nets = []
+    for line in body.group(0).splitlines()[1:-1]:
+        parts = line.split()
+        if len(parts) >= 6 and parts[0].upper().startswith("X") and parts[5].startswith("sg13_lv_"):
+            if parts[1] not in nets:
+                nets.append(parts[1])
+    if not nets:
+        raise DriverError("the pa_driver subcircuit holds no driver device")
+    return nets
+
+
+def run(corner_name, folder, driver, switch):
+    table = corners()
+    if corner_name not in table:
+        raise DriverError(f"no corner {corner_name} among {', '.join(sorted(table))}")
+    corner = table[corner_name]
+    deck = prepare(folder, corner, {"pa_driver.spice": driver, "pa_switch.spice": switch})
+    wall = ngspice(folder, deck.name)
+    wave = read_raw(Path(folder) / "driver.raw")
+    rows, node = figures(wave, corner["vdd"], stage_nets_of(Path(driver).read_text()))
+    return rows + [("wall_s", wall)], node
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pa_core.measure.driver")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--driver", type=Path, default=ROOT / "build" / "spice" / "pa_driver.spice")
+    parser.add_argument("--switch", type=Path, default=ROOT / "build" / "spice" / "pa_switch.spice")
+    parser.add_argument("--run", type=Path, help="run folder, emptied first")
+    args = parser.parse_args(argv)
+    folder = args.run or ROOT / "build" / "benches" / f"driver_{args.corner}"
+    try:
+        rows, node = run(args.corner, folder.resolve(), args.driver.resolve(), args.switch.resolve())
+    except (OSError, DriverError, ValueError) as error:
+        print(f"driver: {error}", file=sys.stderr)
+        return 2
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+    print(f"junction_node: {node}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
