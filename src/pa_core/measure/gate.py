@@ -131,7 +131,8 @@ def sizing_text(sizing, results, chosen, currents):
     for key in ("fanout_target", "stages", "fanout"):
         value = sizing[key]
         lines.append(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
-    lines += [f"last_ratio = {chosen[0]:g}", f"crossing_pct = {chosen[1]:.4g}", ""]
+    lines += [f"last_ratio = {chosen[0]:g}", f"crossing_pct = {chosen[1]:.4g}  # the drawn chain, at tt", ""]
+    lines.append("# searched on chains whose fingers follow from the width alone")
     for ratio, pct in results:
         lines += ["[[search]]", f"last_ratio = {ratio:g}", f"crossing_pct = {pct:.4g}", ""]
     lines.append(f"# RMS currents in mA, the worse of {' and '.join(CURRENT_CORNERS)} and of the two sides")
@@ -171,7 +172,13 @@ def generate(folder, switch, design):
         runs = [job.result() for job in jobs]
     currents = [{key: max(run[index][key] for run in runs) for key in STAGE_CURRENTS}
                 for index in range(driver.stages)]
-    return sizing_text(sizing, results, chosen, currents)
+
+    # The currents add fingers, so the chain that is drawn is run again and must still cross inside the band.
+    final = build(design, sizing, chosen[0], currents)
+    drawn = crossing(folder / "drawn", final, switch)
+    if not ACCEPTED_PCT[0] <= drawn <= ACCEPTED_PCT[1]:
+        raise DriverError(f"the drawn chain crosses at {drawn:.2f} %, outside {ACCEPTED_PCT[0]} to {ACCEPTED_PCT[1]} %")
+    return sizing_text(sizing, results, (chosen[0], drawn), currents)
 
 
 def main(argv=None):
