@@ -1,5 +1,6 @@
 import pytest
 
+from sg13prims.driver import Inverter, TaperedDriver
 from sg13prims.mos import MosArray
 from sg13prims.quantities import ParamError
 from sg13prims.rings import GuardRing, IsolationRing
@@ -13,6 +14,8 @@ VALID = {
     ViaStack: dict(bottom="Metal1", top="Metal2", width="2 um", height="2 um"),
     GuardRing: dict(kind="ptap", inner_width="5 um", inner_height="5 um", ring_width="0.5 um", net="VSS"),
     IsolationRing: dict(inner_width="5 um", inner_height="5 um", ring_width="1 um", net="VDDD"),
+    Inverter: dict(fingers=4, nmos_finger="1 um", pmos_finger="2 um"),
+    TaperedDriver: dict(load_capacitance="1.27 pF", input_capacitance="12 fF", last_ratio=1.5),
 }
 
 
