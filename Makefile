@@ -3,7 +3,7 @@ CONFIG = signoff/pa_core.toml
 export OMP_NUM_THREADS = 1
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all views signoff test clean
+.PHONY: all views signoff test clean sizing driver-bench
 
 all: views signoff
 
@@ -39,3 +39,14 @@ benches: views
 	$(PYTHON) -m pa_core.measure.bench tran $(EXTRACTED) --run $(BENCH_RUNS)/tran_extracted > $(BENCH_RUNS)/tran_extracted.txt
 	$(PYTHON) -m pa_core.measure.bench tran $(SCHEMATIC) --run $(BENCH_RUNS)/tran_schematic > $(BENCH_RUNS)/tran_schematic.txt
 	@cd $(BENCH_RUNS) && grep -H . strap.txt cap_*.txt tran_*.txt
+
+# DRIVER SIZING AND BENCH
+# Not part of CI. The sizing file is committed, so views only need pa_switch here.
+CORNER ?= tt
+
+sizing:
+	$(PYTHON) -m pa_core.views --out build pa_switch
+	$(PYTHON) -m pa_core.measure.gate
+
+driver-bench: views
+	$(PYTHON) -m pa_core.measure.driver --corner $(CORNER) --run build/benches/driver_$(CORNER)

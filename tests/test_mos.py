@@ -67,3 +67,15 @@ def test_drawn_lines_match_the_pcell_lines():
     assert metal2.count() == array.line_count()
     centres = sorted(polygon.bbox().center().x * layout.dbu for polygon in metal2.each())
     assert centres == pytest.approx([array.line_x(index) for index in range(array.line_count())])
+
+
+def test_single_finger_gate_bar_holds_a_contact():
+    # one 0.13 um gate is too short for a 0.16 um contact with 0.07 um of poly on each side
+    layout = new_layout()
+    array = MosArray(model="sg13_lv_nmos", finger_width="2 um", length="0.13 um", fingers=1)
+    cell = array.layout(layout)
+    left, right = array.gate_span()
+    assert right - left == pytest.approx(0.3)
+    contacts = region(cell, "Cont") & region(cell, "GatPoly")
+    assert contacts.count() == 1
+    assert not (region(cell, "Metal1") & contacts).is_empty()

@@ -6,10 +6,11 @@ from .kit import DBU, TEXT_DATATYPE, layer, line_limit_ma
 from .mos import MosArray
 from .primitive import Device, Primitive, rect, units
 from .quantities import Param, ParamError
-from .rings import NBL_WIDTH, NWELL_TIE_ENCLOSURE, GuardRing, isolated_nest
+from .rings import NWELL_TIE_ENCLOSURE, GuardRing, isolated_nest
 from .strap import DENSITY_SOURCE, Strap, ViaStack, _snap
 
 ARCHITECTURE = "pa_core architecture note, section Driver"
+DESIGN_NOTE = "pa_driver design note, section Sizing"
 PCELL_TRAP = "IHP PCell traps: a finger under 0.3 um off the 10 nm grid has no contacts"
 GATE_LENGTH = "SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a1)"
 STAGE_CURRENTS = ("nmos", "pmos", "nmos_gate", "pmos_gate", "output")
@@ -34,6 +35,10 @@ def _grid(value, step=0.01):
     return round(round(value / step) * step, 3)
 
 
+class LineExitError(ParamError):
+    pass
+
+
 def inverter(name, nmos, pmos, finger_max, length, currents=None):
     """An Inverter of about the given widths (um), split into equal fingers no wider than finger_max for the NMOS.
 
@@ -50,10 +55,6 @@ def inverter(name, nmos, pmos, finger_max, length, currents=None):
             return Inverter(name=name, **values)
         except LineExitError:
             fingers += 1
-
-
-class LineExitError(ParamError):
-    pass
 
 
 # INVERTER
@@ -92,16 +93,19 @@ class Inverter(Primitive):
         # MosArray halves the gate current for a bar fed from both ends, and this bar is fed from one.
         gate = self.value(gate_current, "mA")
         bar = max(0.6, Strap.needed_width("Metal1", gate))
-        array = MosArray(name=f"{self.name}_{suffix}", model=model, finger_width=f"{self.um(finger)} um",
-                         length=f"{self.um('length')} um", fingers=self.fingers,
-                         current=f"{self.value(current, 'mA')} mA", gate_bar=f"{bar} um",
-                         gate_current=f"{2 * gate} mA")
-        exit_width = array.line_widths()["Metal2"]
+        values = dict(name=f"{self.name}_{suffix}", model=model, finger_width=f"{self.um(finger)} um",
+                      length=f"{self.um('length')} um", fingers=self.fingers, gate_bar=f"{bar} um",
+                      gate_current=f"{2 * gate} mA")
+
+        # the exit is the narrowest part of a line, so it is checked before the finger itself
+        bare = MosArray(**values)
+        exit_width = bare.line_widths()["Metal2"]
         limit = line_limit_ma("Metal2", exit_width)
-        if array.line_current() > limit + 1e-9:
+        line = self.value(current, "mA") * (2 if self.fingers > 1 else 1) / self.fingers
+        if line > limit + 1e-9:
             raise LineExitError(f"Inverter {self.name}: a {model} line leaves its finger on {exit_width} um of "
-                                f"Metal2 with {array.line_current():.3f} mA, above {limit:.3f} mA ({DENSITY_SOURCE})")
-        return array
+                                f"Metal2 with {line:.3f} mA, above {limit:.3f} mA ({DENSITY_SOURCE})")
+        return MosArray(current=f"{self.value(current, 'mA')} mA", **values)
 
     # NETLIST
 
@@ -233,15 +237,15 @@ class TaperedDriver(Primitive):
 
     ports = ("INP", "INN", "GP", "GN", "VDDD", "VSS")
 
-    load_capacitance = Param("pF", min=0.01, max=20, source="switch gate bench, effective switching capacitance")
-    input_capacitance = Param("fF", min=0.1, max=1000, source="switch gate bench, first stage with a fanout of four")
+    load_capacitance = Param("pF", min=0.01, max=20, source=DESIGN_NOTE)  # measured by the switch gate bench
+    input_capacitance = Param("fF", min=0.1, max=1000, source=DESIGN_NOTE)
     fanout_target = Param(None, min=3, max=4, default=3.5, source=ARCHITECTURE)
     first_nmos_width = Param("um", min=0.3, max=10, grid=0.01, default="2 um", source=PCELL_TRAP)
-    ratio = Param(None, min=1, max=4, default=2, source=ARCHITECTURE)  # PMOS to NMOS before the last stage
-    last_ratio = Param(None, min=1, max=4, source=ARCHITECTURE)
+    ratio = Param(None, min=1, max=3, default=2, source=DESIGN_NOTE)  # PMOS to NMOS before the last stage
+    last_ratio = Param(None, min=1, max=3, source=DESIGN_NOTE)
     finger_max = Param("um", min=0.3, max=10, grid=0.01, default="2 um", source=PCELL_TRAP)  # NMOS finger
     length = Param("um", min=0.13, max=0.13, grid=0.01, default="0.13 um", source=GATE_LENGTH)
-    current_margin = Param(None, min=1, max=4, default=1.5, source=DENSITY_SOURCE)
+    current_margin = Param(None, min=1, max=4, default=1.5, source=DESIGN_NOTE)  # over the measured RMS currents
 
     # SPACINGS (um)
     AXIS_GAP = 2.0        # between the two chains

@@ -19,6 +19,10 @@ make test
 the tests, and `make views` alone writes `build/gds/`, `build/spice/` and `build/lef/`. CI runs `.ci/run`, which
 installs the Python packages, calls `make test` and prints the open items of `signoff/pending`.
 
+The driver is sized from a measured gate load. `make sizing` runs the switch gate bench and the last-stage search
+and rewrites `src/pa_core/driver_sizing.toml`, which is committed. `make driver-bench CORNER=ss_hot` runs the
+driver bench at one corner of the specification (tt, ss_hot or ff_cold). Neither is part of CI.
+
 ## Tools
 
 The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen, KLayout with the SG13G2 DRC
@@ -38,7 +42,7 @@ while drawing.
 | path | contents |
 | --- | --- |
 | `src/sg13prims/` | quantities, primitives, LEF writer, own layout checks (`python -m sg13prims.checks guard GDS`) |
-| `src/pa_core/` | the cells of the block and the view writer |
+| `src/pa_core/` | the cells of the block, the view writer, the driver sizing file and the bench post-processing |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the open items |
 | `lef/` | committed LEF views, held to their rebuilt twins |
 | `doc/` | design notes, the design review table, studies and reports |

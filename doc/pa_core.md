@@ -2,9 +2,9 @@
 
 `pa_core` is the switching core of a differential, cascoded inverse class D amplifier with its tapered driver and
 cascode bias, for the phase path of a polar NB-IoT transmitter at 1.84 GHz. The tank, the load and the PA supply
-VPA are off the die. The output amplitude follows VPA, which the supply modulator sets from the envelope. Only the
-switching stage `pa_switch` is laid out so far (see its own note). The driver, the bias and the assembled block
-follow.
+VPA are off the die. The output amplitude follows VPA, which the supply modulator sets from the envelope. The
+switching stage `pa_switch` and the driver `pa_driver` are laid out so far (see their own notes). The bias and
+the assembled block follow.
 
 ## Ports
 
