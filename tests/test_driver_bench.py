@@ -82,7 +82,16 @@ def test_saved_crossings_by_hand(tmp_path):
     # From 340 ps GP = 1.0 V - t'/60 ps meets GN = 0.9 V + 0.3 V * t'/60 ps at t' = 4.615 ps, 0.9231 V: +26.92 %.
     wave = bench.read_raw(write_raw(tmp_path / "case.raw", saved_case()))
     offsets = bench.crossing_offsets(wave["time"], wave["v(gp)"], wave["v(gn)"], 1.2)
-    assert sorted(offsets) == pytest.approx([-6.25, 26.923], abs=1e-3)
+    assert list(offsets) == pytest.approx([-6.25, 26.923], abs=1e-3)
+    assert bench.worst_crossing(offsets) == pytest.approx(-6.25, abs=1e-6)
+
+
+def test_saved_crossings_reversed_in_time_keep_the_worst():
+    # played backwards the +26.92 % crossing comes first, and -6.25 % must still be the figure
+    wave = saved_case()
+    time = wave["time"][-1] - wave["time"][::-1]
+    offsets = bench.crossing_offsets(time, wave["v(gp)"][::-1], wave["v(gn)"][::-1], 1.2)
+    assert list(offsets) == pytest.approx([26.923, -6.25], abs=1e-3)
     assert bench.worst_crossing(offsets) == pytest.approx(-6.25, abs=1e-6)
 
 
