@@ -1,5 +1,6 @@
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -291,6 +292,22 @@ def test_search_picks_the_ratio_nearest_the_target_in_both_orders(results, expec
 def test_search_with_no_ratio_inside_the_band_fails():
     with pytest.raises(DriverError, match="no searched last-stage ratio"):
         gate.choose([(1.0, -2.4), (1.25, 0.6), (1.75, 4.96)])
+
+
+@pytest.mark.parametrize("amplitudes", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_design_currents_take_the_worse_side_in_both_orders(amplitudes):
+    time = grid()
+    wave = {"time": time}
+    for side, amplitude in zip("pn", amplitudes):
+        sine = amplitude * np.sin(2 * np.pi * time / PERIOD)
+        for name in ("vd", "vg"):
+            for device in "np":
+                wave[f"i(v.xdrv.{name}_{side}1{device})"] = sine if device == "n" else -0.5 * sine
+    stages = gate.design_currents(wave, SimpleNamespace(stages=1))
+    # the worse side has 5 mA peak: 3.536 mA RMS in the NMOS, half that in the PMOS, and their sum at the output
+    assert stages[0]["nmos"] == pytest.approx(5 / np.sqrt(2), rel=1e-3)
+    assert stages[0]["pmos_gate"] == pytest.approx(2.5 / np.sqrt(2), rel=1e-3)
+    assert stages[0]["output"] == pytest.approx(2.5 / np.sqrt(2), rel=1e-3)
 
 
 def test_probed_netlist_keeps_every_device():
