@@ -6,14 +6,14 @@ MACRO pa_switch
   CLASS BLOCK ;
   FOREIGN pa_switch 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 131.080 BY 69.950 ;
+  SIZE 135.320 BY 72.600 ;
   SYMMETRY X Y ;
   PIN OUTP
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 3.400 64.950 127.680 69.950 ;
+        RECT 3.400 67.600 131.920 72.600 ;
     END
   END OUTP
   PIN OUTN
@@ -21,7 +21,7 @@ MACRO pa_switch
     USE SIGNAL ;
     PORT
       LAYER TopMetal2 ;
-        RECT 3.400 57.450 127.680 62.450 ;
+        RECT 3.400 60.100 131.920 65.100 ;
     END
   END OUTN
   PIN GP
@@ -29,7 +29,7 @@ MACRO pa_switch
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 55.790 0.000 62.290 1.000 ;
+        RECT 56.320 0.000 63.880 1.000 ;
     END
   END GP
   PIN GN
@@ -37,7 +37,7 @@ MACRO pa_switch
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 68.790 0.000 75.290 1.000 ;
+        RECT 71.440 0.000 79.000 1.000 ;
     END
   END GN
   PIN VCAS
@@ -45,7 +45,7 @@ MACRO pa_switch
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.000 50.750 1.000 51.350 ;
+        RECT 0.000 53.400 1.000 54.000 ;
     END
   END VCAS
   PIN VSS
@@ -53,7 +53,7 @@ MACRO pa_switch
     USE GROUND ;
     PORT
       LAYER TopMetal1 ;
-        RECT 3.400 18.400 127.680 24.400 ;
+        RECT 3.400 20.520 131.920 26.520 ;
     END
   END VSS
   PIN VDDD
@@ -66,19 +66,19 @@ MACRO pa_switch
   END VDDD
   OBS
     LAYER Metal1 ;
-      RECT 0.030 0.030 131.050 58.320 ;
+      RECT 0.030 0.030 135.290 60.970 ;
     LAYER Metal2 ;
-      RECT 0.000 3.400 131.080 54.950 ;
+      RECT 0.000 3.400 135.320 57.600 ;
     LAYER Metal3 ;
-      RECT 3.400 0.000 127.680 54.950 ;
+      RECT 3.400 0.000 131.920 57.600 ;
     LAYER Metal4 ;
-      RECT 3.400 18.400 127.680 54.950 ;
+      RECT 3.400 20.520 131.920 57.600 ;
     LAYER Metal5 ;
-      RECT 3.400 18.400 127.680 54.950 ;
+      RECT 3.400 20.520 131.920 57.600 ;
     LAYER TopMetal1 ;
-      RECT 3.400 18.400 127.680 69.950 ;
+      RECT 3.400 20.520 131.920 72.600 ;
     LAYER TopMetal2 ;
-      RECT 3.400 57.450 127.680 69.950 ;
+      RECT 3.400 60.100 131.920 72.600 ;
   END
 END pa_switch
 

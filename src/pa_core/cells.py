@@ -11,15 +11,17 @@ SIZING = Path(__file__).resolve().parent / "driver_sizing.toml"
 SWITCH_WIDTH = "800 um"
 CASCODE_WIDTH = "500 um"
 SIDE_CURRENT = "30 mA"  # RMS per side, with margin over the 21 mA of an ideal core
+GATE_MARGIN = 1.2  # over the largest RMS gate current of the driver bench
 
 # DRIVER
 # The gate load, stage count, fanout, last-stage ratio and stage currents come from the sizing file.
 DRIVER_DESIGN = dict(first_nmos_width="2 um", ratio=2, fanout_target=3.5, finger_max="2 um", current_margin=1.5)
 
 
-def pa_switch():
+def pa_switch(path=SIZING):
+    gate = GATE_MARGIN * driver_sizing(path)["stage"][-1]["output_ma"]
     return SwitchPair(name="pa_switch", switch_width=SWITCH_WIDTH, cascode_width=CASCODE_WIDTH,
-                      current=SIDE_CURRENT)
+                      current=SIDE_CURRENT, gate_current=f"{gate:.2f} mA")
 
 
 def driver_sizing(path=SIZING):

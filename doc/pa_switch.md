@@ -37,9 +37,9 @@ VDDD, and a substrate ptap ring on VSS.
 
 ## Current density
 
-The straps are sized for 30 mA RMS per side and a gate current of 13 mA RMS per side, an estimate from the gate
-charge of the design review (0.63 pC to 0.86 pC per 400 um, edges near 50 ps). The gate current is to be
-replaced by the driver simulation. The DC limits of the SG13G2 Process Specification (section 2.15) are applied to
+The straps are sized for 30 mA RMS per side and a gate current of 15.12 mA RMS per side. The gate current is
+1.2 times the largest RMS gate current of the driver bench, 12.6 mA at ff_cold, which the cell builder reads from
+the driver sizing file (see the driver note). The DC limits of the SG13G2 Process Specification (section 2.15) are applied to
 the RMS currents. Every source and drain line carries Metal2 over the PCell's Metal1, with Via1 along the finger,
 and the current divides by conductance.
 
@@ -48,25 +48,25 @@ and the current divides by conductance.
 | switch, 0.51 um pitch | Metal1 0.21 um, Metal2 0.30 um | 0.75 mA | 0.27 mA of 0.36 mA | 0.48 mA of 0.60 mA |
 | cascode, 0.83 um pitch | Metal1 0.21 um, Metal2 0.59 um | 1.20 mA | 0.27 mA of 0.36 mA | 0.93 mA of 1.18 mA |
 
-The widths of the other straps follow from their currents through `Strap`: gate bars and gate stubs of 3.25 um
-Metal1, and gate buses and exits of 6.5 um Metal2 and Metal3. The source strap (6 um of TopMetal1), the output
+The widths of the other straps follow from their currents through `Strap`: gate bars and gate stubs of 3.78 um
+Metal1, and gate buses and exits of 7.56 um Metal2 and Metal3. The source strap (6 um of TopMetal1), the output
 stubs (16 um of TopMetal1) and the output buses (5 um of TopMetal2) are wider than their currents need, because
 they set the strap resistance. A TopVia2 cut is 1.1 ohm, so each stub meets its bus with 16 cuts.
 
 ## Sign-off
 
-`signoff run signoff/pa_core.toml` passes DRC, LVS, extraction and LEF for `pa_switch`, with the figures below.
-DRC took 14 s, LVS 4 s and extraction 8 s in that run.
+`signoff run signoff/pa_core.toml --only drc,lvs,pex,lef,rebuilt` passes DRC, LVS, extraction and LEF for
+`pa_switch`, with the figures below, after the gate straps were resized for the measured gate current.
 
 | item | result |
 | --- | --- |
 | DRC, kit KLayout deck without density | no violation |
 | LVS, Magic and Netgen | 8 devices and 7 ports match |
-| extraction (rc) | 260 finger devices, 2867 resistors, 1308 fF of wiring |
-| LEF | 7 pins, 131.08 um by 69.95 um |
-| area | 9,169 um2 |
+| extraction (rc) | 260 finger devices, 2888 resistors, 1339 fF of wiring |
+| LEF | 7 pins, 135.32 um by 72.60 um |
+| area | 9,824 um2 |
 | faults | `guard_ring_removed` fails the `guard` check, `cascode_gate_open` fails LVS |
 
 The drain capacitance, the strap resistance from pin to devices and the time of one extracted transient are in
-the report on the extracted switching cell. The HV bulk row cannot be met by this cell, as the cascode bulk study
+the report on the extracted switching cell, which was made on the layout with the narrower gate straps. The HV bulk row cannot be met by this cell, as the cascode bulk study
 shows, and it stays open.
