@@ -1,0 +1,287 @@
+import argparse
+import itertools
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .measure.bias import CORNERS, LIMITS, PAIRS, VDDH_POINTS, BiasError, ngspice, read_raw
+
+ROOT = Path(__file__).resolve().parents[2]
+RESULT = Path(__file__).resolve().parent / "bias_stack.toml"
+RUNS = ROOT / "build" / "bias_design"
+TARGET = 1.8
+
+# RPPD of the kit model (ngspice models, resistors_mod.lib and cornerRES.lib)
+RPPD_SHEET = 260.0        # ohm per square, typical
+RPPD_WIDTH_GROWTH = 0.006  # um added to w
+RPPD_KAPPA = 1.85
+RPPD_HEAD = 35.0          # ohm um at each contact end
+RPPD_WIDTH = 1.0          # um, drawn
+RPPD_SPACE = 0.18         # um between stripes, the PCell minimum
+STRIPE_MAX = 20.0         # um, longest rppd stripe
+FINGER_MAX = 10.0         # um, widest MOS finger
+
+# SEARCH BOUNDS
+RP_RANGE = (1000.0, 20000.0)
+RP_STEP = 10.0
+CURRENT_RANGE = (21e-6, 48e-6)  # the 20 to 50 uA window, less a margin for the extracted wiring
+MARGIN = 0.8  # share of the SOA limit a stack may use at DC, to leave room for ripple and mismatch
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Diode stack under the peaking resistor: M1 is the top device, the rest are diodes."""
+
+    devices: tuple   # (model, w um, l um) from the top down
+    wells: str       # "shared": M1 and M2 in one well at M2's source; "own": each upper device on its source
+    resistance: float  # ohm, VDDH to X1
+
+    def nets(self):
+        """Drain, gate, source and bulk net of each device."""
+        count = len(self.devices)
+        nodes = [f"X{index + 2}" for index in range(count - 1)] + ["VSS"]
+        found = [("VCAS", "X1", nodes[0], None)]
+        for index in range(1, count):
+            found.append((nodes[index - 1], nodes[index - 1], nodes[index], None))
+        bulks = []
+        for index, (drain, gate, source, _) in enumerate(found):
+            if source == "VSS":
+                bulks.append("VSS")
+            elif self.wells == "shared" and index < 2:
+                bulks.append(found[1][2])
+            else:
+                bulks.append(source)
+        return [(drain, gate, source, bulk) for (drain, gate, source, _), bulk in zip(found, bulks)]
+
+    def label(self):
+        parts = [f"{model.split('_')[1]}{w:g}/{l:g}" for model, w, l in self.devices]
+        return f"{' '.join(parts)} {self.wells} R={self.resistance / 1e3:g}k"
+
+
+def rppd_length(resistance, width=RPPD_WIDTH, bends=0, space=RPPD_SPACE):
+    """Stripe length l of an rppd of this resistance; the model's leff counts the bends."""
+    weff = width + RPPD_WIDTH_GROWTH
+    squares = (resistance - 2 * RPPD_HEAD / width) / RPPD_SHEET
+    leff = squares * weff
+    return (leff - (2 / RPPD_KAPPA * weff + space) * bends) / (bends + 1)
+
+
+def rppd_geometry(resistance, width=RPPD_WIDTH, space=RPPD_SPACE):
+    """Width, stripe length and bends of an rppd folded into stripes of at most STRIPE_MAX."""
+    weff = width + RPPD_WIDTH_GROWTH
+    leff = (resistance - 2 * RPPD_HEAD / width) / RPPD_SHEET * weff
+    bends = max(0, math.ceil(leff / STRIPE_MAX) - 1)
+    length = round(rppd_length(resistance, width, bends, space), 2)
+    return {"w": width, "l": length, "b": bends, "ps": space}
+
+
+def fingers(width):
+    return max(1, math.ceil(width / FINGER_MAX - 1e-9))
+
+
+def rppd_resistance(width, length, bends, space, sheet=RPPD_SHEET):
+    weff = width + RPPD_WIDTH_GROWTH
+    leff = (bends + 1) * length + (2 / RPPD_KAPPA * weff + space) * bends
+    return sheet * leff / weff + 2 * RPPD_HEAD / width
+
+
+# DECKS
+
+def rppd_line(name, a, b, resistance, drawn):
+    if drawn:
+        geometry = rppd_geometry(resistance)
+        return f"{name} {a} {b} 0 rppd w={geometry['w']}u l={geometry['l']}u b={geometry['b']} ps={geometry['ps']}u"
+    return f"{name} {a} {b} 0 rppd w={RPPD_WIDTH}u l={rppd_length(resistance):.4f}u b=0"
+
+
+def stack_lines(stack, prefix, peaking, drawn=False):
+    """One candidate; drawn puts in the folded resistors of the layout."""
+    lines = [f"VI{prefix} vddh {prefix}top 0",
+             rppd_line(f"XR{prefix}", f"{prefix}top", f"{prefix}x1", stack.resistance, drawn),
+             rppd_line(f"XP{prefix}", f"{prefix}x1", f"{prefix}vcas", peaking, drawn)]
+    for index, ((model, width, length), nets) in enumerate(zip(stack.devices, stack.nets())):
+        nodes = " ".join("0" if net == "VSS" else f"{prefix}{net.lower()}" for net in nets)
+        lines.append(f"XM{prefix}_{index} {nodes} {model} w={width}u l={length}u ng={fingers(width)}")
+    nets = sorted({net.lower() for nets in stack.nets() for net in nets if net != "VSS"} | {"x1", "vcas"})
+    lines.append(f".save i(vi{prefix}) " + " ".join(f"v({prefix}{net})" for net in nets))
+    return lines
+
+
+def deck(stacks, peakings, corner, drawn=False):
+    spec = CORNERS[corner]
+    lines = [f"bias stack search at {corner}",
+             f".lib cornerMOSlv.lib {spec['mos']}", f".lib cornerMOShv.lib {spec['mos']}",
+             f".lib cornerRES.lib {spec['res']}", f".temp {spec['temp']}",
+             f"VDDH vddh 0 {VDDH_POINTS[0]}"]
+    for index, (stack, peaking) in enumerate(zip(stacks, peakings)):
+        lines += stack_lines(stack, f"c{index}", peaking, drawn)
+    low, high = VDDH_POINTS[0], VDDH_POINTS[-1]
+    step = (high - low) / (len(VDDH_POINTS) - 1)
+    lines += [".control", "set num_threads=1", "set filetype=binary",
+              f"dc VDDH {low} {high + step / 10} {step}", "write dc.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Outcome:
+    vcas: np.ndarray     # per point, corners in CORNERS order, VDDH points inside
+    x1: np.ndarray
+    current: np.ndarray
+    worst: dict          # limit class to largest share of its limit over devices and points
+    nodes: list          # node voltages per point
+
+
+def evaluate(stacks, peakings, folder, drawn=False):
+    """Simulate every stack at every corner and VDDH point in one deck per corner."""
+
+    def one(corner):
+        vectors = None
+        text = deck(stacks, peakings, corner, drawn)
+        run = Path(folder) / corner
+        ngspice(run, text)
+        vectors = read_raw(run / "dc.raw")
+        sweep = vectors["v(v-sweep)"] if "v(v-sweep)" in vectors else vectors.get("v-sweep")
+        if sweep is None or len(sweep) != len(VDDH_POINTS) or not np.allclose(sweep, VDDH_POINTS, atol=1e-6):
+            raise BiasError(f"{corner}: the sweep did not reach the VDDH points {VDDH_POINTS}")
+        return vectors
+
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        per_corner = list(pool.map(one, CORNERS))
+
+    outcomes = []
+    for index, stack in enumerate(stacks):
+        prefix = f"c{index}"
+
+        def series(name):
+            return np.concatenate([vectors[name] for vectors in per_corner])
+
+        voltages = {}
+        for net in {net for nets in stack.nets() for net in nets} | {"X1", "VCAS"}:
+            voltages[net] = np.zeros(len(CORNERS) * len(VDDH_POINTS)) if net == "VSS" else \
+                series(f"v({prefix}{net.lower()})")
+        share = {kind: 0.0 for kind in PAIRS}
+        for (model, _, _), nets in zip(stack.devices, stack.nets()):
+            terminal = dict(zip("dgsb", nets))
+            for kind, pairs in PAIRS.items():
+                for a, b in pairs:
+                    value = np.max(np.abs(voltages[terminal[a]] - voltages[terminal[b]])) / LIMITS[model][kind]
+                    share[kind] = max(share[kind], float(value))
+        current = series(f"i(vi{prefix})")
+        outcomes.append(Outcome(voltages["VCAS"], voltages["X1"], current, share, voltages))
+    return outcomes
+
+
+# CHOICE OF RP
+
+def best_peaking(x1, current, vcas_at, peaking_at, target=TARGET):
+    """Rp with the least worst |VCAS - target|, from VCAS = X1 - I Rp at the simulated points."""
+    # the simulated VCAS differs from X1 - I Rp only by M1's drain conductance, kept as an offset
+    offset = vcas_at - (x1 - current * peaking_at)
+    grid = np.arange(RP_RANGE[0], RP_RANGE[1] + RP_STEP / 2, RP_STEP)
+    errors = np.max(np.abs(x1[None, :] + offset[None, :] - np.outer(grid, current) - target), axis=1)
+    best = int(np.argmin(errors))
+    return float(grid[best]), float(errors[best])
+
+
+def accept(outcome):
+    if outcome.current.min() < CURRENT_RANGE[0] or outcome.current.max() > CURRENT_RANGE[1]:
+        return False
+    return all(share <= MARGIN for share in outcome.worst.values())
+
+
+# GRID
+
+HV = "sg13_hv_nmos"
+LV = "sg13_lv_nmos"
+UPPER = [(HV, w, l) for w, l in itertools.product((50, 100, 200), (0.45, 1.0, 2.0, 4.0))]
+LOWER = [(HV, w, l) for w, l in itertools.product((50, 100, 200), (0.45, 1.0, 2.0))] + \
+        [(LV, w, l) for w, l in itertools.product((10, 40), (0.5, 1.0, 2.0))]
+RESISTANCES = (40e3, 42.5e3, 45e3)
+REFERENCE_PEAKING = 6000.0
+KEEP = 24
+
+
+def candidates():
+    for upper, lower, wells, resistance in itertools.product(UPPER, LOWER, ("shared", "own"), RESISTANCES):
+        yield Stack((upper, upper, lower), wells, resistance)
+    for upper, lower, resistance in itertools.product(UPPER, LOWER[9:], RESISTANCES):
+        yield Stack((upper, upper, lower, lower), "shared", resistance)
+
+
+def search(folder=RUNS, verbose=True):
+    stacks = list(candidates())
+    first = evaluate(stacks, [REFERENCE_PEAKING] * len(stacks), Path(folder) / "grid")
+    ranked = []
+    for stack, outcome in zip(stacks, first):
+        if not accept(outcome):
+            continue
+        peaking, error = best_peaking(outcome.x1, outcome.current, outcome.vcas, REFERENCE_PEAKING)
+        ranked.append((error, stack, peaking))
+    ranked.sort(key=lambda item: (item[0], item[1].label()))
+
+    # the chosen Rp moves M1's drain, so the best are simulated again at their own Rp
+    chosen = ranked[:KEEP]
+    second = evaluate([stack for _, stack, _ in chosen], [peaking for _, _, peaking in chosen],
+                      Path(folder) / "check")
+    final = []
+    for (_, stack, peaking), outcome in zip(chosen, second):
+        peaking, _ = best_peaking(outcome.x1, outcome.current, outcome.vcas, peaking)
+        final.append((stack, peaking))
+    third = evaluate([stack for stack, _ in final], [peaking for _, peaking in final], Path(folder) / "final",
+                     drawn=True)
+    results = []
+    for (stack, peaking), outcome in zip(final, third):
+        error = float(np.max(np.abs(outcome.vcas - TARGET)))
+        results.append((error, stack, peaking, outcome, accept(outcome)))
+        if verbose:
+            print(f"{error * 1e3:6.1f} mV  Rp={peaking:7.0f}  I={outcome.current.min() * 1e6:5.1f}.."
+                  f"{outcome.current.max() * 1e6:5.1f} uA  soa={max(outcome.worst.values()):.2f}  "
+                  f"{'ok ' if accept(outcome) else 'out'}  {stack.label()}")
+    results.sort(key=lambda item: (not item[4], item[0], item[1].label()))
+    return results
+
+
+# RESULT FILE
+
+def result_text(error, stack, peaking, outcome, target=TARGET):
+    lines = ["# generated by python3 -m pa_core.bias_design from its search grid; rerun it rather than edit",
+             f"target_v = {target}", f"worst_error_v = {error:.4f}",
+             f"current_ua = [{outcome.current.min() * 1e6:.2f}, {outcome.current.max() * 1e6:.2f}]",
+             f"wells = \"{stack.wells}\"", ""]
+    for name, resistance in (("resistor", stack.resistance), ("peaking", peaking)):
+        geometry = rppd_geometry(resistance)
+        lines += [f"[{name}]", f"ohm = {resistance:.0f}", f"w_um = {geometry['w']}", f"l_um = {geometry['l']}",
+                  f"b = {geometry['b']}", f"ps_um = {geometry['ps']}", ""]
+    for index, ((model, width, length), nets) in enumerate(zip(stack.devices, stack.nets())):
+        lines += ["[[device]]", f"name = \"M{index + 1}\"", f"model = \"{model}\"", f"w_um = {width}",
+                  f"l_um = {length}", f"fingers = {fingers(width)}",
+                  "nets = [" + ", ".join(f'\"{net}\"' for net in nets) + "]", ""]
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pa_core.bias_design")
+    parser.add_argument("--out", type=Path, default=RESULT)
+    parser.add_argument("--runs", type=Path, default=RUNS)
+    args = parser.parse_args(argv)
+    try:
+        results = search(args.runs)
+    except BiasError as error:
+        print(f"bias_design: {error}", file=sys.stderr)
+        return 2
+    error, stack, peaking, outcome, accepted = results[0]
+    if not accepted:
+        print("bias_design: no stack of the grid keeps its current and device voltages inside the limits",
+              file=sys.stderr)
+        return 1
+    args.out.write_text(result_text(error, stack, peaking, outcome))
+    print(f"bias_design: {stack.label()} Rp={peaking:.0f}, worst error {error * 1e3:.1f} mV, written to {args.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
