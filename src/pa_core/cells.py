@@ -1,3 +1,7 @@
+import tomllib
+from pathlib import Path
+
+from sg13prims.bias import CascodeBias
 from sg13prims.switch import SwitchPair
 
 # PLANNING POINT
@@ -5,6 +9,8 @@ from sg13prims.switch import SwitchPair
 SWITCH_WIDTH = "800 um"
 CASCODE_WIDTH = "500 um"
 SIDE_CURRENT = "30 mA"  # RMS per side, with margin over the 21 mA of an ideal core
+BIAS_TARGET = "1.8 V"
+BIAS_STACK = Path(__file__).resolve().parent / "bias_stack.toml"
 
 
 def pa_switch():
@@ -12,4 +18,31 @@ def pa_switch():
                       current=SIDE_CURRENT)
 
 
-CELLS = {"pa_switch": pa_switch}
+def bias_values(design, target=BIAS_TARGET, cap_count=None):
+    """CascodeBias parameters from the result of pa_core.bias_design."""
+    if abs(float(target.split()[0]) - design["target_v"]) > 1e-9:
+        raise ValueError(f"{BIAS_STACK.name} was sized for {design['target_v']} V, not {target}; "
+                         "rerun python3 -m pa_core.bias_design")
+    devices = design["device"]
+    upper, lower = devices[0], devices[2]
+    values = dict(target=target, wells=design["wells"],
+                  upper_model=upper["model"], upper_width=f"{upper['w_um']} um", upper_length=f"{upper['l_um']} um",
+                  upper_fingers=upper["fingers"],
+                  lower_model=lower["model"], lower_width=f"{lower['w_um']} um", lower_length=f"{lower['l_um']} um",
+                  lower_fingers=lower["fingers"], lower_count=len(devices) - 2)
+    for prefix in ("resistor", "peaking"):
+        part = design[prefix]
+        values.update({f"{prefix}_width": f"{part['w_um']} um", f"{prefix}_length": f"{part['l_um']} um",
+                       f"{prefix}_bends": part["b"], f"{prefix}_space": f"{part['ps_um']} um"})
+    decap = design["decap"]
+    values.update(cap_width=f"{decap['w_um']} um", cap_length=f"{decap['l_um']} um",
+                  cap_count=decap["count"] if cap_count is None else cap_count)
+    return values
+
+
+def pa_bias(cap_count=None):
+    design = tomllib.loads(BIAS_STACK.read_text())
+    return CascodeBias(name="pa_bias", **bias_values(design, cap_count=cap_count))
+
+
+CELLS = {"pa_switch": pa_switch, "pa_bias": pa_bias}

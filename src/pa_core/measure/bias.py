@@ -296,7 +296,7 @@ def ripple(folder, bias_netlist, switch_netlist, target):
     def one(point):
         corner, vddh = point
         run = Path(folder) / f"{corner}_{vddh}"
-        ngspice(run, corner_deck(deck, corner, vddh=vddh, vddd=CORNERS[corner]["vdd"]), files)
+        ngspice(run, corner_deck(deck, corner, vddh=vddh, vddd=CORNERS[corner]["vdd"], vdd=CORNERS[corner]["vdd"]), files)
         return ripple_figures(read_raw(run / "tran.raw"), target)
 
     with ThreadPoolExecutor(WORKERS) as pool:
