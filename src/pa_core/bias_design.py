@@ -245,6 +245,43 @@ def search(folder=RUNS, verbose=True):
     return results
 
 
+# DECOUPLING
+
+# The start of the drive and of VPA puts about 1.3 pC on the cascode gates, which the stack removes through some
+# kohm, so the decoupling is sized on the last 20 cycles of the ripple bench and not on the 1.84 GHz ripple alone.
+CAP_SIDE = 73.0          # um, square MIM of 8 pF, under the MIM.g area limit
+CAP_COUNTS = (3, 4, 5, 6)
+EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted wiring
+
+
+def size_decap(text, folder=RUNS):
+    """Fewest MIM units whose worst VCAS excursion in the ripple bench stays within the budget."""
+    import tomllib
+
+    from .cells import bias_values, pa_switch
+    from .measure.bias import ripple
+    from sg13prims.bias import CascodeBias
+
+    design = tomllib.loads(text + f"\n[decap]\nw_um = {CAP_SIDE}\nl_um = {CAP_SIDE}\ncount = 1\n")
+    target = f"{design['target_v']} V"
+    switch = Path(folder) / "pa_switch.spice"
+    switch.parent.mkdir(parents=True, exist_ok=True)
+    switch.write_text(pa_switch().spice())
+    found = []
+    for count in CAP_COUNTS:
+        bias = CascodeBias(name="pa_bias", **bias_values(design, target, cap_count=count))
+        netlist = Path(folder) / f"pa_bias_{count}.spice"
+        netlist.write_text(bias.spice())
+        results = ripple(Path(folder) / f"ripple_{count}", netlist, switch, design["target_v"])
+        worst = max(excursion for _, excursion in results.values())
+        ripple_pp = max(peak for peak, _ in results.values())
+        found.append((count, worst, ripple_pp))
+        print(f"decap {count} x {CAP_SIDE:g} um: worst excursion {worst * 1e3:.1f} mV, ripple {ripple_pp * 1e3:.1f} mV")
+        if worst <= EXCURSION_BUDGET:
+            return count, worst, ripple_pp
+    raise BiasError(f"{CAP_COUNTS[-1]} MIM units leave {found[-1][1] * 1e3:.1f} mV of excursion")
+
+
 # RESULT FILE
 
 def result_text(error, stack, peaking, outcome, target=TARGET):
@@ -278,8 +315,17 @@ def main(argv=None):
         print("bias_design: no stack of the grid keeps its current and device voltages inside the limits",
               file=sys.stderr)
         return 1
-    args.out.write_text(result_text(error, stack, peaking, outcome))
-    print(f"bias_design: {stack.label()} Rp={peaking:.0f}, worst error {error * 1e3:.1f} mV, written to {args.out}")
+    text = result_text(error, stack, peaking, outcome)
+    try:
+        count, excursion, ripple_pp = size_decap(text, args.runs / "decap")
+    except BiasError as error:
+        print(f"bias_design: {error}", file=sys.stderr)
+        return 1
+    text += (f"\n[decap]\nw_um = {CAP_SIDE:g}\nl_um = {CAP_SIDE:g}\ncount = {count}\n"
+             f"excursion_v = {excursion:.4f}\nripple_pp_v = {ripple_pp:.4f}\n")
+    args.out.write_text(text)
+    print(f"bias_design: {stack.label()} Rp={peaking:.0f}, worst error {error * 1e3:.1f} mV, "
+          f"{count} MIM units, written to {args.out}")
     return 0
 
 

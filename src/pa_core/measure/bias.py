@@ -174,7 +174,10 @@ def bias_devices(netlist_text):
         if len(device.nodes) != 4:
             raise BiasError(f"{device.name}: a MOS needs four nodes")
         nodes = dict(zip("dgsb", device.nodes))
-        key = f"{device.model} " + " ".join(net_of(nodes[t]) for t in "dgsb")
+        # drain and source of a finger may come out swapped, so they are sorted
+        nets = {terminal: net_of(node).upper() for terminal, node in nodes.items()}
+        ends = "/".join(sorted((nets["d"], nets["s"])))
+        key = f"{device.model} g={nets['g']} b={nets['b']} ds={ends}"
         found.append(Terminals(key, device.model, nodes))
     if not found:
         raise BiasError("the netlist holds no MOS device")
@@ -204,17 +207,6 @@ def over_limit(worst):
     return found
 
 
-def node_voltage(vectors, prefix=""):
-    def voltage(node):
-        if node.lower() in ("0", "gnd"):
-            return 0.0
-        name = f"v({prefix}{node})".lower()
-        if name not in vectors:
-            raise BiasError(f"the run saved no {name}")
-        return float(vectors[name][-1])
-    return voltage
-
-
 # DC BENCH
 
 def dc_point(folder, deck, netlist_text, corner, vddh):
@@ -223,27 +215,39 @@ def dc_point(folder, deck, netlist_text, corner, vddh):
     return read_raw(Path(folder) / "dc.raw")
 
 
-def dc_figures(vectors, devices, vddh):
-    voltage = node_voltage(vectors, "xdut.")
-    vcas = float(vectors["v(vcas)"][-1]) if "v(vcas)" in vectors else None
-    current = vectors.get("i(vddh)")
-    if vcas is None or current is None:
-        raise BiasError("the run saved no v(vcas) or i(vddh)")
-    worst = terminal_worst(devices, lambda node: vcas if node.lower() == "vcas" else
-                           vddh if node.lower() == "vddh" else voltage(node))
-    return vcas, -float(current[-1]), worst
+TOP_NODES = ("vcas", "vddh", "vddd", "0")  # XDUT pins of the dc bench, in the port order
+
+
+def dc_figures(vectors, ports, devices):
+    """VCAS, the VDDH current and the worst terminal voltages of one operating point."""
+    outside = {port.lower(): node for port, node in zip(ports, TOP_NODES)}
+
+    def voltage(node):
+        name = outside.get(node.lower())
+        if name == "0":
+            return 0.0
+        key = f"v({name})" if name else f"v(xdut.{node.lower()})"
+        if key not in vectors:
+            raise BiasError(f"the run saved no {key}")
+        return float(vectors[key][-1])
+
+    if "i(vddh)" not in vectors:
+        raise BiasError("the run saved no i(vddh)")
+    return voltage(ports[0]), -float(vectors["i(vddh)"][-1]), terminal_worst(devices, voltage)
 
 
 def dc(folder, netlist):
     netlist_text = Path(netlist).read_text()
-    _, devices = bias_devices(netlist_text)
+    parsed, devices = bias_devices(netlist_text)
+    if [port.upper() for port in parsed.ports] != ["VCAS", "VDDH", "VDDD", "VSS"]:
+        raise BiasError(f"{netlist}: ports {' '.join(parsed.ports)}, not VCAS VDDH VDDD VSS")
     deck = (BENCHES / DECKS["dc"]).read_text()
     points = [(corner, vddh) for corner in CORNERS for vddh in VDDH_POINTS]
 
     def one(point):
         corner, vddh = point
         vectors = dc_point(Path(folder) / f"{corner}_{vddh}", deck, netlist_text, corner, vddh)
-        return dc_figures(vectors, devices, vddh)
+        return dc_figures(vectors, parsed.ports, devices)
 
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(one, points))
