@@ -9,7 +9,7 @@ from .strap import ViaStack, _snap
 
 RPPD_SOURCE = "SG13G2 Process Specification, section 2.8 Rppd; rppd PCell bounds of the kit (w, l, b, ps)"
 RPPD_RULES = "SG13G2 Layout Rules, section 5.13 Rppd (Rppd.a)"
-MIM_SOURCE = "SG13G2 Process Specification, section 2.12 MIM Capacitor; SG13G2 Layout Rules, MIM.a and MIM.g"
+MIM_SOURCE = "SG13G2 Process Specification, section 2.12 MIM Capacitor; SG13G2 Layout Rules, MIM.a and MIM.g; cmim PCell bounds"
 SOA_SOURCE = "SOA parameters of the kit's PSP models (VDB_MAX 1.6 V)"
 MIM_AREA_MAX = 5625.0  # um2 per device, MIM.g
 MIM_DENSITY = 1.5      # fF/um2, cmim_caspec of the kit
@@ -51,8 +51,8 @@ class CascodeBias(Primitive):
     lower_count = Param(None, min=1, max=2, default=1)
     wells = Param(None, choices={"own"}, default="own", source=SOA_SOURCE)  # each device on its own source
 
-    cap_width = Param("um", min=1.14, max=75, grid=0.01, source=MIM_SOURCE)
-    cap_length = Param("um", min=1.14, max=75, grid=0.01, source=MIM_SOURCE)
+    cap_width = Param("um", min=1.14, max=1000, grid=0.01, source=MIM_SOURCE)
+    cap_length = Param("um", min=1.14, max=1000, grid=0.01, source=MIM_SOURCE)
     cap_count = Param(None, min=1, max=8, source=MIM_SOURCE)
 
     def __init__(self, name=None, **values):

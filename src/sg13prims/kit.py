@@ -45,6 +45,12 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopVia2": (133, 0),
     "TopMetal2": (134, 0),
+    # resistor and MIM layers, drawn by the kit's PCells and read back by checks and tests
+    "SalBlock": (28, 0),
+    "MIM": (36, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
 }
 PIN_DATATYPE = 2
 TEXT_DATATYPE = 25

@@ -1,0 +1,308 @@
+import importlib.util
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pa_core import bias_design
+from pa_core.cells import BIAS_STACK, bias_values, pa_bias
+from pa_core.measure import bias as measure
+from sg13prims.checks.guard import check as guard_check
+from sg13prims.kit import LAYERS, new_layout, pcell
+from sg13prims.primitive import region
+from sg13prims.quantities import ParamError
+from sg13prims.bias import CascodeBias
+
+CASES = Path(__file__).parent / "cases" / "bias"
+spec = importlib.util.spec_from_file_location("bias_raw_cases", CASES / "raw.py")
+raw_cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(raw_cases)
+
+VALID = dict(target="1.8 V", resistor_width="1 um", resistor_length="17.11 um", resistor_bends=7,
+             peaking_width="1 um", peaking_length="10.43 um", peaking_bends=1,
+             upper_model="sg13_hv_nmos", upper_width="100 um", upper_length="2 um", upper_fingers=10,
+             lower_model="sg13_hv_nmos", lower_width="100 um", lower_length="0.45 um", lower_fingers=10,
+             cap_width="1.14 um", cap_length="1.14 um", cap_count=1)
+
+
+@pytest.fixture(scope="module")
+def cell():
+    primitive = pa_bias()
+    primitive.layout()
+    return primitive
+
+
+# LIMITS
+
+def bounded():
+    for name, param in CascodeBias.params().items():
+        for bound, sign in ((param.min, -1), (param.max, 1)):
+            if bound is not None:
+                yield pytest.param(name, param, bound, sign, id=f"{name}.{'min' if sign < 0 else 'max'}")
+
+
+@pytest.mark.parametrize("name, param, bound, sign", list(bounded()))
+def test_every_limit_refuses_a_value_just_past_it(name, param, bound, sign):
+    step = param.grid or (1 if param.unit is None else 0.01)
+    value = bound + sign * step
+    value = int(value) if param.unit is None else f"{value:.3f} {param.unit}"
+    with pytest.raises(ParamError, match=name):
+        CascodeBias(**dict(VALID, **{name: value}))
+
+
+def test_valid_values_build():
+    CascodeBias(**VALID)
+
+
+@pytest.mark.parametrize("name, value, why", [
+    ("resistor_bends", 8, None),
+    ("upper_model", "sg13_lv_pmos", "one of"),
+    ("wells", "shared", "one of"),
+    ("target", "1.8 A", "wrong dimension"),
+    ("cap_width", None, "required"),
+])
+def test_rejected(name, value, why):
+    values = dict(VALID, **{name: value})
+    if value is None:
+        values.pop(name)
+    if name == "resistor_bends":
+        # an even b passes with the minimum stripe space, and draws a broken rppd from 0.4 um on
+        CascodeBias(**dict(values, resistor_space="0.39 um"))
+        with pytest.raises(ParamError, match="even b"):
+            CascodeBias(**dict(values, resistor_space="0.4 um"))
+        return
+    with pytest.raises(ParamError, match=why):
+        CascodeBias(**values)
+
+
+def test_mim_area_limit():
+    CascodeBias(**dict(VALID, cap_width="75 um", cap_length="75 um"))
+    with pytest.raises(ParamError, match="5625"):
+        CascodeBias(**dict(VALID, cap_width="75 um", cap_length="75.01 um"))
+
+
+def test_fingers_must_split_on_the_grid():
+    with pytest.raises(ParamError, match="fingers"):
+        CascodeBias(**dict(VALID, upper_width="100.01 um"))
+
+
+# NETLIST
+
+def test_spice_names_kit_devices(cell):
+    text = cell.spice()
+    assert text.splitlines()[0] == ".subckt pa_bias VCAS VDDH VDDD VSS"
+    assert re.search(r"^XR1 VDDH X1 VSS rppd w=1u l=[\d.]+u b=\d+ ps=0.18u$", text, re.MULTILINE)
+    assert re.search(r"^XR2 X1 VCAS VSS rppd ", text, re.MULTILINE)
+    assert re.search(r"^XM1 VCAS X1 X2 X2 sg13_hv_nmos ", text, re.MULTILINE)
+    assert len(re.findall(r"^XC\d+ VCAS VSS cap_cmim w=73u l=73u$", text, re.MULTILINE)) == 5
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_resistors_against_sheet_resistance(cell):
+    # 260 ohm per square (cornerRES.lib, res_typ) and 35 ohm um at each head; squares of the stripes by hand
+    def squares(width, length, bends):
+        return ((bends + 1) * length + (2 / 1.85 * (width + 0.006) + 0.18) * bends) / (width + 0.006)
+
+    design = tomllib.loads(BIAS_STACK.read_text())
+    for name in ("resistor", "peaking"):
+        part = design[name]
+        value = 260 * squares(part["w_um"], part["l_um"], part["b"]) + 2 * 35 / part["w_um"]
+        assert value == pytest.approx(part["ohm"], rel=0.01)
+    assert design["resistor"]["ohm"] == pytest.approx(42500, rel=0.2)
+
+
+def test_rppd_value_against_the_kit_pcell():
+    layout = new_layout()
+    resistor = pcell(layout, "rppd", w="1u", l="17.11u", b=8, ps="0.18u")
+    labels = [shape.text.string for index in layout.layer_indexes() for shape in resistor.shapes(index).each()
+              if shape.is_text() and shape.text.string.startswith("rppd r=")]
+    kit_value = float(labels[0].split("=")[1])
+    assert bias_design.rppd_resistance(1.0, 17.11, 8, 0.18) == pytest.approx(kit_value, rel=0.005)
+
+
+def test_capacitance_against_mim_density(cell):
+    assert cell.capacitance_pf() == pytest.approx(5 * 73 * 73 * 1.5e-3, rel=0.01)
+
+
+# LAYOUT
+
+def test_drawn_mim_area(cell):
+    mim = region(cell.layout(), "MIM").merged()
+    assert mim.count() == 5
+    assert mim.area() * 1e-6 == pytest.approx(5 * 73 * 73)
+
+
+def test_drawn_resistor_squares(cell):
+    body = region(cell.layout(), "PolyRes").merged()
+    # stripes of w by l, and each bend a w by (2 w + ps) piece between two stripes
+    design = tomllib.loads(BIAS_STACK.read_text())
+    expected = sum(part["w_um"] * ((part["b"] + 1) * part["l_um"] + part["b"] * (2 * part["w_um"] + part["ps_um"]))
+                   for part in (design["resistor"], design["peaking"]))
+    assert body.area() * 1e-6 == pytest.approx(expected, rel=0.01)
+
+
+def test_every_stack_node_is_labelled_on_metal(cell):
+    layout = cell.layout().layout()
+    found = set()
+    for name in ("Metal4", "TopMetal2"):
+        for datatype in (2, 25):
+            index = layout.find_layer(LAYERS[name][0], datatype)
+            if index is not None:
+                found |= {shape.text.string for shape in cell.layout().shapes(index).each() if shape.is_text()}
+    assert {"X1", "X2", "X3", "VCAS", "VDDH", "VDDD", "VSS"} <= found
+
+
+def test_guard_check_passes(cell, tmp_path):
+    path = tmp_path / "pa_bias.gds"
+    cell.write_gds(path)
+    assert guard_check(path) == []
+
+
+def test_lef_matches_the_layout(cell):
+    bbox = cell.layout().bbox()
+    size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", cell.lef())
+    assert bbox.left == 0 and bbox.bottom == 0
+    assert float(size.group(1)) == pytest.approx(bbox.width() * 0.001)
+    assert float(size.group(2)) == pytest.approx(bbox.height() * 0.001)
+    for port in cell.ports:
+        assert f"  PIN {port}\n" in cell.lef()
+
+
+def test_committed_lef_is_current(cell):
+    assert (Path(__file__).parents[1] / "lef" / "pa_bias.lef").read_text() == cell.lef()
+
+
+# GENERATED SIZES
+
+def test_generated_file_names_its_generator():
+    first = BIAS_STACK.read_text().splitlines()[0]
+    assert first.startswith("# generated by python3 -m pa_core.bias_design")
+
+
+def test_a_different_target_is_refused():
+    design = tomllib.loads(BIAS_STACK.read_text())
+    with pytest.raises(ValueError, match="rerun"):
+        bias_values(design, target="1.9 V")
+
+
+def test_best_peaking_against_a_hand_case():
+    # VCAS = X1 - I Rp with X1 of 2.0 and 2.1 V at 20 and 40 uA: 5 kohm puts both at 1.9 V
+    x1 = np.array([2.0, 2.1])
+    current = np.array([20e-6, 40e-6])
+    peaking, error = bias_design.best_peaking(x1, current, x1 - current * 1000, 1000, target=1.9)
+    assert peaking == pytest.approx(5000, abs=10)
+    assert error == pytest.approx(0, abs=5e-4)
+
+
+# MEASUREMENT
+
+def wave(path, columns):
+    path.write_bytes(raw_cases.real(columns))
+    return path
+
+
+def test_raw_file_is_read(tmp_path):
+    vectors = measure.read_raw(wave(tmp_path / "a.raw", {"time": [0, 1, 2], "v(vcas)": [1.7, 1.8, 1.9]}))
+    assert list(vectors["v(vcas)"]) == [1.7, 1.8, 1.9]
+
+
+@pytest.mark.parametrize("maker, why", [
+    ("complex_plot", "flagged 'complex'"),
+    ("two_plots", "several plots|plot headers"),
+    ("cut_short", "cut short"),
+])
+def test_bad_raw_files_fail(tmp_path, maker, why):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(getattr(raw_cases, maker)({"time": [0, 1, 2], "v(vcas)": [1.7, 1.8, 1.9]}))
+    with pytest.raises(measure.BiasError, match=why):
+        measure.read_raw(path)
+
+
+def test_missing_and_garbled_raw_files_fail(tmp_path):
+    with pytest.raises(measure.BiasError, match="no raw file"):
+        measure.read_raw(tmp_path / "absent.raw")
+    path = tmp_path / "garbled.raw"
+    path.write_bytes(b"Title: x\nFlags: real\nnothing else\x00\x01")
+    with pytest.raises(measure.BiasError):
+        measure.read_raw(path)
+    path.write_bytes(raw_cases.real({"time": [0, 1], "v(vcas)": [1.8, np.nan]}))
+    with pytest.raises(measure.BiasError, match="not finite"):
+        measure.read_raw(path)
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 0.9), (0.9, 0.4)])
+def test_worst_terminal_voltage_in_both_orders(first, second):
+    _, devices = measure.bias_devices((CASES / "swapped.spice").read_text())
+    # the two fingers of the top device share one key although the second is drawn swapped
+    keys = {device.key for device in devices}
+    assert len(keys) == 2
+    fingers = [device for device in devices if device.model == "sg13_hv_nmos"]
+    levels = {fingers[0].nodes["d"]: 1.8, fingers[1].nodes["s"]: 1.8,
+              fingers[0].nodes["s"]: 1.8 - first, fingers[1].nodes["d"]: 1.8 - second,
+              "X1": 2.1, "X2__2": 1.8 - first, "X2__4": 1.8 - second, "X2": 1.0, "VSS": 0.0}
+    worst = measure.terminal_worst(devices, lambda node: levels[node])
+    top = worst["sg13_hv_nmos g=X1 b=X2 ds=VCAS/X2"]
+    assert top["vds"] == pytest.approx(0.9)
+    assert top["bulk"] == pytest.approx(0.9)
+    assert top["gate"] == pytest.approx(max(2.1 - (1.8 - 0.9), 0.3))
+
+
+def test_over_limit_just_past_each_limit():
+    entry = {"model": "sg13_hv_nmos", "gate": 3.0, "vds": 3.0, "bulk": 1.6}
+    assert measure.over_limit({"a": entry}) == []
+    for kind, limit in (("gate", 3.0), ("vds", 3.0), ("bulk", 1.6)):
+        found = measure.over_limit({"a": dict(entry, **{kind: limit + 0.01})})
+        assert [(item[1], item[3]) for item in found] == [(kind, limit)]
+    lv = {"model": "sg13_lv_nmos", "gate": 1.6, "vds": 1.6, "bulk": 1.61}
+    assert [item[1] for item in measure.over_limit({"b": lv})] == ["bulk"]
+
+
+def test_netlist_without_mos_fails():
+    with pytest.raises(measure.BiasError, match="no MOS"):
+        measure.bias_devices((CASES / "no_mos.spice").read_text())
+
+
+@pytest.mark.parametrize("low, high", [(1.79, 1.83), (1.83, 1.79)])
+def test_dc_report_picks_the_worst_in_both_orders(low, high):
+    entry = {"model": "sg13_hv_nmos", "gate": 0.7, "vds": 0.5, "bulk": 0.5}
+    results = {("tt", 2.97): (low, 25e-6, {"k": dict(entry)}),
+               ("tt", 3.63): (high, 45e-6, {"k": dict(entry, vds=0.6)})}
+    _, summary, over = measure.dc_report(results, 1.8)
+    figures = dict(summary)
+    assert figures["vcas_error_v"] == pytest.approx(0.03)
+    assert figures["ibias_min_ua"] == pytest.approx(25) and figures["ibias_max_ua"] == pytest.approx(45)
+    assert figures["vds_v k"] == pytest.approx(0.6)
+    assert over == []
+
+
+def test_ripple_figures_against_a_literal_wave():
+    time = np.linspace(0, measure.CYCLES * measure.PERIOD, measure.CYCLES * 64 + 1)
+    # 20 mV peak at twice the carrier on 1.81 V, after a 0.2 V start-up step in the first 10 cycles
+    vcas = 1.81 + 0.02 * np.sin(4 * np.pi * measure.F0 * time) + 0.2 * (time < 10 * measure.PERIOD)
+    peak, excursion = measure.ripple_figures({"time": time, "v(vcas)": vcas}, 1.8)
+    assert peak == pytest.approx(0.04, abs=1e-3)
+    assert excursion == pytest.approx(0.03, abs=1e-3)
+
+
+def test_short_or_missing_transient_fails():
+    time = np.linspace(0, 50 * measure.PERIOD, 50 * 64)
+    with pytest.raises(measure.BiasError, match="stopped"):
+        measure.ripple_figures({"time": time, "v(vcas)": np.full_like(time, 1.8)}, 1.8)
+    with pytest.raises(measure.BiasError, match="saved no v\\(vcas\\)"):
+        measure.ripple_figures({"time": time}, 1.8)
+
+
+def test_deck_without_corner_lines_fails():
+    with pytest.raises(measure.BiasError, match="no cornerCAP.lib"):
+        measure.corner_deck("title\n.lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib mos_tt\n"
+                            ".lib cornerRES.lib res_typ\n.temp 27\n", "ss_hot")
+
+
+def test_corner_deck_puts_in_the_corner():
+    deck = (measure.BENCHES / "bias_dc.sp").read_text()
+    text = measure.corner_deck(deck, "ff_cold", vddh=3.63, vddd=1.32)
+    assert ".lib cornerMOShv.lib mos_ff" in text and ".lib cornerRES.lib res_bcs" in text
+    assert ".lib cornerCAP.lib cap_bcs" in text and ".temp -40" in text
+    assert ".param vddh=3.63 vddd=1.32" in text
