@@ -139,7 +139,6 @@ def evaluate(stacks, peakings, folder, drawn=False):
     """Simulate every stack at every corner and VDDH point in one deck per corner."""
 
     def one(corner):
-        vectors = None
         text = deck(stacks, peakings, corner, drawn)
         run = Path(folder) / corner
         ngspice(run, text)

@@ -1,8 +1,8 @@
 import klayout.db as db
 
 from .kit import TEXT_DATATYPE, layer, pcell
-from .mos import DEVICES, MosArray
-from .primitive import Device, Primitive, box, rect, units
+from .mos import MosArray
+from .primitive import Device, Primitive, box, rect
 from .quantities import Param, ParamError
 from .rings import GuardRing, isolated_nest
 from .strap import ViaStack, _snap
