@@ -24,7 +24,8 @@ VALID = dict(target="1.8 V", resistor_width="1 um", resistor_length="17.11 um", 
              peaking_width="1 um", peaking_length="10.43 um", peaking_bends=1,
              upper_model="sg13_hv_nmos", upper_width="100 um", upper_length="2 um", upper_fingers=10,
              lower_model="sg13_hv_nmos", lower_width="100 um", lower_length="0.45 um", lower_fingers=10,
-             cap_width="1.14 um", cap_length="1.14 um", cap_count=1)
+             cap_width="1.14 um", cap_length="1.14 um", cap_count=1,
+             gate_model="sg13_hv_nmos", gate_length="2 um", gate_finger="20 um", gate_fingers=4, gate_rows=1)
 
 
 @pytest.fixture(scope="module")
@@ -59,6 +60,7 @@ def test_valid_values_build():
 @pytest.mark.parametrize("name, value, why", [
     ("resistor_bends", 8, None),
     ("upper_model", "sg13_lv_pmos", "one of"),
+    ("gate_model", "sg13_lv_nmos", "one of"),
     ("wells", "shared", "one of"),
     ("target", "1.8 A", "wrong dimension"),
     ("cap_width", None, "required"),
@@ -96,7 +98,9 @@ def test_spice_names_kit_devices(cell):
     assert re.search(r"^XR1 VDDH X1 VSS rppd w=1u l=[\d.]+u b=\d+ ps=0.18u$", text, re.MULTILINE)
     assert re.search(r"^XR2 X1 VCAS VSS rppd ", text, re.MULTILINE)
     assert re.search(r"^XM1 VCAS X1 X2 X2 sg13_hv_nmos ", text, re.MULTILINE)
-    assert len(re.findall(r"^XC\d+ VCAS VSS cap_cmim w=73u l=73u$", text, re.MULTILINE)) == 5
+    assert len(re.findall(r"^XC\d+ VCAS VSS cap_cmim w=33.78u l=115.52u$", text, re.MULTILINE)) == 3
+    # the gate capacitor finger by finger: 3 rows of 44
+    assert len(re.findall(r"^XMC\d+ VSS VCAS VSS VSS sg13_hv_nmos w=20u l=2u ng=1$", text, re.MULTILINE)) == 132
     assert not re.search(r"\bm\s*=", text)
 
 
@@ -122,16 +126,61 @@ def test_rppd_value_against_the_kit_pcell():
     assert bias_design.rppd_resistance(1.0, 17.11, 8, 0.18) == pytest.approx(kit_value, rel=0.005)
 
 
-def test_capacitance_against_mim_density(cell):
-    assert cell.capacitance_pf() == pytest.approx(5 * 73 * 73 * 1.5e-3, rel=0.01)
+def drawn_gate_area(cell):
+    layout = cell.layout()
+    return ((region(layout, "GatPoly") & region(layout, "Activ")).merged().area() * 1e-6)
+
+
+def test_capacitance_against_the_drawn_areas(cell):
+    # 4.35 fF/um2 of sg13_hv_nmos gate at 1.8 V and 1.5 fF/um2 of MIM; the stack's own gates are
+    # 2 x 100 um x 2 um and 100 um x 0.45 um
+    gate = drawn_gate_area(cell) - (2 * 100 * 2 + 100 * 0.45)
+    mim = region(cell.layout(), "MIM").merged().area() * 1e-6
+    assert gate == pytest.approx(3 * 44 * 20 * 2, rel=0.01)
+    assert cell.capacitance_pf() == pytest.approx((4.35 * gate + 1.5 * mim) * 1e-3, rel=0.03)
+
+
+def test_gate_capacitor_lies_under_the_mim(cell):
+    layout = cell.layout()
+    gates = (region(layout, "GatPoly") & region(layout, "Activ")).merged()
+    # the MIM row reaches over part of the stack too, so only the stack's 445 um2 may be left bare
+    bare = gates - region(layout, "MIM")
+    assert bare.area() * 1e-6 <= 2 * 100 * 2 + 100 * 0.45 + 1e-6
+
+
+def test_mim_beyond_its_frame_is_refused():
+    values = dict(VALID, gate_rows=1, gate_fingers=10)
+    frame = CascodeBias(**values).plan()["mim"]
+    width = f"{int(frame.width() * 100) / 100:.2f} um"
+    CascodeBias(**dict(values, cap_width=width, cap_length="20 um")).layout()
+    wider = f"{int(frame.width() * 100) / 100 + 0.02:.2f} um"
+    with pytest.raises(ParamError, match="frame"):
+        CascodeBias(**dict(values, cap_width=wider, cap_length="20 um")).layout()
+
+
+@pytest.mark.parametrize("width, count", [(75.0, 1), (75.01, 2), (152.0, 2), (152.02, 3)])
+def test_mim_tiling_just_past_the_area_limit(width, count):
+    # a 75 um tall frame: one MIM up to 75 um wide, two up to 2 x 75 + 2 um with the gap
+    frame = type("Frame", (), {"width": lambda self: width, "height": lambda self: 75.0})()
+    found, each, length = bias_design.mim_tiling(frame, 2.0, 5625.0)
+    assert found == count
+    assert each * length <= 5625.0 and length == 75.0
+
+
+def test_decoupling_of_a_garbled_result_file_fails(tmp_path):
+    path = tmp_path / "bias_stack.toml"
+    path.write_text("target_v = 1.8\n[decap\n")
+    assert bias_design.main(["--decap-only", "--out", str(path), "--runs", str(tmp_path / "runs")]) == 1
+    path.write_text("target_v = 1.8\n")
+    assert bias_design.main(["--decap-only", "--out", str(path), "--runs", str(tmp_path / "runs")]) == 1
 
 
 # LAYOUT
 
 def test_drawn_mim_area(cell):
     mim = region(cell.layout(), "MIM").merged()
-    assert mim.count() == 5
-    assert mim.area() * 1e-6 == pytest.approx(5 * 73 * 73)
+    assert mim.count() == 3
+    assert mim.area() * 1e-6 == pytest.approx(3 * 33.78 * 115.52)
 
 
 def test_drawn_resistor_squares(cell):
@@ -146,7 +195,7 @@ def test_drawn_resistor_squares(cell):
 def test_every_stack_node_is_labelled_on_metal(cell):
     layout = cell.layout().layout()
     found = set()
-    for name in ("Metal4", "TopMetal2"):
+    for name in ("Metal4", "Metal5", "TopMetal2"):
         for datatype in (2, 25):
             index = layout.find_layer(LAYERS[name][0], datatype)
             if index is not None:

@@ -248,37 +248,93 @@ def search(folder=RUNS, verbose=True):
 
 # The start of the drive and of VPA puts about 1.3 pC on the cascode gates, which the stack removes through some
 # kohm, so the decoupling is sized on the last 20 cycles of the ripple bench and not on the 1.84 GHz ripple alone.
-CAP_SIDE = 73.0          # um, square MIM of 8 pF, under the MIM.g area limit
-CAP_COUNTS = (3, 4, 5, 6)
+# A 2 um gate keeps the channel time constant near 11 ps at ss_hot, so the gate capacitor follows the 2 f0 ripple.
+GATE_MODEL = "sg13_hv_nmos"
+GATE_LENGTH = 2.0                 # um
+GATE_FINGERS_WIDTH = (10.0, 15.0, 20.0)  # um
+GATE_ROWS = (1, 2, 3, 4, 5)
 EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted wiring
 
 
+@dataclass
+class Decap:
+    rows: int
+    finger: float
+    fingers: int
+    mim_count: int
+    mim_width: float
+    mim_length: float
+    area: float          # um2 of the whole cell
+    capacitance: float   # pF
+
+    def section(self):
+        return {"mim_w_um": self.mim_width, "mim_l_um": self.mim_length, "mim_count": self.mim_count,
+                "gate_model": GATE_MODEL, "gate_l_um": GATE_LENGTH, "gate_finger_um": self.finger,
+                "gate_fingers": self.fingers, "gate_rows": self.rows}
+
+
+def mim_tiling(frame, gap, area_max):
+    """Fewest MIM columns over the frame that keep each MIM under the area limit."""
+    length = math.floor(frame.height() * 100 + 1e-6) / 100
+    for count in range(1, 9):
+        width = math.floor((frame.width() - (count - 1) * gap) / count * 100 + 1e-6) / 100
+        if width * length <= area_max:
+            return count, width, length
+    raise BiasError(f"no MIM tiling of {frame.width():.1f} by {frame.height():.1f} um")
+
+
+def decap_candidates(design):
+    """Every row count and finger width of the grid, with the fingers that fit and its MIM tiling."""
+    from pa_core.cells import bias_values
+    from sg13prims.bias import MIM_AREA_MAX, MIM_GAP, CascodeBias
+
+    found = []
+    for rows, finger in itertools.product(GATE_ROWS, GATE_FINGERS_WIDTH):
+        probe = Decap(rows, finger, 1, 1, 10.0, 10.0, 0.0, 0.0)
+        values = dict(design, decap=probe.section())
+        fit = CascodeBias(name="pa_bias", **bias_values(values)).plan()["fit"]
+        probe.fingers = fit
+        frame = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section()))).plan()["mim"]
+        probe.mim_count, probe.mim_width, probe.mim_length = mim_tiling(frame, MIM_GAP, MIM_AREA_MAX)
+        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section())))
+        bounds = bias.layout().dbbox()
+        probe.area = bounds.width() * bounds.height()
+        probe.capacitance = bias.capacitance_pf()
+        found.append(probe)
+    return sorted(found, key=lambda item: (item.area, -item.capacitance))
+
+
 def size_decap(text, folder=RUNS):
-    """Fewest MIM units whose worst VCAS excursion in the ripple bench stays within the budget."""
+    """Smallest cell of the grid whose worst VCAS excursion in the ripple bench stays within the budget."""
     import tomllib
 
     from .cells import bias_values, pa_switch
     from .measure.bias import ripple
     from sg13prims.bias import CascodeBias
 
-    design = tomllib.loads(text + f"\n[decap]\nw_um = {CAP_SIDE}\nl_um = {CAP_SIDE}\ncount = 1\n")
-    target = f"{design['target_v']} V"
+    design = tomllib.loads(text)
     switch = Path(folder) / "pa_switch.spice"
     switch.parent.mkdir(parents=True, exist_ok=True)
     switch.write_text(pa_switch().spice())
-    found = []
-    for count in CAP_COUNTS:
-        bias = CascodeBias(name="pa_bias", **bias_values(design, target, cap_count=count))
-        netlist = Path(folder) / f"pa_bias_{count}.spice"
+    tried = []
+    for decap in decap_candidates(design):
+        # a candidate with less capacitance than one that already failed cannot pass
+        if any(decap.capacitance <= capacitance for capacitance, _ in tried):
+            continue
+        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section())))
+        label = f"{decap.rows}x{decap.fingers}x{decap.finger:g}"
+        netlist = Path(folder) / f"pa_bias_{label}.spice"
         netlist.write_text(bias.spice())
-        results = ripple(Path(folder) / f"ripple_{count}", netlist, switch, design["target_v"])
+        results = ripple(Path(folder) / f"ripple_{label}", netlist, switch, design["target_v"])
         worst = max(excursion for _, excursion in results.values())
         ripple_pp = max(peak for peak, _ in results.values())
-        found.append((count, worst, ripple_pp))
-        print(f"decap {count} x {CAP_SIDE:g} um: worst excursion {worst * 1e3:.1f} mV, ripple {ripple_pp * 1e3:.1f} mV")
+        print(f"decap {decap.rows} rows of {decap.fingers} x {decap.finger:g} um, {decap.mim_count} MIM of "
+              f"{decap.mim_width:g} x {decap.mim_length:g} um: {decap.capacitance:.1f} pF, {decap.area:.0f} um2, "
+              f"worst excursion {worst * 1e3:.1f} mV, ripple {ripple_pp * 1e3:.1f} mV")
         if worst <= EXCURSION_BUDGET:
-            return count, worst, ripple_pp
-    raise BiasError(f"{CAP_COUNTS[-1]} MIM units leave {found[-1][1] * 1e3:.1f} mV of excursion")
+            return decap, worst, ripple_pp
+        tried.append((decap.capacitance, worst))
+    raise BiasError(f"no decoupling of the grid keeps the excursion within {EXCURSION_BUDGET * 1e3:.0f} mV")
 
 
 # RESULT FILE
@@ -299,11 +355,39 @@ def result_text(error, stack, peaking, outcome, target=TARGET):
     return "\n".join(lines).rstrip() + "\n"
 
 
+def decap_text(decap, excursion, ripple_pp):
+    lines = ["", "[decap]"]
+    for key, value in decap.section().items():
+        lines.append(f"{key} = \"{value}\"" if isinstance(value, str) else f"{key} = {value:g}")
+    lines += [f"capacitance_pf = {decap.capacitance:.2f}", f"area_um2 = {decap.area:.0f}",
+              f"excursion_v = {excursion:.4f}", f"ripple_pp_v = {ripple_pp:.4f}"]
+    return "\n".join(lines) + "\n"
+
+
+def decap_only(path, runs):
+    """Size the decoupling again for the stack already in the result file."""
+    text = path.read_text()
+    if "\n[decap]" in text:
+        text = text[:text.index("\n[decap]")].rstrip() + "\n"
+    try:
+        decap, excursion, ripple_pp = size_decap(text, runs / "decap")
+    except (BiasError, KeyError, ValueError) as error:
+        print(f"bias_design: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    path.write_text(text + decap_text(decap, excursion, ripple_pp))
+    print(f"bias_design: {decap.capacitance:.1f} pF of decoupling in {decap.area:.0f} um2, written to {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pa_core.bias_design")
     parser.add_argument("--out", type=Path, default=RESULT)
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--decap-only", action="store_true",
+                        help="keep the stack of the --out file and size only its decoupling")
     args = parser.parse_args(argv)
+    if args.decap_only:
+        return decap_only(args.out, args.runs)
     try:
         results = search(args.runs)
     except BiasError as error:
@@ -316,15 +400,14 @@ def main(argv=None):
         return 1
     text = result_text(error, stack, peaking, outcome)
     try:
-        count, excursion, ripple_pp = size_decap(text, args.runs / "decap")
+        decap, excursion, ripple_pp = size_decap(text, args.runs / "decap")
     except BiasError as error:
         print(f"bias_design: {error}", file=sys.stderr)
         return 1
-    text += (f"\n[decap]\nw_um = {CAP_SIDE:g}\nl_um = {CAP_SIDE:g}\ncount = {count}\n"
-             f"excursion_v = {excursion:.4f}\nripple_pp_v = {ripple_pp:.4f}\n")
+    text += decap_text(decap, excursion, ripple_pp)
     args.out.write_text(text)
     print(f"bias_design: {stack.label()} Rp={peaking:.0f}, worst error {error * 1e3:.1f} mV, "
-          f"{count} MIM units, written to {args.out}")
+          f"{decap.capacitance:.1f} pF of decoupling, written to {args.out}")
     return 0
 
 

@@ -18,7 +18,7 @@ def pa_switch():
                       current=SIDE_CURRENT)
 
 
-def bias_values(design, target=BIAS_TARGET, cap_count=None):
+def bias_values(design, target=BIAS_TARGET, **overrides):
     """CascodeBias parameters from the result of pa_core.bias_design."""
     if abs(float(target.split()[0]) - design["target_v"]) > 1e-9:
         raise ValueError(f"{BIAS_STACK.name} was sized for {design['target_v']} V, not {target}; "
@@ -35,14 +35,17 @@ def bias_values(design, target=BIAS_TARGET, cap_count=None):
         values.update({f"{prefix}_width": f"{part['w_um']} um", f"{prefix}_length": f"{part['l_um']} um",
                        f"{prefix}_bends": part["b"], f"{prefix}_space": f"{part['ps_um']} um"})
     decap = design["decap"]
-    values.update(cap_width=f"{decap['w_um']} um", cap_length=f"{decap['l_um']} um",
-                  cap_count=decap["count"] if cap_count is None else cap_count)
+    values.update(cap_width=f"{decap['mim_w_um']} um", cap_length=f"{decap['mim_l_um']} um",
+                  cap_count=decap["mim_count"], gate_model=decap["gate_model"],
+                  gate_length=f"{decap['gate_l_um']} um", gate_finger=f"{decap['gate_finger_um']} um",
+                  gate_fingers=decap["gate_fingers"], gate_rows=decap["gate_rows"])
+    values.update(overrides)
     return values
 
 
-def pa_bias(cap_count=None):
+def pa_bias(**overrides):
     design = tomllib.loads(BIAS_STACK.read_text())
-    return CascodeBias(name="pa_bias", **bias_values(design, cap_count=cap_count))
+    return CascodeBias(name="pa_bias", **bias_values(design, **overrides))
 
 
 CELLS = {"pa_switch": pa_switch, "pa_bias": pa_bias}

@@ -1,10 +1,12 @@
+import math
+
 import klayout.db as db
 
-from .kit import TEXT_DATATYPE, layer, pcell
+from .kit import TEXT_DATATYPE, layer, new_layout, pcell
 from .mos import MosArray
 from .primitive import Device, Primitive, box, rect
 from .quantities import Param, ParamError
-from .rings import GuardRing, isolated_nest
+from .rings import GuardRing, contact_row, isolated_nest
 from .strap import ViaStack, _snap
 
 RPPD_SOURCE = "SG13G2 Process Specification, section 2.8 Rppd; rppd PCell bounds of the kit (w, l, b, ps)"
@@ -16,10 +18,26 @@ MIM_DENSITY = 1.5      # fF/um2, cmim_caspec of the kit
 MIM_PERIMETER = 0.04   # fF/um, CJSW of cmim_core
 MIM_PLATE = 0.6        # Metal5 plate beyond the MIM edge, Mim_c
 MIM_GAP = 2.0          # MIM to MIM, so that the TopMetal1 plates keep TM1.b
+GATE_SOURCE = "SOA parameters of the kit's PSP models (VGS_MAX 1.6 V for sg13_lv_nmos); MosArray finger bounds"
+GATE_DENSITY = 4.35    # fF/um2 of sg13_hv_nmos gate area at VGS = 1.8 V, AC run at tt
 TRACK = 1.0            # Metal4 routing track width
 TRACK_PITCH = 2.2
 EXIT = 0.8             # Metal3 exit width
 NEST_GAP = 2.0         # between the substrate rings of two nests, for NBL.c between rings on two supplies
+
+# GATE CAPACITOR, in the coordinates of a row's MosArray
+ROW_GAP = 2.35          # finger top to the next row: ptap stripe, then the gate bus
+STRIPE = (0.85, 1.15)   # ptap stripe above the fingers, TGO.b from the row's ThickGateOx
+BUS = (-1.85, -0.25)    # Metal2 to Metal4 gate bus under the fingers
+FIRST_ROW = 1.3         # opening bottom to the first row
+LAST_ROW = 0.82         # last finger top to the opening top
+EDGE = 1.2              # Activ to the opening sides, so the Via4 on the outer lines keep M5.f from the walls
+WALL = 2.4              # VCAS via wall from Metal4 to TopMetal2, over the ring band of the gate nest
+WALL_SPACE = 0.65       # Metal5 plate to a wall, M5.f
+WALL_TO_MIM = 1.75      # wall edge to MIM: TM1.b to a cmim top plate, which can reach 0.04 um past its MIM
+BAND = 20.0             # TopMetal2 band height, under the 30 um of Slt.c
+BAND_GAP = 2.5
+CHANNEL_GAP = 1.0       # VCAS track to the gate nest
 
 
 class CascodeBias(Primitive):
@@ -55,6 +73,13 @@ class CascodeBias(Primitive):
     cap_length = Param("um", min=1.14, max=1000, grid=0.01, source=MIM_SOURCE)
     cap_count = Param(None, min=1, max=8, source=MIM_SOURCE)
 
+    # thick-oxide gate capacitor under the MIM, gate on VCAS
+    gate_model = Param(None, choices={"sg13_hv_nmos"}, default="sg13_hv_nmos", source=GATE_SOURCE)
+    gate_length = Param("um", min=0.45, max=10, grid=0.01, source="SG13G2 Layout Rules, section 5.8 GatPoly; nmosHV PCell")
+    gate_finger = Param("um", min=0.3, max=20, grid=0.01, source=GATE_SOURCE)
+    gate_fingers = Param(None, min=1, max=200, source=GATE_SOURCE)
+    gate_rows = Param(None, min=1, max=8)
+
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
         for prefix in ("resistor", "peaking"):
@@ -74,6 +99,8 @@ class CascodeBias(Primitive):
                                  "on the 10 nm grid")
             self.arrays.append(MosArray(name=f"{self.name}_m{index + 1}", model=model, finger_width=f"{finger} um",
                                         length=f"{length} um", fingers=fingers))
+        self.gate = MosArray(name=f"{self.name}_cg", model=self.gate_model, finger_width=self._values["gate_finger"],
+                             length=self._values["gate_length"], fingers=self.gate_fingers, line_top="Metal4")
 
     # STACK
 
@@ -94,9 +121,16 @@ class CascodeBias(Primitive):
             nets.append((below[index - 1], below[index - 1], below[index], below[index]))
         return nets
 
-    def capacitance_pf(self):
+    def gate_area(self):
+        """Drawn gate area of the gate capacitor in um2."""
+        return self.gate_rows * self.gate_fingers * self.um("gate_finger") * self.um("gate_length")
+
+    def mim_pf(self):
         width, length = self.um("cap_width"), self.um("cap_length")
         return self.cap_count * (MIM_DENSITY * width * length + MIM_PERIMETER * 2 * (width + length)) * 1e-3
+
+    def capacitance_pf(self):
+        return self.mim_pf() + GATE_DENSITY * self.gate_area() * 1e-3
 
     def rppd(self, prefix):
         return {"w": f"{self.um(prefix + '_width'):g}u", "l": f"{self.um(prefix + '_length'):g}u",
@@ -113,12 +147,37 @@ class CascodeBias(Primitive):
         size = {"w": f"{self.um('cap_width'):g}u", "l": f"{self.um('cap_length'):g}u"}
         for index in range(self.cap_count):
             found.append(Device(f"C{index + 1}", "cap_cmim", {"PLUS": "VCAS", "MINUS": "VSS"}, dict(size)))
+        # The kit's PSP model puts a fixed RGO of 35 ohm in every instance's gate, so the gate capacitor is listed
+        # finger by finger, as the extracted netlist has it; one instance per row would hide it behind 35 ohm.
+        finger = {"w": f"{self.um('gate_finger'):g}u", "l": f"{self.um('gate_length'):g}u", "ng": 1}
+        for index in range(self.gate_rows * self.gate_fingers):
+            found.append(Device(f"MC{index + 1}", self.gate_model, {"d": "VSS", "g": "VCAS", "s": "VSS", "b": "VSS"},
+                                dict(finger)))
         return found
 
     # LAYOUT
 
     def draw(self, layout, cell):
-        self.exits = []   # (net, x1, x2, y bottom) of each Metal3 exit
+        self.exits = []   # (net, x1, x2, y1, y2) of each Metal3 exit stack
+        frame = self.frame(*self.draw_stack(layout, cell))
+        self.draw_gate_cap(layout, cell, frame)
+        self.draw_channel(cell, frame)
+        self.draw_plates(layout, cell, frame)
+
+        # move the cell to the origin for LEF
+        shift = db.Trans(-cell.bbox().left, -cell.bbox().bottom)
+        cell.transform(shift)
+        for pin in self.pins:
+            pin.box = pin.box.transformed(shift)
+
+    def plan(self):
+        """The frame of the decoupling for these stack values, from a scratch layout of the stack alone."""
+        layout = new_layout()
+        self.exits = []
+        return self.frame(*self.draw_stack(layout, layout.create_cell(f"{self.name}_plan")))
+
+    def draw_stack(self, layout, cell):
+        """Nests and resistors in a row inside one substrate ring; returns the ring's outer and tap boxes."""
         x = 0.0
         nests = []
         for index, (array, nets) in enumerate(zip(self.arrays, self.device_nets())):
@@ -134,19 +193,36 @@ class CascodeBias(Primitive):
         cell.insert(db.DCellInstArray(outer.layout(layout).cell_index(), db.DTrans(origin)))
         tap = outer.tap_outer.moved(origin)
         self.ring_exit(cell, "VSS", tap.left + 0.5, tap.top - 0.3, 0.3)
-        self.draw_channel(layout, cell, tap.top + 2.0, tap.left, tap.right)
+        return outer.outer.moved(origin), tap
 
-        # move the cell to the origin for LEF
-        shift = db.Trans(-cell.bbox().left, -cell.bbox().bottom)
-        cell.transform(shift)
-        for pin in self.pins:
-            pin.box = pin.box.transformed(shift)
+    def frame(self, stack, tap):
+        """Tracks, gate nest and MIM area above the stack row."""
+        order = ["VSS", "VDDD", "VDDH"] + self.nodes() + ["VCAS"]
+        bottom = _snap(tap.top + 2.0)
+        tracks = {net: _snap(bottom + index * TRACK_PITCH) for index, net in enumerate(order)}
+        pitch = self.gate.pitch
+        fit = int((stack.width() - 2 * 2.4 - 2 * EDGE - 0.3) // pitch)
+        active = self.gate.active_width()
+        finger = self.um("gate_finger")
+        opening_width = _snap(max(stack.width() - 2 * 2.4, active + 2 * EDGE))
+        opening_height = _snap(FIRST_ROW + (self.gate_rows - 1) * (finger + ROW_GAP) + finger + LAST_ROW)
+        nest = isolated_nest(f"{opening_width} um", f"{opening_height} um", well_net="VSS", name=f"{self.name}_cn")
+        origin = db.DVector(_snap(stack.left - nest.outer.left),
+                            _snap(tracks["VCAS"] + TRACK + CHANNEL_GAP - nest.outer.bottom))
+        outline = nest.outer.moved(origin)
+        start = _snap(stack.left - 1.5)
+        right = max(stack.right, outline.right)
+        mim = db.DBox(outline.left + WALL + WALL_TO_MIM, stack.bottom + MIM_PLATE,
+                      outline.right - WALL - WALL_TO_MIM, outline.top - MIM_PLATE)
+        return dict(tracks=tracks, order=order, nest=nest, origin=origin, outline=outline, fit=fit,
+                    opening=(opening_width, opening_height), start=start, right=right, stack=stack, tap=tap,
+                    mim=mim)
 
     def ring_exit(self, cell, net, x, y, height):
         """Metal1 of a ring up to a Metal3 exit at (x, y), the bottom of a ring side `height` tall."""
         ViaStack(bottom="Metal1", top="Metal3", width=f"{EXIT} um", height=f"{_snap(height)} um").draw_at(
             cell, _snap(x), _snap(y))
-        self.exits.append((net, _snap(x), _snap(x + EXIT), _snap(y)))
+        self.exits.append((net, _snap(x), _snap(x + EXIT), _snap(y), _snap(y + height)))
 
     def draw_nest(self, layout, cell, index, array, nets, left):
         """One device in its own isolated p-well tied to its source; returns the nest's outer box."""
@@ -197,15 +273,16 @@ class CascodeBias(Primitive):
             r("Metal2", max(drains) - m2, drain_bar[0], gate_x[1], drain_bar[1])
         else:
             stack("Metal1", "Metal3", gate_x[0], y1, gate_x[1], y2)
-            self.exits.append((gate, _snap(gate_x[0] + dx), _snap(gate_x[1] + dx), _snap(y1 + dy)))
+            self.exits.append((gate, _snap(gate_x[0] + dx), _snap(gate_x[1] + dx), _snap(y1 + dy), _snap(y2 + dy)))
 
         # exits on Metal3
         middle = (min(drains) + max(drains)) / 2
         stack("Metal2", "Metal3", middle - EXIT / 2, drain_bar[0], middle + EXIT / 2, drain_bar[1])
         self.exits.append((drain, _snap(middle - EXIT / 2 + dx), _snap(middle + EXIT / 2 + dx),
-                           _snap(drain_bar[0] + dy)))
+                           _snap(drain_bar[0] + dy), _snap(drain_bar[1] + dy)))
         stack("Metal2", "Metal3", -1.0, source_bar[0], -1.0 + EXIT, source_bar[1])
-        self.exits.append((source, _snap(-1.0 + dx), _snap(-1.0 + EXIT + dx), _snap(source_bar[0] + dy)))
+        self.exits.append((source, _snap(-1.0 + dx), _snap(-1.0 + EXIT + dx), _snap(source_bar[0] + dy),
+                           _snap(source_bar[1] + dy)))
 
         # ring exits: substrate at the left end, isolation at the right end of the top sides
         substrate, sub_offset = nest.rings[0]
@@ -246,58 +323,133 @@ class CascodeBias(Primitive):
             for head, net in zip(found, (first, second)):
                 ViaStack(bottom="Metal1", top="Metal3", width=f"{_snap(head.width())} um",
                          height=f"{_snap(head.height())} um").draw_at(cell, _snap(head.left), _snap(head.bottom))
-                self.exits.append((net, _snap(head.left), _snap(head.right), _snap(head.bottom)))
+                self.exits.append((net, _snap(head.left), _snap(head.right), _snap(head.bottom), _snap(head.top)))
         tap = ring.tap_outer.moved(origin)
         self.ring_exit(cell, "VSS", tap.left + 0.5, tap.top - 0.3, 0.3)
         return ring.outer.moved(origin)
 
-    def draw_channel(self, layout, cell, bottom, left, right):
-        """Metal4 tracks above the rings, the Metal3 exits up to them, and the decoupling over it all."""
-        order = ["VSS", "VDDD", "VDDH"] + self.nodes() + ["VCAS"]
-        tracks = {net: _snap(bottom + index * TRACK_PITCH) for index, net in enumerate(order)}
-        start = _snap(left - 12.0)
+    def draw_gate_cap(self, layout, cell, frame):
+        """Rows of the gate capacitor in one isolated p-well at VSS, with ptap stripes between the rows."""
+        nest, origin, outline = frame["nest"], frame["origin"], frame["outline"]
+        width, height = frame["opening"]
+        for ring, offset in nest.rings:
+            cell.insert(db.DCellInstArray(ring.layout(layout).cell_index(), db.DTrans(origin + offset)))
+        gate = self.gate.layout(layout)
+        finger = self.um("gate_finger")
+        left = _snap(origin.x + (width - self.gate.active_width()) / 2)
+        lines = [self.gate.line_x(index) for index in range(self.gate.line_count())]
+        upper = self.gate.line_widths()["Metal4"]
+        x1, y1, x2, y2 = self.gate.gate_bar_box()
+        for row in range(self.gate_rows):
+            y = _snap(origin.y + FIRST_ROW + row * (finger + ROW_GAP))
+            cell.insert(db.DCellInstArray(gate.cell_index(), db.DTrans(db.DVector(left, y))))
+
+            # every line up to the Metal5 plate, and on Metal1 up to the stripe or ring above
+            for x in lines:
+                ViaStack(bottom="Metal4", top="Metal5", width=f"{upper} um", height=f"{finger} um").draw_at(
+                    cell, _snap(left + x - upper / 2), y)
+                rect(cell, "Metal1", _snap(left + x - 0.105), y + finger, _snap(left + x + 0.105),
+                     _snap(y + finger + STRIPE[0] + 0.1))
+
+            # gate bar up to the bus, and the bus from wall to wall
+            ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(x2 - x1)} um", height=f"{_snap(y2 - y1)} um").draw_at(
+                cell, _snap(left + x1), _snap(y + y1))
+            ViaStack(bottom="Metal2", top="Metal4", width=f"{_snap(outline.width())} um",
+                     height=f"{_snap(BUS[1] - BUS[0])} um").draw_at(cell, outline.left, _snap(y + BUS[0]))
+
+            if row < self.gate_rows - 1:
+                self.draw_stripe(cell, origin.x - 0.03, origin.x + width + 0.03, _snap(y + finger + STRIPE[0]))
+
+        # substrate ring to the plate along its top side, between the walls
+        substrate, offset = nest.rings[0]
+        top = substrate.tap_outer.moved(origin + offset)
+        span = _snap(outline.width() - 2 * (WALL + 1.0))
+        ViaStack(bottom="Metal1", top="Metal5", width=f"{span} um", height="0.3 um").draw_at(
+            cell, _snap(outline.left + WALL + 1.0), _snap(top.top - 0.3))
+
+        # isolation ring down to the VDDD track at the left end, clear of the exits of the stack
+        isolation, offset = nest.rings[1]
+        ring = isolation.tap_outer.moved(origin + offset)
+        self.ring_exit(cell, "VDDD", ring.left + 0.5, ring.bottom, isolation.um("ring_width") - 0.48)
+
+    def draw_stripe(self, cell, x1, x2, y):
+        """A ptap stripe across the p-well, which keeps every finger within LU.b of a tie."""
+        rect(cell, "Activ", x1, y, x2, _snap(y + 0.3))
+        rect(cell, "Metal1", x1, y, x2, _snap(y + 0.3))
+        rect(cell, "pSD", _snap(x1 - 0.03), _snap(y - 0.03), _snap(x2 + 0.03), _snap(y + 0.33))
+        for x in contact_row(_snap(x1 + 0.25), _snap(x2 - 0.25)):
+            rect(cell, "Cont", _snap(x), _snap(y + 0.07), _snap(x + 0.16), _snap(y + 0.23))
+
+    def draw_channel(self, cell, frame):
+        """Metal4 tracks above the stack, and the Metal3 exits to them."""
+        tracks, start, right = frame["tracks"], frame["start"], frame["stack"].right
         for net, y in tracks.items():
             rect(cell, "Metal4", start, y, right, y + TRACK)
-        for net, x1, x2, y in self.exits:
-            top = tracks[net] + TRACK
-            rect(cell, "Metal3", x1, y, x2, top)
+        for net, x1, x2, y1, y2 in self.exits:
+            y = tracks[net]
+            rect(cell, "Metal3", x1, min(y1, y), x2, max(y2, y + TRACK))
             ViaStack(bottom="Metal3", top="Metal4", width=f"{_snap(x2 - x1)} um", height=f"{TRACK} um").draw_at(
-                cell, x1, tracks[net])
+                cell, x1, y)
+
+        # the VSS track to the plate along its length
+        ViaStack(bottom="Metal4", top="Metal5", width=f"{_snap(right - start - 1.5)} um", height=f"{TRACK} um").draw_at(
+            cell, _snap(start + 1.5), tracks["VSS"])
 
         # labels and pins at the left end of the tracks
         for net in self.nodes():
             text = db.DText(net, db.DTrans(db.DVector(start + 0.5, tracks[net] + TRACK / 2)))
-            cell.shapes(layer(layout, "Metal4", TEXT_DATATYPE)).insert(text)
-        for net, use in (("VDDH", "POWER"), ("VDDD", "POWER"), ("VSS", "GROUND")):
-            self.add_pin(cell, net, "Metal4", box(start, tracks[net], start + 1.0, tracks[net] + TRACK), use=use)
+            cell.shapes(layer(cell.layout(), "Metal4", TEXT_DATATYPE)).insert(text)
+        for net in ("VDDH", "VDDD"):
+            self.add_pin(cell, net, "Metal4", box(start, tracks[net], start + 1.0, tracks[net] + TRACK), use="POWER")
 
-        # decoupling row over the circuit
+    def draw_plates(self, layout, cell, frame):
+        """VCAS walls at both sides of the gate nest, the MIM row over everything, and the plates joined."""
+        outline, mim, start = frame["outline"], frame["mim"], frame["start"]
+        walls = [outline.left, _snap(outline.right - WALL)]
+        for x in walls:
+            ViaStack(bottom="Metal4", top="TopMetal2", width=f"{WALL} um", height=f"{_snap(outline.height())} um").draw_at(
+                cell, x, outline.bottom)
+
+        # the left wall meets the VCAS track
+        rect(cell, "Metal4", outline.left, frame["tracks"]["VCAS"], outline.left + WALL, outline.bottom + 0.5)
+
+        # MIM columns, checked against the frame
         width, length = self.um("cap_width"), self.um("cap_length")
+        span = self.cap_count * width + (self.cap_count - 1) * MIM_GAP
+        if span > mim.width() + 1e-6 or length > mim.height() + 1e-6:
+            raise ParamError(f"CascodeBias: {self.cap_count} MIM of {width} by {length} um need {span:.2f} by "
+                             f"{length} um, the frame over the gate capacitor is {mim.width():.2f} by "
+                             f"{mim.height():.2f} um")
         cap = pcell(layout, "cmim", w=f"{width:g}u", l=f"{length:g}u")
-        x0 = _snap(start + 4.0)
-        middle = _snap(bottom + len(order) * TRACK_PITCH / 2)
-        y0 = _snap(middle - length / 2)
-        pitch = _snap(width + MIM_GAP)
         for index in range(self.cap_count):
-            cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(x0 + index * pitch, y0))))
-        span = (self.cap_count - 1) * pitch + width
-        # the Metal5 plates merge over the gaps
-        rect(cell, "Metal5", x0 - MIM_PLATE, y0 - MIM_PLATE, x0 + span + MIM_PLATE, y0 + length + MIM_PLATE)
+            x = _snap(mim.left + index * (width + MIM_GAP))
+            cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(x, mim.bottom))))
 
-        # top plates joined on TopMetal2 and brought down left of the tracks
-        band = (_snap(middle - 5.0), _snap(middle + 5.0))
-        for index in range(self.cap_count):
-            ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{_snap(width - 2.0)} um",
-                     height="10 um").draw_at(cell, _snap(x0 + index * pitch + 1.0), band[0])
-        tower = _snap(start - 7.0)
-        rect(cell, "TopMetal2", tower, band[0], x0 + span - 1.0, band[1])
-        ViaStack(bottom="Metal4", top="TopMetal2", width="4 um", height="4 um").draw_at(cell, tower, band[0])
-        vcas = tracks["VCAS"]
-        rect(cell, "Metal4", tower, band[0], tower + 4.0, vcas + TRACK)
-        rect(cell, "Metal4", tower, vcas, start, vcas + TRACK)
-        self.add_pin(cell, "VCAS", "TopMetal2", box(tower, band[0], tower + 4.0, band[1]), "OUTPUT")
+            # TopVia2 strips over the top plate
+            strip = 3.0
+            count = max(1, int((width - 2.0 + 3.0) // (strip + 3.0)))
+            pitch = (width - 2.0 - strip) / max(count - 1, 1)
+            for column in range(count):
+                ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{strip} um",
+                         height=f"{_snap(length - 2.0)} um").draw_at(cell, _snap(x + 1.0 + column * pitch),
+                                                                      _snap(mim.bottom + 1.0))
 
-        # bottom plates down to the VSS track through a Metal5 tab left of the row
-        vss = tracks["VSS"]
-        rect(cell, "Metal5", start + 0.4, vss, x0 - MIM_PLATE + 0.1, vss + TRACK)
-        ViaStack(bottom="Metal4", top="Metal5", width="2 um", height=f"{TRACK} um").draw_at(cell, start + 0.4, vss)
+        # VSS plate on Metal5 over the whole cell, clear of the walls; VCAS sheet on TopMetal2
+        plate = db.Region(box(start, frame["stack"].bottom, frame["right"], outline.top))
+        for x in walls:
+            plate -= db.Region(box(x - WALL_SPACE, outline.bottom - WALL_SPACE, x + WALL + WALL_SPACE,
+                                   outline.top + WALL_SPACE))
+        cell.shapes(layer(layout, "Metal5")).insert(plate.merged())
+        height = outline.top - mim.bottom
+        count = math.ceil((height + BAND_GAP) / (BAND + BAND_GAP))
+        band = _snap((height - (count - 1) * BAND_GAP) / count)
+        for index in range(count):
+            y = _snap(mim.bottom + index * (band + BAND_GAP))
+            rect(cell, "TopMetal2", outline.left, y, outline.right, min(y + band, outline.top))
+
+        # pins at the plates
+        middle = _snap((outline.bottom + outline.top) / 2)
+        self.add_pin(cell, "VCAS", "TopMetal2", box(outline.left, middle - 5.0, outline.left + WALL, middle + 5.0),
+                     "OUTPUT")
+        vss = frame["tracks"]["VSS"]
+        self.add_pin(cell, "VSS", "Metal5", box(start, vss, start + 1.0, vss + 4.0), use="GROUND")
