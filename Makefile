@@ -3,7 +3,7 @@ CONFIG = signoff/pa_core.toml
 export OMP_NUM_THREADS = 1
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all views signoff test clean sizing driver-bench
+.PHONY: all views signoff test clean sizing driver-bench bias-design bias-bench
 
 all: views signoff
 
@@ -41,12 +41,28 @@ benches: views
 	@cd $(BENCH_RUNS) && grep -H . strap.txt cap_*.txt tran_*.txt
 
 # DRIVER SIZING AND BENCH
-# Not part of CI. The sizing file is committed, so views only need pa_switch here.
+# Not part of CI. The sizing generator writes its own switch schematic, because the cell builder of pa_switch
+# reads the gate current from the sizing file.
 CORNER ?= tt
 
 sizing:
-	$(PYTHON) -m pa_core.views --out build pa_switch
 	$(PYTHON) -m pa_core.measure.gate
 
 driver-bench: views
 	$(PYTHON) -m pa_core.measure.driver --corner $(CORNER) --run build/benches/driver_$(CORNER)
+
+# BIAS DESIGN AND BENCHES
+# Not part of CI. The bias design file is committed; the search takes minutes.
+BIAS_EXTRACTED = build/extracted/pa_bias.spice
+
+bias-design:
+	$(PYTHON) -m pa_core.bias_design
+
+bias-bench: views
+	signoff extract $(CONFIG) pa_bias
+	$(PYTHON) -m pa_core.measure.bias dc build/spice/pa_bias.spice --run build/benches/bias_dc_schematic
+	$(PYTHON) -m pa_core.measure.bias dc $(BIAS_EXTRACTED) --run build/benches/bias_dc_extracted
+	$(PYTHON) -m pa_core.measure.bias ripple build/spice/pa_bias.spice --switch build/spice/pa_switch.spice \
+		--run build/benches/bias_ripple_schematic
+	$(PYTHON) -m pa_core.measure.bias ripple $(BIAS_EXTRACTED) --switch build/spice/pa_switch.spice \
+		--run build/benches/bias_ripple_extracted

@@ -2,7 +2,9 @@ Design review
 =============
 
 The findings R1 to R9 come from the design review of the plan, held before design work began on the requirements
-and the plan alone. S1 and S2 are cases raised later by reading the plan and the specification. Each row gives the
+and the plan alone. S1 and S2 are cases raised later by reading the plan and the specification. L1 and L2 come
+from the review after the switching cell landed and bear on the cascode bias. The other findings of that review
+(L3 to L6) are not entered yet. Each row gives the
 failing case, its severity, the fix, and what covers it now or which open item will. Rows that name an open item
 are not covered yet.
 
@@ -18,9 +20,11 @@ are not covered yet.
    * - R1
      - VCAS = 0.6 VDDH is 2.18 V at ff_cold, and the switch node peaks at 1.73 V to 1.82 V against 1.6 V.
      - serious
-     - VCAS from an ``rppd`` current into a diode stack near 1.8 V within 0.1 V, decoupled by ``cap_cmim``.
-     - Open: the bias cell ``pa_bias`` and the row ``lv_peak_voltage`` (pending rows of ``pa_core:spec``).
-       The cascode bulk study used a fixed 1.8 V, and its baseline kept the LV switch at or below 1.33 V.
+     - VCAS from an ``rppd`` current into a diode stack, decoupled to VSS, so it follows threshold voltages and
+       not VDDH. The window was narrowed to 0.05 V by L2.
+     - ``pa_bias`` gives 1.790 V to 1.811 V over tt, ss_hot and ff_cold and VDDH 2.97 V to 3.63 V, on the
+       schematic and extracted (bias DC bench, ``test_extracted_netlist_holds_the_window``). The row
+       ``lv_peak_voltage`` is open until the ``tran`` bench exists.
    * - R2
      - 400 um devices with the eq. (10) and (11) tank give 10.0 dBm to 10.8 dBm and 38 % to 42 % at ss_hot.
      - serious
@@ -84,6 +88,24 @@ are not covered yet.
      - VPA must be at 0 V whenever the drive is not toggling, which the port table of ``pa_core`` will state.
        A stop and restart in that order is added to the voltage bench.
      - Open: ``miss:stop_restart_with_vpa``. Not simulated yet, because the core and its driver are not built.
+   * - L1
+     - The top device of the diode stack has its gate and drain at VCAS and its bulk at VSS, so VDB is 1.7 V to
+       1.9 V against 1.6 V for both NMOS types.
+     - serious
+     - Each stack device of ``pa_bias`` sits in its own isolated p-well tied to its own source. The wells at X2
+       and X3 have their rings on VDDH, the well at VSS on VDDD. The largest bulk voltage of the stack is then
+       0.70 V (M2), and M1's drain is 0.53 V above its bulk.
+     - Bias DC bench at tt, ss_hot and ff_cold and VDDH 2.97 V, 3.3 V and 3.63 V, schematic and extracted
+       (``tests/test_bias_bench.py``), and the ``guard`` check on ``pa_bias``.
+   * - L2
+     - With the resistive-well cascode the switch is at 1.51 V at ff_cold with VCAS at 1.8 V, and it moves one
+       for one with VCAS, so a 0.1 V window breaks the LV row.
+     - serious
+     - VCAS within 0.05 V of its target, ripple included. A peaking resistor cancels the VDDH slope of the
+       stack current, and 40.6 pF (an HV gate capacitor under three MIMs) holds the charge that the start of
+       the drive puts on the cascode gates. The worst error is 10.6 mV at DC and 40.7 mV with ripple, extracted.
+     - Bias ripple bench at the three corners and both VDDH ends (``test_ripple_stays_in_the_window``); the
+       pa_bias note gives the figures. The LV row itself is open until the ``tran`` bench exists.
 
 Noted, not serious: AM linearity stayed within 0.5 dB in the planning runs, AM-PM came out at 7 deg to 18 deg
 against the 5 deg stretch row, and a quarter-width switch lowered drain efficiency by 8 points at tt.

@@ -124,3 +124,18 @@ def test_pins_lie_inside_the_cell(switch):
 def test_area_is_within_the_core_budget(switch):
     bbox = switch.layout().bbox()
     assert bbox.width() * bbox.height() * 1e-6 < 35000
+
+
+# GATE STRAPS
+
+def test_gate_straps_follow_the_measured_gate_current():
+    # 1.2 times the 12.6 mA of the driver bench, on Metal2 at 2 mA/um
+    switch = pa_switch()
+    assert switch.value("gate_current", "mA") == pytest.approx(15.12)
+    assert switch.gate_bus.drawn_width == pytest.approx(7.56)
+
+
+def test_gate_current_moves_the_straps_and_not_the_netlist():
+    estimated = pa_switch(gate_current="13 mA")
+    assert estimated.gate_bus.drawn_width == pytest.approx(6.5)
+    assert estimated.spice() == pa_switch().spice()

@@ -23,10 +23,12 @@ BIAS_TARGET = "1.8 V"
 BIAS_STACK = Path(__file__).resolve().parent / "bias_stack.toml"
 
 
-def pa_switch(path=SIZING):
-    gate = GATE_MARGIN * driver_sizing(path)["stage"][-1]["output_ma"]
+def pa_switch(path=SIZING, gate_current=None):
+    # The gate current sizes only the gate straps, so the gate bench can run on a switch built without it.
+    if gate_current is None:
+        gate_current = f"{GATE_MARGIN * driver_sizing(path)['stage'][-1]['output_ma']:.2f} mA"
     return SwitchPair(name="pa_switch", switch_width=SWITCH_WIDTH, cascode_width=CASCODE_WIDTH,
-                      current=SIDE_CURRENT, gate_current=f"{gate:.2f} mA")
+                      current=SIDE_CURRENT, gate_current=gate_current)
 
 
 def driver_sizing(path=SIZING):

@@ -185,10 +185,16 @@ def main(argv=None):
     from pa_core.cells import DRIVER_DESIGN
 
     parser = argparse.ArgumentParser(prog=GENERATOR)
-    parser.add_argument("--switch", type=Path, default=ROOT / "build" / "spice" / "pa_switch.spice")
+    parser.add_argument("--switch", type=Path, help="pa_switch schematic, written from the cell builder if not given")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "gate", help="run folder")
     parser.add_argument("--out", type=Path, default=SIZING)
     args = parser.parse_args(argv)
+    if args.switch is None:
+        from pa_core.cells import pa_switch
+
+        args.switch = args.run / "pa_switch.spice"
+        args.switch.parent.mkdir(parents=True, exist_ok=True)
+        args.switch.write_text(pa_switch(gate_current="1 mA").spice())
     try:
         text = generate(args.run.resolve(), args.switch.resolve(), DRIVER_DESIGN)
     except (OSError, DriverError, ValueError) as error:

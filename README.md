@@ -21,7 +21,11 @@ installs the Python packages, calls `make test` and prints the open items of `si
 
 The driver is sized from a measured gate load. `make sizing` runs the switch gate bench and the last-stage search
 and rewrites `src/pa_core/driver_sizing.toml`, which is committed. `make driver-bench CORNER=ss_hot` runs the
-driver bench at one corner of the specification (tt, ss_hot or ff_cold). Neither is part of CI.
+driver bench at one corner of the specification (tt, ss_hot or ff_cold). In the same way `make bias-design`
+searches the cascode bias stack and its decoupling and rewrites `src/pa_core/bias_stack.toml`, and `make
+bias-bench` runs the bias DC and ripple benches on the schematic and on the netlist of `signoff extract`. None of
+these targets is part of CI. The tests run the driver bench at tt, the bias DC bench on the schematic and on the
+extracted netlist, and the bias ripple bench on the schematic, at every corner and both ends of VDDH.
 
 ## Tools
 
@@ -42,7 +46,7 @@ while drawing.
 | path | contents |
 | --- | --- |
 | `src/sg13prims/` | quantities, primitives, LEF writer, own layout checks (`python -m sg13prims.checks guard GDS`) |
-| `src/pa_core/` | the cells of the block, the view writer, the driver sizing file and the bench post-processing |
+| `src/pa_core/` | the cells of the block, the view writer, the driver and bias sizing files and generators, and the bench post-processing |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the open items |
 | `lef/` | committed LEF views, held to their rebuilt twins |
 | `doc/` | design notes, the design review table, studies and reports |

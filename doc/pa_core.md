@@ -3,8 +3,9 @@
 `pa_core` is the switching core of a differential, cascoded inverse class D amplifier with its tapered driver and
 cascode bias, for the phase path of a polar NB-IoT transmitter at 1.84 GHz. The tank, the load and the PA supply
 VPA are off the die. The output amplitude follows VPA, which the supply modulator sets from the envelope. The
-switching stage `pa_switch` and the driver `pa_driver` are laid out so far (see their own notes). The bias and
-the assembled block follow.
+switching stage `pa_switch`, the driver `pa_driver` and the cascode bias `pa_bias` are laid out as cells and pass
+DRC, LVS, extraction and LEF in `signoff run` (see their own notes). Their areas add up to 27,968 um2 (9,824,
+4,703 and 13,441 um2) before assembly, against the 50,000 um2 of the specification. The assembled block follows.
 
 ## Ports
 
