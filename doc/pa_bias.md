@@ -176,6 +176,25 @@ the VCAS pin to the MIM top plates is 0.02 to 0.03 ohm, and from the VSS pin to 
 0.24 ohm (0.05 to 0.37 ohm and 1.2 to 1.56 ohm in the previous cell), from a solve of the extracted resistor
 network alone.
 
+## Corner crossings
+
+`python3 study/crossings/run_crossings.py` runs the DC and ripple benches on the schematic at the crossings that
+the ranges of the specification allow, outside CI, and writes `study/crossings/results.csv`:
+
+| crossing | MOS | R and C | temperature | VCAS at VDDH 2.97, 3.3, 3.63 V | worst ripple excursion |
+| --- | --- | --- | --- | --- | --- |
+| ss_cold | ss | typ | -40 C | 2.093, 2.103, 2.105 V | 341 mV |
+| ff_hot_low | ff | typ | 85 C | 1.498, 1.504, 1.505 V | 287 mV |
+| ss_passives_bcs | ss | bcs | 27 C | 1.969, 1.984, 1.990 V | 225 mV |
+| ff_passives_wcs | ff | wcs | 27 C | 1.620, 1.622, 1.618 V | 169 mV |
+
+The stack stays inside its own voltage limits there (at most 0.78 V on any terminal pair of M1 to M3, and
+2.11 V on the gate capacitor), but VCAS leaves the 0.05 V window by up to 0.31 V. The three HV thresholds of the
+stack move together with process and temperature, and the locked corners pair slow with hot and fast with cold,
+where the two shifts cancel. At a crossing they add. The switch node follows VCAS less one HV threshold, so it
+moves by about two thresholds' worth, and the LV row of the switch is at risk at ss_cold. This is listed as
+`miss:bias_vcas_at_crossings` until the block's own bench has been run at the crossings.
+
 ## Open points
 
 - The cell is 13,441 um2, above the 10,000 um2 aimed at for `pa_bias`. About 40 pF is still needed, and a cell

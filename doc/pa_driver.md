@@ -120,6 +120,21 @@ These are schematic runs, so both sides are identical and the skew is numerical.
 is 0.23 points past the 5 % of the stretch row, and that ff_cold keeps 0.59 % above mid-rail. The spread over the
 corners (4.6 points) fills most of the window, so a lower target at tt would move ff_cold below mid-rail.
 
+The same bench was run at the crossings of the specification ranges (`python3 study/crossings/run_crossings.py`,
+outside CI, results in `study/crossings/results.csv`):
+
+| figure | ss_cold (ss, -40 C, 1.08 V) | ff_hot_low (ff, 85 C, 1.08 V) | ss, 27 C, 1.2 V | ff, 27 C, 1.2 V |
+| --- | --- | --- | --- | --- |
+| GP and GN rise, 10 to 90 % | 133.1 ps | 102.0 ps | 112.2 ps | 83.8 ps |
+| GP and GN fall, 10 to 90 % | 88.5 ps | 68.0 ps | 69.4 ps | 52.4 ps |
+| crossing above mid-rail | +8.96 % | +0.23 % | +5.17 % | +0.39 % |
+| VDDD power, both chains | 8.04 mW | 9.01 mW | 10.00 mW | 11.15 mW |
+| RMS gate current per side | 6.70 mA | 8.37 mA | 8.08 mA | 10.31 mA |
+| largest junction forward voltage | 0.072 V (GN1) | 0.044 V (GP1) | 0.069 V (GP1) | 0.045 V (GP1) |
+
+The gates never cross below mid-rail. The crossing at ff_hot_low is only 0.23 % above it, and slow silicon puts it
+past the 5 % of the stretch row. The gate currents stay below the 12.6 mA that sizes the straps.
+
 ## Sign-off
 
 `signoff run signoff/pa_core.toml --only drc,lvs,pex,lef` passes for `pa_driver`, and the own `guard` check
