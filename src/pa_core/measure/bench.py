@@ -1,14 +1,13 @@
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
+
+from . import simulator
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
 DECKS = {"cap": "switch_cap.sp", "tran": "switch_tran.sp"}
@@ -29,8 +28,8 @@ class BenchError(RuntimeError):
 
 # RUN FOLDER AND NGSPICE
 def prepare(folder, deck, netlist):
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    for needed in (deck, netlist, spiceinit):
+    spiceinit = simulator.spiceinit(BenchError)
+    for needed in (deck, netlist):
         if not needed.is_file():
             raise BenchError("missing %s" % needed)
     if folder.exists():
@@ -42,15 +41,7 @@ def prepare(folder, deck, netlist):
 
 
 def ngspice(folder, deck):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    start = time.perf_counter()
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    wall = time.perf_counter() - start
-    (folder / "ngspice.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError("ngspice exited with %d, see %s" % (result.returncode, folder / "ngspice.log"))
-    return result.stdout, wall
+    return simulator.ngspice(folder, deck, error=BenchError)
 
 
 def figures(log, names):
@@ -62,17 +53,7 @@ def figures(log, names):
 
 
 def read_raw(path):
-    blob = path.read_bytes()
-    marker = blob.index(b"Binary:\n") + len(b"Binary:\n")
-    header = blob[:marker].decode()
-    count = int(re.search(r"No\. Variables:\s*(\d+)", header).group(1))
-    points = int(re.search(r"No\. Points:\s*(\d+)", header).group(1))
-    names = [line.split()[1].lower() for line in header.split("Variables:\n", 1)[1].splitlines()[:count]]
-    data = np.frombuffer(blob[marker:marker + 8 * count * points], dtype="<f8")
-    if data.size != count * points:
-        raise BenchError("%s is cut short" % path)
-    data = data.reshape(points, count)
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return simulator.read_raw(path, axis="time", error=BenchError)
 
 
 def fourier_magnitude(log, harmonic=1):

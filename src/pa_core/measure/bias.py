@@ -1,8 +1,6 @@
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import simulator
 from .extracted import NetlistError, net_of, parse_netlist
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
@@ -47,59 +46,10 @@ class BiasError(RuntimeError):
 
 def read_raw(path):
     """Vectors of a binary ngspice raw file holding one real plot, by lower-case name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BiasError(f"no raw file {path}")
-    blob = path.read_bytes()
-    marker = b"Binary:\n"
-    if marker not in blob:
-        raise BiasError(f"{path} is no binary raw file")
-    start = blob.index(marker) + len(marker)
-    try:
-        header = blob[:start].decode()
-    except UnicodeDecodeError:
-        raise BiasError(f"{path} has a garbled header")
-    flags = re.search(r"^Flags:\s*(.*)$", header, re.MULTILINE)
-    if not flags:
-        raise BiasError(f"{path} has no Flags line")
-    if flags.group(1).split() != ["real"]:
-        raise BiasError(f"{path} is flagged {flags.group(1).strip()!r}, only a real plot is read")
-    if header.count("Plotname:") != 1:
-        raise BiasError(f"{path} holds {header.count('Plotname:')} plot headers before its data")
-    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", header, re.MULTILINE)
-    points = re.search(r"^No\. Points:\s*(\d+)\s*$", header, re.MULTILINE)
-    if not count or not points or "Variables:\n" not in header:
-        raise BiasError(f"{path} has no variable or point count")
-    count, points = int(count.group(1)), int(points.group(1))
-    table = header.split("Variables:\n", 1)[1].splitlines()[:count]
-    names = []
-    for line in table:
-        fields = line.split()
-        if len(fields) < 3:
-            raise BiasError(f"{path}: cannot read variable line {line!r}")
-        names.append(fields[1].lower())
-    if len(names) != count or points < 1:
-        raise BiasError(f"{path} lists {len(names)} of {count} variables and {points} points")
-    size = 8 * count * points
-    body = blob[start:]
-    if len(body) < size:
-        raise BiasError(f"{path} is cut short: {len(body)} of {size} bytes")
-    if len(body) > size:
-        raise BiasError(f"{path} holds {len(body) - size} bytes after its plot (several plots?)")
-    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(data)):
-        raise BiasError(f"{path} holds values that are not finite")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    return simulator.read_raw(path, error=BiasError)
 
 
 # NGSPICE
-
-def spiceinit():
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not path.is_file():
-        raise BiasError(f"missing {path}")
-    return path
-
 
 def ngspice(folder, deck_text, files=()):
     """Run one deck in its own folder, single-threaded; the log is returned."""
@@ -107,24 +57,11 @@ def ngspice(folder, deck_text, files=()):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    shutil.copy(simulator.spiceinit(BiasError), folder / ".spiceinit")
     for name, text in files:
         (folder / name).write_text(text)
     (folder / "run.sp").write_text(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=600)
-    except FileNotFoundError:
-        raise BiasError("ngspice is not installed")
-    except subprocess.TimeoutExpired:
-        raise BiasError(f"ngspice timed out in {folder}")
-    (folder / "ngspice.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BiasError(f"ngspice exited with {result.returncode}, see {folder / 'ngspice.log'}")
-    if re.search(r"^\s*Error", result.stdout, re.MULTILINE | re.IGNORECASE):
-        raise BiasError(f"ngspice reported an error, see {folder / 'ngspice.log'}")
-    return result.stdout
+    return simulator.ngspice(folder, "run.sp", error=BiasError)[0]
 
 
 def corner_deck(text, corner, **params):

@@ -1,15 +1,13 @@
 import argparse
-import os
 import re
 import shutil
-import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from . import simulator
 from .bench import CYCLES, KEPT, PERIOD
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -26,54 +24,8 @@ class DriverError(RuntimeError):
 # RAW FILE
 
 def read_raw(path):
-    """Vectors of a binary ngspice raw file holding exactly one real plot."""
-    path = Path(path)
-    if not path.is_file():
-        raise DriverError(f"no raw file {path}")
-    blob = path.read_bytes()
-    marker = blob.find(b"Binary:\n")
-    if marker < 0:
-        raise DriverError(f"{path} is no binary raw file")
-    header = blob[:marker].decode(errors="replace")
-    fields = dict(re.findall(r"^([A-Za-z. ]+):\s*(.*)$", header, re.MULTILINE))
-
-    flags = fields.get("Flags", "").split()
-    if not flags:
-        raise DriverError(f"{path} has no Flags line")
-    if "complex" in flags or flags[0] != "real":
-        raise DriverError(f"{path} holds {' '.join(flags)} data, not a real plot")
-    try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise DriverError(f"{path} has no variable or point count")
-
-    listing = header.split("Variables:\n", 1)
-    rows = listing[1].splitlines() if len(listing) == 2 else []
-    names = []
-    for row in rows[:count]:
-        parts = row.split()
-        if len(parts) < 3 or parts[0] != str(len(names)):
-            raise DriverError(f"{path}: garbled variable line {row!r}")
-        names.append(parts[1].lower())
-    if len(names) != count or names[0] != "time":
-        raise DriverError(f"{path} lists {len(names)} of {count} variables, or none is time")
-
-    data = blob[marker + len(b"Binary:\n"):]
-    size = 8 * count * points
-    if len(data) < size:
-        raise DriverError(f"{path} is cut short: {len(data)} of {size} bytes")
-    if len(data) > size:
-        if b"Plotname:" in data[size:size + 4096] or b"Title:" in data[size:size + 4096]:
-            raise DriverError(f"{path} holds more than one plot")
-        raise DriverError(f"{path} has {len(data) - size} bytes past its last point")
-    values = np.frombuffer(data, dtype="<f8").reshape(points, count)
-    if not np.all(np.isfinite(values)):
-        raise DriverError(f"{path} holds values that are not finite")
-    wave = {name: values[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(wave["time"]) <= 0):
-        raise DriverError(f"{path}: time does not increase")
-    return wave
+    """Vectors of a binary ngspice raw file holding exactly one real plot over time."""
+    return simulator.read_raw(path, axis="time", error=DriverError)
 
 
 # WAVEFORM FIGURES
@@ -249,8 +201,8 @@ def render(deck_text, corner):
 
 def prepare(folder, corner, files, deck=DECK):
     """Fresh run folder with the deck at the corner and each netlist under the name the deck includes."""
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    for needed in [deck, spiceinit, *files.values()]:
+    spiceinit = simulator.spiceinit(DriverError)
+    for needed in [deck, *files.values()]:
         if not Path(needed).is_file():
             raise DriverError(f"missing {needed}")
     folder = Path(folder)
@@ -265,21 +217,7 @@ def prepare(folder, corner, files, deck=DECK):
 
 
 def ngspice(folder, deck_name, timeout=600):
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    start = time.perf_counter()
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, timeout=timeout,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise DriverError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise DriverError(f"ngspice ran past {timeout} s in {folder}")
-    (Path(folder) / "ngspice.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise DriverError(f"ngspice exited with {result.returncode}, see {Path(folder) / 'ngspice.log'}")
-    if re.search(r"^\s*Error", result.stdout, re.MULTILINE | re.IGNORECASE):
-        raise DriverError(f"ngspice reported an error, see {Path(folder) / 'ngspice.log'}")
-    return time.perf_counter() - start
+    return simulator.ngspice(folder, deck_name, error=DriverError, timeout=timeout)[1]
 
 
 def stage_nets_of(netlist_text):
