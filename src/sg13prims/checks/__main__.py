@@ -1,9 +1,9 @@
 import argparse
 import sys
 
-from . import guard
+from . import guard, symmetry
 
-CHECKS = {"guard": guard}
+CHECKS = {"guard": guard, "symmetry": symmetry}
 
 
 def main(argv=None):

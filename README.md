@@ -45,7 +45,7 @@ while drawing.
 
 | path | contents |
 | --- | --- |
-| `src/sg13prims/` | quantities, primitives, LEF writer, own layout checks (`python -m sg13prims.checks guard GDS`) |
+| `src/sg13prims/` | quantities, primitives, LEF writer, own layout checks of the guard rings (`python -m sg13prims.checks guard GDS`) and of the mirror symmetry of a differential cell with its P and N rows exchanged (`python -m sg13prims.checks symmetry GDS`) |
 | `src/pa_core/` | the cells of the block, the view writer, the driver and bias sizing files and generators, and the bench post-processing |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the open items |
 | `lef/` | committed LEF views, held to their rebuilt twins |
