@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from .kit import CUT_RULES, METALS, SHEET_RESISTANCE, line_limit_ma, pcell
+from .kit import CUT_CURRENT, CUT_RULES, METALS, SHEET_RESISTANCE, line_limit_ma, pcell
 from .primitive import Device, Primitive, rect
 from .quantities import Param, ParamError
 from .strap import DENSITY_SOURCE, _snap
@@ -17,6 +17,7 @@ DEVICES = {
 PCELL_LINE = (0.07, 0.23)  # Metal1 line of the PCell, left and right edge from the line origin
 ACTIV_EDGE = 0.07          # Activ edge to the first line origin
 POLY_CONTACT = 0.3         # Cnt.a with Cnt.d on both sides, the shortest poly bar that holds a contact
+PCELL_CONTACT_END = 0.07   # line end to its first contact, as the PCell draws it
 
 
 class MosArray(Primitive):
@@ -34,9 +35,14 @@ class MosArray(Primitive):
     gate_bar = Param("um", min=0.3, max=5, grid=0.005, default="0.6 um",
                      source="SG13G2 Layout Rules, section 5.16 Metal1 (M1.a)")
     gate_current = Param("mA", min=0, max=100, default="0 mA", source=DENSITY_SOURCE)
+    line_ends = Param(None, choices=("flush", "staggered"), default="flush")  # staggered: bars at the Activ edges
+    down_lines = Param(None, choices=("source", "drain"), default="source")  # the other lines leave upwards
+    down_exit = Param("um", min=0, max=50, grid=0.005, default="0 um")
+    up_exit = Param("um", min=0, max=50, grid=0.005, default="0 um")
 
     # DRAWN LINE WIDTHS
     M1_LINE = 0.21  # covers a Via1 with V1.c on both sides
+    END_SPACE = 0.24  # Mn.e, a line end to the widened exit of its neighbour
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
@@ -50,6 +56,9 @@ class MosArray(Primitive):
         self.spec = spec
         self.pitch = spec["pitch"] + (self.um("length") - spec["length"][0])
         self.layers = METALS[:METALS.index(self.line_top) + 1]
+        if self.line_ends == "flush" and (self.um("down_exit") > 0 or self.um("up_exit") > 0):
+            raise ParamError(f"MosArray {self.name}: exits need line_ends = staggered, so that the neighbours of "
+                             "an exit end before it widens")
         self.check_lines()
         self.check_gate_bar()
 
@@ -68,26 +77,93 @@ class MosArray(Primitive):
             widths[metal] = upper
         return widths
 
+    def exit_width(self):
+        """Width of a line past the Activ, where its two neighbours have ended."""
+        return _snap(min(2 * self.pitch - self.END_SPACE, 2.0))
+
     def line_current(self):
         """RMS current of the busiest line: an inner line serves two fingers."""
         per_finger = self.value("current", "mA") / self.fingers
         return per_finger * (2 if self.fingers > 1 else 1)
 
-    def line_shares(self):
-        widths = self.line_widths()
-        conductance = {metal: widths[metal] / SHEET_RESISTANCE[metal] for metal in self.layers}
+    def shares(self, widths):
+        conductance = {metal: width / SHEET_RESISTANCE[metal] for metal, width in widths.items()}
         total = sum(conductance.values())
+        return {metal: self.line_current() * value / total for metal, value in conductance.items()}
+
+    def line_shares(self):
+        """Current of each layer where the line meets its exit, the busiest point over the finger."""
+        return self.shares(self.line_widths())
+
+    def segments(self):
+        """(segment, layer, width, current) of every layer of the busiest line."""
+        widths = self.line_widths()
+        found = [("finger", metal, widths[metal], share) for metal, share in self.line_shares().items()]
+        if self.line_top != "Metal1" and self.line_ends == "staggered":
+            exit_widths = {metal: self.exit_width() for metal in self.layers[1:]}
+            found += [("exit", metal, exit_widths[metal], share)
+                      for metal, share in self.shares(exit_widths).items()]
+        return found
+
+    def contact_count(self):
+        """Contacts the PCell places along one source or drain line."""
+        rule = CUT_RULES["Cont"]
+        return int(math.floor((self.um("finger_width") - 2 * PCELL_CONTACT_END + rule["space"])
+                              / (rule["size"] + rule["space"]) + 1e-9))
+
+    def via_span(self, index):
+        """Bottom and top of the upper layers of line `index` over the finger."""
+        finger = self.um("finger_width")
+        bottom, top = 0.0, finger
+        if self.line_ends == "staggered":
+            if self.line_role(index) == self.down_lines:
+                top = _snap(finger - self.END_SPACE)
+            else:
+                bottom = self.END_SPACE
+        return bottom, top
+
+    def via_rows(self, cut, span):
+        rule = CUT_RULES[cut]
+        size, space = rule["size"], rule["space"]
+        count = int(math.floor((span[1] - span[0] - 2 * rule["endcap"] + space) / (size + space) + 1e-9))
+        start = _snap(span[0] + (span[1] - span[0] - (count * (size + space) - space)) / 2)
+        return [_snap(start + row * (size + space)) for row in range(count)]
+
+    def cut_loads(self):
+        """(cut, count per line, current it must carry) for the busiest line."""
         current = self.line_current()
-        return {metal: current * conductance[metal] / total for metal in self.layers}
+        loads = [("Cont", self.contact_count(), current)]
+        if self.line_top == "Metal1":
+            return loads
+        span = self.via_span(1 if self.line_count() > 1 else 0)
+        # past the Activ only the upper layers carry on, so every cut below them carries their share
+        carried = self.shares({metal: self.line_widths()[metal] for metal in self.layers})
+        if self.line_ends == "staggered":
+            carried = self.shares({metal: self.exit_width() for metal in self.layers[1:]})
+        for position, cut in enumerate(("Via1", "Via2", "Via3")[:len(self.layers) - 1]):
+            above = sum(value for metal, value in carried.items() if self.layers.index(metal) > position)
+            loads.append((cut, len(self.via_rows(cut, span)), above))
+        return loads
 
     def check_lines(self):
-        widths = self.line_widths()
-        for metal, share in self.line_shares().items():
-            limit = line_limit_ma(metal, widths[metal])
-            if share > limit + 1e-9:
+        for segment, metal, width, current in self.segments():
+            limit = line_limit_ma(metal, width)
+            if current > limit + 1e-9:
                 raise ParamError(
-                    f"MosArray {self.name}: {metal} line of {widths[metal]} um carries {share:.3f} mA of "
-                    f"{self.line_current():.3f} mA, above its {limit:.3f} mA ({DENSITY_SOURCE})")
+                    f"MosArray {self.name}: {metal} line of {width} um carries {current:.3f} mA of "
+                    f"{self.line_current():.3f} mA along the {segment}, above its {limit:.3f} mA ({DENSITY_SOURCE})")
+        for cut, count, current in self.cut_loads():
+            if count * CUT_CURRENT[cut] < current - 1e-9:
+                raise ParamError(
+                    f"MosArray {self.name}: {count} {cut} per line carry {count * CUT_CURRENT[cut]:.2f} mA, "
+                    f"below the {current:.3f} mA of a line ({DENSITY_SOURCE})")
+
+    def margins(self):
+        """Least ratio of limit to current over the segments and cuts of a line."""
+        ratios = [(line_limit_ma(metal, width) / current, f"{metal} {segment}")
+                  for segment, metal, width, current in self.segments() if current > 0]
+        ratios += [(count * CUT_CURRENT[cut] / current, cut) for cut, count, current in self.cut_loads() if current > 0]
+        return min(ratios) if ratios else (math.inf, "")
 
     def check_gate_bar(self):
         limit = line_limit_ma("Metal1", self.um("gate_bar"))
@@ -112,6 +188,9 @@ class MosArray(Primitive):
     def line_x(self, index):
         """Centre of source/drain line `index`; even lines are sources."""
         return ACTIV_EDGE + (PCELL_LINE[1] - PCELL_LINE[0]) / 2 + index * self.pitch
+
+    def line_role(self, index):
+        return "source" if index % 2 == 0 else "drain"
 
     def source_lines(self):
         return [i for i in range(self.line_count()) if i % 2 == 0]
@@ -138,20 +217,24 @@ class MosArray(Primitive):
         widths = self.line_widths()
         if self.line_top == "Metal1":
             return
+        exit_half = self.exit_width() / 2
         for index in range(self.line_count()):
             centre = self.line_x(index)
-            for metal in self.layers:
+            rect(cell, "Metal1", _snap(centre - widths["Metal1"] / 2), 0, _snap(centre + widths["Metal1"] / 2), finger)
+            span = self.via_span(index)
+            for metal in self.layers[1:]:
                 half = widths[metal] / 2
-                rect(cell, metal, _snap(centre - half), 0, _snap(centre + half), finger)
-            for lower, cut in zip(self.layers[:-1], ("Via1", "Via2", "Via3")):
-                rule = CUT_RULES[cut]
-                size, space = rule["size"], rule["space"]
-                count = int(math.floor((finger - 2 * rule["endcap"] + space) / (size + space) + 1e-9))
-                span = count * (size + space) - space
-                start = _snap((finger - span) / 2)
-                for row in range(count):
-                    bottom = _snap(start + row * (size + space))
-                    rect(cell, cut, _snap(centre - size / 2), bottom, _snap(centre + size / 2), bottom + size)
+                rect(cell, metal, _snap(centre - half), span[0], _snap(centre + half), span[1])
+            goes_down = self.line_role(index) == self.down_lines
+            length = self.um("down_exit") if goes_down else self.um("up_exit")
+            if length > 0:
+                low, high = (-length, 0.0) if goes_down else (finger, _snap(finger + length))
+                for metal in self.layers[1:]:
+                    rect(cell, metal, _snap(centre - exit_half), low, _snap(centre + exit_half), high)
+            for cut in ("Via1", "Via2", "Via3")[:len(self.layers) - 1]:
+                size = CUT_RULES[cut]["size"]
+                for bottom in self.via_rows(cut, span):
+                    rect(cell, cut, _snap(centre - size / 2), bottom, _snap(centre + size / 2), _snap(bottom + size))
 
     def gate_span(self):
         """Left and right end of the poly bar, wide enough for one contact under a single finger."""

@@ -1,5 +1,6 @@
 import klayout.db as db
 
+from .kit import CUT_RULES, METAL_RULES, TEXT_DATATYPE, layer, line_limit_ma
 from .mos import MosArray
 from .primitive import Device, Primitive, rect, units
 from .quantities import Param, ParamError
@@ -7,9 +8,13 @@ from .strap import DENSITY_SOURCE, Strap, ViaStack, _snap
 
 SIDES = {"A": "P", "B": "N"}
 
+# Each pattern maps onto its complement under the mirror about the array axis, so every unit of one side has a
+# mirror image on the other. From four units per side both sides also share one centroid.
+PATTERNS = {2: "ABAB", 4: "ABBABAAB", 8: "ABBABAAB" * 2}
+
 
 class SwitchPair(Primitive):
-    """Differential switch and cascode, each side split into units placed A B B A."""
+    """Differential switch and cascode, each side split into units that mirror the other side's."""
 
     ports = ("OUTP", "OUTN", "GP", "GN", "VCAS", "VSS", "VDDD")
 
@@ -23,53 +28,60 @@ class SwitchPair(Primitive):
                           source="SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a1)")
     cascode_length = Param("um", min=0.45, max=2, grid=0.01, default="0.45 um",
                            source="SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a3)")
-    units_per_side = Param(None, min=1, max=8, default=2)
+    units_per_side = Param(None, min=2, max=8, default=2, source="mirror patterns A B A B and A B B A B A A B")
     current = Param("mA", min=0.1, max=200, default="30 mA", source=DENSITY_SOURCE)  # RMS per side
     gate_current = Param("mA", min=0, max=100, default="13 mA", source=DENSITY_SOURCE)  # RMS per side
     cascode_gate_current = Param("mA", min=0, max=20, default="1 mA", source=DENSITY_SOURCE)
 
     # SPACINGS (um)
-    LINE_GAP = 0.5      # line end to a bar of another net
-    BAR_GAP = 0.6       # Metal1 bar to a Metal2 bar above or below
-    STUB_EDGE = 0.3     # unit edge to its gate stub
-    STUB_TAP = 0.4      # gate stub to the p-well tap column
-    TAP = 0.36          # p-well tap column, Activ and Metal1
+    TAP = 0.36          # p-well tap column on each unit boundary, Activ and Metal1
     TAP_GAP = 0.7       # tap Activ to device Activ, TGO.b beyond the thick oxide
-    SWITCH_NODE_BAR = 1.0
+    SHEET_INSET = 0.3   # gate sheet edge to the tap column of the unit boundary
+    NODE_BAR = 1.0
     OUT_BAR = 3.0       # two rows of TopVia1
-    OUT_BUS = 5.0       # two rows of TopVia2 where a stub meets its bus
-    OUT_STUB = 16.0
+    OUT_ROW = 4.0       # two rows of TopVia2 under every stub
+    OUT_ROW_GAP = 2.0   # TM2.b
     VSS_BAR = 6.0       # the source strap runs to one pin, so it is wider than its current needs
-    BUS_GAP = 1.0
+    ROW_GAP = 0.6       # VSS bar to the gate rows and between the rows
+    EXIT_GAP = 1.0      # between the two gate exits at the axis
+    RING_MARGIN = 1.0
+    VCAS_STACK = 0.5    # Metal1 to Metal2 under each end of the cascode gate bar
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
         count = self.units_per_side
-        self.pattern = "".join("ABBA"[i % 4] for i in range(2 * count)) if count % 2 == 0 else "AB" * count
+        if count not in PATTERNS or count != int(count):
+            raise ParamError(f"SwitchPair.units_per_side = {count}: only {sorted(PATTERNS)} units per side can be "
+                             "placed so that the mirror about the array axis maps each side onto the other")
+        self.pattern = PATTERNS[int(count)]
         self.switch = self._unit_array("switch", "sg13_lv_nmos", self.um("switch_width"), self.um("switch_finger"),
-                                       self.um("switch_length"), "gate_current")
+                                       self.um("switch_length"), "source")
         self.cascode = self._unit_array("cascode", "sg13_hv_nmos", self.um("cascode_width"),
-                                        self.um("cascode_finger"), self.um("cascode_length"), "cascode_gate_current")
-        per_unit = self.value("gate_current", "mA") / count
-        self.stub_width = Strap.needed_width("Metal1", per_unit / 2)
-        self.gate_bus = Strap(layer="Metal2", current=f"{self.value('gate_current', 'mA')} mA", length="10 um")
-        self.gate_exit = Strap(layer="Metal3", current=f"{self.value('gate_current', 'mA')} mA", length="10 um")
-        self.out_bus = Strap(layer="TopMetal2", current=f"{self.value('current', 'mA')} mA", length="10 um")
-        self.out_stub = Strap(layer="TopMetal1", current=f"{self.value('current', 'mA') / count} mA", length="10 um")
-        self.vss_strap = Strap(layer="TopMetal1", current=f"{2 * self.value('current', 'mA')} mA", length="10 um")
+                                        self.um("cascode_finger"), self.um("cascode_length"), "drain")
+        side = self.value("current", "mA")
+        gate = self.value("gate_current", "mA")
+        self.sheet = Strap(layer="Metal1", current=f"{gate / count} mA", length="10 um")
+        if self.sheet.drawn_width > self.sheet_width() + 1e-9:
+            raise ParamError(f"SwitchPair {self.name}: a unit's gate sheet of {self.sheet_width()} um cannot carry "
+                             f"{gate / count:.2f} mA on Metal1 ({DENSITY_SOURCE})")
+        self.gate_row = Strap(layer="Metal2", current=f"{self.gate_row_current()} mA", length="10 um")
+        self.gate_exit = Strap(layer="Metal3", current=f"{gate} mA", length="10 um")
+        self.out_row = Strap(layer="TopMetal2", current=f"{side} mA", length="10 um")
+        self.out_stub = Strap(layer="TopMetal1", current=f"{side / count} mA", length="10 um")
+        self.vss_strap = Strap(layer="TopMetal1", current=f"{2 * side} mA", length="10 um")
+        self.check_node_bar()
 
-    def _unit_array(self, role, model, total, finger, length, gate_key):
+    def _unit_array(self, role, model, total, finger, length, down_lines):
         count = self.units_per_side
         fingers = total / count / finger
         if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
             raise ParamError(f"SwitchPair.{role}_width = {total} um: {count} units of {finger} um fingers "
                              "need a whole number of fingers per unit")
         per_unit = self.value("current", "mA") / count
-        gate = self.value(gate_key, "mA") / count
-        bar = max(0.6, Strap.needed_width("Metal1", gate / 2))
+        # the bars meet the Activ edges, so the lines are staggered and leave without a narrow exit
         return MosArray(name=f"{self.name}_{role}", model=model, finger_width=f"{finger} um",
                         length=f"{length} um", fingers=int(round(fingers)), current=f"{per_unit} mA",
-                        gate_bar=f"{bar} um", gate_current=f"{gate} mA")
+                        line_ends="staggered", down_lines=down_lines)
 
     # NETLIST
 
@@ -89,10 +101,55 @@ class SwitchPair(Primitive):
                                 {"d": nets["out"], "g": "VCAS", "s": nets["node"], "b": "VSS"}, cascode.params))
         return found
 
-    def side_devices(self, side):
-        letter = {value: key for key, value in SIDES.items()}[side]
-        return [device for device in self.devices()
-                if self.pattern[int(device.name[1:])] == letter]
+    # CURRENT DENSITY
+
+    def gate_row_current(self):
+        """Largest current of a gate row segment, fed from its exit beside the axis."""
+        count = len(self.pattern)
+        per_unit = self.value("gate_current", "mA") / self.units_per_side
+        worst = 0.0
+        for letter, exit_side in (("A", -1), ("B", 1)):
+            # an exit lies just left (A) or right (B) of the axis, so units split at the axis
+            left = sum(per_unit for index in range(count // 2) if self.pattern[index] == letter)
+            right = sum(per_unit for index in range(count // 2, count) if self.pattern[index] == letter)
+            worst = max(worst, left, right)
+        return worst
+
+    def check_node_bar(self):
+        """The switch node bar carries the difference of the drain and source currents beside each line."""
+        sw, ca = self.switch, self.cascode
+        core = self.core_width()
+        sx = (core - sw.active_width()) / 2
+        cx = (core - ca.active_width()) / 2
+        points = [(sx + sw.line_x(i), self._line_share(sw, i)) for i in sw.drain_lines()]
+        # the cascode is mirrored in y only, so its line positions stay
+        points += [(cx + ca.line_x(i), -self._line_share(ca, i)) for i in ca.source_lines()]
+        total, worst = 0.0, 0.0
+        for _, current in sorted(points):
+            total += current
+            worst = max(worst, abs(total))
+        limit = line_limit_ma("Metal2", self.NODE_BAR)
+        if worst > limit + 1e-9:
+            raise ParamError(f"SwitchPair {self.name}: the switch node bar carries {worst:.3f} mA between lines, "
+                             f"above its {limit:.3f} mA ({DENSITY_SOURCE})")
+        self.node_bar_current = worst
+
+    @staticmethod
+    def _line_share(array, index):
+        per_finger = array.value("current", "mA") / array.fingers
+        inner = 0 < index < array.line_count() - 1
+        return per_finger * (2 if inner else 1)
+
+    def margins(self):
+        """Least ratio of limit to current of every strap and line, with its name."""
+        found = [self.switch.margins() + ("switch lines",), self.cascode.margins() + ("cascode lines",)]
+        for name, strap in (("gate sheet", self.sheet), ("gate row", self.gate_row), ("gate exit", self.gate_exit),
+                            ("output row", self.out_row), ("output stub", self.out_stub),
+                            ("source strap", self.vss_strap)):
+            current = strap.value("current", "mA")
+            found.append((line_limit_ma(strap.layer, strap.drawn_width) / current, strap.layer, name))
+        found.append((line_limit_ma("Metal2", self.NODE_BAR) / self.node_bar_current, "Metal2", "switch node bar"))
+        return sorted(found)
 
     # FLOORPLAN
 
@@ -100,123 +157,131 @@ class SwitchPair(Primitive):
         return max(self.switch.active_width(), self.cascode.active_width())
 
     def unit_width(self):
-        return _snap(self.core_width() + 2 * (self.STUB_EDGE + self.stub_width + self.STUB_TAP + self.TAP
-                                              + self.TAP_GAP))
+        return _snap(self.core_width() + self.TAP + 2 * self.TAP_GAP)
 
-    def stubs(self, left):
-        """Left and right gate stub of the unit starting at `left`."""
-        width = self.unit_width()
-        first = (left + self.STUB_EDGE, left + self.STUB_EDGE + self.stub_width)
-        second = (left + width - self.STUB_EDGE - self.stub_width, left + width - self.STUB_EDGE)
-        return [(_snap(a), _snap(b)) for a, b in (first, second)]
+    def sheet_width(self):
+        return _snap(self.unit_width() - self.TAP - 2 * self.SHEET_INSET)
 
-    def taps(self, left):
-        """Left and right p-well tap column of the unit starting at `left`."""
-        width = self.unit_width()
-        inset = self.STUB_EDGE + self.stub_width + self.STUB_TAP
-        first = (left + inset, left + inset + self.TAP)
-        second = (left + width - inset - self.TAP, left + width - inset)
-        return [(_snap(a), _snap(b)) for a, b in (first, second)]
-
-    def vertical(self):
-        """Y coordinates of the unit, with the switch Activ starting at 0."""
-        sw = self.switch
-        ca = self.cascode
-        v = {}
-        v["switch_top"] = sw.um("finger_width")
-        v["gate_bar"] = sw.gate_bar_box()[1:4:2]
-        v["vss_top"] = _snap(v["gate_bar"][0] - self.BAR_GAP)
-        v["vss_bottom"] = _snap(v["vss_top"] - max(self.vss_strap.drawn_width, self.VSS_BAR))
-        v["node_bottom"] = _snap(v["switch_top"] + self.LINE_GAP)
-        v["node_top"] = _snap(v["node_bottom"] + self.SWITCH_NODE_BAR)
-        v["cascode_bottom"] = _snap(v["node_top"] + self.LINE_GAP)
-        v["cascode_top"] = _snap(v["cascode_bottom"] + ca.um("finger_width"))
-        bar = ca.gate_bar_box()
-        v["vcas_bar"] = (_snap(v["cascode_top"] - bar[3]), _snap(v["cascode_top"] - bar[1]))
-        v["out_bottom"] = _snap(v["vcas_bar"][1] + self.BAR_GAP)
-        v["out_top"] = _snap(v["out_bottom"] + self.OUT_BAR)
-        gate_height = self.gate_bus.drawn_width
-        v["gate_buses"] = []
-        top = _snap(v["vss_bottom"] - self.BUS_GAP)
-        for _ in range(2):
-            v["gate_buses"].append((_snap(top - gate_height), top))
-            top = _snap(top - gate_height - self.BUS_GAP)
-        v["bottom"] = v["gate_buses"][-1][0]
-        return v
+    def stub_width(self):
+        # TopMetal1 stubs of neighbouring units keep TM1.b between them
+        return _snap(self.unit_width() - METAL_RULES["TopMetal1"]["space"])
 
     def unit_x(self, index):
         return _snap(index * self.unit_width())
 
-    # LAYOUT
+    def vertical(self):
+        """Y coordinates of the unit, with the switch Activ starting at 0."""
+        sw, ca = self.switch, self.cascode
+        v = {}
+        v["switch_top"] = sw.um("finger_width")
+        v["gate_bar"] = sw.gate_bar_box()[1:4:2]
+        v["vss_top"] = 0.0
+        v["vss_bottom"] = _snap(-max(self.vss_strap.drawn_width, self.VSS_BAR))
+        v["node_bottom"] = v["switch_top"]
+        v["node_top"] = _snap(v["node_bottom"] + self.NODE_BAR)
+        v["cascode_bottom"] = v["node_top"]
+        v["cascode_top"] = _snap(v["cascode_bottom"] + ca.um("finger_width"))
+        bar = ca.gate_bar_box()
+        v["vcas_bar"] = (_snap(v["cascode_top"] - bar[3]), _snap(v["cascode_top"] - bar[1]))
+        v["out_bottom"] = v["cascode_top"]
+        v["out_top"] = _snap(v["out_bottom"] + self.OUT_BAR)
+        row = max(self.out_row.drawn_width, self.OUT_ROW)
+        near = (_snap(v["out_top"] - row), v["out_top"])
+        far = (_snap(near[0] - self.OUT_ROW_GAP - row), _snap(near[0] - self.OUT_ROW_GAP))
+        v["out_rows"] = {"OUTN": near, "OUTP": far}
+        height = self.gate_row.drawn_width
+        upper = (_snap(v["vss_bottom"] - self.ROW_GAP - height), _snap(v["vss_bottom"] - self.ROW_GAP))
+        lower = (_snap(upper[0] - self.ROW_GAP - height), _snap(upper[0] - self.ROW_GAP))
+        v["gate_rows"] = {"GN": upper, "GP": lower}
+        v["bottom"] = lower[0]
+        v["top"] = v["out_top"]
+        return v
 
-    RING_MARGIN = 1.0
+    # LAYOUT
 
     def draw(self, layout, cell):
         from .rings import isolated_nest
 
         array = layout.create_cell(f"{self.name}_array")
-        self.draw_core(layout, array)
+        self.draw_array(layout, array)
         v, total = self.geometry["v"], self.geometry["width"]
         margin = self.RING_MARGIN
-        height = v["out_top"] - v["bottom"]
-        nest = isolated_nest(f"{_snap(total + 2 * margin)} um", f"{_snap(height + 2 * margin)} um",
+        height = v["top"] - v["bottom"]
+        # the end tap columns reach half a column past the array
+        width = total + self.TAP
+        nest = isolated_nest(f"{_snap(width + 2 * margin)} um", f"{_snap(height + 2 * margin)} um",
                              well_net="VSS", name=f"{self.name}_ring")
         nest.place(cell)
-        dx, dy = margin, _snap(margin - v["bottom"])
+        dx, dy = _snap(margin + self.TAP / 2), _snap(margin - v["bottom"])
         cell.insert(db.CellInstArray(array.cell_index(), db.Trans(db.Vector(units(dx), units(dy)))))
         outer = nest.outer
-        isolation, iso_origin = nest.rings[1]
 
         def y(value):
             return _snap(value + dy)
 
-        # source bar out to both p-well and substrate rings
-        for side in (-1, 1):
-            if side < 0:
-                x1, x2 = outer.left, dx
-            else:
-                x1, x2 = dx + total, outer.right
-            rect(cell, "Metal2", x1, y(v["vss_bottom"]), x2, y(v["vss_top"]))
+        # source bar out to the p-well and substrate rings on both sides
+        rect(cell, "Metal2", outer.left, y(v["vss_bottom"]), dx, y(v["vss_top"]))
+        rect(cell, "Metal2", dx + total, y(v["vss_bottom"]), outer.right, y(v["vss_top"]))
         for ring, offset in (nest.rings[0], nest.rings[2]):
             tap = ring.tap_outer.moved(offset)
-            width = ring.um("ring_width")
-            for x in (tap.left, tap.right - width):
-                ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(width)} um",
-                         height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um").draw_at(cell, _snap(x),
-                                                                                      y(v["vss_bottom"]))
+            ring_width = ring.um("ring_width")
+            for x in (tap.left, tap.right - ring_width):
+                ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(ring_width)} um",
+                         height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um",
+                         current="0 mA").draw_at(cell, _snap(x), y(v["vss_bottom"]))
 
-        # cascode gate out on Metal2 to the left edge
+        # cascode gate out on Metal2 to both edges, from stacks between the ring and the end tap columns
         low, high = v["vcas_bar"]
-        ViaStack(bottom="Metal1", top="Metal2", width="1.0 um",
-                 height=f"{_snap(high - low)} um").draw_at(cell, dx, y(low))
-        rect(cell, "Metal2", outer.left, y(low), dx + 1.0, y(high))
-        self.add_pin(cell, "VCAS", "Metal2", db.DBox(outer.left, y(low), outer.left + 1.0, y(high)).to_itype(0.001),
-                     "INPUT")
+        vcas = f"{self.value('cascode_gate_current', 'mA') / 2} mA"
+        stack = self.VCAS_STACK
+        inset = _snap((margin - stack) / 2)
+        # the stacks reach past the bar to hold enough Via1 for half the gate current each
+        stack_low, stack_high = _snap(low - 0.3), _snap(high + 0.3)
+        for x in (inset, _snap(dx + total + self.TAP / 2 + inset)):
+            ViaStack(bottom="Metal1", top="Metal2", width=f"{stack} um", height=f"{_snap(stack_high - stack_low)} um",
+                     current=vcas).draw_at(cell, x, y(stack_low))
+        rect(cell, "Metal1", inset, y(low), dx, y(high))
+        rect(cell, "Metal1", dx + total, y(low), _snap(dx + total + self.TAP / 2 + inset + stack), y(high))
+        rect(cell, "Metal2", outer.left, y(stack_low), inset + stack, y(stack_high))
+        rect(cell, "Metal2", _snap(dx + total + self.TAP / 2 + inset), y(stack_low), outer.right, y(stack_high))
+        for x in (outer.left, outer.right - 1.0):
+            self.add_pin(cell, "VCAS", "Metal2", db.DBox(x, y(stack_low), x + 1.0, y(stack_high)).to_itype(0.001),
+                         "INPUT")
 
-        # gate exits on Metal3 to the bottom edge
+        # gate exits on Metal3 to the bottom edge, mirror images about the axis
+        axis = dx + total / 2
         exit_width = self.gate_exit.drawn_width
-        middle = dx + total / 2
-        for net, bus, centre in (("GP", v["gate_buses"][1], middle - exit_width), ("GN", v["gate_buses"][0],
-                                                                                   middle + exit_width)):
-            x1, x2 = _snap(centre - exit_width / 2), _snap(centre + exit_width / 2)
-            # both exits reach the upper bus, so they have one length and cross the other bus once
-            rect(cell, "Metal3", x1, outer.bottom, x2, y(v["gate_buses"][0][1]))
-            ViaStack(bottom="Metal2", top="Metal3", width=f"{_snap(x2 - x1)} um",
-                     height=f"{_snap(bus[1] - bus[0])} um").draw_at(cell, x1, y(bus[0]))
+        top = y(v["gate_rows"]["GN"][1])
+        for net, x1 in (("GP", axis - self.EXIT_GAP / 2 - exit_width), ("GN", axis + self.EXIT_GAP / 2)):
+            x1, x2 = _snap(x1), _snap(x1 + exit_width)
+            low, high = v["gate_rows"][net]
+            # both exits reach the upper row, so they have one length and cross the other row once
+            rect(cell, "Metal3", x1, outer.bottom, x2, top)
+            ViaStack(bottom="Metal2", top="Metal3", width=f"{_snap(x2 - x1)} um", height=f"{_snap(high - low)} um",
+                     current=f"{self.value('gate_current', 'mA')} mA").draw_at(cell, x1, y(low))
             self.add_pin(cell, net, "Metal3", db.DBox(x1, outer.bottom, x2, outer.bottom + 1.0).to_itype(0.001),
                          "INPUT")
 
-        # supply and output pins
-        strap = self.geometry["vss_strap"]
+        # the gate rows are labelled, so that the symmetry check can pair them
+        for net, (low, high) in v["gate_rows"].items():
+            centre = db.DPoint(axis, y((low + high) / 2)).to_itype(0.001)
+            cell.shapes(layer(layout, "Metal2", TEXT_DATATYPE)).insert(db.Text(net, db.Trans(centre.to_v())))
+
+        # output rows reach both side edges
+        for net, (low, high) in v["out_rows"].items():
+            shape = db.DBox(outer.left, y(low), outer.right, y(high))
+            rect(cell, "TopMetal2", shape.left, shape.bottom, shape.right, shape.top)
+            self.add_pin(cell, net, "TopMetal2", shape.to_itype(0.001))
+
+        # supply pins
         self.add_pin(cell, "VSS", "TopMetal1",
-                     db.DBox(dx + strap[0], y(strap[1]), dx + strap[2], y(strap[3])).to_itype(0.001), use="GROUND")
-        for net, (low, high) in self.geometry["out_buses"].items():
-            self.add_pin(cell, net, "TopMetal2", db.DBox(dx, y(low), dx + total, y(high)).to_itype(0.001))
+                     db.DBox(dx, y(v["vss_bottom"]), dx + total, y(v["vss_top"])).to_itype(0.001), use="GROUND")
+        isolation, iso_origin = nest.rings[1]
         tap = isolation.tap_outer.moved(iso_origin)
         ring = isolation.um("ring_width") - 2 * 0.24
+        middle = _snap((tap.bottom + tap.top) / 2)
         self.add_pin(cell, "VDDD", "Metal1",
-                     db.DBox(tap.left, tap.bottom + 2.0, tap.left + ring, tap.bottom + 4.0).to_itype(0.001),
-                     use="POWER")
+                     db.DBox(tap.left, middle - 1.0, tap.left + ring, middle + 1.0).to_itype(0.001), use="POWER")
 
         # move the cell to the origin for LEF
         shift = db.Trans(-cell.bbox().left, -cell.bbox().bottom)
@@ -224,121 +289,103 @@ class SwitchPair(Primitive):
         for pin in self.pins:
             pin.box = pin.box.transformed(shift)
 
-    def draw_core(self, layout, cell):
+    def draw_array(self, layout, cell):
         v = self.vertical()
-        switch_cell = self.switch.layout(layout)
-        cascode_cell = self.cascode.layout(layout)
         width = self.unit_width()
-        total = width * len(self.pattern)
+        total = _snap(width * len(self.pattern))
         self.geometry = {"v": v, "width": total}
+        unit = layout.create_cell(f"{self.name}_unit")
+        self.draw_unit(layout, unit, v)
 
+        # side B units are mirror images of side A units
         for index, letter in enumerate(self.pattern):
             left = self.unit_x(index)
-            sx = _snap(left + (width - self.switch.active_width()) / 2)
-            cx = _snap(left + (width - self.cascode.active_width()) / 2)
-            cell.insert(db.CellInstArray(switch_cell.cell_index(), db.Trans(db.Vector(units(sx), 0))))
-            # the cascode is mirrored so that its gate bar lies above it
-            cell.insert(db.CellInstArray(cascode_cell.cell_index(),
-                                         db.Trans(db.Trans.M0, db.Vector(units(cx), units(v["cascode_top"])))))
-            self.draw_unit_wiring(cell, index, left, sx, cx, v)
+            if letter == "A":
+                trans = db.Trans(db.Vector(units(left), 0))
+            else:
+                trans = db.Trans(db.Trans.M90, db.Vector(units(left + width), 0))
+            cell.insert(db.CellInstArray(unit.cell_index(), trans))
+            self.draw_unit_links(cell, index, left, v)
 
-        # shared bars
-        rect(cell, "Metal2", 0, v["vss_bottom"], total, v["vss_top"])
+        # p-well tap columns on every unit boundary
+        for index in range(len(self.pattern) + 1):
+            centre = self.unit_x(index)
+            self.draw_tap_column(cell, _snap(centre - self.TAP / 2), _snap(centre + self.TAP / 2), v)
+
+        # shared bars and rows
         rect(cell, "Metal1", 0, v["vcas_bar"][0], total, v["vcas_bar"][1])
-        for low, high in v["gate_buses"]:
+        for metal in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
+            rect(cell, metal, 0, v["vss_bottom"], total, v["vss_top"])
+        for low, high in v["gate_rows"].values():
             rect(cell, "Metal2", 0, low, total, high)
 
-        # source strap on TopMetal1
-        # the stacks are inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
-        for metal in ("Metal3", "Metal4", "Metal5", "TopMetal1"):
-            rect(cell, metal, 0, v["vss_bottom"], total, v["vss_top"])
-        for index in range(len(self.pattern)):
-            left = self.unit_x(index) + 0.2
-            ViaStack(bottom="Metal2", top="TopMetal1", width=f"{_snap(width - 0.4)} um",
-                     height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um").draw_at(cell, left, v["vss_bottom"])
-        self.geometry["vss_strap"] = (0, v["vss_bottom"], total, v["vss_top"])
-
-        # output buses on TopMetal2, A units to OUTP
-        bus = max(self.out_bus.drawn_width, self.OUT_BUS)
-        near = (_snap(v["out_top"] + 2.5), _snap(v["out_top"] + 2.5 + bus))
-        far = (_snap(near[1] + 2.5), _snap(near[1] + 2.5 + bus))
-        rect(cell, "TopMetal2", 0, near[0], total, near[1])
-        rect(cell, "TopMetal2", 0, far[0], total, far[1])
-        self.geometry["out_buses"] = {"OUTN": near, "OUTP": far}
-        # TopVia2 is 1.1 ohm a cut, so the stubs are wide to keep the drain strap near its budget
-        stub = max(self.out_stub.drawn_width, min(self.OUT_STUB, _snap(width - 2 * 1.64 - 2.0)))
-        for index, letter in enumerate(self.pattern):
-            centre = self.unit_x(index) + width / 2
-            target = far if letter == "A" else near
-            x1, x2 = _snap(centre - stub / 2), _snap(centre + stub / 2)
-            # every stub rises to the far bus, so both sides have one stub length and one bus crossing
-            rect(cell, "TopMetal1", x1, v["out_bottom"], x2, far[1])
-            ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{_snap(x2 - x1)} um",
-                     height=f"{_snap(target[1] - target[0])} um",
-                     current=f"{self.value('current', 'mA') / self.units_per_side} mA").draw_at(cell, x1, target[0])
-
-    def draw_unit_wiring(self, cell, index, left, sx, cx, v):
+    def draw_unit(self, layout, cell, v):
         sw, ca = self.switch, self.cascode
         width = self.unit_width()
-        m2_switch = sw.line_widths()["Metal2"] / 2
-        m2_cascode = ca.line_widths()["Metal2"] / 2
+        sx = _snap((width - sw.active_width()) / 2)
+        cx = _snap((width - ca.active_width()) / 2)
+        cell.insert(db.CellInstArray(sw.layout(layout).cell_index(), db.Trans(db.Vector(units(sx), 0))))
+        # the cascode is mirrored so that its gate bar lies above it
+        cell.insert(db.CellInstArray(ca.layout(layout).cell_index(),
+                                     db.Trans(db.Trans.M0, db.Vector(units(cx), units(v["cascode_top"])))))
 
-        # switch lines
-        for line in sw.source_lines():
-            x = sx + sw.line_x(line)
-            rect(cell, "Metal2", _snap(x - m2_switch), v["vss_top"] - 0.2, _snap(x + m2_switch), 0)
-        for line in sw.drain_lines():
-            x = sx + sw.line_x(line)
-            rect(cell, "Metal2", _snap(x - m2_switch), v["switch_top"], _snap(x + m2_switch), v["node_bottom"] + 0.2)
-
-        # cascode lines
-        for line in ca.source_lines():
-            x = cx + ca.line_x(line)
-            rect(cell, "Metal2", _snap(x - m2_cascode), v["node_top"] - 0.2, _snap(x + m2_cascode),
-                 v["cascode_top"] - 0.0)
-        for line in ca.drain_lines():
-            x = cx + ca.line_x(line)
-            rect(cell, "Metal2", _snap(x - m2_cascode), v["cascode_bottom"], _snap(x + m2_cascode),
-                 v["out_bottom"] + 0.2)
-
-        # switch node bar
+        # switch node bar and output bar over the line ends
         lines = [sx + sw.line_x(i) for i in sw.drain_lines()] + [cx + ca.line_x(i) for i in ca.source_lines()]
-        rect(cell, "Metal2", _snap(min(lines) - 0.3), v["node_bottom"], _snap(max(lines) + 0.3), v["node_top"])
-
-        # output bar
-        drains = [cx + ca.line_x(i) for i in ca.drain_lines()]
-        out_left, out_right = _snap(min(drains) - 0.3), _snap(max(drains) + 0.3)
-        rect(cell, "Metal2", out_left, v["out_bottom"], out_right, v["out_top"])
-        ViaStack(bottom="Metal2", top="TopMetal1", width=f"{_snap(out_right - out_left)} um",
+        half = max(sw.exit_width(), ca.exit_width()) / 2
+        rect(cell, "Metal2", _snap(min(lines) - half), v["node_bottom"], _snap(max(lines) + half), v["node_top"])
+        stub = self.stub_width()
+        ViaStack(bottom="Metal2", top="TopMetal1", width=f"{stub} um",
                  height=f"{_snap(v['out_top'] - v['out_bottom'])} um",
-                 current=f"{self.value('current', 'mA') / self.units_per_side} mA").draw_at(cell, out_left, v["out_bottom"])
+                 current=f"{self.value('current', 'mA') / self.units_per_side} mA").draw_at(
+            cell, _snap((width - stub) / 2), v["out_bottom"])
 
-        # gate bar out to both stubs
-        bar = sw.gate_bar_box()
-        stub_left, stub_right = self.stubs(left)
-        rect(cell, "Metal1", stub_left[0], bar[1], stub_right[1], bar[3])
-        bus = v["gate_buses"][0 if self.pattern[index] == "B" else 1]
-        for x1, x2 in (stub_left, stub_right):
-            rect(cell, "Metal1", x1, v["gate_buses"][1][0], x2, bar[3])  # one length on both sides
-            ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(x2 - x1)} um",
-                     height=f"{_snap(bus[1] - bus[0])} um").draw_at(cell, x1, bus[0])
+        # gate sheet from the gate bar down over both gate rows
+        left = _snap(self.TAP / 2 + self.SHEET_INSET)
+        rect(cell, "Metal1", left, v["gate_rows"]["GP"][0], _snap(left + self.sheet_width()), v["gate_bar"][1])
 
-        # p-well tap columns, tied down to the source bar on Metal2 across the gate bar
-        for x1, x2 in self.taps(left):
-            self.draw_tap_column(cell, x1, x2, 0, v["cascode_top"], v["vss_top"])
+    def draw_unit_links(self, cell, index, left, v):
+        """The shapes that tie one unit to its side: source stack, output stub and the vias to its rows."""
+        width = self.unit_width()
+        side = SIDES[self.pattern[index]]
+        per_unit = self.value("current", "mA") / self.units_per_side
 
-    def draw_tap_column(self, cell, x1, x2, bottom, top, vss_top):
+        # source strap stack, inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
+        ViaStack(bottom="Metal2", top="TopMetal1", width=f"{_snap(width - 0.4)} um",
+                 height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um",
+                 current=f"{2 * per_unit} mA").draw_at(cell, _snap(left + 0.2), v["vss_bottom"])
+
+        # output stub down over both rows, with TopVia2 on the row of its side
+        stub = self.stub_width()
+        x1 = _snap(left + (width - stub) / 2)
+        rows = v["out_rows"]
+        rect(cell, "TopMetal1", x1, rows["OUTP"][0], _snap(x1 + stub), v["out_top"])
+        low, high = rows[f"OUT{side}"]
+        ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{stub} um", height=f"{_snap(high - low)} um",
+                 current=f"{per_unit} mA").draw_at(cell, x1, low)
+
+        # gate sheet to the row of its side
+        sheet_left = _snap(left + self.TAP / 2 + self.SHEET_INSET)
+        low, high = v["gate_rows"][f"G{side}"]
+        ViaStack(bottom="Metal1", top="Metal2", width=f"{self.sheet_width()} um", height=f"{_snap(high - low)} um",
+                 current=f"{self.value('gate_current', 'mA') / self.units_per_side} mA").draw_at(cell, sheet_left, low)
+
+    def draw_tap_column(self, cell, x1, x2, v):
+        """A p-well tap column from the source bar to the top of the cascode, tied to the bar on Metal2."""
+        bottom, top = 0.0, v["cascode_top"]
+        cont = CUT_RULES["Cont"]
         rect(cell, "Activ", x1, bottom, x2, top)
         rect(cell, "pSD", _snap(x1 - 0.03), _snap(bottom - 0.03), _snap(x2 + 0.03), _snap(top + 0.03))
         rect(cell, "Metal1", x1, bottom, x2, top)
         middle = (x1 + x2) / 2
         y = bottom + 0.1
-        while y + 0.16 <= top - 0.1 + 1e-9:
-            rect(cell, "Cont", _snap(middle - 0.08), _snap(y), _snap(middle + 0.08), _snap(y + 0.16))
+        while y + cont["size"] <= top - 0.1 + 1e-9:
+            rect(cell, "Cont", _snap(middle - cont["size"] / 2), _snap(y), _snap(middle + cont["size"] / 2),
+                 _snap(y + cont["size"]))
             y += 0.5
-        m2 = (_snap(middle - 0.15), _snap(middle + 0.15))
-        rect(cell, "Metal2", m2[0], vss_top - 0.2, m2[1], _snap(bottom + 3.0))
+        rect(cell, "Metal2", _snap(middle - 0.15), v["vss_top"] - 0.2, _snap(middle + 0.15), _snap(bottom + 3.0))
+        via = CUT_RULES["Via1"]
         y = bottom + 0.1
-        while y + 0.19 <= bottom + 2.9 + 1e-9:
-            rect(cell, "Via1", _snap(middle - 0.095), _snap(y), _snap(middle + 0.095), _snap(y + 0.19))
+        while y + via["size"] <= bottom + 2.9 + 1e-9:
+            rect(cell, "Via1", _snap(middle - via["size"] / 2), _snap(y), _snap(middle + via["size"] / 2),
+                 _snap(y + via["size"]))
             y += 0.45

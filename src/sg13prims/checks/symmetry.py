@@ -3,10 +3,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..kit import LAYERS, PIN_DATATYPE, TEXT_DATATYPE
+from ..kit import CUTS, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
 from . import CheckError
 
-HELP = "side P is the mirror image of side N about the vertical axis, with the P and N rows of each row pair exchanged"
+HELP = ("side P is the mirror image of side N about the vertical axis, with the P and N rows of each row pair "
+        "and the cuts that land on them exchanged")
 NAME = "symmetry"
 LISTED = 20  # difference polygons printed per layer
 SIDES = ("P", "N")
@@ -197,6 +198,22 @@ def row_pair(stem, name, p_shape, n_shape, doubled_axis, units):
 
 # TRANSFORM
 
+def exchanged(layer, pairs):
+    """Row pairs whose exchange applies on this layer: the row layer and the cuts that land on it."""
+    found = []
+    for pair in pairs:
+        cuts = set()
+        if pair.layer in METALS:
+            position = METALS.index(pair.layer)
+            if position > 0:
+                cuts.add(CUTS[METALS[position - 1]])
+            if pair.layer in CUTS:
+                cuts.add(CUTS[pair.layer])
+        if layer == pair.layer or layer in cuts:
+            found.append(pair)
+    return found
+
+
 def transform(region, doubled_axis, pairs):
     mirrored = region.transformed(db.Trans(db.Trans.M90, db.Vector(doubled_axis, 0)))
     rows = db.Region()
@@ -233,7 +250,7 @@ def check(path, cell_name=None):
 
     lines = report + findings
     for name, (number, region) in sorted(regions.items(), key=lambda item: item[1][0]):
-        difference = (transform(region, doubled_axis, pairs) ^ region).merged()
+        difference = (transform(region, doubled_axis, exchanged(name, pairs)) ^ region).merged()
         if difference.is_empty():
             continue
         polygons = sorted(difference.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom,
