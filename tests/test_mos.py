@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 from sg13prims.kit import new_layout
@@ -59,14 +60,74 @@ def test_netlist_line():
     assert line == "XM1 d g s b sg13_lv_nmos w=400u l=0.13u ng=40"
 
 
-def test_drawn_lines_match_the_pcell_lines():
+def pcell_lines(layout, cell):
+    """Centres of the Metal1 lines of the kit's device cell, in um."""
+    device = layout.cell(next(cell.each_child_cell()))
+    lines = region(device, "Metal1").merged()
+    return sorted(polygon.bbox().center().x * layout.dbu for polygon in lines.each()
+                  if polygon.bbox().height() > polygon.bbox().width())
+
+
+def test_drawn_lines_lie_on_the_pcell_lines():
     layout = new_layout()
     array = MosArray(**dict(SWITCH, fingers=4, current="1 mA"))
     cell = array.layout(layout)
     metal2 = region(cell, "Metal2").merged()
-    assert metal2.count() == array.line_count()
     centres = sorted(polygon.bbox().center().x * layout.dbu for polygon in metal2.each())
-    assert centres == pytest.approx([array.line_x(index) for index in range(array.line_count())])
+    assert len(centres) == 5
+    assert centres == pytest.approx(pcell_lines(layout, cell), abs=0.001)
+
+
+def test_contact_count_matches_the_pcell():
+    layout = new_layout()
+    array = MosArray(**SWITCH)
+    cell = array.layout(layout)
+    device = layout.cell(next(cell.each_child_cell()))
+    contacts = region(device, "Cont")
+    first = array.line_x(0) / layout.dbu
+    on_line = [polygon for polygon in contacts.each() if abs(polygon.bbox().center().x - first) < 100]
+    assert len(on_line) == array.contact_count() == 29
+
+
+def test_too_few_vias_in_a_staggered_line():
+    # a 1 um finger less 0.24 um holds two Via1 (0.8 mA) and three contacts (0.9 mA)
+    values = dict(model="sg13_lv_nmos", finger_width="1 um", length="0.13 um", fingers=2, line_ends="staggered")
+    MosArray(current="0.78 mA", **values)
+    with pytest.raises(ParamError, match="2 Via1 per line carry 0.80 mA"):
+        MosArray(current="0.82 mA", **values)
+
+
+def test_too_few_contacts():
+    # a 0.3 um finger holds one contact, 0.3 mA, below the 0.36 mA of its bare Metal1 line
+    values = dict(model="sg13_lv_nmos", finger_width="0.3 um", length="0.13 um", fingers=2, line_top="Metal1")
+    MosArray(current="0.29 mA", **values)
+    with pytest.raises(ParamError, match="1 Cont per line carry 0.30 mA"):
+        MosArray(current="0.31 mA", **values)
+
+
+def test_staggered_lines_end_short_of_the_far_bar():
+    layout = new_layout()
+    array = MosArray(**dict(SWITCH, fingers=2, current="0.5 mA", line_ends="staggered", down_exit="1 um"))
+    metal2 = region(array.layout(layout), "Metal2").merged()
+    boxes = sorted((polygon.bbox().left, polygon.bbox().bottom, polygon.bbox().top, polygon.bbox().width())
+                   for polygon in metal2.each())
+    dbu = layout.dbu
+    # sources leave downwards and stop 0.24 um below the top, the drain starts 0.24 um above the bottom
+    assert [(round(bottom * dbu, 3), round(top * dbu, 3)) for _, bottom, top, _ in boxes] == [
+        (-1.0, 9.76), (0.24, 10.0), (-1.0, 9.76)]
+
+
+def test_exit_is_two_pitches_less_a_space():
+    layout = new_layout()
+    array = MosArray(**dict(SWITCH, fingers=2, current="0.5 mA", line_ends="staggered", down_exit="1 um"))
+    below = region(array.layout(layout), "Metal2") & db.Region(db.DBox(-5, -1, 5, 0).to_itype(layout.dbu))
+    widths = sorted(polygon.bbox().width() * layout.dbu for polygon in below.merged().each())
+    assert widths == pytest.approx([0.78, 0.78])
+
+
+def test_exit_needs_staggered_lines():
+    with pytest.raises(ParamError, match="staggered"):
+        MosArray(**dict(SWITCH, down_exit="1 um"))
 
 
 def test_single_finger_gate_bar_holds_a_contact():

@@ -48,7 +48,7 @@ def test_resistance_against_hand_calculation():
 # CUT ARRAYS
 
 def test_via_stack_count_and_capacity():
-    stack = ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um")
+    stack = ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um", current="1.6 mA")
     assert stack.count("Via1") == 4  # (1 - 0.1 + 0.22) / 0.41 = 2.7, two by two
     with pytest.raises(ParamError, match="carry 1.60 mA"):
         ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um", current="1.7 mA")
@@ -56,14 +56,19 @@ def test_via_stack_count_and_capacity():
 
 def test_via_stack_refuses_a_plate_that_needs_slits():
     with pytest.raises(ParamError, match="slits"):
-        ViaStack(bottom="Metal2", top="Metal3", width="31 um", height="31 um")
+        ViaStack(bottom="Metal2", top="Metal3", width="31 um", height="31 um", current="1 mA")
 
 
 def test_via_stack_refuses_top_metal_below_its_width():
     with pytest.raises(ParamError, match="TopMetal1 needs 1.64"):
-        ViaStack(bottom="Metal5", top="TopMetal1", width="1.5 um", height="5 um")
+        ViaStack(bottom="Metal5", top="TopMetal1", width="1.5 um", height="5 um", current="1 mA")
 
 
 def test_via_stack_refuses_upside_down():
     with pytest.raises(ParamError, match="above bottom"):
-        ViaStack(bottom="Metal3", top="Metal2", width="1 um", height="1 um")
+        ViaStack(bottom="Metal3", top="Metal2", width="1 um", height="1 um", current="1 mA")
+
+
+def test_via_stack_needs_its_current():
+    with pytest.raises(ParamError, match="current = missing: a value is required"):
+        ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um")

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from pa_core.cells import pa_switch
+from sg13prims.checks.__main__ import main as checks
 from sg13prims.primitive import region
 from sg13prims.quantities import ParamError
 from sg13prims.switch import SwitchPair
@@ -17,35 +18,23 @@ def switch():
 
 # NETLIST
 
-def test_spice_lists_every_device(switch):
-    lines = switch.spice().splitlines()
-    assert lines[0] == ".subckt pa_switch OUTP OUTN GP GN VCAS VSS VDDD"
-    assert lines[-1] == ".ends pa_switch"
-    assert lines[1:-1] == [device.spice() for device in switch.devices()]
+def test_netlist_lines(switch):
+    assert switch.spice().splitlines() == [
+        ".subckt pa_switch OUTP OUTN GP GN VCAS VSS VDDD",
+        "XS0 X0 GP VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
+        "XC0 OUTP VCAS X0 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        "XS1 X1 GN VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
+        "XC1 OUTN VCAS X1 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        "XS2 X2 GP VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
+        "XC2 OUTP VCAS X2 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        "XS3 X3 GN VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
+        "XC3 OUTN VCAS X3 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        ".ends pa_switch",
+    ]
 
 
 def test_spice_has_no_multiplier(switch):
     assert not re.search(r"\bm\s*=", switch.spice())
-
-
-def test_sides_have_equal_devices(switch):
-    def signature(device):
-        nets = {key: re.sub(r"X\d+", "X", value).replace("OUTP", "OUT").replace("OUTN", "OUT")
-                .replace("GP", "G").replace("GN", "G") for key, value in device.nets.items()}
-        return device.model, tuple(sorted(nets.items())), tuple(sorted(device.params.items()))
-
-    p_side = sorted(signature(device) for device in switch.side_devices("P"))
-    n_side = sorted(signature(device) for device in switch.side_devices("N"))
-    assert p_side == n_side
-    assert len(p_side) == 2 * switch.units_per_side
-
-
-def test_total_width_per_side(switch):
-    for side in "PN":
-        widths = {}
-        for device in switch.side_devices(side):
-            widths[device.model] = widths.get(device.model, 0) + float(device.params["w"].rstrip("u"))
-        assert widths == {"sg13_lv_nmos": pytest.approx(800), "sg13_hv_nmos": pytest.approx(500)}
 
 
 def test_uneven_split_is_refused():
@@ -55,54 +44,73 @@ def test_uneven_split_is_refused():
 
 # PLACEMENT
 
-def test_pattern_is_a_b_b_a(switch):
-    assert switch.pattern == "ABBA"
+@pytest.mark.parametrize("count, pattern", [(2, "ABAB"), (4, "ABBABAAB"), (8, "ABBABAABABBABAAB")])
+def test_patterns(count, pattern):
+    switch = SwitchPair(switch_width="800 um", cascode_width="800 um", units_per_side=count)
+    assert switch.pattern == pattern
 
 
-def test_unit_positions_mirror_about_the_centre(switch):
-    count = len(switch.pattern)
-    width = switch.unit_width()
-    total = count * width
-    for index in range(count):
-        mirror = count - 1 - index
-        assert switch.pattern[index] == switch.pattern[mirror]
-        assert switch.unit_x(index) + width == pytest.approx(total - switch.unit_x(mirror))
+@pytest.mark.parametrize("count", [2, 4, 8])
+def test_every_unit_mirrors_onto_the_other_side(count):
+    pattern = SwitchPair(switch_width="800 um", cascode_width="800 um", units_per_side=count).pattern
+    other = {"A": "B", "B": "A"}
+    assert [other[letter] for letter in reversed(pattern)] == list(pattern)
+    if count >= 4:
+        a = [index for index, letter in enumerate(pattern) if letter == "A"]
+        b = [index for index, letter in enumerate(pattern) if letter == "B"]
+        assert sum(a) == sum(b)
 
 
-def unit_boxes(switch, layer_name):
-    """Drawn shapes of one layer that lie within each unit column of the array cell."""
-    array = switch.layout().layout().cell(f"{switch.name}_array")
-    shapes = region(array, layer_name).merged()
-    dbu = array.layout().dbu
-    found = []
-    for index in range(len(switch.pattern)):
-        left = switch.unit_x(index) / dbu
-        right = left + switch.unit_width() / dbu
-        inside = [polygon.bbox() for polygon in shapes.each()
-                  if polygon.bbox().left >= left - 1 and polygon.bbox().right <= right + 1]
-        found.append(sorted((box.width(), box.height()) for box in inside))
-    return found
+@pytest.mark.parametrize("count", [1, 3, 5, 6, 7])
+def test_counts_without_a_mirror_pattern_are_refused(count):
+    with pytest.raises(ParamError, match=f"units_per_side = {count}"):
+        SwitchPair(switch_width="840 um", cascode_width="840 um", units_per_side=count, switch_finger="1 um",
+                   cascode_finger="1 um")
 
 
-@pytest.mark.parametrize("layer_name", ["Metal1", "Metal2", "TopMetal1"])
-def test_sides_have_equal_strap_lengths(switch, layer_name):
-    boxes = unit_boxes(switch, layer_name)
-    a_units = [boxes[index] for index, letter in enumerate(switch.pattern) if letter == "A"]
-    b_units = [boxes[index] for index, letter in enumerate(switch.pattern) if letter == "B"]
-    assert a_units[0] and all(unit == a_units[0] for unit in a_units + b_units)
+def test_layout_passes_the_symmetry_check(switch, tmp_path, capsys):
+    path = tmp_path / "pa_switch.gds"
+    switch.write_gds(path)
+    code = checks(["symmetry", str(path)])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0 and lines[-1] == "symmetry: PASS"
+    assert any("row pair G on Metal2" in line for line in lines)
+    assert any("row pair OUT on TopMetal2" in line for line in lines)
 
 
 def test_gate_exits_have_equal_length(switch):
     metal3 = region(switch.layout(), "Metal3").merged()
-    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().height() > 10000)
+    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().width() == 7560)
     assert len(tall) == 2 and tall[0] == tall[1]
+
+
+# CURRENT DENSITY
+
+def test_lines_at_30_ma_against_hand_calculation(switch):
+    # 0.75 mA a line, Metal1 0.21 um at 0.110 ohm/sq beside Metal2 0.30 um at 0.088 ohm/sq
+    metal2 = 0.75 * (0.30 / 0.088) / (0.21 / 0.110 + 0.30 / 0.088)
+    margin, where = switch.switch.margins()
+    assert where == "Metal2 finger"
+    assert margin == pytest.approx(0.6 / metal2)
+    assert min(margin for margin, *_ in switch.margins()) >= 1
+
+
+def test_gate_rows_carry_half_a_side(switch):
+    # each row segment feeds one of the two units of a side, 15.12 mA / 2 on Metal2 at 2 mA/um
+    assert switch.gate_row_current() == pytest.approx(7.56)
+    assert switch.gate_row.drawn_width == pytest.approx(3.78)
+
+
+def test_gate_current_moves_the_straps_and_not_the_netlist():
+    estimated = pa_switch(gate_current="13 mA")
+    assert estimated.gate_row.drawn_width == pytest.approx(3.25)
+    assert estimated.spice() == pa_switch().spice()
 
 
 # VIEWS
 
 def test_lef_size_matches_the_layout(switch):
-    cell = switch.layout()
-    bbox = cell.bbox()
+    bbox = switch.layout().bbox()
     size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", switch.lef())
     assert float(size.group(1)) == pytest.approx(bbox.width() * 0.001)
     assert float(size.group(2)) == pytest.approx(bbox.height() * 0.001)
@@ -115,27 +123,13 @@ def test_lef_has_a_pin_per_port(switch):
         assert f"  PIN {port}\n" in text
 
 
-def test_pins_lie_inside_the_cell(switch):
+def test_outputs_reach_both_side_edges(switch):
     bbox = switch.layout().bbox()
-    for pin in switch.pins:
-        assert bbox.contains(pin.box.p1) and bbox.contains(pin.box.p2)
+    for net in ("OUTP", "OUTN"):
+        boxes = [pin.box for pin in switch.pins if pin.net == net]
+        assert boxes and all(box.left == bbox.left and box.right == bbox.right for box in boxes)
 
 
-def test_area_is_within_the_core_budget(switch):
+def test_area_is_below_the_first_layout(switch):
     bbox = switch.layout().bbox()
-    assert bbox.width() * bbox.height() * 1e-6 < 35000
-
-
-# GATE STRAPS
-
-def test_gate_straps_follow_the_measured_gate_current():
-    # 1.2 times the 12.6 mA of the driver bench, on Metal2 at 2 mA/um
-    switch = pa_switch()
-    assert switch.value("gate_current", "mA") == pytest.approx(15.12)
-    assert switch.gate_bus.drawn_width == pytest.approx(7.56)
-
-
-def test_gate_current_moves_the_straps_and_not_the_netlist():
-    estimated = pa_switch(gate_current="13 mA")
-    assert estimated.gate_bus.drawn_width == pytest.approx(6.5)
-    assert estimated.spice() == pa_switch().spice()
+    assert bbox.width() * bbox.height() * 1e-6 < 9824 / 2

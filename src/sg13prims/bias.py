@@ -7,7 +7,7 @@ from .mos import MosArray
 from .primitive import Device, Primitive, box, rect
 from .quantities import Param, ParamError
 from .rings import GuardRing, contact_row, isolated_nest
-from .strap import ViaStack, _snap
+from .strap import DENSITY_SOURCE, ViaStack, _snap
 
 RPPD_SOURCE = "SG13G2 Process Specification, section 2.8 Rppd; rppd PCell bounds of the kit (w, l, b, ps)"
 RPPD_RULES = "SG13G2 Layout Rules, section 5.13 Rppd (Rppd.a)"
@@ -80,6 +80,10 @@ class CascodeBias(Primitive):
     gate_fingers = Param(None, min=1, max=200, source=GATE_SOURCE)
     gate_rows = Param(None, min=1, max=8)
 
+    # CURRENTS
+    load_current = Param("mA", min=0, max=20, default="2 mA", source=DENSITY_SOURCE)  # RMS of both cascode gates
+    stack_current = Param("mA", min=0, max=5, default="0.1 mA", source=DENSITY_SOURCE)  # DC of the diode stack
+
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
         for prefix in ("resistor", "peaking"):
@@ -103,6 +107,9 @@ class CascodeBias(Primitive):
                              length=self._values["gate_length"], fingers=self.gate_fingers, line_top="Metal4")
 
     # STACK
+
+    def amps(self, name, shared_by=1):
+        return f"{self.value(name, 'mA') / shared_by:.6g} mA"
 
     def stack(self):
         upper = (self.upper_model, self.um("upper_width"), self.um("upper_length"), self.upper_fingers)
@@ -220,7 +227,8 @@ class CascodeBias(Primitive):
 
     def ring_exit(self, cell, net, x, y, height):
         """Metal1 of a ring up to a Metal3 exit at (x, y), the bottom of a ring side `height` tall."""
-        ViaStack(bottom="Metal1", top="Metal3", width=f"{EXIT} um", height=f"{_snap(height)} um").draw_at(
+        ViaStack(bottom="Metal1", top="Metal3", width=f"{EXIT} um", height=f"{_snap(height)} um",
+                 current=self.amps("stack_current")).draw_at(
             cell, _snap(x), _snap(y))
         self.exits.append((net, _snap(x), _snap(x + EXIT), _snap(y), _snap(y + height)))
 
@@ -243,7 +251,8 @@ class CascodeBias(Primitive):
             rect(cell, layer_name, _snap(x1 + dx), _snap(y1 + dy), _snap(x2 + dx), _snap(y2 + dy))
 
         def stack(bottom, top, x1, y1, x2, y2):
-            ViaStack(bottom=bottom, top=top, width=f"{_snap(x2 - x1)} um", height=f"{_snap(y2 - y1)} um").draw_at(
+            ViaStack(bottom=bottom, top=top, width=f"{_snap(x2 - x1)} um", height=f"{_snap(y2 - y1)} um",
+                     current=self.amps("stack_current")).draw_at(
                 cell, _snap(x1 + dx), _snap(y1 + dy))
 
         m2 = array.line_widths()["Metal2"] / 2
@@ -322,7 +331,7 @@ class CascodeBias(Primitive):
         for found, (first, second) in zip(heads, nets):
             for head, net in zip(found, (first, second)):
                 ViaStack(bottom="Metal1", top="Metal3", width=f"{_snap(head.width())} um",
-                         height=f"{_snap(head.height())} um").draw_at(cell, _snap(head.left), _snap(head.bottom))
+                         height=f"{_snap(head.height())} um", current=self.amps("stack_current")).draw_at(cell, _snap(head.left), _snap(head.bottom))
                 self.exits.append((net, _snap(head.left), _snap(head.right), _snap(head.bottom), _snap(head.top)))
         tap = ring.tap_outer.moved(origin)
         self.ring_exit(cell, "VSS", tap.left + 0.5, tap.top - 0.3, 0.3)
@@ -346,16 +355,18 @@ class CascodeBias(Primitive):
 
             # every line up to the Metal5 plate, and on Metal1 up to the stripe or ring above
             for x in lines:
-                ViaStack(bottom="Metal4", top="Metal5", width=f"{upper} um", height=f"{finger} um").draw_at(
+                ViaStack(bottom="Metal4", top="Metal5", width=f"{upper} um", height=f"{finger} um",
+                         current=self.amps("load_current", self.gate_rows * len(lines))).draw_at(
                     cell, _snap(left + x - upper / 2), y)
                 rect(cell, "Metal1", _snap(left + x - 0.105), y + finger, _snap(left + x + 0.105),
                      _snap(y + finger + STRIPE[0] + 0.1))
 
             # gate bar up to the bus, and the bus from wall to wall
-            ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(x2 - x1)} um", height=f"{_snap(y2 - y1)} um").draw_at(
-                cell, _snap(left + x1), _snap(y + y1))
+            ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(x2 - x1)} um", height=f"{_snap(y2 - y1)} um",
+                     current=self.amps("load_current", self.gate_rows)).draw_at(cell, _snap(left + x1), _snap(y + y1))
             ViaStack(bottom="Metal2", top="Metal4", width=f"{_snap(outline.width())} um",
-                     height=f"{_snap(BUS[1] - BUS[0])} um").draw_at(cell, outline.left, _snap(y + BUS[0]))
+                     height=f"{_snap(BUS[1] - BUS[0])} um",
+                     current=self.amps("load_current", self.gate_rows)).draw_at(cell, outline.left, _snap(y + BUS[0]))
 
             if row < self.gate_rows - 1:
                 self.draw_stripe(cell, origin.x - 0.03, origin.x + width + 0.03, _snap(y + finger + STRIPE[0]))
@@ -364,7 +375,8 @@ class CascodeBias(Primitive):
         substrate, offset = nest.rings[0]
         top = substrate.tap_outer.moved(origin + offset)
         span = _snap(outline.width() - 2 * (WALL + 1.0))
-        ViaStack(bottom="Metal1", top="Metal5", width=f"{span} um", height="0.3 um").draw_at(
+        ViaStack(bottom="Metal1", top="Metal5", width=f"{span} um", height="0.3 um",
+                 current=self.amps("stack_current")).draw_at(
             cell, _snap(outline.left + WALL + 1.0), _snap(top.top - 0.3))
 
         # isolation ring down to the VDDD track at the left end, clear of the exits of the stack
@@ -388,11 +400,13 @@ class CascodeBias(Primitive):
         for net, x1, x2, y1, y2 in self.exits:
             y = tracks[net]
             rect(cell, "Metal3", x1, min(y1, y), x2, max(y2, y + TRACK))
-            ViaStack(bottom="Metal3", top="Metal4", width=f"{_snap(x2 - x1)} um", height=f"{TRACK} um").draw_at(
+            ViaStack(bottom="Metal3", top="Metal4", width=f"{_snap(x2 - x1)} um", height=f"{TRACK} um",
+                     current=self.amps("stack_current")).draw_at(
                 cell, x1, y)
 
         # the VSS track to the plate along its length
-        ViaStack(bottom="Metal4", top="Metal5", width=f"{_snap(right - start - 1.5)} um", height=f"{TRACK} um").draw_at(
+        ViaStack(bottom="Metal4", top="Metal5", width=f"{_snap(right - start - 1.5)} um", height=f"{TRACK} um",
+                 current=self.amps("load_current")).draw_at(
             cell, _snap(start + 1.5), tracks["VSS"])
 
         # labels and pins at the left end of the tracks
@@ -407,7 +421,8 @@ class CascodeBias(Primitive):
         outline, mim, start = frame["outline"], frame["mim"], frame["start"]
         walls = [outline.left, _snap(outline.right - WALL)]
         for x in walls:
-            ViaStack(bottom="Metal4", top="TopMetal2", width=f"{WALL} um", height=f"{_snap(outline.height())} um").draw_at(
+            ViaStack(bottom="Metal4", top="TopMetal2", width=f"{WALL} um", height=f"{_snap(outline.height())} um",
+                     current=self.amps("load_current")).draw_at(
                 cell, x, outline.bottom)
 
         # the left wall meets the VCAS track
@@ -430,8 +445,8 @@ class CascodeBias(Primitive):
             count = max(1, int((width - 2.0 + 3.0) // (strip + 3.0)))
             pitch = (width - 2.0 - strip) / max(count - 1, 1)
             for column in range(count):
-                ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{strip} um",
-                         height=f"{_snap(length - 2.0)} um").draw_at(cell, _snap(x + 1.0 + column * pitch),
+                ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{strip} um", height=f"{_snap(length - 2.0)} um",
+                         current=self.amps("load_current", count)).draw_at(cell, _snap(x + 1.0 + column * pitch),
                                                                       _snap(mim.bottom + 1.0))
 
         # VSS plate on Metal5 over the whole cell, clear of the walls; VCAS sheet on TopMetal2

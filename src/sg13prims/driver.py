@@ -254,6 +254,9 @@ class TaperedDriver(Primitive):
     NTAP_WIDTH = 0.3
     SUPPLY_MIN = 2.0      # supply bars hold one TopVia1 row with its enclosure
     STRAP_GAP = 0.5       # isolation ring strap to the source bar
+    # Ring ties carry the displacement current of the output drain junctions. Taken as a sixth of the 12.6 mA
+    # output current, since the junctions are about half of the last stage's 0.4 pF input, a sixth of the load.
+    WELL_CURRENT = "2 mA"
 
     def __init__(self, name=None, currents=None, **values):
         super().__init__(name, **values)
@@ -455,14 +458,14 @@ class TaperedDriver(Primitive):
             ring, _ = self.nest.rings[index]
             tap = self.nest_box(index, "tap_outer")
             ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(tap.width())} um",
-                     height=f"{ring.um('ring_width')} um").draw_at(cell, tap.left, tap.bottom)
+                     height=f"{ring.um('ring_width')} um", current=self.WELL_CURRENT).draw_at(cell, tap.left, tap.bottom)
 
         # supply bar over the top side of the ntap ring
         vdd_low, vdd_high = supplies["vdd"]
         rect(cell, "Metal2", edge_left, vdd_low, edge_right, vdd_high)
         rect(cell, "TopMetal1", edge_left, vdd_low, edge_right, vdd_high)
         ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(ntap.width())} um",
-                 height=f"{self.NTAP_WIDTH} um").draw_at(cell, ntap.left, _snap(ntap.top - self.NTAP_WIDTH))
+                 height=f"{self.NTAP_WIDTH} um", current=self.WELL_CURRENT).draw_at(cell, ntap.left, _snap(ntap.top - self.NTAP_WIDTH))
 
         # isolation ring up to the supply bar at both sides
         isolation, _ = self.nest.rings[1]
@@ -472,7 +475,7 @@ class TaperedDriver(Primitive):
         high = _snap(tap.top - strip)
         for x in (tap.left, tap.right - strip):
             ViaStack(bottom="Metal1", top="Metal2", width=f"{strip} um",
-                     height=f"{_snap(high - low)} um").draw_at(cell, _snap(x), low)
+                     height=f"{_snap(high - low)} um", current=self.WELL_CURRENT).draw_at(cell, _snap(x), low)
             rect(cell, "Metal2", _snap(x), low, _snap(x + strip), vdd_high)
 
         self.supply_boxes = {"VSS": db.DBox(edge_left, supplies["vss"][0], edge_right, supplies["vss"][1]),

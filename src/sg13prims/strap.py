@@ -15,7 +15,7 @@ class ViaStack(Primitive):
     top = Param(None, choices=METALS, default="Metal2", source="SG13G2 layer table")
     width = Param("um", min=0.2, max=2000, grid=0.005)
     height = Param("um", min=0.2, max=2000, grid=0.005)
-    current = Param("mA", min=0, max=1000, default="0 mA", source=DENSITY_SOURCE)
+    current = Param("mA", min=0, max=1000, source=DENSITY_SOURCE)  # RMS through the stack, always given
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)

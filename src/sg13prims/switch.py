@@ -37,7 +37,7 @@ class SwitchPair(Primitive):
     TAP = 0.36          # p-well tap column on each unit boundary, Activ and Metal1
     TAP_GAP = 0.7       # tap Activ to device Activ, TGO.b beyond the thick oxide
     SHEET_INSET = 0.3   # gate sheet edge to the tap column of the unit boundary
-    NODE_BAR = 1.0
+    NODE_BAR = 1.0      # at least, more where the drain and source lines fall far apart
     OUT_BAR = 3.0       # two rows of TopVia1
     OUT_ROW = 4.0       # two rows of TopVia2 under every stub
     OUT_ROW_GAP = 2.0   # TM2.b
@@ -69,7 +69,7 @@ class SwitchPair(Primitive):
         self.out_row = Strap(layer="TopMetal2", current=f"{side} mA", length="10 um")
         self.out_stub = Strap(layer="TopMetal1", current=f"{side / count} mA", length="10 um")
         self.vss_strap = Strap(layer="TopMetal1", current=f"{2 * side} mA", length="10 um")
-        self.check_node_bar()
+        self.size_node_bar()
 
     def _unit_array(self, role, model, total, finger, length, down_lines):
         count = self.units_per_side
@@ -115,7 +115,7 @@ class SwitchPair(Primitive):
             worst = max(worst, left, right)
         return worst
 
-    def check_node_bar(self):
+    def size_node_bar(self):
         """The switch node bar carries the difference of the drain and source currents beside each line."""
         sw, ca = self.switch, self.cascode
         core = self.core_width()
@@ -128,11 +128,8 @@ class SwitchPair(Primitive):
         for _, current in sorted(points):
             total += current
             worst = max(worst, abs(total))
-        limit = line_limit_ma("Metal2", self.NODE_BAR)
-        if worst > limit + 1e-9:
-            raise ParamError(f"SwitchPair {self.name}: the switch node bar carries {worst:.3f} mA between lines, "
-                             f"above its {limit:.3f} mA ({DENSITY_SOURCE})")
         self.node_bar_current = worst
+        self.node_bar = max(self.NODE_BAR, Strap.needed_width("Metal2", worst))
 
     @staticmethod
     def _line_share(array, index):
@@ -140,15 +137,26 @@ class SwitchPair(Primitive):
         inner = 0 < index < array.line_count() - 1
         return per_finger * (2 if inner else 1)
 
+    def straps(self):
+        """(name, layer, drawn width, RMS current) of every strap of the cell."""
+        side = self.value("current", "mA")
+        gate = self.value("gate_current", "mA")
+        count = self.units_per_side
+        return [
+            ("gate sheet", "Metal1", self.sheet_width(), gate / count),
+            ("gate row", "Metal2", self.gate_row.drawn_width, self.gate_row_current()),
+            ("gate exit", "Metal3", self.gate_exit.drawn_width, gate),
+            ("switch node bar", "Metal2", self.node_bar, self.node_bar_current),
+            ("output stub", "TopMetal1", self.stub_width(), side / count),
+            ("output row", "TopMetal2", max(self.out_row.drawn_width, self.OUT_ROW), side),
+            ("source strap", "TopMetal1", max(self.vss_strap.drawn_width, self.VSS_BAR), 2 * side),
+        ]
+
     def margins(self):
-        """Least ratio of limit to current of every strap and line, with its name."""
+        """Ratio of limit to current of the lines and every strap, least first, with where it lies."""
         found = [self.switch.margins() + ("switch lines",), self.cascode.margins() + ("cascode lines",)]
-        for name, strap in (("gate sheet", self.sheet), ("gate row", self.gate_row), ("gate exit", self.gate_exit),
-                            ("output row", self.out_row), ("output stub", self.out_stub),
-                            ("source strap", self.vss_strap)):
-            current = strap.value("current", "mA")
-            found.append((line_limit_ma(strap.layer, strap.drawn_width) / current, strap.layer, name))
-        found.append((line_limit_ma("Metal2", self.NODE_BAR) / self.node_bar_current, "Metal2", "switch node bar"))
+        found += [(line_limit_ma(metal, width) / current, metal, name)
+                  for name, metal, width, current in self.straps() if current > 0]
         return sorted(found)
 
     # FLOORPLAN
@@ -178,7 +186,7 @@ class SwitchPair(Primitive):
         v["vss_top"] = 0.0
         v["vss_bottom"] = _snap(-max(self.vss_strap.drawn_width, self.VSS_BAR))
         v["node_bottom"] = v["switch_top"]
-        v["node_top"] = _snap(v["node_bottom"] + self.NODE_BAR)
+        v["node_top"] = _snap(v["node_bottom"] + self.node_bar)
         v["cascode_bottom"] = v["node_top"]
         v["cascode_top"] = _snap(v["cascode_bottom"] + ca.um("finger_width"))
         bar = ca.gate_bar_box()
@@ -305,7 +313,7 @@ class SwitchPair(Primitive):
             else:
                 trans = db.Trans(db.Trans.M90, db.Vector(units(left + width), 0))
             cell.insert(db.CellInstArray(unit.cell_index(), trans))
-            self.draw_unit_links(cell, index, left, v)
+            self.draw_unit_links(cell, letter, left, v)
 
         # p-well tap columns on every unit boundary
         for index in range(len(self.pattern) + 1):
@@ -343,16 +351,16 @@ class SwitchPair(Primitive):
         left = _snap(self.TAP / 2 + self.SHEET_INSET)
         rect(cell, "Metal1", left, v["gate_rows"]["GP"][0], _snap(left + self.sheet_width()), v["gate_bar"][1])
 
-    def draw_unit_links(self, cell, index, left, v):
+    def draw_unit_links(self, cell, letter, left, v):
         """The shapes that tie one unit to its side: source stack, output stub and the vias to its rows."""
         width = self.unit_width()
-        side = SIDES[self.pattern[index]]
+        side = SIDES[letter]
         per_unit = self.value("current", "mA") / self.units_per_side
 
         # source strap stack, inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
         ViaStack(bottom="Metal2", top="TopMetal1", width=f"{_snap(width - 0.4)} um",
                  height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um",
-                 current=f"{2 * per_unit} mA").draw_at(cell, _snap(left + 0.2), v["vss_bottom"])
+                 current=f"{per_unit} mA").draw_at(cell, _snap(left + 0.2), v["vss_bottom"])
 
         # output stub down over both rows, with TopVia2 on the row of its side
         stub = self.stub_width()

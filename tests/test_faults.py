@@ -1,0 +1,54 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+SYMMETRY = ["drain_stub_narrow_one_unit", "units_swapped", "gate_via_removed_one_unit"]
+
+
+def copy_source(folder):
+    shutil.copytree(ROOT / "src", folder / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    return folder
+
+
+def apply(patch, folder):
+    return subprocess.run(["patch", "-p1", "-F0", "--no-backup-if-mismatch", "-i", str(patch)], cwd=folder,
+                          capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=lambda path: path.stem)
+def test_patch_applies_exactly(patch, tmp_path):
+    result = apply(patch, copy_source(tmp_path))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, result.stdout
+    assert patch.read_text().startswith("Deliberate test bug:")
+
+
+def symmetry_of(folder):
+    # the copy, not this tree, must be imported
+    env = dict(os.environ, PYTHONPATH=str(folder / "src"))
+    build = subprocess.run([sys.executable, "-c", "from pa_core.cells import pa_switch; "
+                            "pa_switch().write_gds('pa_switch.gds')"], cwd=folder, capture_output=True, text=True,
+                           env=env)
+    assert build.returncode == 0, build.stderr
+    return subprocess.run([sys.executable, "-m", "sg13prims.checks", "symmetry", "pa_switch.gds"], cwd=folder,
+                          capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("name", SYMMETRY)
+def test_symmetry_catches(name, tmp_path):
+    folder = copy_source(tmp_path)
+    assert apply(ROOT / "tests" / "faults" / f"{name}.patch", folder).returncode == 0
+    result = symmetry_of(folder)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1].startswith("symmetry: FAIL")
+
+
+def test_symmetry_passes_the_clean_copy(tmp_path):
+    result = symmetry_of(copy_source(tmp_path))
+    assert result.returncode == 0 and result.stdout.splitlines()[-1] == "symmetry: PASS"
