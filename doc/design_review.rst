@@ -2,11 +2,10 @@ Design review
 =============
 
 The findings R1 to R9 come from the design review of the plan, held before design work began on the requirements
-and the plan alone. S1 and S2 are cases raised later by reading the plan and the specification. L1 and L2 come
-from the review after the switching cell landed and bear on the cascode bias. The other findings of that review
-(L3 to L6) are not entered yet. Each row gives the
-failing case, its severity, the fix, and what covers it now or which open item will. Rows that name an open item
-are not covered yet.
+and the plan alone. S1 and S2 are cases raised later by reading the plan and the specification. L1 to L6 come
+from the review after the switching cell landed. F1 to F3 are the three planted faults of the review's random
+draw (seed 90417) that passed every check of that time. Each row gives the failing case, its severity, the fix,
+and what covers it now or which open item will. Rows that name an open item are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +56,10 @@ are not covered yet.
      - A finger-split extracted core takes 109 s to 153 s per transient, too slow for CI.
      - serious
      - Fingers as wide as the current density allows, single-threaded runs, and the first extracted cell timed.
-     - ``pa_switch`` uses 10 um fingers, 260 devices after extraction. One extracted transient took 245 s at
-       tt on one thread (report on the extracted switching cell), about 1 s per finger device, so the CI bench
-       plan stays open until the device count or the bench list is cut.
+     - ``pa_switch`` uses 10 um fingers, 260 devices after extraction. One extracted transient of the mirrored
+       layout took 259 s at tt on one thread (``python3 -m pa_core.measure.bench tran``, report on the
+       extracted switching cell), about 1 s per finger device, so the CI bench plan stays open until the device
+       count or the bench list is cut (L4).
    * - R8
      - The PCell draws 0.16 um Metal1 lines, which carry 0.53 mA at 21 mA in 5 um fingers, over 0.36 mA.
      - serious
@@ -106,6 +106,55 @@ are not covered yet.
        the drive puts on the cascode gates. The worst error is 10.6 mV at DC and 40.7 mV with ripple, extracted.
      - Bias ripple bench at the three corners and both VDDH ends (``test_ripple_stays_in_the_window``); the
        pa_bias note gives the figures. The LV row itself is open until the ``tran`` bench exists.
+   * - L3
+     - The plan still described the rejected divider bias, and two work orders called the assembly step 3.
+     - minor
+     - The library table lists the diode stack and a VCAS target, and each issue names the plan step it
+       belongs to.
+     - Reading the plan. No test can cover it.
+   * - L4
+     - About 40 extracted transients of 130 s to 140 s each do not fit the CI budget on 2 cores.
+     - serious
+     - One extracted ``pa_core`` transient must take 105 s or less, reached by fewer wiring resistors and wider
+       fingers where the current density allows.
+     - Open: the ``tran`` bench issue times the whole sign-off under ``taskset -c 0,1``. The mirrored
+       ``pa_switch`` alone still takes 259 s (R7).
+   * - L5
+     - A B B A maps A onto A under the mirror, so a symmetry check fails it, and the planned fault of A B A B
+       would be the repair.
+     - serious
+     - ``pa_switch`` is placed A B A B (A B B A B A A B with four units per side). Side B units are mirror
+       images of side A units, and a unit count without such a pattern is refused. The fault is
+       ``units_swapped``.
+     - The ``symmetry`` check on ``pa_switch`` (``test_layout_passes_the_symmetry_check``), the pattern tests
+       of ``tests/test_switch.py`` and the fault ``units_swapped`` (F2).
+   * - L6
+     - Under a layout fault signoff probes only nets labelled in the top cell, so a ``tran`` bench that reads
+       inner nets is void on the switch-width and last-stage faults.
+     - serious
+     - Every net a bench probes is labelled on metal in the ``pa_core`` top cell, and one faulted copy is run by
+       hand.
+     - Open: ``pa_core`` is not laid out yet; the ``tran`` bench issue covers it.
+   * - F1
+     - One unit's TopMetal1 drain stub narrowed to a third. LVS passes, because the stub lands on the
+       full-width output bar.
+     - serious
+     - The ``symmetry`` check mirrors side P onto side N with the P and N rows exchanged and fails on any
+       difference.
+     - The fault ``drain_stub_narrow_one_unit``, caught by ``symmetry`` in ``signoff run`` and in
+       ``tests/test_faults.py``.
+   * - F2
+     - Two neighbouring units of opposite sides exchanged in the layout only. LVS passes, because the unit nodes
+       carry no labels.
+     - serious
+     - As F1.
+     - The fault ``units_swapped`` (A B A B drawn as B A A B), caught by ``symmetry``.
+   * - F3
+     - One unit's gate Via1 stack left out. In the first layout the other gate stub still connected the unit.
+     - serious
+     - As F1. In the mirrored layout each unit has one gate sheet and one Via1 stack, so LVS also sees it.
+     - The fault ``gate_via_removed_one_unit``, caught by ``symmetry``.
+
 
 Noted, not serious: AM linearity stayed within 0.5 dB in the planning runs, AM-PM came out at 7 deg to 18 deg
 against the 5 deg stretch row, and a quarter-width switch lowered drain efficiency by 8 points at tt.

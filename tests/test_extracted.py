@@ -43,6 +43,15 @@ def test_cell():
     assert values["rnode_p_net_xp_ohm"] == pytest.approx(1.0)
     assert values["rnode_n_net_xn_ohm"] == pytest.approx(0.75)
     assert (values["terminals_outp"], values["terminals_vss_p"], values["terminals_vss_n"]) == (2, 2, 1)
+    assert values["rstrap_gp_ohm"] == pytest.approx(1.0) and values["rstrap_gn_ohm"] == pytest.approx(0.5)
+    assert values["side_difference_out"] == pytest.approx(0.0)
+    assert values["side_difference_vss"] == pytest.approx(2 * (2 / 3 - 0.25) / (2 / 3 + 0.25))
+    assert values["side_difference_gate"] == pytest.approx(2 / 3)
+
+
+def test_side_difference_in_both_orders():
+    assert extracted.side_difference(1.02, 1.0) == pytest.approx(0.02 / 1.01)
+    assert extracted.side_difference(1.0, 1.02) == pytest.approx(-0.02 / 1.01)
 
 
 def test_cell_in_ngspice():

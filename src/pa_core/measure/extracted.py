@@ -278,6 +278,8 @@ def switch_groups(netlist):
         groups[label] = (net, net, terminals(cascodes, net))
     for label in ("p", "n"):
         groups["vss_" + label] = ("VSS", "VSS", terminals(side[label], "VSS"))
+    for label, net in (("gp", "GP"), ("gn", "GN")):
+        groups[label] = (net, net, {device.nodes[1] for device in side[label[1]]})
     for label, (net, pin, nodes) in groups.items():
         if not nodes:
             raise NetlistError("no device terminal on %s for %s" % (net, label))
@@ -297,6 +299,11 @@ def switch_nodes(side, cascodes):
     return figures
 
 
+def side_difference(p_side, n_side):
+    """P less N over their mean."""
+    return 2 * (p_side - n_side) / (p_side + n_side)
+
+
 def measure(netlist, check_spice=False):
     groups, side, cascodes = switch_groups(netlist)
     rows = [("devices", len(netlist.devices)), ("resistors", len(netlist.resistors)),
@@ -314,6 +321,10 @@ def measure(netlist, check_spice=False):
             checks.append((label, total, spice_resistance(resistors, pin, nodes)))
     for label, (net, upper, lower) in switch_nodes(side, cascodes).items():
         rows.append(("r%s_ohm" % label, effective_resistance(net_resistors(netlist, net), upper, lower)))
+    values = dict(rows)
+    for label, p_side, n_side in (("out", "outp", "outn"), ("vss", "vss_p", "vss_n"), ("gate", "gp", "gn")):
+        rows.append(("side_difference_%s" % label, side_difference(values["rstrap_%s_ohm" % p_side],
+                                                                   values["rstrap_%s_ohm" % n_side])))
     for label, mine, spice in checks:
         rows += [("rstrap_%s_spice_ohm" % label, spice), ("rstrap_%s_spice_error" % label, mine / spice - 1)]
     return rows, checks

@@ -5,9 +5,9 @@ XC2 net_xp__c2 VCAS__g OUTP__d2 VSS__b sg13_hv_nmos w=10u l=0.45u
 XC3 OUTN__d1 VCAS__g net_xn__c VSS__b sg13_hv_nmos w=10u l=0.45u
 XC4 OUTN__d2 VCAS__g net_xn__c VSS__b sg13_hv_nmos
 + w=10u l=0.45u
-XS1 net_xp__s GP VSS__s1 VSS__b sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u
+XS1 net_xp__s GP__g1 VSS__s1 VSS__b sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u
 XS3 VSS__s3 GP__label0 net_xp__s VSS__b sg13_lv_nmos w=10u l=0.13u
-XS2 net_xn__s GN VSS__s2 VSS__b sg13_lv_nmos w=10u l=0.13u
+XS2 net_xn__s GN__g2 VSS__s2 VSS__b sg13_lv_nmos w=10u l=0.13u
 
 * OUTP 1 + 2 || 3 = 2.2, fingers 3 and 4
 R0 OUTP OUTP__a 1
@@ -31,6 +31,11 @@ R11 net_xp__c1 net_xp 1
 R12 net_xp__c2 net_xp 1
 R13 net_xp net_xp__s 0.5
 R14 net_xn__c net_xn__s 0.75
+
+* GATES P 2 || 2 = 1.0, N 0.5
+R15 GP GP__g1 2
+R16 GP GP__label0 2
+R17 GN GN__g2 500m
 
 C0 OUTP VSS 1f
 C1 OUTN VSS 1e-15
