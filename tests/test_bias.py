@@ -13,7 +13,7 @@ from sg13prims.checks.guard import check as guard_check
 from sg13prims.kit import LAYERS, new_layout, pcell
 from sg13prims.primitive import region
 from sg13prims.quantities import ParamError
-from sg13prims.bias import CascodeBias
+from sg13prims.bias import CascodeBias, rppd_resistance
 
 CASES = Path(__file__).parent / "cases" / "bias"
 spec = importlib.util.spec_from_file_location("bias_raw_cases", CASES / "raw.py")
@@ -123,7 +123,7 @@ def test_rppd_value_against_the_kit_pcell():
     labels = [shape.text.string for index in layout.layer_indexes() for shape in resistor.shapes(index).each()
               if shape.is_text() and shape.text.string.startswith("rppd r=")]
     kit_value = float(labels[0].split("=")[1])
-    assert bias_design.rppd_resistance(1.0, 17.11, 8, 0.18) == pytest.approx(kit_value, rel=0.005)
+    assert rppd_resistance(1.0, 17.11, 8, 0.18) == pytest.approx(kit_value, rel=0.005)
 
 
 def drawn_gate_area(cell):

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from sg13prims.bias import RPPD_HEAD, RPPD_KAPPA, RPPD_SHEET, RPPD_WIDTH_GROWTH
 
 from .measure.bias import CORNERS, LIMITS, PAIRS, VDDH_POINTS, BiasError, ngspice, read_raw
 
@@ -15,11 +16,7 @@ RESULT = Path(__file__).resolve().parent / "bias_stack.toml"
 RUNS = ROOT / "build" / "bias_design"
 TARGET = 1.8
 
-# RPPD of the kit model (ngspice models, resistors_mod.lib and cornerRES.lib)
-RPPD_SHEET = 260.0        # ohm per square, typical
-RPPD_WIDTH_GROWTH = 0.006  # um added to w
-RPPD_KAPPA = 1.85
-RPPD_HEAD = 35.0          # ohm um at each contact end
+# DRAWING LIMITS
 RPPD_WIDTH = 1.0          # um, drawn
 RPPD_SPACE = 0.18         # um between stripes, the PCell minimum
 STRIPE_MAX = 20.0         # um, longest rppd stripe
@@ -81,12 +78,6 @@ def rppd_geometry(resistance, width=RPPD_WIDTH, space=RPPD_SPACE):
 
 def fingers(width):
     return max(1, math.ceil(width / FINGER_MAX - 1e-9))
-
-
-def rppd_resistance(width, length, bends, space, sheet=RPPD_SHEET):
-    weff = width + RPPD_WIDTH_GROWTH
-    leff = (bends + 1) * length + (2 / RPPD_KAPPA * weff + space) * bends
-    return sheet * leff / weff + 2 * RPPD_HEAD / width
 
 
 # DECKS

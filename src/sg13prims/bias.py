@@ -25,6 +25,12 @@ TRACK_PITCH = 2.2
 EXIT = 0.8             # Metal3 exit width
 NEST_GAP = 2.0         # between the substrate rings of two nests, for NBL.c between rings on two supplies
 
+# RPPD of the kit model (ngspice models, resistors_mod.lib and cornerRES.lib)
+RPPD_SHEET = 260.0        # ohm per square, typical
+RPPD_WIDTH_GROWTH = 0.006  # um added to w
+RPPD_KAPPA = 1.85
+RPPD_HEAD = 35.0          # ohm um at each contact end
+
 # GATE CAPACITOR, in the coordinates of a row's MosArray
 ROW_GAP = 2.35          # finger top to the next row: ptap stripe, then the gate bus
 STRIPE = (0.85, 1.15)   # ptap stripe above the fingers, TGO.b from the row's ThickGateOx
@@ -38,6 +44,12 @@ WALL_TO_MIM = 1.75      # wall edge to MIM: TM1.b to a cmim top plate, which can
 BAND = 20.0             # TopMetal2 band height, under the 30 um of Slt.c
 BAND_GAP = 2.5
 CHANNEL_GAP = 1.0       # VCAS track to the gate nest
+
+
+def rppd_resistance(width, length, bends, space, sheet=RPPD_SHEET):
+    weff = width + RPPD_WIDTH_GROWTH
+    leff = (bends + 1) * length + (2 / RPPD_KAPPA * weff + space) * bends
+    return sheet * leff / weff + 2 * RPPD_HEAD / width
 
 
 class CascodeBias(Primitive):
@@ -126,8 +138,15 @@ class CascodeBias(Primitive):
         return self.gate_rows * self.gate_fingers * self.um("gate_finger") * self.um("gate_length")
 
     def mim_pf(self):
+        return self.cap_count * self.one_mim_ff() * 1e-3
+
+    def one_mim_ff(self):
         width, length = self.um("cap_width"), self.um("cap_length")
-        return self.cap_count * (MIM_DENSITY * width * length + MIM_PERIMETER * 2 * (width + length)) * 1e-3
+        return MIM_DENSITY * width * length + MIM_PERIMETER * 2 * (width + length)
+
+    def rppd_ohm(self, prefix):
+        return rppd_resistance(self.um(prefix + "_width"), self.um(prefix + "_length"),
+                               getattr(self, prefix + "_bends"), self.um(prefix + "_space"))
 
     def capacitance_pf(self):
         return self.mim_pf() + GATE_DENSITY * self.gate_area() * 1e-3
@@ -139,14 +158,17 @@ class CascodeBias(Primitive):
     # NETLIST
 
     def devices(self):
-        found = [Device("R1", "rppd", {"1": "VDDH", "2": "X1", "bn": "VSS"}, self.rppd("resistor")),
-                 Device("R2", "rppd", {"1": "X1", "2": "VCAS", "bn": "VSS"}, self.rppd("peaking"))]
+        found = [Device("R1", "rppd", {"1": "VDDH", "2": "X1", "bn": "VSS"}, self.rppd("resistor"),
+                        f"{self.rppd_ohm('resistor'):.1f}"),
+                 Device("R2", "rppd", {"1": "X1", "2": "VCAS", "bn": "VSS"}, self.rppd("peaking"),
+                        f"{self.rppd_ohm('peaking'):.1f}")]
         for index, (array, nets) in enumerate(zip(self.arrays, self.device_nets())):
             params = array.devices()[0].params
             found.append(Device(f"M{index + 1}", array.model, dict(zip("dgsb", nets)), params))
         size = {"w": f"{self.um('cap_width'):g}u", "l": f"{self.um('cap_length'):g}u"}
         for index in range(self.cap_count):
-            found.append(Device(f"C{index + 1}", "cap_cmim", {"PLUS": "VCAS", "MINUS": "VSS"}, dict(size)))
+            found.append(Device(f"C{index + 1}", "cap_cmim", {"PLUS": "VCAS", "MINUS": "VSS"}, dict(size),
+                                f"{self.one_mim_ff():.3f}f"))
         # The kit's PSP model puts a fixed RGO of 35 ohm in every instance's gate, so the gate capacitor is listed
         # finger by finger, as the extracted netlist has it; one instance per row would hide it behind 35 ohm.
         finger = {"w": f"{self.um('gate_finger'):g}u", "l": f"{self.um('gate_length'):g}u", "ng": 1}

@@ -1,5 +1,7 @@
-from .kit import DBU, LAYERS, METALS
-from .primitive import region
+import klayout.db as db
+
+from .kit import DBU, METAL_RULES, METALS
+from .primitive import region, units
 
 CUT_NAMES = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
@@ -10,6 +12,40 @@ def _um(value):
 
 def _rect(box):
     return f"RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
+
+
+def _shape(polygon):
+    if polygon.is_box():
+        return _rect(polygon.bbox())
+    points = " ".join(f"{_um(point.x)} {_um(point.y)}" for point in polygon.each_point_hull())
+    return f"POLYGON {points} ;"
+
+
+def _without_holes(polygon):
+    pieces, stack = [], [polygon]
+    while stack:
+        piece = stack.pop()
+        if piece.holes():
+            stack.extend(piece.split())
+        else:
+            pieces.append(piece)
+    return pieces
+
+
+def obstruction(cell, layer_name, pins):
+    """Drawn metal of one layer, less the pins of that layer grown by its spacing."""
+    rule = METAL_RULES[layer_name]
+    space = max(rule["space"], rule["wide_space"])
+
+    # Gaps narrower than one track (a minimum-width line with its spacing on both sides) and openings closed all
+    # round cannot take a wire of this layer. Both are filled to keep the macro small.
+    close = units(rule["width"] / 2 + space) - 1
+    metal = region(cell, layer_name).merged().sized(close).sized(-close).hulls()
+
+    keepout = db.Region([pin.box for pin in pins if pin.layer == layer_name]).sized(units(space))
+    shapes = (metal - keepout) & db.Region(cell.bbox())
+    return sorted((piece for polygon in shapes.each() for piece in _without_holes(polygon)),
+                  key=lambda polygon: (polygon.bbox().bottom, polygon.bbox().left))
 
 
 def macro(primitive):
@@ -41,12 +77,14 @@ def macro(primitive):
         for pin in pins:
             lines += [f"      LAYER {pin.layer} ;", f"        {_rect(pin.box)}"]
         lines += ["    END", f"  END {net}"]
+
+    # OBSTRUCTIONS
     lines.append("  OBS")
     for metal in METALS:
-        shapes = region(cell, metal)
-        if shapes.is_empty():
+        shapes = obstruction(cell, metal, primitive.pins)
+        if not shapes:
             continue
         lines.append(f"    LAYER {metal} ;")
-        lines.append(f"      {_rect(shapes.bbox())}")
+        lines += [f"      {_shape(polygon)}" for polygon in shapes]
     lines += ["  END", f"END {primitive.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)

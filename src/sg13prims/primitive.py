@@ -14,17 +14,39 @@ def box(x1, y1, x2, y2):
     return db.Box(units(min(x1, x2)), units(min(y1, y2)), units(max(x1, x2)), units(max(y1, y2)))
 
 
+# CDL ELEMENTS
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+POLY_RESISTORS = {"rsil", "rppd", "rhigh"}
+MIM_CAPACITORS = {"cap_cmim"}
+
+
 @dataclass
 class Device:
     name: str
     model: str
     nets: dict  # terminal name to net name, in the model's pin order
     params: dict = field(default_factory=dict)
+    value: str = None  # resistance or capacitance with its SPICE suffix, for the CDL line
 
     def spice(self):
         pins = " ".join(self.nets.values())
         values = " ".join(f"{key}={value}" for key, value in self.params.items())
         return f"X{self.name} {pins} {self.model} {values}".rstrip()
+
+    def cdl(self):
+        """The device as a primitive element, in the form of the kit's CDL netlists."""
+        nets = list(self.nets.values())
+        values = " ".join(f"{key}={value}" for key, value in self.params.items())
+        if self.model in MOS_MODELS:
+            return f"M{self.name} {' '.join(nets)} {self.model} {values}".rstrip()
+        if self.model in POLY_RESISTORS | MIM_CAPACITORS and self.value is None:
+            raise ValueError(f"device {self.name}: a {self.model} needs its value for the CDL line")
+        if self.model in POLY_RESISTORS:
+            first, second, bulk = nets
+            return f"R{self.name} {first} {second} {self.value} $SUB={bulk} $[{self.model}] m=1 {values}".rstrip()
+        if self.model in MIM_CAPACITORS:
+            return f"C{self.name} {' '.join(nets)} {self.value} $[{self.model}] m=1 {values}".rstrip()
+        raise ValueError(f"device {self.name}: no CDL element for model {self.model}")
 
 
 @dataclass
@@ -56,6 +78,12 @@ class Primitive(Typed):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         lines += [device.spice() for device in self.devices()]
         lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+    def cdl(self):
+        lines = [f".SUBCKT {self.name} {' '.join(self.ports)}"]
+        lines += [device.cdl() for device in self.devices()]
+        lines.append(f".ENDS {self.name}")
         return "\n".join(lines) + "\n"
 
     # LAYOUT

@@ -16,8 +16,8 @@ make test
 ```
 
 `make test` builds the views, runs the tests and signs off the block. `make` builds the views and signs off without
-the tests, and `make views` alone writes `build/gds/`, `build/spice/` and `build/lef/`. CI runs `.ci/run`, which
-installs the Python packages, calls `make test` and prints the open items of `signoff/pending`.
+the tests, and `make views` alone writes `build/gds/`, `build/spice/`, `build/cdl/` and `build/lef/`. CI runs
+`.ci/run`, which installs the Python packages, calls `make test` and prints the open items of `signoff/pending`.
 
 The driver is sized from a measured gate load. `make sizing` runs the switch gate bench and the last-stage search
 and rewrites `src/pa_core/driver_sizing.toml`, which is committed. `make driver-bench CORNER=ss_hot` runs the
@@ -38,8 +38,18 @@ on the extracted netlists at the corners of the specification, the faults and th
 line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list,
 which is not a sign-off.
 
-KLayout's SG13G2 LVS deck is not used in CI, because the sign-off LVS is Magic and Netgen. It can be run by hand
-while drawing.
+KLayout's SG13G2 LVS deck is not part of the sign-off, whose LVS is Magic and Netgen, but the tests run it on
+`pa_switch` and it can be run by hand while drawing. It reads the CDL view, because it takes the `X` lines of the
+SPICE view for calls of empty subcircuits:
+
+```
+python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/pa_switch.gds \
+    --netlist=build/cdl/pa_switch.cdl --topcell=pa_switch --run_dir=build/lvs/pa_switch
+```
+
+The deck exits with 0 on a mismatch too, so the outcome is read from the summary at the end of its log. It does not
+check VDDD, because no device of the schematic sits on it. The net is dropped from both netlists, six pins are
+matched, and the match still holds with every VDDD label removed from the GDS.
 
 ## Layout
 
