@@ -11,7 +11,7 @@ VALID = {
     MosArray: dict(model="sg13_lv_nmos", finger_width="10 um", length="0.13 um", fingers=4, current="1 mA"),
     SwitchPair: dict(switch_width="800 um", cascode_width="500 um"),
     Strap: dict(layer="Metal2", current="1 mA", length="10 um"),
-    ViaStack: dict(bottom="Metal1", top="Metal2", width="2 um", height="2 um"),
+    ViaStack: dict(bottom="Metal1", top="Metal2", width="2 um", height="2 um", current="1 mA"),
     GuardRing: dict(kind="ptap", inner_width="5 um", inner_height="5 um", ring_width="0.5 um", net="VSS"),
     IsolationRing: dict(inner_width="5 um", inner_height="5 um", ring_width="1 um", net="VDDD"),
     Inverter: dict(fingers=4, nmos_finger="1 um", pmos_finger="2 um"),
