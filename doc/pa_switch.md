@@ -77,7 +77,7 @@ and then on the switch lines at their bars.
 | --- | --- |
 | DRC, kit KLayout deck without density | no violation |
 | LVS, Magic and Netgen | 8 devices and 7 ports match |
-| extraction (rc) | 260 finger devices, 2,775 resistors |
+| extraction (rc) | 260 finger devices, 2,775 resistors, 1,253 fF of wiring |
 | area | 4,483 um2 (98.40 um by 45.56 um), down from 9,824 um2 |
 | faults | `guard_ring_removed` fails `guard`; `cascode_gate_open` fails LVS; `drain_stub_narrow_one_unit`, `units_swapped` and `gate_via_removed_one_unit` fail `symmetry` |
 

@@ -1,8 +1,8 @@
 # pa_switch: extracted characterisation
 
-`pa_switch` is the differential switching stage of the inverse class D output at 1.84 GHz. Each side is an `sg13_lv_nmos` switch (800 um, L = 0.13 um) under an `sg13_hv_nmos` cascode (500 um, L = 0.45 um), split into two units placed A B B A. We characterised the RC-extracted netlist that the sign-off flow writes with Magic (260 finger devices, 2867 resistors, 146 capacitors) against the schematic netlist of `pa_core.views`. Every figure is at the tt corner and 27 °C. The transient figures are an indication for the design, not sign-off figures.
+`pa_switch` is the differential switching stage of the inverse class D output at 1.84 GHz. Each side is an `sg13_lv_nmos` switch (800 um, L = 0.13 um) under an `sg13_hv_nmos` cascode (500 um, L = 0.45 um), split into two units placed A B A B, with side B drawn as the mirror image of side A. We characterised the RC-extracted netlist that the sign-off flow writes with Magic (260 finger devices, 2,775 resistors, 167 capacitors) against the schematic netlist of `pa_core.views`. Every figure is at the tt corner and 27 °C. The transient figures are an indication for the design, not sign-off figures.
 
-The figures come from `make benches`, run after `signoff run signoff/pa_core.toml` on the layout with 16 um output stubs and a 6 um source strap. The extracted netlist had SHA-256 `80494f83…` and the schematic `77822f49…`. A later sign-off run with a changed layout will give other numbers.
+The figures come from `make benches`, run after `signoff run signoff/pa_core.toml` on the mirrored layout (4,483 um2). The extracted netlist had SHA-256 `7773ba75…` and the schematic `4922c050…`. A later sign-off run with a changed layout will give other numbers.
 
 ## Testbenches
 
@@ -18,18 +18,18 @@ The strap resistance comes from `python3 -m pa_core.measure.extracted`. It reads
 
 | Figure | Extracted | Schematic | Second method | Command |
 | --- | --- | --- | --- | --- |
-| Drain capacitance, P side | 364.5 fF | 214.8 fF | 364.5 fF and 214.8 fF from the transient sine | `bench cap` |
-| Drain capacitance, N side | 363.3 fF | 214.8 fF | | `bench cap` |
-| Off-state conductance, P and N side | 47.4 uS and 52.0 uS | 121.9 uS | | `bench cap` |
-| Strap OUTP to cascode drains (26 nodes) | 0.257 Ω | | 0.257 Ω from ngspice | `extracted --spice-check` |
-| Strap OUTN to cascode drains (26 nodes) | 0.223 Ω | | | `extracted --spice-check` |
-| Strap VSS to switch sources, P side (42 nodes) | 0.163 Ω | | | `extracted --spice-check` |
-| Strap VSS to switch sources, N side (42 nodes) | 0.149 Ω | | | `extracted --spice-check` |
-| Switch node, cascode sources to switch drains, each unit | 0.317 Ω | | | `extracted --spice-check` |
-| Wall clock of one 60-cycle transient | 245 s | 4.5 s | ngspice analysis time 244.1 s and 4.3 s | `time bench tran` |
-| Output power | 23.30 mW (13.7 dBm) | 22.68 mW (13.6 dBm) | 23.30 mW and 22.68 mW from `fourier` | `bench tran` |
-| Mean VPA power | 38.04 mW | 36.60 mW | the same to 1e-6 from `meas avg` | `bench tran` |
-| Drain efficiency | 61.3 % | 62.0 % | | `bench tran` |
+| Drain capacitance, P side | 359.48 fF | 214.77 fF | 359.47 fF and 214.77 fF from the transient sine | `bench cap` |
+| Drain capacitance, N side | 359.53 fF | 214.77 fF | | `bench cap` |
+| Off-state conductance, P and N side | 35.2 uS and 41.5 uS | 121.9 uS | | `bench cap` |
+| Strap OUTP to cascode drains (26 nodes) | 0.2183 Ω | | 0.2183 Ω from ngspice | `extracted --spice-check` |
+| Strap OUTN to cascode drains (26 nodes) | 0.2184 Ω | | | `extracted --spice-check` |
+| Strap VSS to switch sources, P and N side (42 nodes each) | 0.1158 Ω and 0.1158 Ω | | | `extracted --spice-check` |
+| Strap GP and GN to the switch gates (2 nodes each) | 0.2853 Ω and 0.2853 Ω | | | `extracted --spice-check` |
+| Switch node, cascode sources to switch drains, each unit | 0.3015 Ω | | | `extracted --spice-check` |
+| Wall clock of one 60-cycle transient | 243 s | 2.7 s | ngspice analysis time 242.3 s and 2.5 s | `time bench tran` |
+| Output power | 23.47 mW (13.7 dBm) | 22.68 mW (13.6 dBm) | 23.47 mW and 22.68 mW from `fourier` | `bench tran` |
+| Mean VPA power | 38.12 mW | 36.60 mW | the same to 2e-6 from `meas avg` | `bench tran` |
+| Drain efficiency | 61.6 % | 62.0 % | | `bench tran` |
 
 The commands, run from the top of the repository with `PYTHONPATH=src` and `OMP_NUM_THREADS=1`:
 
@@ -41,23 +41,22 @@ The commands, run from the top of the repository with `PYTHONPATH=src` and `OMP_
 
 NETLIST is `build/signoff/pa_core/netlists/pa_switch.spice` for the extracted column and `build/spice/pa_switch.spice` for the schematic column.
 
-The two methods agree far inside the 1 % limit. The quadrature current gives the AC capacitance to 4e-6 (extracted) and 3e-8 (schematic). ngspice gives the OUTP strap to 1.2e-7. `fourier` gives the output power to 2e-5, so the last cycle is settled. The times are of one run each on a machine shared with other runs. An earlier layout of the same cell took 256 s and 231 s for the extracted transient and 2.1 s to 3.1 s for the schematic one, so the times are good to about 10 % and a factor of 2.
+The two methods agree far inside the 1 % limit. The quadrature current gives the AC capacitance to 3e-6 (extracted) and 3e-8 (schematic). ngspice gives the OUTP strap to 1.2e-7. `fourier` gives the output power to 2e-5, so the last cycle is settled.
 
-The strap figures hold every device terminal of the group at one potential. With the devices in place the current divides by device and strap resistance together. The resistance from the pin to a single terminal, with the others left open, spans 2.69 Ω to 2.77 Ω on OUTP, 2.62 Ω to 2.71 Ω on OUTN, 4.15 Ω to 4.19 Ω on the P side of VSS and 4.12 Ω to 4.13 Ω on the N side (`rterminal_min` and `rterminal_max`). The spread within one side is below 4 %. The four switch nodes give the same value, as the units are drawn alike. The VSS pin node is where Magic placed the port label, at the middle of the TopMetal1 strap, and the figure moves with that point.
+The two sides agree closely. The drain capacitance differs by 0.015 %, the output strap by 0.026 %, the gate strap by 0.009 %, and the source strap and the four switch nodes agree to the printed digits (`side_difference_*` of `extracted`). A transient of the same netlist run earlier while other jobs shared the machine took 259 s, so the wall clock is good to about 10 %. The layout of the first review took 245 s with 2,888 resistors, so the mirrored layout is no faster, and at about 0.95 s per finger device the CI bench plan still does not close.
 
-The output straps were 0.615 Ω and 0.545 Ω in the first layout, which had two TopVia2 cuts (1.1 Ω each) per unit. The 16 um stubs and 5 um buses give 16 cuts per unit. The drain and source straps together are 0.42 Ω on the P side and 0.37 Ω on the N side, against a budget of 0.3 Ω per side. The P side is higher, which fits its units sitting at the ends of the array, farther from the pins at the middle of the buses and the source strap.
+The strap figures hold every device terminal of the group at one potential. The resistance from the pin to a single terminal, with the others left open, spans 2.37 Ω to 2.52 Ω on each output, 2.88 Ω to 2.94 Ω on each side of VSS, and 0.41 Ω to 0.92 Ω on each gate net, where the far unit of a side is the 0.92 Ω one (`rterminal_min` and `rterminal_max`). The first layout had 0.257 Ω on OUTP against 0.223 Ω on OUTN and 0.163 Ω against 0.149 Ω on VSS, because its P units sat at the ends of the row.
 
 ## Observations
 
-- The extracted drain capacitance is 150 fF (70 %) above the schematic. The wiring capacitance of OUTP is of the same size: 48 fF to VSS, VCAS, OUTN and VDDD, and 131 fF to the two switch nodes of the side, which in turn carry 287 fF of wiring to VSS. The coupling to the switch nodes is the largest item on the output net.
-- With the extracted capacitance the tank (18 nH, 0.2 pF plus half of Cs) resonates near 1.93 GHz, against 2.14 GHz with the schematic capacitance. The pa_core cascode bulk study estimated 0.43 pF per side for resonance at 1.84 GHz with this tank.
-- The ideal current-mode class D stage gives a differential fundamental of π·VPA (3.77 V, 35.5 mW into 200 Ω). The extracted run reaches 3.05 V. The efficiency of the extracted cell is within 0.7 points of the schematic, with about 0.6 Ω of strap in series with each side (0.26 Ω on the output, 0.16 Ω for the two switch nodes in parallel and 0.16 Ω on VSS). The extracted capacitance also moves the tank closer to resonance, and we did not separate the two effects.
-- One extracted transient takes 50 to 100 times as long as the schematic one, about 0.95 s per finger device. The plan of about 37 extracted transients in CI would take about 75 minutes on 2 cores at this rate, before DRC, LVS and extraction, so the bench plan must change before it is fixed. Wider fingers with Metal3 on the lines would halve the device count.
+- The extracted drain capacitance is 145 fF (67 %) above the schematic. The largest part is the coupling of the output net to the two switch nodes of its side.
+- The off-state conductance differs by 18 % between the sides (35.2 uS and 41.5 uS), although capacitance and DC straps agree. The first layout showed 47.4 uS and 52.0 uS. The output rows are the only part of the cell that is not a mirror image, since the TopMetal1 stubs of side P pass under the OUTN row to reach their own, but we did not trace the difference to them or to anything else. The transient bench reads only the differential output, so it cannot show a side difference.
+- The ideal current-mode class D stage gives a differential fundamental of π·VPA (3.77 V, 35.5 mW into 200 Ω). The extracted run reaches 3.06 V, and its efficiency is within 0.4 points of the schematic.
 
 ## Not run
 
 - Corners other than tt, other temperatures, VPA and VCAS values, mismatch and the RF variant of the models.
 - Device voltages and the SOA messages of the models in the extracted transient.
-- A real gate driver and the gate network. The strap resistance of GP, GN and VCAS is not reported.
+- A real gate driver. The strap resistance of VCAS is not reported.
 - The sign-off flow itself. The figures come from the netlist it had written, and no check of the sign-off is repeated here.
 - These benches in CI. `make benches` runs them by hand after a sign-off run.
