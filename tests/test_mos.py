@@ -140,3 +140,10 @@ def test_single_finger_gate_bar_holds_a_contact():
     contacts = region(cell, "Cont") & region(cell, "GatPoly")
     assert contacts.count() == 1
     assert not (region(cell, "Metal1") & contacts).is_empty()
+
+
+def test_exit_segment_against_hand_calculation():
+    # a 0.78 um Metal2 exit carries 1.56 mA at 2 mA/um, twice the 0.75 mA of a switch line
+    array = MosArray(**dict(SWITCH, line_ends="staggered", down_exit="1 um"))
+    exits = [(metal, width, current) for segment, metal, width, current in array.segments() if segment == "exit"]
+    assert exits == [("Metal2", 0.78, pytest.approx(0.75))]
