@@ -11,7 +11,7 @@ from pa_core.cells import BIAS_STACK, bias_values, pa_bias
 from pa_core.measure import bias as measure
 from sg13prims.checks.guard import check as guard_check
 from sg13prims.kit import LAYERS, new_layout, pcell
-from sg13prims.primitive import region
+from sg13prims.kit import region
 from sg13prims.quantities import ParamError
 from sg13prims.bias import CascodeBias, rppd_resistance
 

@@ -4,7 +4,8 @@ from sg13prims.driver import Inverter, TaperedDriver
 from sg13prims.mos import MosArray
 from sg13prims.quantities import ParamError
 from sg13prims.rings import GuardRing, IsolationRing
-from sg13prims.strap import Strap, ViaStack
+from sg13prims.strap import Strap
+from sg13prims.viastack import ViaStack
 from sg13prims.switch import SwitchPair
 
 VALID = {

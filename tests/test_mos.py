@@ -3,7 +3,7 @@ import pytest
 
 from sg13prims.kit import new_layout
 from sg13prims.mos import MosArray
-from sg13prims.primitive import region
+from sg13prims.kit import region
 from sg13prims.quantities import ParamError
 
 SWITCH = dict(model="sg13_lv_nmos", finger_width="10 um", length="0.13 um", fingers=40, current="15 mA")

@@ -1,7 +1,7 @@
 import pytest
 
 from sg13prims.kit import new_layout
-from sg13prims.primitive import region
+from sg13prims.kit import region
 from sg13prims.quantities import ParamError
 from sg13prims.rings import GuardRing, IsolationRing, isolated_nest
 

@@ -2,7 +2,8 @@ import pytest
 
 from sg13prims.kit import line_limit_ma
 from sg13prims.quantities import ParamError
-from sg13prims.strap import Strap, ViaStack
+from sg13prims.strap import Strap
+from sg13prims.viastack import ViaStack
 
 
 # NARROW AND WIDE LINES
@@ -39,13 +40,6 @@ def test_width_follows_current():
     assert Strap(layer="Metal2", current="6 mA", length="5 um").drawn_width == pytest.approx(3.0)
     assert Strap(layer="TopMetal1", current="30 mA", length="5 um").drawn_width == pytest.approx(2.0)
 
-
-def test_resistance_against_hand_calculation():
-    strap = Strap(layer="Metal2", current="2 mA", length="100 um", width="1 um")
-    assert strap.resistance() == pytest.approx(0.088 * 100)
-
-
-# CUT ARRAYS
 
 def test_via_stack_count_and_capacity():
     stack = ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um", current="1.6 mA")

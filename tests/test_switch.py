@@ -4,7 +4,7 @@ import pytest
 
 from pa_core.cells import pa_switch
 from sg13prims.checks.__main__ import main as checks
-from sg13prims.primitive import region
+from sg13prims.kit import region
 from sg13prims.quantities import ParamError
 from sg13prims.switch import SwitchPair
 

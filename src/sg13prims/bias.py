@@ -2,12 +2,12 @@ import math
 
 import klayout.db as db
 
-from .kit import TEXT_DATATYPE, layer, new_layout, pcell
+from .kit import DENSITY_SOURCE, TEXT_DATATYPE, layer, new_layout, pcell, snap
 from .mos import MosArray
 from .primitive import Device, Primitive, box, rect
 from .quantities import Param, ParamError
 from .rings import GuardRing, contact_row, isolated_nest
-from .strap import DENSITY_SOURCE, ViaStack, _snap
+from .viastack import ViaStack
 
 RPPD_SOURCE = "SG13G2 Process Specification, section 2.8 Rppd; rppd PCell bounds of the kit (w, l, b, ps)"
 RPPD_RULES = "SG13G2 Layout Rules, section 5.13 Rppd (Rppd.a)"
@@ -109,7 +109,7 @@ class CascodeBias(Primitive):
                              f"the limit {MIM_AREA_MAX:.0f} um2 ({MIM_SOURCE})")
         self.arrays = []
         for index, (model, width, length, fingers) in enumerate(self.stack()):
-            finger = _snap(width / fingers, 0.01)
+            finger = snap(width / fingers, 0.01)
             if abs(finger * fingers - width) > 1e-6:
                 raise ParamError(f"CascodeBias: M{index + 1} of {width} um does not split into {fingers} fingers "
                                  "on the 10 nm grid")
@@ -216,8 +216,8 @@ class CascodeBias(Primitive):
         block = self.draw_resistors(layout, cell, x)
         inside = db.DBox(nests[0].left, min(b.bottom for b in nests + [block]), block.right,
                          max(b.top for b in nests + [block]))
-        outer = GuardRing(name=f"{self.name}_sub", kind="ptap", inner_width=f"{_snap(inside.width() + 2.0)} um",
-                          inner_height=f"{_snap(inside.height() + 2.0)} um", ring_width="0.3 um", net="VSS")
+        outer = GuardRing(name=f"{self.name}_sub", kind="ptap", inner_width=f"{snap(inside.width() + 2.0)} um",
+                          inner_height=f"{snap(inside.height() + 2.0)} um", ring_width="0.3 um", net="VSS")
         origin = db.DVector(inside.left - 1.0, inside.bottom - 1.0)
         cell.insert(db.DCellInstArray(outer.layout(layout).cell_index(), db.DTrans(origin)))
         tap = outer.tap_outer.moved(origin)
@@ -227,19 +227,19 @@ class CascodeBias(Primitive):
     def frame(self, stack, tap):
         """Tracks, gate nest and MIM area above the stack row."""
         order = ["VSS", "VDDD", "VDDH"] + self.nodes() + ["VCAS"]
-        bottom = _snap(tap.top + 2.0)
-        tracks = {net: _snap(bottom + index * TRACK_PITCH) for index, net in enumerate(order)}
+        bottom = snap(tap.top + 2.0)
+        tracks = {net: snap(bottom + index * TRACK_PITCH) for index, net in enumerate(order)}
         pitch = self.gate.pitch
         fit = int((stack.width() - 2 * 2.4 - 2 * EDGE - 0.3) // pitch)
         active = self.gate.active_width()
         finger = self.um("gate_finger")
-        opening_width = _snap(max(stack.width() - 2 * 2.4, active + 2 * EDGE))
-        opening_height = _snap(FIRST_ROW + (self.gate_rows - 1) * (finger + ROW_GAP) + finger + LAST_ROW)
+        opening_width = snap(max(stack.width() - 2 * 2.4, active + 2 * EDGE))
+        opening_height = snap(FIRST_ROW + (self.gate_rows - 1) * (finger + ROW_GAP) + finger + LAST_ROW)
         nest = isolated_nest(f"{opening_width} um", f"{opening_height} um", well_net="VSS", name=f"{self.name}_cn")
-        origin = db.DVector(_snap(stack.left - nest.outer.left),
-                            _snap(tracks["VCAS"] + TRACK + CHANNEL_GAP - nest.outer.bottom))
+        origin = db.DVector(snap(stack.left - nest.outer.left),
+                            snap(tracks["VCAS"] + TRACK + CHANNEL_GAP - nest.outer.bottom))
         outline = nest.outer.moved(origin)
-        start = _snap(stack.left - 1.5)
+        start = snap(stack.left - 1.5)
         right = max(stack.right, outline.right)
         mim = db.DBox(outline.left + WALL + WALL_TO_MIM, stack.bottom + MIM_PLATE,
                       outline.right - WALL - WALL_TO_MIM, outline.top - MIM_PLATE)
@@ -249,10 +249,10 @@ class CascodeBias(Primitive):
 
     def ring_exit(self, cell, net, x, y, height):
         """Metal1 of a ring up to a Metal3 exit at (x, y), the bottom of a ring side `height` tall."""
-        ViaStack(bottom="Metal1", top="Metal3", width=f"{EXIT} um", height=f"{_snap(height)} um",
+        ViaStack(bottom="Metal1", top="Metal3", width=f"{EXIT} um", height=f"{snap(height)} um",
                  current=self.amps("stack_current")).draw_at(
-            cell, _snap(x), _snap(y))
-        self.exits.append((net, _snap(x), _snap(x + EXIT), _snap(y), _snap(y + height)))
+            cell, snap(x), snap(y))
+        self.exits.append((net, snap(x), snap(x + EXIT), snap(y), snap(y + height)))
 
     def draw_nest(self, layout, cell, index, array, nets, left):
         """One device in its own isolated p-well tied to its source; returns the nest's outer box."""
@@ -260,7 +260,7 @@ class CascodeBias(Primitive):
         device = array.layout(layout)
         active, finger = array.active_width(), array.um("finger_width")
         opening = db.DBox(-1.2, -3.4, active + 3.0, finger + 2.6)
-        nest = isolated_nest(f"{_snap(opening.width())} um", f"{_snap(opening.height())} um", well_net=bulk,
+        nest = isolated_nest(f"{snap(opening.width())} um", f"{snap(opening.height())} um", well_net=bulk,
                              name=f"{self.name}_n{index + 1}")
         shift = db.DVector(left - nest.outer.left - opening.left, 1.0 - nest.outer.bottom - opening.bottom)
         origin = db.DVector(opening.left, opening.bottom) + shift
@@ -270,12 +270,12 @@ class CascodeBias(Primitive):
         dx, dy = shift.x, shift.y
 
         def r(layer_name, x1, y1, x2, y2):
-            rect(cell, layer_name, _snap(x1 + dx), _snap(y1 + dy), _snap(x2 + dx), _snap(y2 + dy))
+            rect(cell, layer_name, snap(x1 + dx), snap(y1 + dy), snap(x2 + dx), snap(y2 + dy))
 
         def stack(bottom, top, x1, y1, x2, y2):
-            ViaStack(bottom=bottom, top=top, width=f"{_snap(x2 - x1)} um", height=f"{_snap(y2 - y1)} um",
+            ViaStack(bottom=bottom, top=top, width=f"{snap(x2 - x1)} um", height=f"{snap(y2 - y1)} um",
                      current=self.amps("stack_current")).draw_at(
-                cell, _snap(x1 + dx), _snap(y1 + dy))
+                cell, snap(x1 + dx), snap(y1 + dy))
 
         m2 = array.line_widths()["Metal2"] / 2
         drains = [array.line_x(line) for line in array.drain_lines()]
@@ -304,16 +304,16 @@ class CascodeBias(Primitive):
             r("Metal2", max(drains) - m2, drain_bar[0], gate_x[1], drain_bar[1])
         else:
             stack("Metal1", "Metal3", gate_x[0], y1, gate_x[1], y2)
-            self.exits.append((gate, _snap(gate_x[0] + dx), _snap(gate_x[1] + dx), _snap(y1 + dy), _snap(y2 + dy)))
+            self.exits.append((gate, snap(gate_x[0] + dx), snap(gate_x[1] + dx), snap(y1 + dy), snap(y2 + dy)))
 
         # exits on Metal3
         middle = (min(drains) + max(drains)) / 2
         stack("Metal2", "Metal3", middle - EXIT / 2, drain_bar[0], middle + EXIT / 2, drain_bar[1])
-        self.exits.append((drain, _snap(middle - EXIT / 2 + dx), _snap(middle + EXIT / 2 + dx),
-                           _snap(drain_bar[0] + dy), _snap(drain_bar[1] + dy)))
+        self.exits.append((drain, snap(middle - EXIT / 2 + dx), snap(middle + EXIT / 2 + dx),
+                           snap(drain_bar[0] + dy), snap(drain_bar[1] + dy)))
         stack("Metal2", "Metal3", -1.0, source_bar[0], -1.0 + EXIT, source_bar[1])
-        self.exits.append((source, _snap(-1.0 + dx), _snap(-1.0 + EXIT + dx), _snap(source_bar[0] + dy),
-                           _snap(source_bar[1] + dy)))
+        self.exits.append((source, snap(-1.0 + dx), snap(-1.0 + EXIT + dx), snap(source_bar[0] + dy),
+                           snap(source_bar[1] + dy)))
 
         # ring exits: substrate at the left end, isolation at the right end of the top sides
         substrate, sub_offset = nest.rings[0]
@@ -333,14 +333,14 @@ class CascodeBias(Primitive):
         gap = 3.0
         width = sum(bound.width() for bound in bounds) + gap + 2 * 2.0
         height = max(bound.height() for bound in bounds) + 2 * 2.0
-        ring = GuardRing(name=f"{self.name}_res", kind="ptap", inner_width=f"{_snap(width)} um",
-                         inner_height=f"{_snap(height)} um", ring_width="0.3 um", net="VSS")
+        ring = GuardRing(name=f"{self.name}_res", kind="ptap", inner_width=f"{snap(width)} um",
+                         inner_height=f"{snap(height)} um", ring_width="0.3 um", net="VSS")
         origin = db.DVector(left - ring.outer.left, 1.0 - ring.outer.bottom)
         cell.insert(db.DCellInstArray(ring.layout(layout).cell_index(), db.DTrans(origin)))
         x = origin.x + 2.0
         heads = []
         for resistor, bound in zip(cells, bounds):
-            offset = db.DVector(_snap(x - bound.left), _snap(origin.y + 2.0 - bound.bottom))
+            offset = db.DVector(snap(x - bound.left), snap(origin.y + 2.0 - bound.bottom))
             cell.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(offset)))
             metal = db.Region(resistor.begin_shapes_rec(layout.layer(8, 0))).merged()
             found = sorted((polygon.bbox().to_dtype(layout.dbu).moved(offset) for polygon in metal.each()),
@@ -352,9 +352,9 @@ class CascodeBias(Primitive):
         nets = [("VDDH", "X1"), ("X1", "VCAS")]
         for found, (first, second) in zip(heads, nets):
             for head, net in zip(found, (first, second)):
-                ViaStack(bottom="Metal1", top="Metal3", width=f"{_snap(head.width())} um",
-                         height=f"{_snap(head.height())} um", current=self.amps("stack_current")).draw_at(cell, _snap(head.left), _snap(head.bottom))
-                self.exits.append((net, _snap(head.left), _snap(head.right), _snap(head.bottom), _snap(head.top)))
+                ViaStack(bottom="Metal1", top="Metal3", width=f"{snap(head.width())} um",
+                         height=f"{snap(head.height())} um", current=self.amps("stack_current")).draw_at(cell, snap(head.left), snap(head.bottom))
+                self.exits.append((net, snap(head.left), snap(head.right), snap(head.bottom), snap(head.top)))
         tap = ring.tap_outer.moved(origin)
         self.ring_exit(cell, "VSS", tap.left + 0.5, tap.top - 0.3, 0.3)
         return ring.outer.moved(origin)
@@ -367,39 +367,39 @@ class CascodeBias(Primitive):
             cell.insert(db.DCellInstArray(ring.layout(layout).cell_index(), db.DTrans(origin + offset)))
         gate = self.gate.layout(layout)
         finger = self.um("gate_finger")
-        left = _snap(origin.x + (width - self.gate.active_width()) / 2)
+        left = snap(origin.x + (width - self.gate.active_width()) / 2)
         lines = [self.gate.line_x(index) for index in range(self.gate.line_count())]
         upper = self.gate.line_widths()["Metal4"]
         x1, y1, x2, y2 = self.gate.gate_bar_box()
         for row in range(self.gate_rows):
-            y = _snap(origin.y + FIRST_ROW + row * (finger + ROW_GAP))
+            y = snap(origin.y + FIRST_ROW + row * (finger + ROW_GAP))
             cell.insert(db.DCellInstArray(gate.cell_index(), db.DTrans(db.DVector(left, y))))
 
             # every line up to the Metal5 plate, and on Metal1 up to the stripe or ring above
             for x in lines:
                 ViaStack(bottom="Metal4", top="Metal5", width=f"{upper} um", height=f"{finger} um",
                          current=self.amps("load_current", self.gate_rows * len(lines))).draw_at(
-                    cell, _snap(left + x - upper / 2), y)
-                rect(cell, "Metal1", _snap(left + x - 0.105), y + finger, _snap(left + x + 0.105),
-                     _snap(y + finger + STRIPE[0] + 0.1))
+                    cell, snap(left + x - upper / 2), y)
+                rect(cell, "Metal1", snap(left + x - 0.105), y + finger, snap(left + x + 0.105),
+                     snap(y + finger + STRIPE[0] + 0.1))
 
             # gate bar up to the bus, and the bus from wall to wall
-            ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(x2 - x1)} um", height=f"{_snap(y2 - y1)} um",
-                     current=self.amps("load_current", self.gate_rows)).draw_at(cell, _snap(left + x1), _snap(y + y1))
-            ViaStack(bottom="Metal2", top="Metal4", width=f"{_snap(outline.width())} um",
-                     height=f"{_snap(BUS[1] - BUS[0])} um",
-                     current=self.amps("load_current", self.gate_rows)).draw_at(cell, outline.left, _snap(y + BUS[0]))
+            ViaStack(bottom="Metal1", top="Metal2", width=f"{snap(x2 - x1)} um", height=f"{snap(y2 - y1)} um",
+                     current=self.amps("load_current", self.gate_rows)).draw_at(cell, snap(left + x1), snap(y + y1))
+            ViaStack(bottom="Metal2", top="Metal4", width=f"{snap(outline.width())} um",
+                     height=f"{snap(BUS[1] - BUS[0])} um",
+                     current=self.amps("load_current", self.gate_rows)).draw_at(cell, outline.left, snap(y + BUS[0]))
 
             if row < self.gate_rows - 1:
-                self.draw_stripe(cell, origin.x - 0.03, origin.x + width + 0.03, _snap(y + finger + STRIPE[0]))
+                self.draw_stripe(cell, origin.x - 0.03, origin.x + width + 0.03, snap(y + finger + STRIPE[0]))
 
         # substrate ring to the plate along its top side, between the walls
         substrate, offset = nest.rings[0]
         top = substrate.tap_outer.moved(origin + offset)
-        span = _snap(outline.width() - 2 * (WALL + 1.0))
+        span = snap(outline.width() - 2 * (WALL + 1.0))
         ViaStack(bottom="Metal1", top="Metal5", width=f"{span} um", height="0.3 um",
                  current=self.amps("stack_current")).draw_at(
-            cell, _snap(outline.left + WALL + 1.0), _snap(top.top - 0.3))
+            cell, snap(outline.left + WALL + 1.0), snap(top.top - 0.3))
 
         # isolation ring down to the VDDD track at the left end, clear of the exits of the stack
         isolation, offset = nest.rings[1]
@@ -408,11 +408,11 @@ class CascodeBias(Primitive):
 
     def draw_stripe(self, cell, x1, x2, y):
         """A ptap stripe across the p-well, which keeps every finger within LU.b of a tie."""
-        rect(cell, "Activ", x1, y, x2, _snap(y + 0.3))
-        rect(cell, "Metal1", x1, y, x2, _snap(y + 0.3))
-        rect(cell, "pSD", _snap(x1 - 0.03), _snap(y - 0.03), _snap(x2 + 0.03), _snap(y + 0.33))
-        for x in contact_row(_snap(x1 + 0.25), _snap(x2 - 0.25)):
-            rect(cell, "Cont", _snap(x), _snap(y + 0.07), _snap(x + 0.16), _snap(y + 0.23))
+        rect(cell, "Activ", x1, y, x2, snap(y + 0.3))
+        rect(cell, "Metal1", x1, y, x2, snap(y + 0.3))
+        rect(cell, "pSD", snap(x1 - 0.03), snap(y - 0.03), snap(x2 + 0.03), snap(y + 0.33))
+        for x in contact_row(snap(x1 + 0.25), snap(x2 - 0.25)):
+            rect(cell, "Cont", snap(x), snap(y + 0.07), snap(x + 0.16), snap(y + 0.23))
 
     def draw_channel(self, cell, frame):
         """Metal4 tracks above the stack, and the Metal3 exits to them."""
@@ -422,14 +422,14 @@ class CascodeBias(Primitive):
         for net, x1, x2, y1, y2 in self.exits:
             y = tracks[net]
             rect(cell, "Metal3", x1, min(y1, y), x2, max(y2, y + TRACK))
-            ViaStack(bottom="Metal3", top="Metal4", width=f"{_snap(x2 - x1)} um", height=f"{TRACK} um",
+            ViaStack(bottom="Metal3", top="Metal4", width=f"{snap(x2 - x1)} um", height=f"{TRACK} um",
                      current=self.amps("stack_current")).draw_at(
                 cell, x1, y)
 
         # the VSS track to the plate along its length
-        ViaStack(bottom="Metal4", top="Metal5", width=f"{_snap(right - start - 1.5)} um", height=f"{TRACK} um",
+        ViaStack(bottom="Metal4", top="Metal5", width=f"{snap(right - start - 1.5)} um", height=f"{TRACK} um",
                  current=self.amps("load_current")).draw_at(
-            cell, _snap(start + 1.5), tracks["VSS"])
+            cell, snap(start + 1.5), tracks["VSS"])
 
         # labels and pins at the left end of the tracks
         for net in self.nodes():
@@ -441,9 +441,9 @@ class CascodeBias(Primitive):
     def draw_plates(self, layout, cell, frame):
         """VCAS walls at both sides of the gate nest, the MIM row over everything, and the plates joined."""
         outline, mim, start = frame["outline"], frame["mim"], frame["start"]
-        walls = [outline.left, _snap(outline.right - WALL)]
+        walls = [outline.left, snap(outline.right - WALL)]
         for x in walls:
-            ViaStack(bottom="Metal4", top="TopMetal2", width=f"{WALL} um", height=f"{_snap(outline.height())} um",
+            ViaStack(bottom="Metal4", top="TopMetal2", width=f"{WALL} um", height=f"{snap(outline.height())} um",
                      current=self.amps("load_current")).draw_at(
                 cell, x, outline.bottom)
 
@@ -459,7 +459,7 @@ class CascodeBias(Primitive):
                              f"{mim.height():.2f} um")
         cap = pcell(layout, "cmim", w=f"{width:g}u", l=f"{length:g}u")
         for index in range(self.cap_count):
-            x = _snap(mim.left + index * (width + MIM_GAP))
+            x = snap(mim.left + index * (width + MIM_GAP))
             cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(x, mim.bottom))))
 
             # TopVia2 strips over the top plate
@@ -467,9 +467,9 @@ class CascodeBias(Primitive):
             count = max(1, int((width - 2.0 + 3.0) // (strip + 3.0)))
             pitch = (width - 2.0 - strip) / max(count - 1, 1)
             for column in range(count):
-                ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{strip} um", height=f"{_snap(length - 2.0)} um",
-                         current=self.amps("load_current", count)).draw_at(cell, _snap(x + 1.0 + column * pitch),
-                                                                      _snap(mim.bottom + 1.0))
+                ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{strip} um", height=f"{snap(length - 2.0)} um",
+                         current=self.amps("load_current", count)).draw_at(cell, snap(x + 1.0 + column * pitch),
+                                                                      snap(mim.bottom + 1.0))
 
         # VSS plate on Metal5 over the whole cell, clear of the walls; VCAS sheet on TopMetal2
         plate = db.Region(box(start, frame["stack"].bottom, frame["right"], outline.top))
@@ -479,13 +479,13 @@ class CascodeBias(Primitive):
         cell.shapes(layer(layout, "Metal5")).insert(plate.merged())
         height = outline.top - mim.bottom
         count = math.ceil((height + BAND_GAP) / (BAND + BAND_GAP))
-        band = _snap((height - (count - 1) * BAND_GAP) / count)
+        band = snap((height - (count - 1) * BAND_GAP) / count)
         for index in range(count):
-            y = _snap(mim.bottom + index * (band + BAND_GAP))
+            y = snap(mim.bottom + index * (band + BAND_GAP))
             rect(cell, "TopMetal2", outline.left, y, outline.right, min(y + band, outline.top))
 
         # pins at the plates
-        middle = _snap((outline.bottom + outline.top) / 2)
+        middle = snap((outline.bottom + outline.top) / 2)
         self.add_pin(cell, "VCAS", "TopMetal2", box(outline.left, middle - 5.0, outline.left + WALL, middle + 5.0),
                      "OUTPUT")
         vss = frame["tracks"]["VSS"]

@@ -2,12 +2,13 @@ import math
 
 import klayout.db as db
 
-from .kit import DBU, TEXT_DATATYPE, layer, line_limit_ma
+from .kit import DBU, DENSITY_SOURCE, TEXT_DATATYPE, layer, line_limit_ma, snap, units
 from .mos import MosArray
-from .primitive import Device, Primitive, rect, units
+from .primitive import Device, Primitive, rect
 from .quantities import Param, ParamError
 from .rings import NWELL_TIE_ENCLOSURE, GuardRing, isolated_nest
-from .strap import DENSITY_SOURCE, Strap, ViaStack, _snap
+from .strap import Strap
+from .viastack import ViaStack
 
 ARCHITECTURE = "pa_core architecture note, section Driver"
 DESIGN_NOTE = "pa_driver design note, section Sizing"
@@ -137,13 +138,13 @@ class Inverter(Primitive):
         return max(self.COLUMN_MIN, Strap.needed_width("Metal3", self.value("output_current", "mA")))
 
     def array_x(self):
-        return _snap(self.input_column() + self.COLUMN_GAP)
+        return snap(self.input_column() + self.COLUMN_GAP)
 
     def output_x(self):
-        return _snap(self.array_x() + self.nmos.active_width() + self.COLUMN_GAP)
+        return snap(self.array_x() + self.nmos.active_width() + self.COLUMN_GAP)
 
     def cell_width(self):
-        return _snap(self.output_x() + self.output_column())
+        return snap(self.output_x() + self.output_column())
 
     def own_frame(self):
         """Heights this stage needs; a chain draws every stage in the largest of each."""
@@ -155,13 +156,13 @@ class Inverter(Primitive):
         """Y coordinates of the stage, with the NMOS Activ ending at 0 on its gate side."""
         frame = self.frame
         rows = {}
-        rows["vss_top"] = _snap(-(frame["nmos_depth"] + self.LINE_GAP))
-        rows["nmos_out"] = _snap(self.GATE_EDGE + frame["nmos_gate"] + self.BAR_GAP)
-        rows["nmos_out_top"] = _snap(rows["nmos_out"] + frame["nmos_out"])
-        rows["pmos_out"] = _snap(rows["nmos_out_top"] + frame["well_gap"])
-        rows["pmos_out_top"] = _snap(rows["pmos_out"] + frame["pmos_out"])
-        rows["pmos"] = _snap(rows["pmos_out_top"] + self.BAR_GAP + frame["pmos_gate"] + self.GATE_EDGE)
-        rows["vdd_bottom"] = _snap(rows["pmos"] + frame["pmos_height"] + self.LINE_GAP)
+        rows["vss_top"] = snap(-(frame["nmos_depth"] + self.LINE_GAP))
+        rows["nmos_out"] = snap(self.GATE_EDGE + frame["nmos_gate"] + self.BAR_GAP)
+        rows["nmos_out_top"] = snap(rows["nmos_out"] + frame["nmos_out"])
+        rows["pmos_out"] = snap(rows["nmos_out_top"] + frame["well_gap"])
+        rows["pmos_out_top"] = snap(rows["pmos_out"] + frame["pmos_out"])
+        rows["pmos"] = snap(rows["pmos_out_top"] + self.BAR_GAP + frame["pmos_gate"] + self.GATE_EDGE)
+        rows["vdd_bottom"] = snap(rows["pmos"] + frame["pmos_height"] + self.LINE_GAP)
         return rows
 
     # LAYOUT
@@ -192,7 +193,7 @@ class Inverter(Primitive):
             for lines, (low, high) in ((array.drain_lines(), drain_span), (array.source_lines(), source_span)):
                 for index in lines:
                     centre = x0 + array.line_x(index)
-                    rect(cell, "Metal2", _snap(centre - half), _snap(low), _snap(centre + half), _snap(high))
+                    rect(cell, "Metal2", snap(centre - half), snap(low), snap(centre + half), snap(high))
 
     def gate_bar_rows(self, rows):
         nmos = self.nmos.gate_bar_box()
@@ -204,16 +205,16 @@ class Inverter(Primitive):
         nmos_rows, pmos_rows = self.gate_bar_rows(rows)
         for array, (low, high), key in ((self.nmos, nmos_rows, "nmos"), (self.pmos, pmos_rows, "pmos")):
             left = x0 + array.gate_bar_box()[0]
-            rect(cell, "Metal1", 0, low, _snap(left + 0.1), high)
-            ViaStack(bottom="Metal1", top="Metal2", width=f"{column} um", height=f"{_snap(high - low)} um",
+            rect(cell, "Metal1", 0, low, snap(left + 0.1), high)
+            ViaStack(bottom="Metal1", top="Metal2", width=f"{column} um", height=f"{snap(high - low)} um",
                      current=f"{self.value(f'{key}_gate_current', 'mA')} mA").draw_at(cell, 0, low)
         # The cuts keep clear of the left edge, where the column meets the output column of the stage before.
         low, high = nmos_rows[0], pmos_rows[1]
         current = self.value("nmos_gate_current", "mA") + self.value("pmos_gate_current", "mA")
         for metal in ("Metal2", "Metal3"):
             rect(cell, metal, 0, low, column, high)
-        ViaStack(bottom="Metal2", top="Metal3", width=f"{_snap(column - self.CUT_INSET)} um",
-                 height=f"{_snap(high - low)} um", current=f"{current} mA").draw_at(cell, self.CUT_INSET, low)
+        ViaStack(bottom="Metal2", top="Metal3", width=f"{snap(column - self.CUT_INSET)} um",
+                 height=f"{snap(high - low)} um", current=f"{current} mA").draw_at(cell, self.CUT_INSET, low)
 
     def draw_output(self, cell, x0, rows):
         right = self.cell_width()
@@ -221,9 +222,9 @@ class Inverter(Primitive):
         for array, low, high in ((self.nmos, rows["nmos_out"], rows["nmos_out"] + self.bar_height("nmos")),
                                  (self.pmos, rows["pmos_out_top"] - self.bar_height("pmos"), rows["pmos_out_top"])):
             first = x0 + array.line_x(array.drain_lines()[0]) - array.line_widths()["Metal2"] / 2
-            rect(cell, "Metal2", _snap(first), _snap(low), right, _snap(high))
+            rect(cell, "Metal2", snap(first), snap(low), right, snap(high))
         low, high = rows["nmos_out"], rows["pmos_out_top"]
-        ViaStack(bottom="Metal2", top="Metal3", width=f"{_snap(right - xo)} um", height=f"{_snap(high - low)} um",
+        ViaStack(bottom="Metal2", top="Metal3", width=f"{snap(right - xo)} um", height=f"{snap(high - low)} um",
                  current=f"{self.value('output_current', 'mA')} mA").draw_at(cell, xo, low)
 
 
@@ -338,7 +339,7 @@ class TaperedDriver(Primitive):
         frames = [stage.own_frame() for stage in self.inverters]
         merged = {key: max(frame[key] for frame in frames) for key in frames[0]}
         ntap_rise = NWELL_TIE_ENCLOSURE * 2 + self.NTAP_WIDTH
-        merged["well_gap"] = _snap(self.WELL_MARGIN + self.ring_rise() + self.NWELL_TO_PLATE + ntap_rise)
+        merged["well_gap"] = snap(self.WELL_MARGIN + self.ring_rise() + self.NWELL_TO_PLATE + ntap_rise)
         return merged
 
     # LAYOUT
@@ -376,8 +377,8 @@ class TaperedDriver(Primitive):
         for stage in self.inverters:
             stage_cell = stage.layout(layout)
             chain.insert(db.CellInstArray(stage_cell.cell_index(), db.Trans(db.Vector(units(x), 0))))
-            positions.append((x, _snap(x + stage.cell_width())))
-            x = _snap(x + stage.cell_width())
+            positions.append((x, snap(x + stage.cell_width())))
+            x = snap(x + stage.cell_width())
 
         # input and gate columns rise on Metal3 alone through the supply bar to the top edge
         top = self.supply_rows(rows)["vdd"][1]
@@ -388,13 +389,13 @@ class TaperedDriver(Primitive):
         rect(chain, "Metal3", left, rows["pmos_out_top"] - 0.2, positions[-1][1], top)
 
         # supply stacks between the two rising columns
-        x1 = _snap(positions[0][0] + first.array_x())
-        x2 = _snap(positions[-1][0] + last.output_x() - last.COLUMN_GAP)
+        x1 = snap(positions[0][0] + first.array_x())
+        x2 = snap(positions[-1][0] + last.output_x() - last.COLUMN_GAP)
         supplies = self.supply_rows(rows)
         for device, (low, high) in (("nmos", supplies["vss"]), ("pmos", supplies["vdd"])):
             current = self.supply_current(device) / 2
-            ViaStack(bottom="Metal2", top="TopMetal1", width=f"{_snap(x2 - x1)} um",
-                     height=f"{_snap(high - low)} um", current=f"{current} mA").draw_at(chain, x1, low)
+            ViaStack(bottom="Metal2", top="TopMetal1", width=f"{snap(x2 - x1)} um",
+                     height=f"{snap(high - low)} um", current=f"{current} mA").draw_at(chain, x1, low)
         return chain, positions
 
     def supply_rows(self, rows):
@@ -403,18 +404,18 @@ class TaperedDriver(Primitive):
         # the VDDD bar also covers the top side of the ntap ring
         ntap_top = self.NTAP_TOP + 2 * NWELL_TIE_ENCLOSURE + self.NTAP_WIDTH
         vdd = max(vdd, ntap_top)
-        return {"vss": (_snap(rows["vss_top"] - vss), rows["vss_top"]),
-                "vdd": (rows["vdd_bottom"], _snap(rows["vdd_bottom"] + vdd))}
+        return {"vss": (snap(rows["vss_top"] - vss), rows["vss_top"]),
+                "vdd": (rows["vdd_bottom"], snap(rows["vdd_bottom"] + vdd))}
 
     NTAP_TOP = 0.3  # ntap ring opening above the VDDD bar's lower edge
 
     def draw_nest(self, layout, cell, rows, width):
         margin = self.WELL_MARGIN
         left = -self.AXIS_GAP / 2 - width - margin
-        bottom = _snap(-self.inverters[0].frame["nmos_depth"] - margin)
-        top = _snap(rows["nmos_out_top"] + margin)
+        bottom = snap(-self.inverters[0].frame["nmos_depth"] - margin)
+        top = snap(rows["nmos_out_top"] + margin)
         opening = db.DBox(left, bottom, -left, top)
-        nest = isolated_nest(f"{_snap(opening.width())} um", f"{_snap(opening.height())} um", well_net="VSS",
+        nest = isolated_nest(f"{snap(opening.width())} um", f"{snap(opening.height())} um", well_net="VSS",
                              name=f"{self.name}_ring")
         nest_cell = layout.create_cell(f"{self.name}_nest")
         nest.place(nest_cell)
@@ -431,10 +432,10 @@ class TaperedDriver(Primitive):
     def draw_pmos_well(self, layout, cell, rows, opening):
         iso_top = self.nest_box(1, "outer").top
         enclosure = NWELL_TIE_ENCLOSURE
-        bottom = _snap(iso_top + self.NWELL_TO_PLATE + 2 * enclosure + self.NTAP_WIDTH)
-        top = _snap(rows["vdd_bottom"] + self.NTAP_TOP)
-        ring = GuardRing(name=f"{self.name}_ntap", kind="ntap", inner_width=f"{_snap(opening.width())} um",
-                         inner_height=f"{_snap(top - bottom)} um", ring_width=f"{self.NTAP_WIDTH} um", net="VDDD")
+        bottom = snap(iso_top + self.NWELL_TO_PLATE + 2 * enclosure + self.NTAP_WIDTH)
+        top = snap(rows["vdd_bottom"] + self.NTAP_TOP)
+        ring = GuardRing(name=f"{self.name}_ntap", kind="ntap", inner_width=f"{snap(opening.width())} um",
+                         inner_height=f"{snap(top - bottom)} um", ring_width=f"{self.NTAP_WIDTH} um", net="VDDD")
         ring_cell = ring.layout(layout)
         cell.insert(db.CellInstArray(ring_cell.cell_index(),
                                      db.Trans(db.Vector(units(opening.left), units(bottom)))))
@@ -457,26 +458,26 @@ class TaperedDriver(Primitive):
         for index in (0, 2):
             ring, _ = self.nest.rings[index]
             tap = self.nest_box(index, "tap_outer")
-            ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(tap.width())} um",
+            ViaStack(bottom="Metal1", top="Metal2", width=f"{snap(tap.width())} um",
                      height=f"{ring.um('ring_width')} um", current=self.WELL_CURRENT).draw_at(cell, tap.left, tap.bottom)
 
         # supply bar over the top side of the ntap ring
         vdd_low, vdd_high = supplies["vdd"]
         rect(cell, "Metal2", edge_left, vdd_low, edge_right, vdd_high)
         rect(cell, "TopMetal1", edge_left, vdd_low, edge_right, vdd_high)
-        ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(ntap.width())} um",
-                 height=f"{self.NTAP_WIDTH} um", current=self.WELL_CURRENT).draw_at(cell, ntap.left, _snap(ntap.top - self.NTAP_WIDTH))
+        ViaStack(bottom="Metal1", top="Metal2", width=f"{snap(ntap.width())} um",
+                 height=f"{self.NTAP_WIDTH} um", current=self.WELL_CURRENT).draw_at(cell, ntap.left, snap(ntap.top - self.NTAP_WIDTH))
 
         # isolation ring up to the supply bar at both sides
         isolation, _ = self.nest.rings[1]
         tap = self.nest_box(1, "tap_outer")
-        strip = _snap(isolation.um("ring_width") - 2 * NWELL_TIE_ENCLOSURE)
-        low = _snap(vss_high + self.STRAP_GAP)
-        high = _snap(tap.top - strip)
+        strip = snap(isolation.um("ring_width") - 2 * NWELL_TIE_ENCLOSURE)
+        low = snap(vss_high + self.STRAP_GAP)
+        high = snap(tap.top - strip)
         for x in (tap.left, tap.right - strip):
             ViaStack(bottom="Metal1", top="Metal2", width=f"{strip} um",
-                     height=f"{_snap(high - low)} um", current=self.WELL_CURRENT).draw_at(cell, _snap(x), low)
-            rect(cell, "Metal2", _snap(x), low, _snap(x + strip), vdd_high)
+                     height=f"{snap(high - low)} um", current=self.WELL_CURRENT).draw_at(cell, snap(x), low)
+            rect(cell, "Metal2", snap(x), low, snap(x + strip), vdd_high)
 
         self.supply_boxes = {"VSS": db.DBox(edge_left, supplies["vss"][0], edge_right, supplies["vss"][1]),
                              "VDDD": db.DBox(edge_left, vdd_low, edge_right, vdd_high)}
@@ -492,7 +493,7 @@ class TaperedDriver(Primitive):
                 left, right = -half - width + x1, -half - width + x2
                 if mirror:
                     left, right = -right, -left
-                return _snap(left), _snap(right)
+                return snap(left), snap(right)
 
             source, gate = SIDES[side]
             for net, (x1, x2), direction in ((source, column_in, "INPUT"), (gate, column_out, "OUTPUT")):
@@ -500,7 +501,7 @@ class TaperedDriver(Primitive):
                 self.add_pin(cell, net, "Metal3", db.DBox(left, top - 1.0, right, top).to_itype(DBU), direction)
 
             # inner stage nets are labelled on their columns for probing
-            middle = _snap((rows["nmos_out_top"] + rows["pmos_out"]) / 2)
+            middle = snap((rows["nmos_out_top"] + rows["pmos_out"]) / 2)
             for index in range(self.stages - 1):
                 edge = positions[index][1]
                 left, right = place(edge - 0.1, edge + 0.1)

@@ -6,6 +6,8 @@ import klayout.db as db
 
 KIT = "ihp-sg13g2"
 DBU = 0.001
+GRID = 0.005  # drawing grid of every primitive
+DENSITY_SOURCE = "SG13G2 Process Specification, section 2.15 Maximum Current Densities"
 
 
 class KitError(RuntimeError):
@@ -159,3 +161,23 @@ def pcell(layout, name, **params):
     if cell is None:
         raise KitError(f"SG13_dev has no PCell {name}")
     return cell
+
+
+# LAYOUT HELPERS
+
+def snap(value, step=GRID):
+    """Nearest point of the drawing grid, in um."""
+    return round(round(value / step) * step, 3)
+
+
+def units(value_um):
+    return int(round(value_um / DBU))
+
+
+def region(cell, layer_name):
+    """Every drawn shape of a layer in the cell and below it."""
+    number, datatype = LAYERS[layer_name]
+    index = cell.layout().find_layer(number, datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))

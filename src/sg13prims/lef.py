@@ -1,10 +1,6 @@
 import klayout.db as db
 
-from .kit import DBU, METAL_RULES, METALS
-from .primitive import region, units
-
-CUT_NAMES = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
-
+from .kit import DBU, METALS, METAL_RULES, region, units
 
 def _um(value):
     return f"{value * DBU:.3f}"

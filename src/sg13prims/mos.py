@@ -2,10 +2,9 @@ import math
 
 import klayout.db as db
 
-from .kit import CUT_CURRENT, CUT_RULES, METALS, SHEET_RESISTANCE, line_limit_ma, pcell
+from .kit import CUT_CURRENT, CUT_RULES, DENSITY_SOURCE, METALS, SHEET_RESISTANCE, line_limit_ma, pcell, snap
 from .primitive import Device, Primitive, rect
 from .quantities import Param, ParamError
-from .strap import DENSITY_SOURCE, _snap
 
 # DEVICE TABLE
 # pitch: source/drain line pitch the PCell draws at its minimum contact spacing
@@ -67,9 +66,9 @@ class MosArray(Primitive):
     def line_widths(self):
         """Drawn width of each layer of a source or drain line."""
         # Mn.e asks 0.24 um of space once a line is wider than 0.3 um
-        upper = _snap(self.pitch - 0.21)
+        upper = snap(self.pitch - 0.21)
         if upper > 0.3 + 1e-9:
-            upper = _snap(min(self.pitch - 0.24, 1.0))
+            upper = snap(min(self.pitch - 0.24, 1.0))
         if self.line_top == "Metal1":
             return {"Metal1": PCELL_LINE[1] - PCELL_LINE[0]}
         widths = {"Metal1": self.M1_LINE}
@@ -79,7 +78,7 @@ class MosArray(Primitive):
 
     def exit_width(self):
         """Width of a line past the Activ, where its two neighbours have ended."""
-        return _snap(min(2 * self.pitch - self.END_SPACE, 2.0))
+        return snap(min(2 * self.pitch - self.END_SPACE, 2.0))
 
     def line_current(self):
         """RMS current of the busiest line: an inner line serves two fingers."""
@@ -117,7 +116,7 @@ class MosArray(Primitive):
         bottom, top = 0.0, finger
         if self.line_ends == "staggered":
             if self.line_role(index) == self.down_lines:
-                top = _snap(finger - self.END_SPACE)
+                top = snap(finger - self.END_SPACE)
             else:
                 bottom = self.END_SPACE
         return bottom, top
@@ -126,8 +125,8 @@ class MosArray(Primitive):
         rule = CUT_RULES[cut]
         size, space = rule["size"], rule["space"]
         count = int(math.floor((span[1] - span[0] - 2 * rule["endcap"] + space) / (size + space) + 1e-9))
-        start = _snap(span[0] + (span[1] - span[0] - (count * (size + space) - space)) / 2)
-        return [_snap(start + row * (size + space)) for row in range(count)]
+        start = snap(span[0] + (span[1] - span[0] - (count * (size + space) - space)) / 2)
+        return [snap(start + row * (size + space)) for row in range(count)]
 
     def cut_loads(self):
         """(cut, count per line, current it must carry) for the busiest line."""
@@ -176,7 +175,7 @@ class MosArray(Primitive):
     # NETLIST
 
     def devices(self):
-        total = _snap(self.um("finger_width") * self.fingers, 0.01)
+        total = snap(self.um("finger_width") * self.fingers, 0.01)
         params = {"w": f"{total:g}u", "l": f"{self.um('length'):g}u", "ng": self.fingers}
         return [Device("M1", self.model, {"d": "d", "g": "g", "s": "s", "b": "b"}, params)]
 
@@ -202,11 +201,11 @@ class MosArray(Primitive):
         return self.line_x(index) + self.pitch / 2
 
     def active_width(self):
-        return _snap(self.fingers * self.pitch + 0.3)
+        return snap(self.fingers * self.pitch + 0.3)
 
     def draw(self, layout, cell):
         finger = self.um("finger_width")
-        total = _snap(finger * self.fingers, 0.01)
+        total = snap(finger * self.fingers, 0.01)
         device = pcell(layout, DEVICES[self.model]["pcell"], w=f"{total:g}u", l=f"{self.um('length'):g}u",
                        ng=self.fingers)
         cell.insert(db.CellInstArray(device.cell_index(), db.Trans()))
@@ -220,21 +219,21 @@ class MosArray(Primitive):
         exit_half = self.exit_width() / 2
         for index in range(self.line_count()):
             centre = self.line_x(index)
-            rect(cell, "Metal1", _snap(centre - widths["Metal1"] / 2), 0, _snap(centre + widths["Metal1"] / 2), finger)
+            rect(cell, "Metal1", snap(centre - widths["Metal1"] / 2), 0, snap(centre + widths["Metal1"] / 2), finger)
             span = self.via_span(index)
             for metal in self.layers[1:]:
                 half = widths[metal] / 2
-                rect(cell, metal, _snap(centre - half), span[0], _snap(centre + half), span[1])
+                rect(cell, metal, snap(centre - half), span[0], snap(centre + half), span[1])
             goes_down = self.line_role(index) == self.down_lines
             length = self.um("down_exit") if goes_down else self.um("up_exit")
             if length > 0:
-                low, high = (-length, 0.0) if goes_down else (finger, _snap(finger + length))
+                low, high = (-length, 0.0) if goes_down else (finger, snap(finger + length))
                 for metal in self.layers[1:]:
-                    rect(cell, metal, _snap(centre - exit_half), low, _snap(centre + exit_half), high)
+                    rect(cell, metal, snap(centre - exit_half), low, snap(centre + exit_half), high)
             for cut in ("Via1", "Via2", "Via3")[:len(self.layers) - 1]:
                 size = CUT_RULES[cut]["size"]
                 for bottom in self.via_rows(cut, span):
-                    rect(cell, cut, _snap(centre - size / 2), bottom, _snap(centre + size / 2), _snap(bottom + size))
+                    rect(cell, cut, snap(centre - size / 2), bottom, snap(centre + size / 2), snap(bottom + size))
 
     def gate_span(self):
         """Left and right end of the poly bar, wide enough for one contact under a single finger."""
@@ -243,13 +242,13 @@ class MosArray(Primitive):
         short = POLY_CONTACT - (right - left)
         if short > 0:
             left, right = left - short / 2, right + short / 2
-        return _snap(left), _snap(right)
+        return snap(left), snap(right)
 
     def gate_bar_box(self):
         """Metal1 gate bar below the fingers, over the whole poly bar: (x1, y1, x2, y2)."""
         left, right = self.gate_span()
         top = -0.25
-        return (left, _snap(top - self.um("gate_bar")), right, top)
+        return (left, snap(top - self.um("gate_bar")), right, top)
 
     def draw_gate_bar(self, cell, finger):
         left, right = self.gate_span()
@@ -260,8 +259,8 @@ class MosArray(Primitive):
         size, space = 0.16, 0.18
         count = int(math.floor((right - left - 2 * 0.07 + space) / (size + space)))
         span = count * (size + space) - space
-        start = _snap(left + (right - left - span) / 2)
-        y = _snap((poly_top + poly_bottom) / 2 - size / 2)
+        start = snap(left + (right - left - span) / 2)
+        y = snap((poly_top + poly_bottom) / 2 - size / 2)
         for index in range(count):
-            x = _snap(start + index * (size + space))
+            x = snap(start + index * (size + space))
             rect(cell, "Cont", x, y, x + size, y + size)

@@ -2,12 +2,9 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .kit import DBU, LAYERS, PIN_DATATYPE, TEXT_DATATYPE, layer, new_layout
+from .kit import PIN_DATATYPE, TEXT_DATATYPE, layer, new_layout, units
+from .lef import macro
 from .quantities import Typed
-
-
-def units(value_um):
-    return int(round(value_um / DBU))
 
 
 def box(x1, y1, x2, y2):
@@ -119,7 +116,6 @@ class Primitive(Typed):
     # ABSTRACT
 
     def lef(self):
-        from .lef import macro
         return macro(self)
 
 
@@ -127,11 +123,3 @@ def rect(cell, layer_name, x1, y1, x2, y2):
     shape_box = box(x1, y1, x2, y2)
     cell.shapes(layer(cell.layout(), layer_name)).insert(shape_box)
     return shape_box
-
-
-def region(cell, layer_name):
-    number, datatype = LAYERS[layer_name]
-    index = cell.layout().find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))

@@ -3,11 +3,10 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .kit import CUT_RULES, layer
+from .kit import CUT_RULES, GRID, layer, snap
 from .primitive import Primitive, box, rect
 from .quantities import NetName, Param, ParamError
 
-GRID = 0.005
 
 # TAP AND WELL RULES (SG13G2 Layout Rules)
 CONT = CUT_RULES["Cont"]
@@ -35,10 +34,6 @@ SOURCE_PSD = "SG13G2 Layout Rules, section 5.10 pSD, pSD.b and pSD.l"
 SOURCE_NWELL = "SG13G2 Layout Rules, section 5.1 NWell, NW.b and NW.e"
 SOURCE_NBL = "SG13G2 Layout Rules, section 5.3 nBuLay, NBL.a and NBL.b"
 SOURCE_ISO = "SG13G2 Layout Rules, section 6.5 nmosi and nmosiHV, nmosi.b, nmosi.c and nmosi.d"
-
-
-def snap(value_um):
-    return round(value_um / GRID) * GRID
 
 
 def snap_down(value_um):

@@ -1,95 +1,8 @@
 import math
 
-from .kit import (ARRAY_SPACE, CURRENT_LIMITS, CUT_CURRENT, CUT_RULES, CUTS, METALS, METAL_RULES, SHEET_RESISTANCE,
-                  line_limit_ma)
+from .kit import CURRENT_LIMITS, DENSITY_SOURCE, METAL_RULES, METALS, line_limit_ma, snap
 from .primitive import Primitive, rect
 from .quantities import Param, ParamError
-
-DENSITY_SOURCE = "SG13G2 Process Specification, section 2.15 Maximum Current Densities"
-
-
-class ViaStack(Primitive):
-    """A filled cut array from one metal up to another over a rectangle."""
-
-    bottom = Param(None, choices=METALS, default="Metal1", source="SG13G2 layer table")
-    top = Param(None, choices=METALS, default="Metal2", source="SG13G2 layer table")
-    width = Param("um", min=0.2, max=2000, grid=0.005)
-    height = Param("um", min=0.2, max=2000, grid=0.005)
-    current = Param("mA", min=0, max=1000, source=DENSITY_SOURCE)  # RMS through the stack, always given
-
-    def __init__(self, name=None, **values):
-        super().__init__(name, **values)
-        low, high = METALS.index(self.bottom), METALS.index(self.top)
-        if high <= low:
-            self._raise(f"top {self.top} must lie above bottom {self.bottom}")
-        self.levels = METALS[low:high + 1]
-        if min(self.um("width"), self.um("height")) > 30:
-            self._raise("a plate wider than 30 um in both directions needs slits "
-                        "(SG13G2 Layout Rules, section 7.3 Metal Slits, Slt.c)")
-        for metal in self.levels:
-            minimum = METAL_RULES[metal]["width"]
-            if min(self.um("width"), self.um("height")) < minimum - 1e-9:
-                self._raise(f"{metal} needs {minimum} um or more "
-                            "(SG13G2 Layout Rules, sections 5.16, 5.17, 5.22 and 5.25)")
-        for cut in self.cuts():
-            if self.count(cut) == 0:
-                self._raise(f"{self.um('width')} x {self.um('height')} um holds no {cut}")
-            capacity = self.count(cut) * CUT_CURRENT[cut]
-            if capacity < self.value("current", "mA") - 1e-9:
-                self._raise(f"{self.count(cut)} x {cut} carry {capacity:.2f} mA, below "
-                            f"{self.value('current', 'mA'):.2f} mA ({DENSITY_SOURCE})")
-
-    def _raise(self, why):
-        raise ParamError(f"{type(self).__name__} {self.name}: {why}")
-
-    def cuts(self):
-        return [CUTS[metal] for metal in self.levels[:-1]]
-
-    def grid(self, cut):
-        rule = CUT_RULES[cut]
-        margin = max(rule["below"], rule["above"], rule["endcap"])
-        size = rule["size"]
-        space = rule["space"]
-        columns = int(math.floor((self.um("width") - 2 * margin + space) / (size + space) + 1e-9))
-        rows = int(math.floor((self.um("height") - 2 * margin + space) / (size + space) + 1e-9))
-        if columns > 3 and rows > 3 and cut in ARRAY_SPACE:
-            wide = ARRAY_SPACE[cut]
-            columns = int(math.floor((self.um("width") - 2 * margin + wide) / (size + wide) + 1e-9))
-        return max(columns, 0), max(rows, 0)
-
-    def count(self, cut):
-        columns, rows = self.grid(cut)
-        return columns * rows
-
-    def draw_at(self, cell, x, y):
-        """Place the stack with its lower left corner at (x, y) in um."""
-        width, height = self.um("width"), self.um("height")
-        for metal in self.levels:
-            rect(cell, metal, x, y, x + width, y + height)
-        for cut in self.cuts():
-            rule = CUT_RULES[cut]
-            size = rule["size"]
-            columns, rows = self.grid(cut)
-            wide = columns > 3 and rows > 3 and cut in ARRAY_SPACE
-            pitch_x = size + (ARRAY_SPACE[cut] if wide else rule["space"])
-            pitch_y = size + rule["space"]
-            span_x = columns * pitch_x - (pitch_x - size)
-            span_y = rows * pitch_y - (pitch_y - size)
-            x0 = x + round((width - span_x) / 2, 3)
-            y0 = y + round((height - span_y) / 2, 3)
-            x0, y0 = _snap(x0), _snap(y0)
-            for column in range(columns):
-                for row in range(rows):
-                    left = x0 + column * pitch_x
-                    bottom = y0 + row * pitch_y
-                    rect(cell, cut, left, bottom, left + size, bottom + size)
-
-    def draw(self, layout, cell):
-        self.draw_at(cell, 0, 0)
-
-
-def _snap(value, step=0.005):
-    return round(round(value / step) * step, 3)
 
 
 class Strap(Primitive):
@@ -122,10 +35,7 @@ class Strap(Primitive):
         width = current_ma / rule["density"]
         if rule["narrow"] is not None:
             width = max(width, rule["narrow"][1] + 0.005)
-        return _snap(math.ceil(width / 0.005 - 1e-9) * 0.005)
-
-    def resistance(self):
-        return SHEET_RESISTANCE[self.layer] * self.um("length") / self.drawn_width
+        return snap(math.ceil(width / 0.005 - 1e-9) * 0.005)
 
     def draw(self, layout, cell):
         rect(cell, self.layer, 0, 0, self.um("length"), self.drawn_width)

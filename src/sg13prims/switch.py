@@ -1,10 +1,11 @@
 import klayout.db as db
 
-from .kit import CUT_RULES, METAL_RULES, TEXT_DATATYPE, layer, line_limit_ma
+from .kit import CUT_RULES, DENSITY_SOURCE, METAL_RULES, TEXT_DATATYPE, layer, line_limit_ma, snap, units
 from .mos import MosArray
-from .primitive import Device, Primitive, rect, units
+from .primitive import Device, Primitive, rect
 from .quantities import Param, ParamError
-from .strap import DENSITY_SOURCE, Strap, ViaStack, _snap
+from .strap import Strap
+from .viastack import ViaStack
 
 SIDES = {"A": "P", "B": "N"}
 
@@ -165,17 +166,17 @@ class SwitchPair(Primitive):
         return max(self.switch.active_width(), self.cascode.active_width())
 
     def unit_width(self):
-        return _snap(self.core_width() + self.TAP + 2 * self.TAP_GAP)
+        return snap(self.core_width() + self.TAP + 2 * self.TAP_GAP)
 
     def sheet_width(self):
-        return _snap(self.unit_width() - self.TAP - 2 * self.SHEET_INSET)
+        return snap(self.unit_width() - self.TAP - 2 * self.SHEET_INSET)
 
     def stub_width(self):
         # TopMetal1 stubs of neighbouring units keep TM1.b between them
-        return _snap(self.unit_width() - METAL_RULES["TopMetal1"]["space"])
+        return snap(self.unit_width() - METAL_RULES["TopMetal1"]["space"])
 
     def unit_x(self, index):
-        return _snap(index * self.unit_width())
+        return snap(index * self.unit_width())
 
     def vertical(self):
         """Y coordinates of the unit, with the switch Activ starting at 0."""
@@ -184,22 +185,22 @@ class SwitchPair(Primitive):
         v["switch_top"] = sw.um("finger_width")
         v["gate_bar"] = sw.gate_bar_box()[1:4:2]
         v["vss_top"] = 0.0
-        v["vss_bottom"] = _snap(-max(self.vss_strap.drawn_width, self.VSS_BAR))
+        v["vss_bottom"] = snap(-max(self.vss_strap.drawn_width, self.VSS_BAR))
         v["node_bottom"] = v["switch_top"]
-        v["node_top"] = _snap(v["node_bottom"] + self.node_bar)
+        v["node_top"] = snap(v["node_bottom"] + self.node_bar)
         v["cascode_bottom"] = v["node_top"]
-        v["cascode_top"] = _snap(v["cascode_bottom"] + ca.um("finger_width"))
+        v["cascode_top"] = snap(v["cascode_bottom"] + ca.um("finger_width"))
         bar = ca.gate_bar_box()
-        v["vcas_bar"] = (_snap(v["cascode_top"] - bar[3]), _snap(v["cascode_top"] - bar[1]))
+        v["vcas_bar"] = (snap(v["cascode_top"] - bar[3]), snap(v["cascode_top"] - bar[1]))
         v["out_bottom"] = v["cascode_top"]
-        v["out_top"] = _snap(v["out_bottom"] + self.OUT_BAR)
+        v["out_top"] = snap(v["out_bottom"] + self.OUT_BAR)
         row = max(self.out_row.drawn_width, self.OUT_ROW)
-        near = (_snap(v["out_top"] - row), v["out_top"])
-        far = (_snap(near[0] - self.OUT_ROW_GAP - row), _snap(near[0] - self.OUT_ROW_GAP))
+        near = (snap(v["out_top"] - row), v["out_top"])
+        far = (snap(near[0] - self.OUT_ROW_GAP - row), snap(near[0] - self.OUT_ROW_GAP))
         v["out_rows"] = {"OUTN": near, "OUTP": far}
         height = self.gate_row.drawn_width
-        upper = (_snap(v["vss_bottom"] - self.ROW_GAP - height), _snap(v["vss_bottom"] - self.ROW_GAP))
-        lower = (_snap(upper[0] - self.ROW_GAP - height), _snap(upper[0] - self.ROW_GAP))
+        upper = (snap(v["vss_bottom"] - self.ROW_GAP - height), snap(v["vss_bottom"] - self.ROW_GAP))
+        lower = (snap(upper[0] - self.ROW_GAP - height), snap(upper[0] - self.ROW_GAP))
         v["gate_rows"] = {"GN": upper, "GP": lower}
         v["bottom"] = lower[0]
         v["top"] = v["out_top"]
@@ -217,15 +218,15 @@ class SwitchPair(Primitive):
         height = v["top"] - v["bottom"]
         # the end tap columns reach half a column past the array
         width = total + self.TAP
-        nest = isolated_nest(f"{_snap(width + 2 * margin)} um", f"{_snap(height + 2 * margin)} um",
+        nest = isolated_nest(f"{snap(width + 2 * margin)} um", f"{snap(height + 2 * margin)} um",
                              well_net="VSS", name=f"{self.name}_ring")
         nest.place(cell)
-        dx, dy = _snap(margin + self.TAP / 2), _snap(margin - v["bottom"])
+        dx, dy = snap(margin + self.TAP / 2), snap(margin - v["bottom"])
         cell.insert(db.CellInstArray(array.cell_index(), db.Trans(db.Vector(units(dx), units(dy)))))
         outer = nest.outer
 
         def y(value):
-            return _snap(value + dy)
+            return snap(value + dy)
 
         # source bar out to the p-well and substrate rings on both sides
         rect(cell, "Metal2", outer.left, y(v["vss_bottom"]), dx, y(v["vss_top"]))
@@ -234,24 +235,24 @@ class SwitchPair(Primitive):
             tap = ring.tap_outer.moved(offset)
             ring_width = ring.um("ring_width")
             for x in (tap.left, tap.right - ring_width):
-                ViaStack(bottom="Metal1", top="Metal2", width=f"{_snap(ring_width)} um",
-                         height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um",
-                         current="0 mA").draw_at(cell, _snap(x), y(v["vss_bottom"]))
+                ViaStack(bottom="Metal1", top="Metal2", width=f"{snap(ring_width)} um",
+                         height=f"{snap(v['vss_top'] - v['vss_bottom'])} um",
+                         current="0 mA").draw_at(cell, snap(x), y(v["vss_bottom"]))
 
         # cascode gate out on Metal2 to both edges, from stacks between the ring and the end tap columns
         low, high = v["vcas_bar"]
         vcas = f"{self.value('cascode_gate_current', 'mA') / 2} mA"
         stack = self.VCAS_STACK
-        inset = _snap((margin - stack) / 2)
+        inset = snap((margin - stack) / 2)
         # the stacks reach past the bar to hold enough Via1 for half the gate current each
-        stack_low, stack_high = _snap(low - 0.3), _snap(high + 0.3)
-        for x in (inset, _snap(dx + total + self.TAP / 2 + inset)):
-            ViaStack(bottom="Metal1", top="Metal2", width=f"{stack} um", height=f"{_snap(stack_high - stack_low)} um",
+        stack_low, stack_high = snap(low - 0.3), snap(high + 0.3)
+        for x in (inset, snap(dx + total + self.TAP / 2 + inset)):
+            ViaStack(bottom="Metal1", top="Metal2", width=f"{stack} um", height=f"{snap(stack_high - stack_low)} um",
                      current=vcas).draw_at(cell, x, y(stack_low))
         rect(cell, "Metal1", inset, y(low), dx, y(high))
-        rect(cell, "Metal1", dx + total, y(low), _snap(dx + total + self.TAP / 2 + inset + stack), y(high))
+        rect(cell, "Metal1", dx + total, y(low), snap(dx + total + self.TAP / 2 + inset + stack), y(high))
         rect(cell, "Metal2", outer.left, y(stack_low), inset + stack, y(stack_high))
-        rect(cell, "Metal2", _snap(dx + total + self.TAP / 2 + inset), y(stack_low), outer.right, y(stack_high))
+        rect(cell, "Metal2", snap(dx + total + self.TAP / 2 + inset), y(stack_low), outer.right, y(stack_high))
         for x in (outer.left, outer.right - 1.0):
             self.add_pin(cell, "VCAS", "Metal2", db.DBox(x, y(stack_low), x + 1.0, y(stack_high)).to_itype(0.001),
                          "INPUT")
@@ -261,11 +262,11 @@ class SwitchPair(Primitive):
         exit_width = self.gate_exit.drawn_width
         top = y(v["gate_rows"]["GN"][1])
         for net, x1 in (("GP", axis - self.EXIT_GAP / 2 - exit_width), ("GN", axis + self.EXIT_GAP / 2)):
-            x1, x2 = _snap(x1), _snap(x1 + exit_width)
+            x1, x2 = snap(x1), snap(x1 + exit_width)
             low, high = v["gate_rows"][net]
             # both exits reach the upper row, so they have one length and cross the other row once
             rect(cell, "Metal3", x1, outer.bottom, x2, top)
-            ViaStack(bottom="Metal2", top="Metal3", width=f"{_snap(x2 - x1)} um", height=f"{_snap(high - low)} um",
+            ViaStack(bottom="Metal2", top="Metal3", width=f"{snap(x2 - x1)} um", height=f"{snap(high - low)} um",
                      current=f"{self.value('gate_current', 'mA')} mA").draw_at(cell, x1, y(low))
             self.add_pin(cell, net, "Metal3", db.DBox(x1, outer.bottom, x2, outer.bottom + 1.0).to_itype(0.001),
                          "INPUT")
@@ -287,7 +288,7 @@ class SwitchPair(Primitive):
         isolation, iso_origin = nest.rings[1]
         tap = isolation.tap_outer.moved(iso_origin)
         ring = isolation.um("ring_width") - 2 * 0.24
-        middle = _snap((tap.bottom + tap.top) / 2)
+        middle = snap((tap.bottom + tap.top) / 2)
         self.add_pin(cell, "VDDD", "Metal1",
                      db.DBox(tap.left, middle - 1.0, tap.left + ring, middle + 1.0).to_itype(0.001), use="POWER")
 
@@ -300,7 +301,7 @@ class SwitchPair(Primitive):
     def draw_array(self, layout, cell):
         v = self.vertical()
         width = self.unit_width()
-        total = _snap(width * len(self.pattern))
+        total = snap(width * len(self.pattern))
         self.geometry = {"v": v, "width": total}
         unit = layout.create_cell(f"{self.name}_unit")
         self.draw_unit(layout, unit, v)
@@ -318,7 +319,7 @@ class SwitchPair(Primitive):
         # p-well tap columns on every unit boundary
         for index in range(len(self.pattern) + 1):
             centre = self.unit_x(index)
-            self.draw_tap_column(cell, _snap(centre - self.TAP / 2), _snap(centre + self.TAP / 2), v)
+            self.draw_tap_column(cell, snap(centre - self.TAP / 2), snap(centre + self.TAP / 2), v)
 
         # shared bars and rows
         rect(cell, "Metal1", 0, v["vcas_bar"][0], total, v["vcas_bar"][1])
@@ -330,8 +331,8 @@ class SwitchPair(Primitive):
     def draw_unit(self, layout, cell, v):
         sw, ca = self.switch, self.cascode
         width = self.unit_width()
-        sx = _snap((width - sw.active_width()) / 2)
-        cx = _snap((width - ca.active_width()) / 2)
+        sx = snap((width - sw.active_width()) / 2)
+        cx = snap((width - ca.active_width()) / 2)
         cell.insert(db.CellInstArray(sw.layout(layout).cell_index(), db.Trans(db.Vector(units(sx), 0))))
         # the cascode is mirrored so that its gate bar lies above it
         cell.insert(db.CellInstArray(ca.layout(layout).cell_index(),
@@ -340,16 +341,16 @@ class SwitchPair(Primitive):
         # switch node bar and output bar over the line ends
         lines = [sx + sw.line_x(i) for i in sw.drain_lines()] + [cx + ca.line_x(i) for i in ca.source_lines()]
         half = max(sw.exit_width(), ca.exit_width()) / 2
-        rect(cell, "Metal2", _snap(min(lines) - half), v["node_bottom"], _snap(max(lines) + half), v["node_top"])
+        rect(cell, "Metal2", snap(min(lines) - half), v["node_bottom"], snap(max(lines) + half), v["node_top"])
         stub = self.stub_width()
         ViaStack(bottom="Metal2", top="TopMetal1", width=f"{stub} um",
-                 height=f"{_snap(v['out_top'] - v['out_bottom'])} um",
+                 height=f"{snap(v['out_top'] - v['out_bottom'])} um",
                  current=f"{self.value('current', 'mA') / self.units_per_side} mA").draw_at(
-            cell, _snap((width - stub) / 2), v["out_bottom"])
+            cell, snap((width - stub) / 2), v["out_bottom"])
 
         # gate sheet from the gate bar down over both gate rows
-        left = _snap(self.TAP / 2 + self.SHEET_INSET)
-        rect(cell, "Metal1", left, v["gate_rows"]["GP"][0], _snap(left + self.sheet_width()), v["gate_bar"][1])
+        left = snap(self.TAP / 2 + self.SHEET_INSET)
+        rect(cell, "Metal1", left, v["gate_rows"]["GP"][0], snap(left + self.sheet_width()), v["gate_bar"][1])
 
     def draw_unit_links(self, cell, letter, left, v):
         """The shapes that tie one unit to its side: source stack, output stub and the vias to its rows."""
@@ -358,23 +359,23 @@ class SwitchPair(Primitive):
         per_unit = self.value("current", "mA") / self.units_per_side
 
         # source strap stack, inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
-        ViaStack(bottom="Metal2", top="TopMetal1", width=f"{_snap(width - 0.4)} um",
-                 height=f"{_snap(v['vss_top'] - v['vss_bottom'])} um",
-                 current=f"{per_unit} mA").draw_at(cell, _snap(left + 0.2), v["vss_bottom"])
+        ViaStack(bottom="Metal2", top="TopMetal1", width=f"{snap(width - 0.4)} um",
+                 height=f"{snap(v['vss_top'] - v['vss_bottom'])} um",
+                 current=f"{per_unit} mA").draw_at(cell, snap(left + 0.2), v["vss_bottom"])
 
         # output stub down over both rows, with TopVia2 on the row of its side
         stub = self.stub_width()
-        x1 = _snap(left + (width - stub) / 2)
+        x1 = snap(left + (width - stub) / 2)
         rows = v["out_rows"]
-        rect(cell, "TopMetal1", x1, rows["OUTP"][0], _snap(x1 + stub), v["out_top"])
+        rect(cell, "TopMetal1", x1, rows["OUTP"][0], snap(x1 + stub), v["out_top"])
         low, high = rows[f"OUT{side}"]
-        ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{stub} um", height=f"{_snap(high - low)} um",
+        ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{stub} um", height=f"{snap(high - low)} um",
                  current=f"{per_unit} mA").draw_at(cell, x1, low)
 
         # gate sheet to the row of its side
-        sheet_left = _snap(left + self.TAP / 2 + self.SHEET_INSET)
+        sheet_left = snap(left + self.TAP / 2 + self.SHEET_INSET)
         low, high = v["gate_rows"][f"G{side}"]
-        ViaStack(bottom="Metal1", top="Metal2", width=f"{self.sheet_width()} um", height=f"{_snap(high - low)} um",
+        ViaStack(bottom="Metal1", top="Metal2", width=f"{self.sheet_width()} um", height=f"{snap(high - low)} um",
                  current=f"{self.value('gate_current', 'mA') / self.units_per_side} mA").draw_at(cell, sheet_left, low)
 
     def draw_tap_column(self, cell, x1, x2, v):
@@ -382,18 +383,18 @@ class SwitchPair(Primitive):
         bottom, top = 0.0, v["cascode_top"]
         cont = CUT_RULES["Cont"]
         rect(cell, "Activ", x1, bottom, x2, top)
-        rect(cell, "pSD", _snap(x1 - 0.03), _snap(bottom - 0.03), _snap(x2 + 0.03), _snap(top + 0.03))
+        rect(cell, "pSD", snap(x1 - 0.03), snap(bottom - 0.03), snap(x2 + 0.03), snap(top + 0.03))
         rect(cell, "Metal1", x1, bottom, x2, top)
         middle = (x1 + x2) / 2
         y = bottom + 0.1
         while y + cont["size"] <= top - 0.1 + 1e-9:
-            rect(cell, "Cont", _snap(middle - cont["size"] / 2), _snap(y), _snap(middle + cont["size"] / 2),
-                 _snap(y + cont["size"]))
+            rect(cell, "Cont", snap(middle - cont["size"] / 2), snap(y), snap(middle + cont["size"] / 2),
+                 snap(y + cont["size"]))
             y += 0.5
-        rect(cell, "Metal2", _snap(middle - 0.15), v["vss_top"] - 0.2, _snap(middle + 0.15), _snap(bottom + 3.0))
+        rect(cell, "Metal2", snap(middle - 0.15), v["vss_top"] - 0.2, snap(middle + 0.15), snap(bottom + 3.0))
         via = CUT_RULES["Via1"]
         y = bottom + 0.1
         while y + via["size"] <= bottom + 2.9 + 1e-9:
-            rect(cell, "Via1", _snap(middle - via["size"] / 2), _snap(y), _snap(middle + via["size"] / 2),
-                 _snap(y + via["size"]))
+            rect(cell, "Via1", snap(middle - via["size"] / 2), snap(y), snap(middle + via["size"] / 2),
+                 snap(y + via["size"]))
             y += 0.45
