@@ -57,3 +57,20 @@ def test_every_required_parameter_is_refused_when_missing(primitive):
             values = {key: value for key, value in VALID[primitive].items() if key != name}
             with pytest.raises(ParamError, match="a value is required"):
                 primitive(**values)
+
+
+# COUNTS AND FLAGS
+
+def test_fingers_must_be_whole():
+    with pytest.raises(ParamError, match="MosArray.fingers = 4.5: must be a whole number"):
+        MosArray(**dict(VALID[MosArray], fingers=4.5))
+
+
+def test_units_per_side_must_be_whole():
+    with pytest.raises(ParamError, match="SwitchPair.units_per_side = 2.0: must be a whole number"):
+        SwitchPair(**dict(VALID[SwitchPair], units_per_side=2.0))
+
+
+def test_buried_must_be_a_flag():
+    with pytest.raises(ParamError, match="GuardRing.buried = 0: must be True or False"):
+        GuardRing(**dict(VALID[GuardRing], buried=0))

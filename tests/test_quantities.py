@@ -1,12 +1,13 @@
 import pytest
 
-from sg13prims.quantities import Param, ParamError, Typed
+from sg13prims.quantities import Count, Flag, Param, ParamError, Typed
 
 
 class Sample(Typed):
     width = Param("um", min=0.3, max=10, grid=0.01, source="Layout Rules, section 5.8")
-    fingers = Param(None, min=1, max=200)
+    fingers = Count(min=1, max=200)
     mode = Param(None, choices={"ptap", "ntap"}, default="ptap")
+    buried = Flag(default=False)
 
 
 def build(**changes):
@@ -34,7 +35,12 @@ def test_converts_units():
     (dict(width=1.0), "needs a unit"),
     (dict(width="wide"), "not a quantity"),
     (dict(width=None), "a value is required"),
-    (dict(fingers="4"), "plain number"),
+    (dict(fingers="4"), "whole number"),
+    (dict(fingers=4.0), "whole number"),
+    (dict(fingers=4.5), "whole number"),
+    (dict(fingers=True), "whole number"),
+    (dict(buried=0), "must be True or False"),
+    (dict(buried="yes"), "must be True or False"),
     (dict(mode="nokit"), "must be one of"),
 ])
 def test_refuses_and_names_the_limit(changes, words):
@@ -53,3 +59,9 @@ def test_error_cites_the_source():
 def test_unknown_parameter_is_refused():
     with pytest.raises(ParamError, match="unknown parameter"):
         build(colour="red")
+
+
+def test_counts_and_flags_keep_their_type():
+    sample = build(buried=True)
+    assert sample.fingers == 4 and type(sample.fingers) is int
+    assert sample.buried is True and build().buried is False

@@ -48,19 +48,40 @@ def test_via_stack_count_and_capacity():
         ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um", current="1.7 mA")
 
 
-def test_via_stack_refuses_a_plate_that_needs_slits():
-    with pytest.raises(ParamError, match="slits"):
-        ViaStack(bottom="Metal2", top="Metal3", width="31 um", height="31 um", current="1 mA")
+def test_via_stack_plate_just_past_the_slit_limit():
+    ViaStack(bottom="Metal2", top="Metal3", width="30 um", height="31 um", current="1 mA")
+    with pytest.raises(ParamError, match="at most 30 um, since a wider plate needs slits"):
+        ViaStack(bottom="Metal2", top="Metal3", width="30.005 um", height="31 um", current="1 mA")
 
 
-def test_via_stack_refuses_top_metal_below_its_width():
-    with pytest.raises(ParamError, match="TopMetal1 needs 1.64"):
-        ViaStack(bottom="Metal5", top="TopMetal1", width="1.5 um", height="5 um", current="1 mA")
+def test_via_stack_just_below_the_top_metal_width():
+    ViaStack(bottom="Metal5", top="TopMetal1", width="1.64 um", height="5 um", current="1 mA")
+    with pytest.raises(ParamError, match="at least the minimum width of every metal"):
+        ViaStack(bottom="Metal5", top="TopMetal1", width="1.635 um", height="5 um", current="1 mA")
 
 
-def test_via_stack_refuses_upside_down():
-    with pytest.raises(ParamError, match="above bottom"):
-        ViaStack(bottom="Metal3", top="Metal2", width="1 um", height="1 um", current="1 mA")
+@pytest.mark.parametrize("bottom, top", [("Metal3", "Metal2"), ("Metal2", "Metal2")])
+def test_via_stack_refuses_a_top_at_or_below_the_bottom(bottom, top):
+    with pytest.raises(ParamError, match="top above bottom does not hold"):
+        ViaStack(bottom=bottom, top=top, width="1 um", height="1 um", current="1 mA")
+
+
+@pytest.mark.parametrize("changes, words", [
+    (dict(bottom="TopMetal2", top="TopMetal2"), "bottom = TopMetal2: must be one of"),
+    (dict(top="Metal1"), "top = Metal1: must be one of"),
+])
+def test_via_stack_metal_choices(changes, words):
+    values = dict(bottom="Metal1", top="Metal2", width="1 um", height="1 um", current="1 mA")
+    with pytest.raises(ParamError, match=words):
+        ViaStack(**dict(values, **changes))
+
+
+def test_via_stack_declares_its_limits():
+    texts = [relation.text for relation in ViaStack.relations]
+    assert texts[0] == "top above bottom"
+    assert "at most 30 um" in texts[1]
+    assert ViaStack.params()["bottom"].choices[-1] == "TopMetal1"
+    assert ViaStack.params()["top"].choices[0] == "Metal2"
 
 
 def test_via_stack_needs_its_current():

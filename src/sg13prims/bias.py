@@ -5,7 +5,7 @@ import klayout.db as db
 from .kit import DENSITY_SOURCE, TEXT_DATATYPE, layer, new_layout, pcell, snap
 from .mos import MosArray
 from .primitive import Device, Primitive, box, rect
-from .quantities import Param, ParamError
+from .quantities import Count, Param, ParamError
 from .rings import GuardRing, contact_row, isolated_nest
 from .viastack import ViaStack
 
@@ -62,35 +62,35 @@ class CascodeBias(Primitive):
 
     resistor_width = Param("um", min=0.5, max=10, grid=0.01, source=RPPD_RULES)
     resistor_length = Param("um", min=0.5, max=1000, grid=0.01, source=RPPD_SOURCE)
-    resistor_bends = Param(None, min=0, max=100, source=RPPD_SOURCE)
+    resistor_bends = Count(min=0, max=100, source=RPPD_SOURCE)
     resistor_space = Param("um", min=0.18, max=9.99, grid=0.01, default="0.18 um", source=RPPD_SOURCE)
     peaking_width = Param("um", min=0.5, max=10, grid=0.01, source=RPPD_RULES)
     peaking_length = Param("um", min=0.5, max=1000, grid=0.01, source=RPPD_SOURCE)
-    peaking_bends = Param(None, min=0, max=100, source=RPPD_SOURCE)
+    peaking_bends = Count(min=0, max=100, source=RPPD_SOURCE)
     peaking_space = Param("um", min=0.18, max=9.99, grid=0.01, default="0.18 um", source=RPPD_SOURCE)
 
     # M1 and M2, then M3 and M4 from the top of the stack down
     upper_model = Param(None, choices={"sg13_hv_nmos", "sg13_lv_nmos"}, source="SG13G2 device list")
     upper_width = Param("um", min=1, max=400, grid=0.01)
     upper_length = Param("um", min=0.13, max=10, grid=0.01, source="SG13G2 Layout Rules, section 5.8 GatPoly")
-    upper_fingers = Param(None, min=1, max=40)
+    upper_fingers = Count(min=1, max=40)
     lower_model = Param(None, choices={"sg13_hv_nmos", "sg13_lv_nmos"}, source="SG13G2 device list")
     lower_width = Param("um", min=1, max=400, grid=0.01)
     lower_length = Param("um", min=0.13, max=10, grid=0.01, source="SG13G2 Layout Rules, section 5.8 GatPoly")
-    lower_fingers = Param(None, min=1, max=40)
-    lower_count = Param(None, min=1, max=2, default=1)
+    lower_fingers = Count(min=1, max=40)
+    lower_count = Count(min=1, max=2, default=1)
     wells = Param(None, choices={"own"}, default="own", source=SOA_SOURCE)  # each device on its own source
 
     cap_width = Param("um", min=1.14, max=1000, grid=0.01, source=MIM_SOURCE)
     cap_length = Param("um", min=1.14, max=1000, grid=0.01, source=MIM_SOURCE)
-    cap_count = Param(None, min=1, max=8, source=MIM_SOURCE)
+    cap_count = Count(min=1, max=8, source=MIM_SOURCE)
 
     # thick-oxide gate capacitor under the MIM, gate on VCAS
     gate_model = Param(None, choices={"sg13_hv_nmos"}, default="sg13_hv_nmos", source=GATE_SOURCE)
     gate_length = Param("um", min=0.45, max=10, grid=0.01, source="SG13G2 Layout Rules, section 5.8 GatPoly; nmosHV PCell")
     gate_finger = Param("um", min=0.3, max=20, grid=0.01, source=GATE_SOURCE)
-    gate_fingers = Param(None, min=1, max=200, source=GATE_SOURCE)
-    gate_rows = Param(None, min=1, max=8)
+    gate_fingers = Count(min=1, max=200, source=GATE_SOURCE)
+    gate_rows = Count(min=1, max=8)
 
     # CURRENTS
     load_current = Param("mA", min=0, max=20, default="2 mA", source=DENSITY_SOURCE)  # RMS of both cascode gates

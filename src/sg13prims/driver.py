@@ -5,7 +5,7 @@ import klayout.db as db
 from .kit import DBU, DENSITY_SOURCE, TEXT_DATATYPE, layer, line_limit_ma, snap, units
 from .mos import MosArray
 from .primitive import Device, Primitive, rect
-from .quantities import Param, ParamError
+from .quantities import Count, Param, ParamError
 from .rings import NWELL_TIE_ENCLOSURE, GuardRing, isolated_nest
 from .strap import Strap
 from .viastack import ViaStack
@@ -65,7 +65,7 @@ class Inverter(Primitive):
 
     ports = ("IN", "OUT", "VDDD", "VSS")
 
-    fingers = Param(None, min=1, max=200)
+    fingers = Count(min=1, max=200)
     nmos_finger = Param("um", min=0.3, max=10, grid=0.01, source=PCELL_TRAP)
     pmos_finger = Param("um", min=0.3, max=20, grid=0.01, source=PCELL_TRAP)
     length = Param("um", min=0.13, max=0.13, grid=0.01, default="0.13 um", source=GATE_LENGTH)

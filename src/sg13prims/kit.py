@@ -1,5 +1,8 @@
+import json
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -63,30 +66,54 @@ CUTS = {  # cut between METALS[i] and METALS[i + 1]
     "Metal5": "TopVia1", "TopMetal1": "TopVia2",
 }
 
-# CUT RULES (SG13G2 Layout Rules, sections 5.14 Cont, 5.19 Via1, 5.20 Via(n), 5.21 TopVia1, 5.24 TopVia2)
-# size, space, lower enclosure, upper enclosure, endcap enclosure on two opposite sides
-CUT_RULES = {
-    "Cont": dict(size=0.16, space=0.18, below=0.07, above=0.0, endcap=0.05),
-    "Via1": dict(size=0.19, space=0.22, below=0.01, above=0.005, endcap=0.05),
-    "Via2": dict(size=0.19, space=0.22, below=0.005, above=0.005, endcap=0.05),
-    "Via3": dict(size=0.19, space=0.22, below=0.005, above=0.005, endcap=0.05),
-    "Via4": dict(size=0.19, space=0.22, below=0.005, above=0.005, endcap=0.05),
-    "TopVia1": dict(size=0.42, space=0.42, below=0.10, above=0.42, endcap=0.0),
-    "TopVia2": dict(size=0.90, space=1.06, below=0.50, above=0.50, endcap=0.0),
-}
-# a cut array above 3 x 3 needs the wider space of V1.b1 and Vn.b1
-ARRAY_SPACE = {"Via1": 0.29, "Via2": 0.29, "Via3": 0.29, "Via4": 0.29}
+# DESIGN RULES
+# The kit's SG13_dev PCell library carries the SG13G2 layout rules by rule ID (Cnt_a for Cnt.a) in its
+# technology file. The library reads every rule it uses from there and names it after the rule.
 
-# METAL RULES (SG13G2 Layout Rules, sections 5.16, 5.17, 5.22 and 5.25)
-METAL_RULES = {
-    "Metal1": dict(width=0.16, space=0.18, wide_space=0.22),
-    "Metal2": dict(width=0.20, space=0.21, wide_space=0.24),
-    "Metal3": dict(width=0.20, space=0.21, wide_space=0.24),
-    "Metal4": dict(width=0.20, space=0.21, wide_space=0.24),
-    "Metal5": dict(width=0.20, space=0.21, wide_space=0.24),
-    "TopMetal1": dict(width=1.64, space=1.64, wide_space=1.64),
-    "TopMetal2": dict(width=2.00, space=2.00, wide_space=2.00),
+def _technology_rules(name=KIT):
+    path = kit_root(name) / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    try:
+        rules = json.loads(path.read_text())["techParams"]
+    except (OSError, ValueError, KeyError) as error:
+        raise KitError(f"cannot read the layout rules of {name} from {path}: {error}") from error
+    if not isinstance(rules, dict) or not rules:
+        raise KitError(f"{path} holds no layout rules")
+    return rules
+
+
+RULES = _technology_rules()
+
+
+def rule(rule_id):
+    """A layout rule of the kit in um, by its ID with an underscore (Cnt_a for Cnt.a)."""
+    value = RULES.get(rule_id)
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise KitError(f"the kit has no numeric layout rule {rule_id}")
+    return float(value)
+
+
+# CUT RULES: size, space, lower enclosure, upper enclosure, endcap enclosure on two opposite sides
+CUT_RULES = {
+    "Cont": dict(size=rule("Cnt_a"), space=rule("Cnt_b"), below=rule("Cnt_c"), above=rule("M1_c"),
+                 endcap=rule("M1_c1")),
+    "Via1": dict(size=rule("V1_a"), space=rule("V1_b"), below=rule("V1_c"), above=rule("Mn_c"),
+                 endcap=rule("V1_c1")),
+    "TopVia1": dict(size=rule("TV1_a"), space=rule("TV1_b"), below=rule("TV1_c"), above=rule("TV1_d"), endcap=0.0),
+    "TopVia2": dict(size=rule("TV2_a"), space=rule("TV2_b"), below=rule("TV2_c"), above=rule("TV2_d"), endcap=0.0),
 }
+for _cut in ("Via2", "Via3", "Via4"):
+    CUT_RULES[_cut] = dict(size=rule("Vn_a"), space=rule("Vn_b"), below=rule("Vn_c"), above=rule("Mn_c"),
+                           endcap=rule("Vn_c1"))
+# a cut array above 3 x 3 needs the wider space of V1.b1 and Vn.b1
+ARRAY_SPACE = {"Via1": rule("V1_b1"), "Via2": rule("Vn_b1"), "Via3": rule("Vn_b1"), "Via4": rule("Vn_b1")}
+
+# METAL RULES: width, space, and the space of a wide line (M1.e, Mn.e)
+METAL_RULES = {"Metal1": dict(width=rule("M1_a"), space=rule("M1_b"), wide_space=rule("M1_e"))}
+for _metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
+    METAL_RULES[_metal] = dict(width=rule("Mn_a"), space=rule("Mn_b"), wide_space=rule("Mn_e"))
+METAL_RULES["TopMetal1"] = dict(width=rule("TM1_a"), space=rule("TM1_b"), wide_space=rule("TM1_b"))
+METAL_RULES["TopMetal2"] = dict(width=rule("TM2_a"), space=rule("TM2_b"), wide_space=rule("TM2_b"))
+SLIT_WIDTH = rule("Slt_c")  # a plate wider than this in both directions needs slits
 
 # CURRENT DENSITY (Process Specification, section 2.15 Maximum Current Densities)
 # narrow lines have a fixed current in mA, wide lines a density in mA/um
@@ -140,7 +167,15 @@ def pcell_library():
     for path in (str(python / "pycell4klayout-api" / "source" / "python"), str(python)):
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes some PCell modules to fixed names in the temp folder and deletes them after loading, so two
+    # processes loading at once can delete each other's file. Each process loads from a folder of its own.
+    private = tempfile.mkdtemp(prefix="sg13_dev_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     _library = db.Library.library_by_name("SG13_dev")
     if _library is None:
         raise KitError("the SG13_dev PCell library did not register")

@@ -2,9 +2,10 @@ import math
 
 import klayout.db as db
 
-from .kit import CUT_CURRENT, CUT_RULES, DENSITY_SOURCE, METALS, SHEET_RESISTANCE, line_limit_ma, pcell, snap
+from .kit import (CUT_CURRENT, CUT_RULES, DENSITY_SOURCE, METAL_RULES, METALS, SHEET_RESISTANCE, line_limit_ma,
+                  pcell, rule, snap)
 from .primitive import Device, Primitive, rect
-from .quantities import Param, ParamError
+from .quantities import Count, Param, ParamError
 
 # DEVICE TABLE
 # pitch: source/drain line pitch the PCell draws at its minimum contact spacing
@@ -15,8 +16,13 @@ DEVICES = {
 }
 PCELL_LINE = (0.07, 0.23)  # Metal1 line of the PCell, left and right edge from the line origin
 ACTIV_EDGE = 0.07          # Activ edge to the first line origin
-POLY_CONTACT = 0.3         # Cnt.a with Cnt.d on both sides, the shortest poly bar that holds a contact
 PCELL_CONTACT_END = 0.07   # line end to its first contact, as the PCell draws it
+
+# GATE BAR under the fingers
+CONT = CUT_RULES["Cont"]
+POLY_CONTACT = round(CONT["size"] + 2 * rule("Cnt_d"), 3)  # the shortest poly bar that holds a contact
+POLY_BAR = (-0.62, -0.15)  # reaches into the PCell's gate ends, which stop Gat.c past the Activ
+GATE_BAR_TOP = -0.25       # Metal1 top edge, beyond M1.b from the PCell's lines that end at the Activ
 
 
 class MosArray(Primitive):
@@ -27,12 +33,13 @@ class MosArray(Primitive):
     model = Param(None, choices=set(DEVICES), default="sg13_lv_nmos", source="SG13G2 device list")
     finger_width = Param("um", min=0.3, max=20, grid=0.01,
                          source="IHP PCell traps: a finger under 0.3 um off the 10 nm grid has no contacts")
-    length = Param("um", min=0.13, max=10, grid=0.01, source="SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a1, Gat.a3)")
-    fingers = Param(None, min=1, max=200)
+    length = Param("um", min=0.13, max=10, grid=0.01,
+                   source="SG13G2 Layout Rules, section 5.8 GatPoly: Gat.a1 and Gat.a3 are the least lengths, 10 um is a design bound")
+    fingers = Count(min=1, max=200)
     current = Param("mA", min=0, max=500, default="0 mA", source=DENSITY_SOURCE)
     line_top = Param(None, choices=("Metal1", "Metal2", "Metal3", "Metal4"), default="Metal2")  # Metal1: the bare PCell line
     gate_bar = Param("um", min=0.3, max=5, grid=0.005, default="0.6 um",
-                     source="SG13G2 Layout Rules, section 5.16 Metal1 (M1.a)")
+                     source="design bounds; 0.3 um holds the contact row with M1.c1 to spare")
     gate_current = Param("mA", min=0, max=100, default="0 mA", source=DENSITY_SOURCE)
     line_ends = Param(None, choices=("flush", "staggered"), default="flush")  # staggered: bars at the Activ edges
     down_lines = Param(None, choices=("source", "drain"), default="source")  # the other lines leave upwards
@@ -40,8 +47,8 @@ class MosArray(Primitive):
     up_exit = Param("um", min=0, max=50, grid=0.005, default="0 um")
 
     # DRAWN LINE WIDTHS
-    M1_LINE = 0.21  # covers a Via1 with V1.c on both sides
-    END_SPACE = 0.24  # Mn.e, a line end to the widened exit of its neighbour
+    M1_LINE = round(CUT_RULES["Via1"]["size"] + 2 * CUT_RULES["Via1"]["below"], 3)  # covers a Via1 with V1.c
+    END_SPACE = rule("Mn_e")  # a line end to the widened exit of its neighbour
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
@@ -65,10 +72,10 @@ class MosArray(Primitive):
 
     def line_widths(self):
         """Drawn width of each layer of a source or drain line."""
-        # Mn.e asks 0.24 um of space once a line is wider than 0.3 um
-        upper = snap(self.pitch - 0.21)
-        if upper > 0.3 + 1e-9:
-            upper = snap(min(self.pitch - 0.24, 1.0))
+        # a line wider than Mn.e_w needs the wide space Mn.e from its neighbours
+        upper = snap(self.pitch - METAL_RULES["Metal2"]["space"])
+        if upper > rule("Mn_e_w") + 1e-9:
+            upper = snap(min(self.pitch - METAL_RULES["Metal2"]["wide_space"], 1.0))
         if self.line_top == "Metal1":
             return {"Metal1": PCELL_LINE[1] - PCELL_LINE[0]}
         widths = {"Metal1": self.M1_LINE}
@@ -201,7 +208,7 @@ class MosArray(Primitive):
         return self.line_x(index) + self.pitch / 2
 
     def active_width(self):
-        return snap(self.fingers * self.pitch + 0.3)
+        return snap(self.fingers * self.pitch + 2 * ACTIV_EDGE + PCELL_LINE[1] - PCELL_LINE[0])
 
     def draw(self, layout, cell):
         finger = self.um("finger_width")
@@ -247,17 +254,16 @@ class MosArray(Primitive):
     def gate_bar_box(self):
         """Metal1 gate bar below the fingers, over the whole poly bar: (x1, y1, x2, y2)."""
         left, right = self.gate_span()
-        top = -0.25
-        return (left, snap(top - self.um("gate_bar")), right, top)
+        return (left, snap(GATE_BAR_TOP - self.um("gate_bar")), right, GATE_BAR_TOP)
 
     def draw_gate_bar(self, cell, finger):
         left, right = self.gate_span()
-        poly_top, poly_bottom = -0.15, -0.62
+        poly_bottom, poly_top = POLY_BAR
         rect(cell, "GatPoly", left, poly_bottom, right, poly_top)
         x1, y1, x2, y2 = self.gate_bar_box()
         rect(cell, "Metal1", x1, y1, x2, y2)
-        size, space = 0.16, 0.18
-        count = int(math.floor((right - left - 2 * 0.07 + space) / (size + space)))
+        size, space = CONT["size"], CONT["space"]
+        count = int(math.floor((right - left - 2 * rule("Cnt_d") + space) / (size + space)))
         span = count * (size + space) - space
         start = snap(left + (right - left - span) / 2)
         y = snap((poly_top + poly_bottom) / 2 - size / 2)

@@ -75,8 +75,50 @@ class Param:
         return Quantity(number, self.unit)
 
 
+class Count(Param):
+    """A whole number: an int, never a float, a bool or a quantity."""
+
+    def __init__(self, min=None, max=None, default=None, source="", choices=None):
+        super().__init__(None, min=min, max=max, default=default, source=source, choices=choices)
+
+    def check(self, owner, value):
+        if value is not None and (isinstance(value, bool) or not isinstance(value, int)):
+            self._fail(owner, value, "must be a whole number (int)")
+        return super().check(owner, value)
+
+
+class Flag(Param):
+    """True or False, and nothing that merely compares equal to them."""
+
+    def __init__(self, default=None, source=""):
+        super().__init__(None, default=default, source=source)
+
+    def check(self, owner, value):
+        if value is None:
+            value = self.default
+        if not isinstance(value, bool):
+            self._fail(owner, value, "must be True or False")
+        return value
+
+
+class Relation:
+    """A limit that ties several parameters together, declared on the class beside them."""
+
+    def __init__(self, text, holds, source=""):
+        self.text = text
+        self.holds = holds
+        self.source = source
+
+    def check(self, owner, instance):
+        if not self.holds(instance):
+            cite = f" ({self.source})" if self.source else ""
+            raise ParamError(f"{owner}: {self.text} does not hold{cite}")
+
+
 class Typed:
     """Base of every object with Param fields; checks them all when built."""
+
+    relations = ()
 
     def __init__(self, **values):
         params = self.params()
@@ -86,6 +128,8 @@ class Typed:
         self._values = {}
         for name, param in params.items():
             self._values[name] = param.check(type(self).__name__, values.get(name))
+        for relation in self.relations:
+            relation.check(type(self).__name__, self)
 
     @classmethod
     def params(cls):

@@ -3,26 +3,26 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from .kit import CUT_RULES, GRID, layer, snap
+from .kit import CUT_RULES, GRID, layer, rule, snap
 from .primitive import Primitive, box, rect
-from .quantities import NetName, Param, ParamError
+from .quantities import Flag, NetName, Param, ParamError
 
 
-# TAP AND WELL RULES (SG13G2 Layout Rules)
+# TAP AND WELL RULES
 CONT = CUT_RULES["Cont"]
-TAP_MIN = round(CONT["size"] + 2 * 0.07, 3)  # Cnt.a + 2 x Cnt.c
-TAP_MAX = round(CONT["size"] + 2 * 6.0, 3)  # LU.d and LU.d1 with one contact row
-PSD_ENCLOSURE = 0.03  # pSD.c1
-PSD_SPACE = 0.31  # pSD.b
-PSD_HOLE_AREA = 0.25  # pSD.l
-NWELL_TIE_ENCLOSURE = 0.24  # NW.e
-NWELL_NOTCH = 0.62  # NW.b
-NBL_WIDTH = 1.0  # NBL.a
-NBL_NOTCH = 1.5  # NBL.b
-NBL_TO_PTAP = 0.5  # NBL.f
-NWELL_TO_ISO_ACTIV = 0.39  # nmosi.c
-NBL_ENCLOSURE_ISO_ACTIV = 1.24  # nmosi.b
-NWELL_NBL_RING = 0.62  # nmosi.d
+TAP_MIN = round(CONT["size"] + 2 * rule("Cnt_c"), 3)
+TAP_MAX = round(CONT["size"] + 2 * rule("LU_d"), 3)  # one contact row
+PSD_ENCLOSURE = rule("pSD_c1")
+PSD_SPACE = rule("pSD_b")
+PSD_HOLE_AREA = rule("pSD_l")  # um2
+NWELL_TIE_ENCLOSURE = rule("NW_e")
+NWELL_NOTCH = rule("NW_b")
+NBL_WIDTH = rule("NBL_a")
+NBL_NOTCH = rule("NBL_b")
+NBL_TO_PTAP = rule("NBL_f")
+NWELL_TO_ISO_ACTIV = rule("nmosi_c")
+NBL_ENCLOSURE_ISO_ACTIV = rule("nmosi_b")
+NWELL_NBL_RING = rule("nmosi_d")
 
 # The plate stops at the outer NWell edge, so nmosi.b less nmosi.c sets the isolation ring width.
 ISO_RING_MIN = round(max(NWELL_NBL_RING, TAP_MIN + 2 * NWELL_TIE_ENCLOSURE,
@@ -98,7 +98,7 @@ class GuardRing(Primitive):
     inner_height = Param("um", min=PSD_SPACE, grid=GRID, source=SOURCE_PSD)
     ring_width = Param("um", min=TAP_MIN, max=TAP_MAX, grid=GRID, source=SOURCE_CONT)
     net = NetName()
-    buried = Param(None, choices={False, True}, default=False, source=SOURCE_NBL)
+    buried = Flag(default=False, source=SOURCE_NBL)
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)

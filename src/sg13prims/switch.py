@@ -2,8 +2,9 @@ import klayout.db as db
 
 from .kit import CUT_RULES, DENSITY_SOURCE, METAL_RULES, TEXT_DATATYPE, layer, line_limit_ma, snap, units
 from .mos import MosArray
+from .rings import NWELL_TIE_ENCLOSURE, PSD_ENCLOSURE, isolated_nest
 from .primitive import Device, Primitive, rect
-from .quantities import Param, ParamError
+from .quantities import Count, Param, ParamError
 from .strap import Strap
 from .viastack import ViaStack
 
@@ -26,10 +27,10 @@ class SwitchPair(Primitive):
     cascode_finger = Param("um", min=0.3, max=20, grid=0.01, default="10 um",
                            source="IHP PCell traps: contacts need 0.3 um or more on the 10 nm grid")
     switch_length = Param("um", min=0.13, max=1, grid=0.01, default="0.13 um",
-                          source="SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a1)")
+                          source="SG13G2 Layout Rules, section 5.8 GatPoly: Gat.a1 is the least length, 1 um a design bound")
     cascode_length = Param("um", min=0.45, max=2, grid=0.01, default="0.45 um",
-                           source="SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a3)")
-    units_per_side = Param(None, min=2, max=8, default=2, source="mirror patterns A B A B and A B B A B A A B")
+                           source="SG13G2 Layout Rules, section 5.8 GatPoly: Gat.a3 is the least length, 2 um a design bound")
+    units_per_side = Count(min=2, max=8, default=2, source="mirror patterns A B A B and A B B A B A A B")
     current = Param("mA", min=0.1, max=200, default="30 mA", source=DENSITY_SOURCE)  # RMS per side
     gate_current = Param("mA", min=0, max=100, default="13 mA", source=DENSITY_SOURCE)  # RMS per side
     cascode_gate_current = Param("mA", min=0, max=20, default="1 mA", source=DENSITY_SOURCE)
@@ -46,6 +47,11 @@ class SwitchPair(Primitive):
     ROW_GAP = 0.6       # VSS bar to the gate rows and between the rows
     EXIT_GAP = 1.0      # between the two gate exits at the axis
     RING_MARGIN = 1.0
+    TAP_CONTACT_PITCH = 0.5  # contacts along a tap column, looser than Cnt.b
+    TAP_VIA_PITCH = 0.45     # Via1 from a tap column to its Metal2 tie, looser than V1.b
+    TAP_CUT_END = 0.1        # column end to its first cut
+    TAP_TIE = 3.0            # Metal2 tie from the foot of each tap column down to the source bar
+    TAP_TIE_WIDTH = 0.3
     VCAS_STACK = 0.5    # Metal1 to Metal2 under each end of the cascode gate bar
 
     def __init__(self, name=None, **values):
@@ -209,8 +215,6 @@ class SwitchPair(Primitive):
     # LAYOUT
 
     def draw(self, layout, cell):
-        from .rings import isolated_nest
-
         array = layout.create_cell(f"{self.name}_array")
         self.draw_array(layout, array)
         v, total = self.geometry["v"], self.geometry["width"]
@@ -287,7 +291,7 @@ class SwitchPair(Primitive):
                      db.DBox(dx, y(v["vss_bottom"]), dx + total, y(v["vss_top"])).to_itype(0.001), use="GROUND")
         isolation, iso_origin = nest.rings[1]
         tap = isolation.tap_outer.moved(iso_origin)
-        ring = isolation.um("ring_width") - 2 * 0.24
+        ring = isolation.um("ring_width") - 2 * NWELL_TIE_ENCLOSURE
         middle = snap((tap.bottom + tap.top) / 2)
         self.add_pin(cell, "VDDD", "Metal1",
                      db.DBox(tap.left, middle - 1.0, tap.left + ring, middle + 1.0).to_itype(0.001), use="POWER")
@@ -381,20 +385,17 @@ class SwitchPair(Primitive):
     def draw_tap_column(self, cell, x1, x2, v):
         """A p-well tap column from the source bar to the top of the cascode, tied to the bar on Metal2."""
         bottom, top = 0.0, v["cascode_top"]
-        cont = CUT_RULES["Cont"]
+        enclosure = PSD_ENCLOSURE
         rect(cell, "Activ", x1, bottom, x2, top)
-        rect(cell, "pSD", snap(x1 - 0.03), snap(bottom - 0.03), snap(x2 + 0.03), snap(top + 0.03))
+        rect(cell, "pSD", snap(x1 - enclosure), snap(bottom - enclosure), snap(x2 + enclosure), snap(top + enclosure))
         rect(cell, "Metal1", x1, bottom, x2, top)
         middle = (x1 + x2) / 2
-        y = bottom + 0.1
-        while y + cont["size"] <= top - 0.1 + 1e-9:
-            rect(cell, "Cont", snap(middle - cont["size"] / 2), snap(y), snap(middle + cont["size"] / 2),
-                 snap(y + cont["size"]))
-            y += 0.5
-        rect(cell, "Metal2", snap(middle - 0.15), v["vss_top"] - 0.2, snap(middle + 0.15), snap(bottom + 3.0))
-        via = CUT_RULES["Via1"]
-        y = bottom + 0.1
-        while y + via["size"] <= bottom + 2.9 + 1e-9:
-            rect(cell, "Via1", snap(middle - via["size"] / 2), snap(y), snap(middle + via["size"] / 2),
-                 snap(y + via["size"]))
-            y += 0.45
+        for cut, low, high, pitch in (("Cont", bottom, top, self.TAP_CONTACT_PITCH),
+                                      ("Via1", bottom, bottom + self.TAP_TIE, self.TAP_VIA_PITCH)):
+            size = CUT_RULES[cut]["size"]
+            y = low + self.TAP_CUT_END
+            while y + size <= high - self.TAP_CUT_END + 1e-9:
+                rect(cell, cut, snap(middle - size / 2), snap(y), snap(middle + size / 2), snap(y + size))
+                y += pitch
+        half = self.TAP_TIE_WIDTH / 2
+        rect(cell, "Metal2", snap(middle - half), v["vss_top"] - 0.2, snap(middle + half), snap(bottom + self.TAP_TIE))

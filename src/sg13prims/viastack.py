@@ -1,33 +1,36 @@
 import math
 
-from .kit import ARRAY_SPACE, CUT_CURRENT, CUT_RULES, CUTS, DENSITY_SOURCE, METAL_RULES, METALS, snap
+from .kit import ARRAY_SPACE, CUT_CURRENT, CUT_RULES, CUTS, DENSITY_SOURCE, METAL_RULES, METALS, SLIT_WIDTH, snap
 from .primitive import Primitive, rect
-from .quantities import Param, ParamError
+from .quantities import Param, ParamError, Relation
+
+
+def _side(stack):
+    return min(stack.um("width"), stack.um("height"))
 
 
 class ViaStack(Primitive):
     """A filled cut array from one metal up to another over a rectangle."""
 
-    bottom = Param(None, choices=METALS, default="Metal1", source="SG13G2 layer table")
-    top = Param(None, choices=METALS, default="Metal2", source="SG13G2 layer table")
-    width = Param("um", min=0.2, max=2000, grid=0.005)
-    height = Param("um", min=0.2, max=2000, grid=0.005)
+    bottom = Param(None, choices=METALS[:-1], default="Metal1", source="SG13G2 layer table")
+    top = Param(None, choices=METALS[1:], default="Metal2", source="SG13G2 layer table")
+    width = Param("um", min=0.2, max=2000, grid=0.005, source="Mn.a; TopMetal1 and TopMetal2 need more")
+    height = Param("um", min=0.2, max=2000, grid=0.005, source="Mn.a; TopMetal1 and TopMetal2 need more")
     current = Param("mA", min=0, max=1000, source=DENSITY_SOURCE)  # RMS through the stack, always given
+    relations = (
+        Relation("top above bottom", lambda stack: METALS.index(stack.top) > METALS.index(stack.bottom),
+                 "SG13G2 layer table"),
+        Relation(f"the shorter of width and height at most {SLIT_WIDTH:g} um, since a wider plate needs slits",
+                 lambda stack: _side(stack) <= SLIT_WIDTH + 1e-9, "SG13G2 Layout Rules, section 7.3 Metal Slits, Slt.c"),
+        Relation("the shorter of width and height at least the minimum width of every metal of the stack",
+                 lambda stack: all(_side(stack) >= METAL_RULES[metal]["width"] - 1e-9 for metal in
+                                   METALS[METALS.index(stack.bottom):METALS.index(stack.top) + 1]),
+                 "SG13G2 Layout Rules, M1.a, Mn.a, TM1.a and TM2.a"),
+    )
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
-        low, high = METALS.index(self.bottom), METALS.index(self.top)
-        if high <= low:
-            self._raise(f"top {self.top} must lie above bottom {self.bottom}")
-        self.levels = METALS[low:high + 1]
-        if min(self.um("width"), self.um("height")) > 30:
-            self._raise("a plate wider than 30 um in both directions needs slits "
-                        "(SG13G2 Layout Rules, section 7.3 Metal Slits, Slt.c)")
-        for metal in self.levels:
-            minimum = METAL_RULES[metal]["width"]
-            if min(self.um("width"), self.um("height")) < minimum - 1e-9:
-                self._raise(f"{metal} needs {minimum} um or more "
-                            "(SG13G2 Layout Rules, sections 5.16, 5.17, 5.22 and 5.25)")
+        self.levels = METALS[METALS.index(self.bottom):METALS.index(self.top) + 1]
         for cut in self.cuts():
             if self.count(cut) == 0:
                 self._raise(f"{self.um('width')} x {self.um('height')} um holds no {cut}")
