@@ -62,6 +62,39 @@ def test_fault(tmp_path, capsys, name, finding):
     assert lines[-1] == f"guard: FAIL ({len(lines) - 1} findings)"
 
 
+# PLATE AND SUBSTRATE RING
+
+ISO = "isolation ring at (-1.570, -1.570) um"
+
+
+@pytest.mark.parametrize("name, findings", [
+    ("nbl_ring_only", [f"{ISO}: nBuLay missing from (-0.720, -0.720) to (9.420, 5.460) um inside it",
+                       "gate Activ at (0.600, 0.780) um: not fully inside nBuLay",
+                       "gate Activ at (4.210, 1.120) um: not fully inside nBuLay"]),
+    # hole 0.98 um above the top of the nmosHV Activ at 3.62 um
+    ("nbl_hole", [f"{ISO}: nBuLay missing from (5.000, 4.600) to (5.500, 5.100) um inside it",
+                  "gate Activ at (4.210, 1.120) um: nBuLay edge 0.980 um away, below 1.24 um (nmosi.b)"]),
+    ("no_substrate_ring", [f"{ISO}: no closed substrate ptap ring around it"]),
+    ("substrate_gap", [f"{ISO}: no closed substrate ptap ring around it"]),
+    ("substrate_wrong_net", ["substrate ptap ring at (-2.370, -2.370) um: on VBIAS, must be VSS"]),
+])
+def test_plate_and_substrate(tmp_path, capsys, name, findings):
+    code, lines = run(capsys, case(tmp_path, name))
+    assert code == 1
+    assert lines == [f"guard: {finding}" for finding in findings] + [f"guard: FAIL ({len(findings)} findings)"]
+
+
+# nmos Activ at x = 0.4 um, nBuLay cut back to x = -0.8 um and -0.85 um
+@pytest.mark.parametrize("name, expected", [
+    ("nbl_edge_1200", ["guard: gate Activ at (0.400, 0.580) um: nBuLay edge 1.200 um away, below 1.24 um (nmosi.b)",
+                       "guard: FAIL (1 findings)"]),
+    ("nbl_edge_1250", ["guard: PASS"]),
+])
+def test_plate_edge_at_the_limit(tmp_path, capsys, name, expected):
+    code, lines = run(capsys, case(tmp_path, name))
+    assert lines == expected and code == (0 if expected == ["guard: PASS"] else 1)
+
+
 @pytest.mark.parametrize("name, x", [("pair_bad_left", "-1.570"), ("pair_bad_right", "13.930")])
 def test_one_bad_nest_of_two(tmp_path, capsys, name, x):
     code, lines = run(capsys, case(tmp_path, name))

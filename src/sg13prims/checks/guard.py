@@ -4,12 +4,15 @@ from pathlib import Path
 import klayout.db as db
 
 from ..kit import CUTS, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
+from ..rings import NBL_ENCLOSURE_ISO_ACTIV
 from . import CheckError
 
-HELP = "every NMOS gate sits in a closed ptap ring inside a closed NWell/nBuLay ring on the right supply"
+HELP = ("every NMOS gate sits in a closed ptap ring inside a closed NWell/nBuLay ring on the right supply, "
+        "over nBuLay, with a closed VSS ptap ring outside")
 NAME = "guard"
 SUPPLY_FOR_VSS = "VDDD"
 SUPPLY_OTHER = "VDDH"
+SUPPLY_SUBSTRATE = "VSS"
 
 
 @dataclass
@@ -150,25 +153,69 @@ def where(layout, polygon):
     return f"({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) um"
 
 
-def net_findings(layout, nets, well_ring, iso_ring):
+def span(layout, polygon):
+    box = polygon.bbox()
+    return (f"({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) to "
+            f"({box.right * layout.dbu:.3f}, {box.top * layout.dbu:.3f}) um")
+
+
+def by_position(polygon):
+    return polygon.bbox().left, polygon.bbox().bottom
+
+
+def label_findings(label, net, at):
+    if net is None:
+        return [f"{label} at {at}: no net could be traced"]
+    if net == "":
+        return [f"{label} at {at}: its net has no label"]
+    if "," in net:
+        return [f"{label} at {at}: labels {net} short on one net"]
+    return []
+
+
+def nbulay_findings(layout, iso_ring, devices, nbulay):
     findings = []
+    at = where(layout, iso_ring.polygon)
+    for bare in sorted((db.Region(iso_ring.hole) - nbulay).merged().each(), key=by_position):
+        findings.append(f"isolation ring at {at}: nBuLay missing from {span(layout, bare)} inside it")
+
+    # nmosi.b is measured with the Euclidean metric, as in the kit deck
+    limit = round(NBL_ENCLOSURE_ISO_ACTIV / layout.dbu)
+    for device in sorted(devices.each(), key=by_position):
+        device_at = where(layout, device)
+        if not (db.Region(device) - nbulay).is_empty():
+            findings.append(f"gate Activ at {device_at}: not fully inside nBuLay")
+            continue
+        pairs = db.Region(device).enclosed_check(nbulay, limit)
+        if not pairs.is_empty():
+            closest = min(pair.distance() for pair in pairs.each()) * layout.dbu
+            findings.append(f"gate Activ at {device_at}: nBuLay edge {closest:.3f} um away, "
+                            f"below {NBL_ENCLOSURE_ISO_ACTIV} um (nmosi.b)")
+    return findings
+
+
+def net_findings(layout, nets, well_ring, iso_ring):
     well = nets.name(nets.ptap, well_ring.polygon)
     supply = nets.name(nets.nwell, iso_ring.polygon)
-    well_at, iso_at = where(layout, well_ring.polygon), where(layout, iso_ring.polygon)
+    iso_at = where(layout, iso_ring.polygon)
 
-    for label, net, at in (("p-well ptap ring", well, well_at), ("isolation ring", supply, iso_at)):
-        if net is None:
-            findings.append(f"{label} at {at}: no net could be traced")
-        elif net == "":
-            findings.append(f"{label} at {at}: its net has no label")
-        elif "," in net:
-            findings.append(f"{label} at {at}: labels {net} short on one net")
+    findings = label_findings("p-well ptap ring", well, where(layout, well_ring.polygon))
+    findings += label_findings("isolation ring", supply, iso_at)
     if findings:
         return findings
 
     expected = SUPPLY_FOR_VSS if well == "VSS" else SUPPLY_OTHER
     if supply != expected:
         findings.append(f"isolation ring at {iso_at}: on {supply}, must be {expected} for a p-well on {well}")
+    return findings
+
+
+def substrate_findings(layout, nets, substrate_ring):
+    net = nets.name(nets.ptap, substrate_ring.polygon)
+    at = where(layout, substrate_ring.polygon)
+    findings = label_findings("substrate ptap ring", net, at)
+    if not findings and net != SUPPLY_SUBSTRATE:
+        findings.append(f"substrate ptap ring at {at}: on {net}, must be {SUPPLY_SUBSTRATE}")
     return findings
 
 
@@ -186,11 +233,14 @@ def check(path, top_name=None):
 
     findings = []
     pairs = {}
-    for gate in sorted(gates.each(), key=lambda polygon: (polygon.bbox().left, polygon.bbox().bottom)):
+    isolated = {}
+    for gate in sorted(gates.each(), key=by_position):
         at = where(layout, gate)
         iso = innermost(iso_rings, gate)
         if iso is None:
             findings.append(f"gate at {at}: no closed NWell/nBuLay ring around it")
+        else:
+            isolated.setdefault(id(iso), (iso, db.Region()))[1].insert(gate)
         inside = [ring for ring in ptap_rings if iso is None or ring.inside(iso)]
         well = innermost(inside, gate)
         if well is None:
@@ -201,10 +251,23 @@ def check(path, top_name=None):
         if iso is not None and well is not None:
             pairs.setdefault((id(well), id(iso)), (well, iso))
 
-    if pairs:
+    # PLATE AND SUBSTRATE RING OF EACH ISOLATION RING
+    substrates = {}
+    devices = activ.merged()
+    for iso, inside in sorted(isolated.values(), key=lambda item: by_position(item[0].hole)):
+        findings += nbulay_findings(layout, iso, devices.interacting(inside), nbulay)
+        substrate = innermost(ptap_rings, iso.polygon)
+        if substrate is None:
+            findings.append(f"isolation ring at {where(layout, iso.polygon)}: no closed substrate ptap ring around it")
+        else:
+            substrates.setdefault(id(substrate), substrate)
+
+    if pairs or substrates:
         nets = Nets(layout, top)
         for well, iso in pairs.values():
             findings += net_findings(layout, nets, well, iso)
+        for substrate in substrates.values():
+            findings += substrate_findings(layout, nets, substrate)
     return findings
 
 
