@@ -52,3 +52,13 @@ def test_symmetry_catches(name, tmp_path):
 def test_symmetry_passes_the_clean_copy(tmp_path):
     result = symmetry_of(copy_source(tmp_path))
     assert result.returncode == 0 and result.stdout.splitlines()[-1] == "symmetry: PASS"
+
+
+def test_mos_tests_catch_lines_off_the_pcell(tmp_path):
+    folder = copy_source(tmp_path)
+    shutil.copytree(ROOT / "tests", folder / "tests", ignore=shutil.ignore_patterns("__pycache__"))
+    assert apply(ROOT / "tests" / "faults" / "lines_off_pcell.patch", folder).returncode == 0
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_mos.py",
+                             "-k", "pcell"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(folder / "src")))
+    assert result.returncode == 1 and "2 failed" in result.stdout.splitlines()[-1], result.stdout[-2000:]

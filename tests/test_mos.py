@@ -23,10 +23,10 @@ def test_metal2_over_the_lines_carries_21_ma():
 
 
 def test_line_share_against_hand_calculation():
-    # Metal1 0.21 um at 0.110 ohm/sq against Metal2 0.30 um at 0.088 ohm/sq
-    array = MosArray(**SWITCH)
-    metal1, metal2 = 0.21 / 0.110, 0.30 / 0.088
-    assert array.line_shares()["Metal1"] == pytest.approx(0.75 * metal1 / (metal1 + metal2))
+    # 0.75 mA over Metal1 0.21 um at 0.110 ohm/sq (1.909 S) and Metal2 0.30 um at 0.088 ohm/sq (3.409 S)
+    shares = MosArray(**SWITCH).line_shares()
+    assert shares["Metal1"] == pytest.approx(0.2692, abs=1e-4)
+    assert shares["Metal2"] == pytest.approx(0.4808, abs=1e-4)
 
 
 def test_line_current_just_past_the_metal2_limit():
