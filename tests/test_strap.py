@@ -87,3 +87,12 @@ def test_via_stack_declares_its_limits():
 def test_via_stack_needs_its_current():
     with pytest.raises(ParamError, match="current = missing: a value is required"):
         ViaStack(bottom="Metal1", top="Metal2", width="1 um", height="1 um")
+
+
+def test_strap_wider_than_the_slit_limit_is_refused():
+    # 60 mA of Metal2 at 2 mA/um is exactly 30 um, 60.01 mA is one grid step more
+    assert Strap(layer="Metal2", current="60 mA", length="10 um").drawn_width == pytest.approx(30)
+    with pytest.raises(ParamError, match="Strap.current = 100 mA: it needs 50.0 um of Metal2, wider than 30 um"):
+        Strap(layer="Metal2", current="100 mA", length="10 um")
+    with pytest.raises(ParamError, match="wider than 30 um"):
+        Strap(layer="Metal2", current="60.01 mA", length="10 um")

@@ -133,3 +133,20 @@ def test_outputs_reach_both_side_edges(switch):
 def test_area_is_below_the_first_layout(switch):
     bbox = switch.layout().bbox()
     assert bbox.width() * bbox.height() * 1e-6 < 9824 / 2
+
+
+# DERIVED SIZES
+
+def test_units_too_narrow_for_their_wiring_are_refused_when_built():
+    # one cascode finger per unit gives 2.89 um units, whose 1.25 um output stub is below TM1.a
+    values = dict(switch_width="20 um", cascode_width="20 um", cascode_finger="10 um", units_per_side=2,
+                  current="1 mA")
+    with pytest.raises(ParamError, match="1 cascode fingers per unit give units 2.89 um wide, too narrow"):
+        SwitchPair(gate_current="1 mA", **values)
+    with pytest.raises(ParamError, match="gate_current = 13 mA over 2 units per side needs 6.5 um"):
+        SwitchPair(**values)
+
+
+def test_one_unit_per_side_names_the_parameter():
+    with pytest.raises(ParamError, match="SwitchPair.units_per_side = 1: is below the limit 2"):
+        SwitchPair(switch_width="800 um", cascode_width="500 um", units_per_side=1)

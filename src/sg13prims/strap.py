@@ -1,6 +1,6 @@
 import math
 
-from .kit import CURRENT_LIMITS, DENSITY_SOURCE, METAL_RULES, METALS, line_limit_ma, snap
+from .kit import CURRENT_LIMITS, DENSITY_SOURCE, METAL_RULES, METALS, SLIT_WIDTH, line_limit_ma, snap
 from .primitive import Primitive, rect
 from .quantities import Param, ParamError
 
@@ -25,6 +25,10 @@ class Strap(Primitive):
             if limit < self.value("current", "mA") - 1e-9:
                 raise ParamError(f"Strap.width = {self.drawn_width} um: {self.layer} carries {limit:.3f} mA, "
                                  f"below {self.value('current', 'mA'):.3f} mA ({DENSITY_SOURCE})")
+        if self.drawn_width > SLIT_WIDTH + 1e-9:
+            raise ParamError(f"Strap.current = {self.value('current', 'mA'):g} mA: it needs {self.drawn_width} um of "
+                             f"{self.layer}, wider than {SLIT_WIDTH:g} um, where a strap needs slits (SG13G2 Layout "
+                             "Rules, section 7.3 Metal Slits, Slt.c). Split the current over several straps.")
 
     @staticmethod
     def needed_width(layer_name, current_ma):

@@ -69,14 +69,24 @@ class SwitchPair(Primitive):
         gate = self.value("gate_current", "mA")
         self.sheet = Strap(layer="Metal1", current=f"{gate / count} mA", length="10 um")
         if self.sheet.drawn_width > self.sheet_width() + 1e-9:
-            raise ParamError(f"SwitchPair {self.name}: a unit's gate sheet of {self.sheet_width()} um cannot carry "
-                             f"{gate / count:.2f} mA on Metal1 ({DENSITY_SOURCE})")
+            raise ParamError(f"SwitchPair {self.name}: gate_current = {gate:g} mA over {count} units per side needs "
+                             f"{self.sheet.drawn_width} um of Metal1 gate sheet per unit, and units of "
+                             f"{self.switch.fingers} switch fingers leave {self.sheet_width()} um. Use fewer units "
+                             f"per side or wider devices ({DENSITY_SOURCE})")
         self.gate_row = Strap(layer="Metal2", current=f"{self.gate_row_current()} mA", length="10 um")
         self.gate_exit = Strap(layer="Metal3", current=f"{gate} mA", length="10 um")
         self.out_row = Strap(layer="TopMetal2", current=f"{side} mA", length="10 um")
         self.out_stub = Strap(layer="TopMetal1", current=f"{side / count} mA", length="10 um")
         self.vss_strap = Strap(layer="TopMetal1", current=f"{2 * side} mA", length="10 um")
         self.size_node_bar()
+
+        # every stack the layout draws, built now so that a unit too small for its wiring is refused here
+        try:
+            self.stacks = self.unit_stacks()
+        except ParamError as error:
+            raise ParamError(f"SwitchPair {self.name}: {self.switch.fingers} switch and {self.cascode.fingers} "
+                             f"cascode fingers per unit give units {self.unit_width()} um wide, too narrow for "
+                             f"their wiring. Use fewer units per side or wider devices. ({error})") from None
 
     def _unit_array(self, role, model, total, finger, length, down_lines):
         count = self.units_per_side
@@ -165,6 +175,25 @@ class SwitchPair(Primitive):
         found += [(line_limit_ma(metal, width) / current, metal, name)
                   for name, metal, width, current in self.straps() if current > 0]
         return sorted(found)
+
+    def unit_stacks(self):
+        v = self.vertical()
+        per_unit = self.value("current", "mA") / self.units_per_side
+        gate = self.value("gate_current", "mA")
+
+        def stack(bottom, top, width, low, high, current):
+            return ViaStack(bottom=bottom, top=top, width=f"{snap(width)} um", height=f"{snap(high - low)} um",
+                            current=f"{current} mA")
+
+        return {
+            # inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
+            "source": stack("Metal2", "TopMetal1", self.unit_width() - 0.4, v["vss_bottom"], v["vss_top"], per_unit),
+            "output_bar": stack("Metal2", "TopMetal1", self.stub_width(), v["out_bottom"], v["out_top"], per_unit),
+            "output_row": stack("TopMetal1", "TopMetal2", self.stub_width(), *v["out_rows"]["OUTP"], per_unit),
+            "gate_row": stack("Metal1", "Metal2", self.sheet_width(), *v["gate_rows"]["GP"],
+                              gate / self.units_per_side),
+            "gate_exit": stack("Metal2", "Metal3", self.gate_exit.drawn_width, *v["gate_rows"]["GP"], gate),
+        }
 
     # FLOORPLAN
 
@@ -270,8 +299,7 @@ class SwitchPair(Primitive):
             low, high = v["gate_rows"][net]
             # both exits reach the upper row, so they have one length and cross the other row once
             rect(cell, "Metal3", x1, outer.bottom, x2, top)
-            ViaStack(bottom="Metal2", top="Metal3", width=f"{snap(x2 - x1)} um", height=f"{snap(high - low)} um",
-                     current=f"{self.value('gate_current', 'mA')} mA").draw_at(cell, x1, y(low))
+            self.stacks["gate_exit"].draw_at(cell, x1, y(low))
             self.add_pin(cell, net, "Metal3", db.DBox(x1, outer.bottom, x2, outer.bottom + 1.0).to_itype(0.001),
                          "INPUT")
 
@@ -346,11 +374,7 @@ class SwitchPair(Primitive):
         lines = [sx + sw.line_x(i) for i in sw.drain_lines()] + [cx + ca.line_x(i) for i in ca.source_lines()]
         half = max(sw.exit_width(), ca.exit_width()) / 2
         rect(cell, "Metal2", snap(min(lines) - half), v["node_bottom"], snap(max(lines) + half), v["node_top"])
-        stub = self.stub_width()
-        ViaStack(bottom="Metal2", top="TopMetal1", width=f"{stub} um",
-                 height=f"{snap(v['out_top'] - v['out_bottom'])} um",
-                 current=f"{self.value('current', 'mA') / self.units_per_side} mA").draw_at(
-            cell, snap((width - stub) / 2), v["out_bottom"])
+        self.stacks["output_bar"].draw_at(cell, snap((width - self.stub_width()) / 2), v["out_bottom"])
 
         # gate sheet from the gate bar down over both gate rows
         left = snap(self.TAP / 2 + self.SHEET_INSET)
@@ -360,27 +384,19 @@ class SwitchPair(Primitive):
         """The shapes that tie one unit to its side: source stack, output stub and the vias to its rows."""
         width = self.unit_width()
         side = SIDES[letter]
-        per_unit = self.value("current", "mA") / self.units_per_side
 
-        # source strap stack, inset so that cut arrays of neighbouring units keep V2.b1 to V4.b1
-        ViaStack(bottom="Metal2", top="TopMetal1", width=f"{snap(width - 0.4)} um",
-                 height=f"{snap(v['vss_top'] - v['vss_bottom'])} um",
-                 current=f"{per_unit} mA").draw_at(cell, snap(left + 0.2), v["vss_bottom"])
+        self.stacks["source"].draw_at(cell, snap(left + 0.2), v["vss_bottom"])
 
         # output stub down over both rows, with TopVia2 on the row of its side
         stub = self.stub_width()
         x1 = snap(left + (width - stub) / 2)
         rows = v["out_rows"]
         rect(cell, "TopMetal1", x1, rows["OUTP"][0], snap(x1 + stub), v["out_top"])
-        low, high = rows[f"OUT{side}"]
-        ViaStack(bottom="TopMetal1", top="TopMetal2", width=f"{stub} um", height=f"{snap(high - low)} um",
-                 current=f"{per_unit} mA").draw_at(cell, x1, low)
+        self.stacks["output_row"].draw_at(cell, x1, rows[f"OUT{side}"][0])
 
         # gate sheet to the row of its side
         sheet_left = snap(left + self.TAP / 2 + self.SHEET_INSET)
-        low, high = v["gate_rows"][f"G{side}"]
-        ViaStack(bottom="Metal1", top="Metal2", width=f"{self.sheet_width()} um", height=f"{snap(high - low)} um",
-                 current=f"{self.value('gate_current', 'mA') / self.units_per_side} mA").draw_at(cell, sheet_left, low)
+        self.stacks["gate_row"].draw_at(cell, sheet_left, v["gate_rows"][f"G{side}"][0])
 
     def draw_tap_column(self, cell, x1, x2, v):
         """A p-well tap column from the source bar to the top of the cascode, tied to the bar on Metal2."""

@@ -21,7 +21,11 @@ FAULTS = {
           "    def draw_unit_links(self, cell, letter, left, v, narrow=False):\n"),
          ("        stub = self.stub_width()\n        x1 = snap(left + (width - stub) / 2)\n",
           "        stub = snap(self.stub_width() / 3) if narrow else self.stub_width()\n"
-          "        x1 = snap(left + (width - stub) / 2)\n")]),
+          "        x1 = snap(left + (width - stub) / 2)\n"),
+         ("        self.stacks[\"output_row\"].draw_at(cell, x1, rows[f\"OUT{side}\"][0])\n",
+          "        row = rows[f\"OUT{side}\"]\n"
+          "        ViaStack(bottom=\"TopMetal1\", top=\"TopMetal2\", width=f\"{stub} um\", height=f\"{snap(row[1] - row[0])} um\",\n"
+          "                 current=\"0 mA\").draw_at(cell, x1, row[0])\n")]),
     "units_swapped": (
         "src/sg13prims/switch.py",
         "Deliberate test bug: the first two units of the array, one of each side, are exchanged in the layout only.\n"
@@ -38,9 +42,8 @@ FAULTS = {
           "            self.draw_unit_links(cell, letter, left, v, gate_via=index != 2)\n"),
          ("    def draw_unit_links(self, cell, letter, left, v):\n",
           "    def draw_unit_links(self, cell, letter, left, v, gate_via=True):\n"),
-         ("        low, high = v[\"gate_rows\"][f\"G{side}\"]\n        ViaStack(",
-          "        low, high = v[\"gate_rows\"][f\"G{side}\"]\n        if gate_via is False:\n"
-          "            return\n        ViaStack(")]),
+         ("        self.stacks[\"gate_row\"].draw_at(",
+          "        if gate_via:\n            self.stacks[\"gate_row\"].draw_at(")]),
     "lines_off_pcell": (
         "src/sg13prims/mos.py",
         "Deliberate test bug: the library places every source and drain line 0.33 um right of the PCell's Metal1 "
