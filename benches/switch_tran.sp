@@ -34,15 +34,16 @@ RLOAD outp outn {rload}
 .control
 set num_threads=1
 set filetype=binary
-save v(outp) v(outn) v(vpa) i(vpa)
+save v(outp) v(outn) v(vpa) i(vpa) @rload[i] @vpa[p]
 run
 write tran.raw v(outp) v(outn) v(vpa) i(vpa)
 
 * SECOND FIGURES
-* The supply power is averaged over cycles 40 to 60 and fourier takes the last cycle only.
-let psupply = -v(vpa)*i(vpa)
+* The supply power is the source's own power averaged over cycles 40 to 60, and the load power comes
+* from the voltage and current of RLOAD itself. fourier takes the last cycle only.
+let psupply = -@vpa[p]
 meas tran pdc_meas avg psupply from=21.73913043e-9 to=32.60869565e-9
-fourier 1.84e9 v(outp,outn)
+fourier 1.84e9 v(outp,outn) @rload[i]
 rusage time
 quit
 .endc

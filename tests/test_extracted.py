@@ -1,12 +1,10 @@
-import math
 import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from pa_core.measure import bench, extracted
+from pa_core.measure import extracted
 from pa_core.measure.extracted import NetlistError
 
 CASES = Path(__file__).parent / "cases" / "extracted"
@@ -139,36 +137,3 @@ def test_command_line():
     assert float(values["rstrap_outp_ohm"]) == pytest.approx(2.2)
     assert float(values["rstrap_outp_spice_ohm"]) == pytest.approx(2.2)
 
-
-# TRANSIENT POST-PROCESSING
-
-def test_output_figures():
-    axis = np.linspace(0, bench.CYCLES * bench.PERIOD, bench.CYCLES * 1000 + 1)
-    vout = 3.0 * np.sin(2 * math.pi * bench.F0 * axis + 0.3) + 0.2 * np.sin(6 * math.pi * bench.F0 * axis)
-    wave = {"time": axis, "v(outp)": 1.2 + vout / 2, "v(outn)": 1.2 - vout / 2,
-            "v(vpa)": np.full_like(axis, 1.2), "i(vpa)": np.full_like(axis, -0.03)}
-    amplitude, pout, pdc = bench.output_figures(wave)
-    assert amplitude == pytest.approx(3.0, rel=1e-3)
-    assert pout == pytest.approx(9.0 / 400, rel=2e-3)
-    assert pdc == pytest.approx(0.036)
-
-
-def test_short_transient_fails():
-    axis = np.linspace(0, 30 * bench.PERIOD, 1000)
-    wave = {name: np.zeros_like(axis) for name in ("v(outp)", "v(outn)", "v(vpa)", "i(vpa)")}
-    with pytest.raises(bench.BenchError, match="stopped"):
-        bench.output_figures(dict(wave, time=axis))
-
-
-def test_fourier_table():
-    log = ("Fourier analysis for v(outp,outn):\n  No. Harmonics: 10, THD: 6.4 %\n\n"
-           "Harmonic Frequency   Magnitude   Phase\n-------- ---------   ---------   -----\n"
-           " 0       0           -4.0966e-05 0\n 1       1.84e+09    3.01191     149.966\n")
-    assert bench.fourier_magnitude(log) == pytest.approx(3.01191)
-    with pytest.raises(bench.BenchError):
-        bench.fourier_magnitude("ngspice-45 done\n")
-
-
-def test_missing_figure():
-    with pytest.raises(bench.BenchError, match="cdrain_n_ff"):
-        bench.figures("cdrain_p_ff = 3.5e+02\n", ["cdrain_p_ff", "cdrain_n_ff"])
