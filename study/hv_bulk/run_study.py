@@ -13,6 +13,10 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1] / "src"))
+
+from pa_core.measure.simulator import read_raw  # noqa: E402
+
 RUNS = HERE / "runs"
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
@@ -91,20 +95,6 @@ def apply_overrides(deck_text, overrides):
     return deck_text
 
 
-def read_raw(path):
-    blob = path.read_bytes()
-    marker = blob.index(b"Binary:\n") + len(b"Binary:\n")
-    header = blob[:marker].decode()
-    names = []
-    count = int(re.search(r"No. Variables:\s*(\d+)", header).group(1))
-    points = int(re.search(r"No. Points:\s*(\d+)", header).group(1))
-    body = header.split("Variables:\n", 1)[1].splitlines()
-    for line in body[:count]:
-        names.append(line.split()[1].lower())
-    data = np.frombuffer(blob[marker:marker + 8 * count * points], dtype="<f8").reshape(points, count)
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
 # NGSPICE RUN
 def run_one(name, deck, corner, overrides):
     folder = RUNS / name
@@ -147,7 +137,7 @@ def run_one(name, deck, corner, overrides):
 
 # POST-PROCESSING
 def evaluate(folder, deck_text):
-    wave = read_raw(folder / "run.raw")
+    wave = read_raw(folder / "run.raw", axis="time")
     time_axis = wave["time"]
 
     def node(name):
@@ -260,7 +250,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--tune", action="store_true", help="run the tuning sweeps into tuning.csv")
     parser.add_argument("--only", nargs="*", help="attempt keys to run, default all")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
     if args.tune:
@@ -271,7 +261,7 @@ def main():
         specs = [("%s_%s" % (key, corner), ATTEMPTS[key], corner, {}) for key in keys for corner in CORNERS]
         target = HERE / "results.csv"
 
-    with ThreadPoolExecutor(max_workers=min(args.jobs, 3)) as pool:
+    with ThreadPoolExecutor(max_workers=min(args.jobs, 2)) as pool:
         rows = list(pool.map(job, specs))
     write_csv(target, rows, " ".join(["study/hv_bulk/run_study.py"] + sys.argv[1:]))
 

@@ -44,6 +44,9 @@ def ngspice(folder, deck_name, error=SimulationError, timeout=600):
 
 
 # RAW FILES
+FIELD = re.compile(r"([A-Z][A-Za-z. ]*):[ \t]*(.*)")
+ONCE = ("Plotname", "Flags", "No. Variables", "No. Points")
+
 
 def read_raw(path, axis=None, error=SimulationError):
     """Vectors of a binary ngspice raw file holding exactly one real plot, by lower-case name.
@@ -54,48 +57,69 @@ def read_raw(path, axis=None, error=SimulationError):
     if not path.is_file():
         raise error(f"no raw file {path}")
     blob = path.read_bytes()
-    start = blob.find(MARKER)
-    if start < 0:
+    end = blob.find(b"\n" + MARKER)
+    if end < 0:
+        if b"\nValues:\n" in blob:
+            raise error(f"{path} is no binary raw file but ASCII, write it with filetype=binary")
         raise error(f"{path} is no binary raw file")
     try:
-        header = blob[:start].decode()
+        lines = blob[:end].decode().splitlines()
     except UnicodeDecodeError:
         raise error(f"{path} has a garbled header")
-    fields = dict(re.findall(r"^([A-Za-z. ]+):\s*(.*)$", header, re.MULTILINE))
+    data = blob[end + 1 + len(MARKER):]
 
-    flags = fields.get("Flags", "").split()
-    if not flags:
+    # HEADER FIELDS
+    if "Variables:" not in lines:
+        raise error(f"{path} has a garbled header, no Variables line")
+    split = lines.index("Variables:")
+    fields = {}
+    for number, line in enumerate(lines[:split], 1):
+        match = FIELD.fullmatch(line)
+        if not match:
+            raise error(f"{path} has a garbled header line {number}: {line!r}")
+        fields.setdefault(match.group(1), []).append(match.group(2).strip())
+    if len(fields.get("Plotname", [])) > 1:
+        raise error(f"{path} holds {len(fields['Plotname'])} plot headers before its data")
+    if "Flags" not in fields:
         raise error(f"{path} has no Flags line")
+    flags = fields["Flags"][0].split()
     if flags != ["real"]:
         kind = "complex data, " if "complex" in flags else ""
         raise error(f"{path} is flagged {' '.join(flags)!r}, {kind}not one real plot")
-    if header.count("Plotname:") > 1:
-        raise error(f"{path} holds {header.count('Plotname:')} plot headers before its data")
+    for key in ONCE:
+        if len(fields.get(key, [])) != 1:
+            raise error(f"{path} has a garbled header, {len(fields.get(key, []))} {key} lines")
+    if "Dimensions" in fields:
+        raise error(f"{path} holds multi-dimensional vectors, not one plain plot")
     try:
-        count = int(fields["No. Variables"])
-        points = int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise error(f"{path} has no variable or point count")
+        count = int(fields["No. Variables"][0])
+        points = int(fields["No. Points"][0])
+    except ValueError:
+        raise error(f"{path} has a garbled header, no variable or point count")
+    if count < 1 or points < 1:
+        raise error(f"{path} has a garbled header, {count} variables and {points} points")
 
-    listing = header.split("Variables:\n", 1)
-    rows = listing[1].splitlines() if len(listing) == 2 else []
+    # VARIABLE LIST
+    rows = lines[split + 1:]
+    if len(rows) != count:
+        raise error(f"{path} has a garbled header, it lists {len(rows)} variables against No. Variables {count}")
     names = []
-    for row in rows[:count]:
+    for row in rows:
         parts = row.split()
         if len(parts) < 3 or parts[0] != str(len(names)):
             raise error(f"{path}: garbled variable line {row!r}")
         names.append(parts[1].lower())
-    if len(names) != count or points < 1:
-        raise error(f"{path} lists {len(names)} of {count} variables and {points} points")
+    if len(set(names)) != count:
+        raise error(f"{path} has a garbled header, a variable is listed twice")
     if axis is not None and names[0] != axis:
         raise error(f"{path} starts with {names[0]}, not {axis}")
 
-    data = blob[start + len(MARKER):]
+    # DATA
     size = 8 * count * points
     if len(data) < size:
         raise error(f"{path} is cut short: {len(data)} of {size} bytes")
     if len(data) > size:
-        if b"Plotname:" in data[size:size + 4096] or b"Title:" in data[size:size + 4096]:
+        if data.find(b"Plotname:", size) >= 0 or data.find(b"Title:", size) >= 0:
             raise error(f"{path} holds more than one plot (several plots in one file)")
         raise error(f"{path} has {len(data) - size} bytes past its last point")
     values = np.frombuffer(data, dtype="<f8").reshape(points, count)
