@@ -10,7 +10,7 @@ Both decks include the cell as `pa_switch.spice` from their run folder, so the s
 
 - `benches/switch_cap.sp` holds the switches off (GP = GN = 0 V) with VCAS = 1.8 V, VDDD = 1.2 V and both outputs at 1.2 V. One copy of the cell has the 1 V AC source on OUTP and another has it on OUTN. The drain capacitance is Cs = Im(I)/(2π·f·V) of the off-state drain current at 1.84 GHz, as in section 3.3 of the NB-IoT thesis. As a second method the same deck applies a 10 mV sine at 1.84 GHz to OUTP in a transient and projects the current of cycles 4 to 7 onto the quadrature phase.
 - `benches/switch_tran.sp` drives GP and GN with ideal antiphase squares from 0 V to 1.2 V with 25 ps edges, holds VCAS at 1.8 V and loads the outputs with the off-die tank. The tank is 9 nH from VPA into each output, 0.2 pF and 200 Ω across the outputs, with series resistors for Q = 30 at 1.84 GHz (3.47 Ω per inductor, 14.4 Ω for the capacitor). VPA ramps from 0 V to 1.2 V over the first 10 cycles. The run covers 60 cycles with a maximum step of T/256.
-- Output power is the fundamental of V(OUTP) − V(OUTN) into 200 Ω from a coherent FFT of the last 20 cycles, resampled on 256 points per cycle. The drain efficiency is this power over the mean VPA power in the same window. The deck also runs ngspice `fourier` on the differential output (last cycle) and `meas avg` on the supply power, as the second method.
+- Output power is the fundamental of V(OUTP) − V(OUTN) into 200 Ω from a coherent FFT of the last 20 cycles, resampled on 256 points per cycle. The drain efficiency is this power over the mean VPA power in the same window. As the second method the deck runs ngspice `fourier` on the voltage across the load resistor and on its own current (last cycle), and the output power is ½·V1·I1·cos φ of the two, with the resistor's nodes read from the deck and no load value. The second supply power is `meas avg` of the power that the VPA source reports for itself.
 
 The strap resistance comes from `python3 -m pa_core.measure.extracted`. It reads the resistors of one net (nodes `NET` and `NET__*`), shorts the chosen device terminals together and solves the Laplacian of the network for 1 A into the pin node, the node that carries the port name. The same network is written as an ngspice deck with the terminals tied to ground and solved as a DC operating point, which must agree within 1 %. The reader stops on any line it cannot parse, on a missing pin node and on a device terminal that no resistor connects to the pin.
 
@@ -26,9 +26,9 @@ The strap resistance comes from `python3 -m pa_core.measure.extracted`. It reads
 | Strap VSS to switch sources, P and N side (42 nodes each) | 0.1158 Ω and 0.1158 Ω | | | `extracted --spice-check` |
 | Strap GP and GN to the switch gates (2 nodes each) | 0.2853 Ω and 0.2853 Ω | | | `extracted --spice-check` |
 | Switch node, cascode sources to switch drains, each unit | 0.3015 Ω | | | `extracted --spice-check` |
-| Wall clock of one 60-cycle transient | 243 s | 2.7 s | ngspice analysis time 242.3 s and 2.5 s | `time bench tran` |
-| Output power | 23.47 mW (13.7 dBm) | 22.68 mW (13.6 dBm) | 23.47 mW and 22.68 mW from `fourier` | `bench tran` |
-| Mean VPA power | 38.12 mW | 36.60 mW | the same to 2e-6 from `meas avg` | `bench tran` |
+| Wall clock of one 60-cycle transient | 254 s | 2.7 s | ngspice analysis time 253.6 s and 2.6 s | `time bench tran` |
+| Output power | 23.47 mW (13.7 dBm) | 22.68 mW (13.6 dBm) | 23.47 mW and 22.68 mW from the load's voltage and current | `bench tran` |
+| Mean VPA power | 38.12 mW | 36.60 mW | the same to 2e-6 from the source's own power | `bench tran` |
 | Drain efficiency | 61.6 % | 62.0 % | | `bench tran` |
 
 The commands, run from the top of the repository with `PYTHONPATH=src` and `OMP_NUM_THREADS=1`:
@@ -41,9 +41,9 @@ The commands, run from the top of the repository with `PYTHONPATH=src` and `OMP_
 
 NETLIST is `build/signoff/pa_core/netlists/pa_switch.spice` for the extracted column and `build/spice/pa_switch.spice` for the schematic column.
 
-The two methods agree far inside the 1 % limit. The quadrature current gives the AC capacitance to 3e-6 (extracted) and 3e-8 (schematic). ngspice gives the OUTP strap to 1.2e-7. `fourier` gives the output power to 2e-5, so the last cycle is settled.
+The two methods agree far inside the 1 % limit. The quadrature current gives the AC capacitance to 3e-6 (extracted) and 3e-8 (schematic). ngspice gives the OUTP strap to 1.2e-7. The load's own voltage and current give the output power to 2e-5 (extracted) and 3.5e-5 (schematic), so the last cycle is settled.
 
-The two sides agree closely. The drain capacitance differs by 0.015 %, the output strap by 0.026 %, the gate strap by 0.009 %, and the source strap and the four switch nodes agree to the printed digits (`side_difference_*` of `extracted`). A transient of the same netlist run earlier while other jobs shared the machine took 259 s, so the wall clock is good to about 10 %. The layout of the first review took 245 s with 2,888 resistors, so the mirrored layout is no faster, and at about 0.95 s per finger device the CI bench plan still does not close.
+The two sides agree closely. The drain capacitance differs by 0.015 %, the output strap by 0.026 %, the gate strap by 0.009 %, and the source strap and the four switch nodes agree to the printed digits (`side_difference_*` of `extracted`). Two earlier transients of the same netlist, run while other jobs shared the machine, took 259 s and 243 s, so the wall clock is good to about 10 %. The layout of the first review took 245 s with 2,888 resistors, so the mirrored layout is no faster, and at about 0.95 s per finger device the CI bench plan still does not close.
 
 The strap figures hold every device terminal of the group at one potential. The resistance from the pin to a single terminal, with the others left open, spans 2.37 Ω to 2.52 Ω on each output, 2.88 Ω to 2.94 Ω on each side of VSS, and 0.41 Ω to 0.92 Ω on each gate net, where the far unit of a side is the 0.92 Ω one (`rterminal_min` and `rterminal_max`). The first layout had 0.257 Ω on OUTP against 0.223 Ω on OUTN and 0.163 Ω against 0.149 Ω on VSS, because its P units sat at the ends of the row.
 
