@@ -1,23 +1,43 @@
 PYTHON ?= python3
+CONFIGS = signoff/pa_core.toml signoff/primitives.toml
 CONFIG = signoff/pa_core.toml
 export OMP_NUM_THREADS = 1
 export PYTHONPATH := $(CURDIR)/src
 
-.PHONY: all views signoff test clean sizing driver-bench bias-design bias-bench
+# PYTHON PACKAGES
+# pip runs only when an import fails, and the imports are tried again after it. The kit's PCells need psutil
+# under plain klayout.db, where its fallback calls a logger that only the KLayout application has.
+PACKAGES = numpy scipy pint klayout pytest psutil
+IMPORTS = import numpy, scipy, pint, klayout.db, pytest, psutil
 
-all: views signoff
+.PHONY: all packages views primitives signoff test clean sizing driver-bench bias-design bias-bench
 
-views:
+all: views primitives signoff
+
+packages:
+	@$(PYTHON) -c "$(IMPORTS)" 2>/dev/null || { \
+		echo "packages: installing $(PACKAGES)"; \
+		PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check \
+			$(PACKAGES) || { echo "packages: pip install $(PACKAGES) failed" >&2; exit 1; }; \
+		$(PYTHON) -c "$(IMPORTS)" || { echo "packages: still missing after pip install" >&2; exit 1; }; }
+
+views: packages
 	$(PYTHON) -m pa_core.views --out build
 
-signoff: views
-	signoff run $(CONFIG)
+primitives: packages
+	$(PYTHON) -m sg13prims.catalog --out build/primitives
+
+# Every configuration runs, and a SIGNOFF FAIL or ERROR of any of them fails the target.
+RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+signoff: views primitives
+	$(RUN_SIGNOFF)
 
 # pytest exits 5 when it collects nothing, which must not read as a pass
-test: views
+test: views primitives
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests"; exit 1; fi; exit $$status
-	signoff run $(CONFIG)
+	$(RUN_SIGNOFF)
 
 clean:
 	rm -rf build
@@ -45,7 +65,7 @@ benches: views
 # reads the gate current from the sizing file.
 CORNER ?= tt
 
-sizing:
+sizing: packages
 	$(PYTHON) -m pa_core.measure.gate
 
 driver-bench: views
@@ -55,7 +75,7 @@ driver-bench: views
 # Not part of CI. The bias design file is committed; the search takes minutes.
 BIAS_EXTRACTED = build/extracted/pa_bias.spice
 
-bias-design:
+bias-design: packages
 	$(PYTHON) -m pa_core.bias_design
 
 bias-bench: views

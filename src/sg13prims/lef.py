@@ -6,6 +6,11 @@ def _um(value):
     return f"{value * DBU:.3f}"
 
 
+def _origin(value):
+    # a cell that starts at 0,0 keeps the plain ORIGIN 0 0 of the committed views
+    return _um(value) if value else "0"
+
+
 def _rect(box):
     return f"RECT {_um(box.left)} {_um(box.bottom)} {_um(box.right)} {_um(box.top)} ;"
 
@@ -48,8 +53,11 @@ def macro(primitive):
     """LEF macro of a drawn primitive: its pins, and each metal it uses as an obstruction."""
     cell = primitive.layout()
     bbox = cell.bbox()
-    if bbox.left != 0 or bbox.bottom != 0:
-        raise ValueError(f"{primitive.name}: the cell must start at the origin, not at {bbox.p1}")
+    if bbox.empty():
+        raise ValueError(f"{primitive.name}: the cell is empty")
+
+    # Shapes stay in the coordinates of the GDS cell, and ORIGIN moves its lower left corner to the placement
+    # point, so the GDS and the LEF share one origin and FOREIGN needs no offset.
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
@@ -58,7 +66,7 @@ def macro(primitive):
         f"MACRO {primitive.name}",
         "  CLASS BLOCK ;",
         f"  FOREIGN {primitive.name} 0 0 ;",
-        "  ORIGIN 0 0 ;",
+        f"  ORIGIN {_origin(-bbox.left)} {_origin(-bbox.bottom)} ;",
         f"  SIZE {_um(bbox.width())} BY {_um(bbox.height())} ;",
         "  SYMMETRY X Y ;",
     ]
@@ -68,7 +76,9 @@ def macro(primitive):
     for net in primitive.ports:
         pins = by_net.get(net)
         if not pins:
-            raise ValueError(f"{primitive.name}: port {net} has no pin shape")
+            hint = "" if primitive.pins else (f"; a {type(primitive).__name__} draws no pins, so place it in a cell "
+                                              "that does, as sg13prims.fixtures do")
+            raise ValueError(f"{primitive.name}: port {net} has no pin shape{hint}")
         lines += [f"  PIN {net}", f"    DIRECTION {pins[0].direction} ;", f"    USE {pins[0].use} ;", "    PORT"]
         for pin in pins:
             lines += [f"      LAYER {pin.layer} ;", f"        {_rect(pin.box)}"]

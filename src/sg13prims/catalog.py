@@ -1,0 +1,132 @@
+import argparse
+from pathlib import Path
+
+from .bias import CascodeBias
+from .driver import Inverter, TaperedDriver
+from .fixtures import LabelledStrap, LabelledViaStack, TappedInverter, TappedMos
+from .mos import MosArray
+from .rings import GuardRing, IsolationRing
+from .switch import SwitchPair
+
+VIEWS = ("gds", "spice", "cdl", "lef")
+
+NO_CURRENT = dict(nmos=0, pmos=0, nmos_gate=0, pmos_gate=0, output=0)
+DRIVER_CURRENTS = [  # mA, the first three stages of the pa_driver sizing
+    dict(nmos=0.2629, pmos=0.2494, nmos_gate=0.04595, pmos_gate=0.07653, output=0.3288),
+    dict(nmos=0.751, pmos=0.7406, nmos_gate=0.1193, pmos_gate=0.214, output=0.9815),
+    dict(nmos=2.378, pmos=2.284, nmos_gate=0.3499, pmos_gate=0.647, output=3.064),
+]
+BIAS_STACK = dict(
+    resistor_width="1 um", resistor_length="17.11 um", resistor_bends=8,
+    peaking_width="1 um", peaking_length="10.43 um", peaking_bends=1,
+    upper_model="sg13_hv_nmos", upper_width="100 um", upper_length="2 um", upper_fingers=10,
+    lower_model="sg13_hv_nmos", lower_width="100 um", lower_length="0.45 um", lower_fingers=10,
+)
+
+# PARAMETER SETS
+# Each class at its smallest cell and at a typical one, as (class, parameters, fixture). A "min" set takes the
+# limits of the Param declarations wherever the class draws them with every rule met, and the reason stands beside
+# each value that differs.
+CATALOG = {
+    # Metal1 has the narrowest line, 0.16 um, and M1.d asks 0.09 um2 of it, so the strap is 0.565 um long, not 0.2 um
+    "strap_min": (LabelledStrap, dict(layer="Metal1", length="0.565 um", current="0 mA"), None),
+    "strap_typ": (LabelledStrap, dict(layer="Metal3", length="50 um", current="10 mA"), None),
+
+    # 0.2 um holds no Via1 and 0.29 um breaks M1.d and M2.d, so the plate is 0.38 um square
+    "viastack_min": (LabelledViaStack, dict(bottom="Metal1", top="Metal2", width="0.38 um", height="0.38 um",
+                                            current="0 mA"), None),
+    "viastack_typ": (LabelledViaStack, dict(bottom="Metal1", top="TopMetal2", width="10 um", height="10 um",
+                                            current="20 mA"), None),
+
+    # a 0.31 um square opening is under the 0.25 um2 of pSD.l, and 0.5 um square is the smallest ring that holds it
+    "guardring_min": (GuardRing, dict(kind="ptap", inner_width="0.5 um", inner_height="0.5 um", ring_width="0.3 um",
+                                      net="VSS"), None),
+    "guardring_typ": (GuardRing, dict(kind="ptap", inner_width="20 um", inner_height="10 um", ring_width="0.3 um",
+                                      net="VSS"), None),
+
+    "isolationring_min": (IsolationRing, dict(inner_width="1.08 um", inner_height="1.08 um", ring_width="0.85 um",
+                                              net="VDDD"), None),
+    "isolationring_typ": (IsolationRing, dict(inner_width="20 um", inner_height="10 um", ring_width="0.85 um",
+                                              net="VDDD"), None),
+
+    # below 0.43 um a finger's Metal1 line is under the 0.09 um2 of M1.d
+    "mosarray_min": (MosArray, dict(model="sg13_lv_nmos", finger_width="0.43 um", length="0.13 um", fingers=1,
+                                    current="0 mA"), TappedMos),
+    "mosarray_typ": (MosArray, dict(model="sg13_lv_nmos", finger_width="5 um", length="0.13 um", fingers=8,
+                                    current="2 mA"), TappedMos),
+
+    # 10 um per side does not split into 10 um fingers, the gate rows and exits hold too few vias below 3.1 mA,
+    # and smaller sets with a 10 um cascode break M2.b or TM1.b or short OUTP and OUTN to VSS
+    "switchpair_min": (SwitchPair, dict(switch_width="10 um", switch_finger="5 um", cascode_width="20 um",
+                                        cascode_finger="5 um", units_per_side=2, current="0.1 mA",
+                                        gate_current="3.1 mA", cascode_gate_current="0 mA"), None),
+    "switchpair_typ": (SwitchPair, dict(switch_width="200 um", cascode_width="120 um", units_per_side=4,
+                                        current="8 mA", gate_current="5 mA"), None),
+
+    # fingers of 0.43 um, as for the MosArray
+    "inverter_min": (Inverter, dict(fingers=1, nmos_finger="0.43 um", pmos_finger="0.43 um"), TappedInverter),
+    "inverter_typ": (Inverter, dict(fingers=4, nmos_finger="2 um", pmos_finger="3 um", nmos_current="0.751 mA",
+                                    pmos_current="0.7406 mA", nmos_gate_current="0.1193 mA",
+                                    pmos_gate_current="0.214 mA", output_current="0.9815 mA"), TappedInverter),
+
+    # The limits' own set (0.1 fF in, fanout target 3, 0.3 um first stage and fingers) draws five stages with
+    # fingers under 0.43 um (M1.d). One stage is the smallest driver, and its supply stacks are as wide as its
+    # arrays, so the NMOS has three fingers of 0.43 um to reach the 1.64 um of TopMetal1 (TM1.a).
+    "tapereddriver_min": (TaperedDriver, dict(load_capacitance="0.01 pF", input_capacitance="2.5 fF",
+                                              fanout_target=4, first_nmos_width="1.29 um", ratio=1, last_ratio=1,
+                                              finger_max="0.43 um", current_margin=1, currents=[NO_CURRENT]), None),
+    "tapereddriver_typ": (TaperedDriver, dict(load_capacitance="0.3 pF", input_capacitance="12 fF", last_ratio=1.5,
+                                              currents=DRIVER_CURRENTS), None),
+
+    # A straight resistor shorts its two head exits, and 0.5 um heads break M2.d. Under 3.1 um the gate finger
+    # leaves the VCAS pin past the TopMetal2 (Pin.h). The MIM fills its frame, since the TopVia2 strips need 4 um,
+    # a MIM of 2 um or less breaks TM1.a, and Metal5 that no MIM covers breaks Slt.c.M5.
+    "cascodebias_min": (CascodeBias, dict(target="1.5 V", resistor_width="0.6 um", resistor_length="0.5 um",
+                                          resistor_bends=1, peaking_width="0.6 um", peaking_length="0.5 um",
+                                          peaking_bends=1, upper_model="sg13_lv_nmos", upper_width="1 um",
+                                          upper_length="0.13 um", upper_fingers=1, lower_model="sg13_lv_nmos",
+                                          lower_width="1 um", lower_length="0.13 um", lower_fingers=1,
+                                          cap_width="39.37 um", cap_length="40.4 um", cap_count=1,
+                                          gate_length="0.45 um", gate_finger="3.1 um", gate_fingers=1, gate_rows=1,
+                                          load_current="0 mA", stack_current="0 mA"), None),
+    # the pa_bias design point
+    "cascodebias_typ": (CascodeBias, dict(target="1.8 V", **BIAS_STACK, cap_width="33.78 um", cap_length="115.52 um",
+                                          cap_count=3, gate_length="2 um", gate_finger="20 um", gate_fingers=44,
+                                          gate_rows=3), None),
+}
+
+
+def build(name):
+    kind, values, fixture = CATALOG[name]
+    if fixture is None:
+        return kind(name=name, **values)
+    return fixture(name, kind(name=f"{name}_core", **values))
+
+
+def write_views(primitive, root):
+    root = Path(root)
+    for view in VIEWS:
+        (root / view).mkdir(parents=True, exist_ok=True)
+    primitive.write_gds(root / "gds" / f"{primitive.name}.gds")
+    (root / "spice" / f"{primitive.name}.spice").write_text(primitive.spice())
+    (root / "cdl" / f"{primitive.name}.cdl").write_text(primitive.cdl())
+    (root / "lef" / f"{primitive.name}.lef").write_text(primitive.lef())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the views of every catalog cell of sg13prims")
+    parser.add_argument("--out", default="build/primitives")
+    parser.add_argument("cells", nargs="*", default=list(CATALOG))
+    args = parser.parse_args(argv)
+    for name in args.cells:
+        if name not in CATALOG:
+            parser.error(f"unknown cell {name}")
+        primitive = build(name)
+        write_views(primitive, args.out)
+        bounds = primitive.layout().dbbox()
+        print(f"catalog: {name} ({CATALOG[name][0].__name__}) {bounds.width():.3f} x {bounds.height():.3f} um "
+              f"written to {args.out}")
+
+
+if __name__ == "__main__":
+    main()

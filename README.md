@@ -11,13 +11,18 @@ path of a polar NB-IoT transmitter at 1.84 GHz.
 On a fresh machine with the tools below, two commands set up and run everything:
 
 ```
-python3 -m pip install numpy scipy pint klayout pytest
+make
 make test
 ```
 
-`make test` builds the views, runs the tests and signs off the block. `make` builds the views and signs off without
-the tests, and `make views` alone writes `build/gds/`, `build/spice/`, `build/cdl/` and `build/lef/`. CI runs
-`.ci/run`, which installs the Python packages, calls `make test` and prints the open items of `signoff/pending`.
+`make` builds the views and signs off, and `make test` builds the views, runs the tests and signs off. Both first
+try to import the Python packages and run pip only when an import fails, and they stop if pip fails. `make views`
+alone writes `build/gds/`, `build/spice/`, `build/cdl/` and `build/lef/` for the block, and `make primitives`
+writes the same views of the primitive catalog under `build/primitives/`. CI runs `.ci/run`, which calls `make
+test` and prints the open items of `signoff/pending`.
+
+The sign-off runs two configurations, `signoff/pa_core.toml` for the block and `signoff/primitives.toml` for the
+catalog, and a `SIGNOFF FAIL` of either fails the target.
 
 The driver is sized from a measured gate load. `make sizing` runs the switch gate bench and the last-stage search
 and rewrites `src/pa_core/driver_sizing.toml`, which is committed. `make driver-bench CORNER=ss_hot` runs the
@@ -27,11 +32,43 @@ bias-bench` runs the bias DC and ripple benches on the schematic and on the netl
 these targets is part of CI. The tests run the driver bench at tt, the bias DC bench on the schematic and on the
 extracted netlist, and the bias ripple bench on the schematic, at every corner and both ends of VDDH.
 
+## Using the library
+
+A primitive is built from its parameters, each with a unit, and every view comes from the same object:
+
+```python
+from pathlib import Path
+from sg13prims.rings import GuardRing
+
+ring = GuardRing(name="vss_ring", kind="ptap", inner_width="20 um", inner_height="10 um", ring_width="0.3 um",
+                 net="VSS")
+ring.write_gds("vss_ring.gds")
+Path("vss_ring.spice").write_text(ring.spice())
+Path("vss_ring.lef").write_text(ring.lef())
+```
+
+A value outside its kit limit raises `ParamError` with the rule it comes from. The ring is drawn around an opening
+at 0,0, so its LEF keeps the GDS coordinates and has `ORIGIN 0.360 0.360`, which moves the lower left corner of
+the cell to the placement point.
+
+## Primitive catalog
+
+`python3 -m sg13prims.catalog --out build/primitives` writes every primitive class at its smallest drawable set and
+at a typical one, and `signoff/primitives.toml` signs them off (DRC, LVS, extraction, LEF and a DC bench on the
+extracted inverters and MOS array). The parameter sets are in `src/sg13prims/catalog.py`, and `doc/catalog.md`
+lists the cells and why some smallest sets differ from the parameter limits.
+
+A bare `MosArray` or `Inverter` has no tap, so it breaks the kit's latch-up rules (LU.a, LU.b), and it draws no
+pins. Its catalog cell therefore places it inside our own `GuardRing`, a ptap ring for the NMOS and an ntap ring in
+NWell for the PMOS, with bars that join its lines and carry its pins (`TappedMos` and `TappedInverter` in
+`src/sg13prims/fixtures.py`). The classes with rings of their own (`SwitchPair`, `TaperedDriver`, `CascodeBias`)
+are signed off as drawn.
+
 ## Tools
 
 The project needs these tools on the machine: `signoff`, ngspice 45, Magic, Netgen, KLayout with the SG13G2 DRC
-deck, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.10 or later with numpy, scipy, pint, klayout and
-pytest (`.ci/run` installs them with pip).
+deck, OpenVAF, and the IHP SG13G2 kit under `$PDK_ROOT`. Python 3.10 or later with numpy, scipy, pint, klayout,
+pytest and psutil, which the kit's PCells import (`make` installs them with pip when an import fails).
 
 `signoff` is the sign-off of this project. It runs the kit's DRC, LVS (Magic and Netgen), extraction, the benches
 on the extracted netlists at the corners of the specification, the faults and the lock. Only a run whose last
@@ -55,9 +92,10 @@ matched, and the match still holds with every VDDD label removed from the GDS.
 
 | path | contents |
 | --- | --- |
-| `src/sg13prims/` | quantities, primitives, LEF writer, own layout checks of the guard rings (`python -m sg13prims.checks guard GDS`) and of the mirror symmetry of a differential cell with its P and N rows exchanged (`python -m sg13prims.checks symmetry GDS`) |
+| `src/sg13prims/` | quantities, primitives, LEF writer, the catalog and its fixtures, own layout checks of the guard rings (`python -m sg13prims.checks guard GDS`) and of the mirror symmetry of a differential cell with its P and N rows exchanged (`python -m sg13prims.checks symmetry GDS`) |
 | `src/pa_core/` | the cells of the block, the view writer, the driver and bias sizing files and generators, and the bench post-processing |
-| `signoff/` | sign-off configuration, the copy of the locked limits, the open items |
+| `signoff/` | sign-off configurations of the block and the catalog, the copy of the locked limits, the open items |
+| `benches/` | ngspice decks of the benches, `primitives_dc.sp` for the catalog's sign-off |
 | `lef/` | committed LEF views, held to their rebuilt twins |
 | `doc/` | design notes, the design review table, studies and reports |
 | `study/` | schematic studies outside CI |

@@ -1,0 +1,89 @@
+# sg13prims catalog
+
+The catalog draws every primitive class of `sg13prims` at its smallest cell and at a typical one, and signs the
+cells off on their own with `signoff/primitives.toml`. `python3 -m sg13prims.catalog --out build/primitives`
+(or `make primitives`) writes the GDS, SPICE, CDL and LEF view of each cell, and the parameter sets live in one
+table, `CATALOG` in `src/sg13prims/catalog.py`. A typical cell is a size the block uses or would use, and
+`cascodebias_typ` is the `pa_bias` design point itself.
+
+## Cells
+
+| cell | class | parameters | size (um) | area (um2) |
+| --- | --- | --- | --- | --- |
+| strap_min | Strap | Metal1, 0.565 um, 0 mA | 0.565 x 0.16 | 0.090 |
+| strap_typ | Strap | Metal3, 50 um, 10 mA | 50 x 5 | 250 |
+| viastack_min | ViaStack | Metal1 to Metal2, 0.38 x 0.38 um, 0 mA | 0.38 x 0.38 | 0.144 |
+| viastack_typ | ViaStack | Metal1 to TopMetal2, 10 x 10 um, 20 mA | 10 x 10 | 100 |
+| guardring_min | GuardRing | ptap, opening 0.5 x 0.5 um, ring 0.3 um | 1.22 x 1.22 | 1.49 |
+| guardring_typ | GuardRing | ptap, opening 20 x 10 um, ring 0.3 um | 20.72 x 10.72 | 222 |
+| isolationring_min | IsolationRing | opening 1.08 x 1.08 um, ring 0.85 um, VDDD | 2.78 x 2.78 | 7.73 |
+| isolationring_typ | IsolationRing | opening 20 x 10 um, ring 0.85 um, VDDD | 21.7 x 11.7 | 254 |
+| mosarray_min | MosArray | sg13_lv_nmos, 1 x 0.43 um, L 0.13 um, 0 mA | 3.53 x 5.3 | 18.7 |
+| mosarray_typ | MosArray | sg13_lv_nmos, 8 x 5 um, L 0.13 um, 2 mA | 7.1 x 10.87 | 77.2 |
+| switchpair_min | SwitchPair | switch 10 um (5 um fingers), cascode 20 um (5 um fingers), 2 units, 0.1 mA, gate 3.1 mA | 22.04 x 29.55 | 651 |
+| switchpair_typ | SwitchPair | switch 200 um, cascode 120 um (10 um fingers), 4 units, 8 mA, gate 5 mA | 44.04 x 40.5 | 1784 |
+| inverter_min | Inverter | 1 finger, NMOS 0.43 um, PMOS 0.43 um | 6.37 x 12.04 | 76.7 |
+| inverter_typ | Inverter | 4 fingers, NMOS 2 um, PMOS 3 um, the stage 2 currents of pa_driver | 7.9 x 16.18 | 128 |
+| tapereddriver_min | TaperedDriver | 10 fF from 2.5 fF at fanout 4 (one stage), NMOS 3 x 0.43 um, ratio 1 | 17.66 x 16.41 | 290 |
+| tapereddriver_typ | TaperedDriver | 0.3 pF from 12 fF (three stages), last ratio 1.5, the first three stage currents of pa_driver | 47.74 x 23.43 | 1118 |
+| cascodebias_min | CascodeBias | rppd 0.6 x 0.5 um with one bend, four sg13_lv_nmos of 1 um, one MIM of 39.37 x 40.4 um, one gate finger of 3.1 um | 50.93 x 41.71 | 2124 |
+| cascodebias_typ | CascodeBias | the pa_bias design point | 115.16 x 116.72 | 13441 |
+
+The areas are those of the sign-off's LVS. Parameters not listed take their defaults.
+
+## Fixtures
+
+A cell is signed off as drawn where the class gives it taps and pins. The others are placed in small fixtures of
+`src/sg13prims/fixtures.py`:
+
+- `TappedMos` places a `MosArray` inside our own `GuardRing` (ptap for an NMOS, ntap with the NWell filled for a
+  PMOS), joins the drain lines by a Metal2 bar above the fingers and the source lines by one below the gate bar,
+  and puts the pins d, g, s and b on the bars, the gate bar and the ring.
+- `TappedInverter` widens the gap between the output bars of an `Inverter`, as a chain does, and places a ptap
+  ring round the NMOS and an ntap ring in NWell round the PMOS, with supply bars over the source line ends.
+- `LabelledStrap` and `LabelledViaStack` give the metal one port (A), because a LEF without a pin fails the
+  sign-off's LEF check.
+
+A bare `MosArray` breaks LU.b and a bare `Inverter` LU.a and LU.b, since neither has a tap, and we never waive the
+latch-up rules. Both also draw no pins, so `lef()` of a bare one stops at its first port.
+
+## Smallest sets
+
+The limits of the Param declarations do not always give a cell that is drawn, or drawn clean. These are the
+findings, each with the set that replaced it:
+
+- Strap: a 0.2 um long line is under the minimum area (M1.d, M2.d). Metal1 at 0.16 um needs 0.565 um.
+- ViaStack: 0.2 um holds no Via1 and is refused, and 0.29 um breaks M1.d and M2.d. 0.38 um square is clean.
+- GuardRing: a 0.31 um square opening is refused for pSD.l, so the opening is 0.5 um square.
+- MosArray: fingers under 0.43 um give Metal1 lines under M1.d. A bare sg13_lv_nmos array's 0.3 um Metal2 lines
+  also break M2.d under 0.48 um, which the fixture's bars mend.
+- SwitchPair: 10 um does not split into the default 10 um fingers. Below about 1.2 mA of gate current the gate
+  rows hold no Via1, and the gate exits hold too few Via2 up to 3.1 mA. Above that the drawable currents still
+  have gaps, because the exit's Via2 count grows in steps. With a 10 um cascode every finger split we tried breaks M2.b or TM1.b, or shorts OUTP and OUTN
+  to VSS in LVS, so the cascode is 20 um.
+- Inverter: 0.43 um fingers, as for the MosArray.
+- TaperedDriver: the limits' own set draws five stages with fingers under 0.43 um (M1.d). A one-stage driver is
+  smaller, and its supply stacks are as wide as its arrays, so the NMOS needs three fingers to reach the 1.64 um
+  of TopMetal1.
+- CascodeBias: a MIM under 4 um is refused (its TopVia2 strips), a MIM of 2 um or less breaks TM1.a, and Metal5 not
+  under a MIM breaks Slt.c.M5, so the MIM fills its frame. A straight rppd (no bend) shorts the Metal3 exits of
+  its two heads (VCAS to VDDH), 0.5 um heads break M2.d, and a gate finger under 3.1 um leaves the VCAS pin past
+  the TopMetal2 (Pin.h and the LEF pin check).
+
+## Sign-off
+
+`signoff/primitives.toml` is an analog configuration with the pa_core corners and no locked limits. Every cell
+goes through drc, lvs, pex and lef. LVS refuses a cell with no device, so the eight cells of Strap, ViaStack,
+GuardRing and IsolationRing stand as `tool:` rows in `signoff/pending`, and `tests/test_catalog.py` holds each of
+them to one net named by its pin, with closed tap rings. The run therefore ends in `SIGNOFF OPEN`.
+
+The analog kind needs a specification measured by a bench. `benches/primitives_dc.sp` sweeps both inverters and
+biases the typical MOS array on the extracted netlists:
+
+| row | bound | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| inverter_typ_threshold | 30 to 70 % of vdd | 49.7 | 49.5 | 50.0 |
+| inverter_min_threshold | 30 to 70 % of vdd | 48.7 | 49.0 | 48.5 |
+| mosarray_typ_on_resistance | 5 to 50 ohm | 16.2 | 22.8 | 12.9 |
+
+The whole run takes about 30 s.
