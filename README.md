@@ -99,4 +99,4 @@ matched, and the match still holds with every VDDD label removed from the GDS.
 | `lef/` | committed LEF views, held to their rebuilt twins |
 | `doc/` | design notes, the design review table, studies and reports |
 | `study/` | schematic studies outside CI |
-| `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults |
+| `tests/` | pytest; `tests/cases/` for inputs we write, `tests/faults/` for planted faults, whose patches `python3 tests/faults/regenerate.py` writes again after the source they patch has changed |
