@@ -98,8 +98,8 @@ def test_too_few_vias_in_a_staggered_line():
 
 
 def test_too_few_contacts():
-    # a 0.3 um finger holds one contact, 0.3 mA, below the 0.36 mA of its bare Metal1 line
-    values = dict(model="sg13_lv_nmos", finger_width="0.3 um", length="0.13 um", fingers=2, line_top="Metal1")
+    # a 0.57 um finger holds one contact, 0.3 mA, below the 0.36 mA of its bare Metal1 line
+    values = dict(model="sg13_lv_nmos", finger_width="0.57 um", length="0.13 um", fingers=2, line_top="Metal1")
     MosArray(current="0.29 mA", **values)
     with pytest.raises(ParamError, match="1 Cont per line carry 0.30 mA"):
         MosArray(current="0.31 mA", **values)
@@ -147,3 +147,13 @@ def test_exit_segment_against_hand_calculation():
     array = MosArray(**dict(SWITCH, line_ends="staggered", down_exit="1 um"))
     exits = [(metal, width, current) for segment, metal, width, current in array.segments() if segment == "exit"]
     assert exits == [("Metal2", 0.78, pytest.approx(0.75))]
+
+
+def test_finger_just_below_the_metal1_area():
+    # a 0.21 um Metal1 line needs 0.43 um of finger for M1.d (0.09 um2), the bare 0.16 um PCell line 0.57 um
+    values = dict(model="sg13_lv_nmos", length="0.13 um", fingers=1)
+    MosArray(finger_width="0.43 um", **values)
+    MosArray(finger_width="0.57 um", line_top="Metal1", **values)
+    for finger, top in (("0.42 um", "Metal2"), ("0.56 um", "Metal1")):
+        with pytest.raises(ParamError, match="Metal1 line width at least M1.d"):
+            MosArray(finger_width=finger, line_top=top, **values)

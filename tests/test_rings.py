@@ -60,6 +60,12 @@ def test_rejected(primitive, base, name, value, why):
         build(primitive, base, **{name: value})
 
 
+def test_ptap_opening_just_below_psd_l():
+    build(GuardRing, PTAP, inner_width="0.5 um", inner_height="0.5 um")
+    with pytest.raises(ParamError, match=r"a ptap opening of inner_width times inner_height at least 0.25 um\^2"):
+        build(GuardRing, PTAP, inner_width="0.5 um", inner_height="0.495 um")
+
+
 def test_message_names_rule():
     with pytest.raises(ParamError) as error:
         build(GuardRing, BURIED, ring_width="0.5 um")

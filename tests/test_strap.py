@@ -96,3 +96,17 @@ def test_strap_wider_than_the_slit_limit_is_refused():
         Strap(layer="Metal2", current="100 mA", length="10 um")
     with pytest.raises(ParamError, match="wider than 30 um"):
         Strap(layer="Metal2", current="60.01 mA", length="10 um")
+
+
+def test_strap_just_below_the_least_area():
+    # Metal1 0.16 um wide needs 0.5625 um of length for M1.d (0.09 um2)
+    Strap(layer="Metal1", current="0 mA", length="0.565 um")
+    with pytest.raises(ParamError, match="at least the least area of the layer"):
+        Strap(layer="Metal1", current="0 mA", length="0.56 um")
+
+
+def test_via_stack_just_below_the_least_area():
+    # Metal1 and Metal2 need 0.09 and 0.144 um2, so a 0.38 um square (0.1444 um2) is the smallest
+    ViaStack(bottom="Metal1", top="Metal2", width="0.38 um", height="0.38 um", current="0 mA")
+    with pytest.raises(ParamError, match="least area of every metal"):
+        ViaStack(bottom="Metal1", top="Metal2", width="0.375 um", height="0.38 um", current="0 mA")

@@ -150,3 +150,27 @@ def test_units_too_narrow_for_their_wiring_are_refused_when_built():
 def test_one_unit_per_side_names_the_parameter():
     with pytest.raises(ParamError, match="SwitchPair.units_per_side = 1: is below the limit 2"):
         SwitchPair(switch_width="800 um", cascode_width="500 um", units_per_side=1)
+
+
+def test_gate_rows_hold_the_cuts_of_a_small_gate_current():
+    # 0.5 mA leaves the exit at one Via2 column (0.29 um), and two Via2 (0.8 mA) need rows of 2 x 0.19 + 0.22 +
+    # 2 x 0.05 = 0.70 um, more than the 0.2 um the current alone needs
+    values = dict(switch_width="10 um", cascode_width="20 um", switch_finger="5 um", cascode_finger="5 um",
+                  units_per_side=2, current="0.1 mA")
+    switch = SwitchPair(gate_current="0.5 mA", **values)
+    assert switch.exit_width == pytest.approx(0.29)
+    assert switch.gate_row_height == pytest.approx(0.70)
+    for gate in ("0 mA", "1 mA", "2 mA", "3 mA", "5 mA"):
+        SwitchPair(gate_current=gate, **values)
+
+
+def test_short_devices_keep_the_output_stubs_off_the_source_strap():
+    # 5 + 1 + 2.5 + 3 um puts the output bar top at 11.5 um, and two 4 um rows with their 2 um gap would reach
+    # down to 1.5 um, within the 1.64 um of TM1.b from the source strap that ends at 0
+    switch = SwitchPair(switch_width="10 um", cascode_width="10 um", switch_finger="5 um", cascode_finger="2.5 um",
+                        units_per_side=2, current="0.1 mA", gate_current="0.5 mA")
+    v = switch.vertical()
+    assert v["out_top"] == pytest.approx(11.5)
+    assert v["out_rows"]["OUTP"] == pytest.approx((1.64, 5.64))
+    assert v["out_rows"]["OUTN"] == pytest.approx((7.64, 11.64))
+    assert v["top"] == pytest.approx(11.64)

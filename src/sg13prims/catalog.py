@@ -55,11 +55,10 @@ CATALOG = {
     "mosarray_typ": (MosArray, dict(model="sg13_lv_nmos", finger_width="5 um", length="0.13 um", fingers=8,
                                     current="2 mA"), TappedMos),
 
-    # 10 um per side does not split into 10 um fingers, the gate rows and exits hold too few vias below 3.1 mA,
-    # and smaller sets with a 10 um cascode break M2.b or TM1.b or short OUTP and OUTN to VSS
-    "switchpair_min": (SwitchPair, dict(switch_width="10 um", switch_finger="5 um", cascode_width="20 um",
-                                        cascode_finger="5 um", units_per_side=2, current="0.1 mA",
-                                        gate_current="3.1 mA", cascode_gate_current="0 mA"), None),
+    # 10 um per side does not split into 10 um fingers
+    "switchpair_min": (SwitchPair, dict(switch_width="10 um", switch_finger="5 um", cascode_width="10 um",
+                                        cascode_finger="2.5 um", units_per_side=2, current="0.1 mA",
+                                        gate_current="0.5 mA", cascode_gate_current="0 mA"), None),
     "switchpair_typ": (SwitchPair, dict(switch_width="200 um", cascode_width="120 um", units_per_side=4,
                                         current="8 mA", gate_current="5 mA"), None),
 

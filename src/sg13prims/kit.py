@@ -114,6 +114,7 @@ for _metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
 METAL_RULES["TopMetal1"] = dict(width=rule("TM1_a"), space=rule("TM1_b"), wide_space=rule("TM1_b"))
 METAL_RULES["TopMetal2"] = dict(width=rule("TM2_a"), space=rule("TM2_b"), wide_space=rule("TM2_b"))
 SLIT_WIDTH = rule("Slt_c")  # a plate wider than this in both directions needs slits
+MIN_AREA = {"Metal1": rule("M1_d"), **{metal: rule("Mn_d") for metal in METALS[1:5]}}  # um2
 
 # CURRENT DENSITY (Process Specification, section 2.15 Maximum Current Densities)
 # narrow lines have a fixed current in mA, wide lines a density in mA/um

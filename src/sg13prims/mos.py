@@ -3,9 +3,9 @@ import math
 import klayout.db as db
 
 from .kit import (CUT_CURRENT, CUT_RULES, DENSITY_SOURCE, METAL_RULES, METALS, SHEET_RESISTANCE, line_limit_ma,
-                  pcell, rule, snap)
+                  MIN_AREA, pcell, rule, snap)
 from .primitive import Device, Primitive, rect
-from .quantities import Count, Param, ParamError
+from .quantities import Count, Param, ParamError, Relation
 
 # DEVICE TABLE
 # pitch: source/drain line pitch the PCell draws at its minimum contact spacing
@@ -46,6 +46,13 @@ class MosArray(Primitive):
     down_exit = Param("um", min=0, max=50, grid=0.005, default="0 um")
     up_exit = Param("um", min=0, max=50, grid=0.005, default="0 um")
 
+    # The upper layers of a line end on the caller's bars, so only its Metal1, which ends at the Activ, is held here.
+    relations = (
+        Relation("finger width times the Metal1 line width at least M1.d",
+                 lambda array: array.um("finger_width") * array.line_widths()["Metal1"] >= MIN_AREA["Metal1"] - 1e-9,
+                 "SG13G2 Layout Rules, M1.d"),
+    )
+
     # DRAWN LINE WIDTHS
     M1_LINE = round(CUT_RULES["Via1"]["size"] + 2 * CUT_RULES["Via1"]["below"], 3)  # covers a Via1 with V1.c
     END_SPACE = rule("Mn_e")  # a line end to the widened exit of its neighbour
@@ -60,13 +67,20 @@ class MosArray(Primitive):
         if spec["hv"] and self.um("finger_width") < 0.3:
             raise ParamError("MosArray.finger_width: sg13_hv_nmos needs 0.3 um or more")
         self.spec = spec
-        self.pitch = spec["pitch"] + (self.um("length") - spec["length"][0])
-        self.layers = METALS[:METALS.index(self.line_top) + 1]
         if self.line_ends == "flush" and (self.um("down_exit") > 0 or self.um("up_exit") > 0):
             raise ParamError(f"MosArray {self.name}: exits need line_ends = staggered, so that the neighbours of "
                              "an exit end before it widens")
         self.check_lines()
         self.check_gate_bar()
+
+    @property
+    def pitch(self):
+        spec = DEVICES[self.model]
+        return spec["pitch"] + (self.um("length") - spec["length"][0])
+
+    @property
+    def layers(self):
+        return METALS[:METALS.index(self.line_top) + 1]
 
     # CURRENT DENSITY
 

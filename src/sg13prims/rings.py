@@ -5,7 +5,7 @@ import klayout.db as db
 
 from .kit import CUT_RULES, GRID, layer, rule, snap
 from .primitive import Primitive, box, rect
-from .quantities import Flag, NetName, Param, ParamError
+from .quantities import Flag, NetName, Param, ParamError, Relation
 
 
 # TAP AND WELL RULES
@@ -99,6 +99,11 @@ class GuardRing(Primitive):
     ring_width = Param("um", min=TAP_MIN, max=TAP_MAX, grid=GRID, source=SOURCE_CONT)
     net = NetName()
     buried = Flag(default=False, source=SOURCE_NBL)
+    relations = (
+        Relation(f"a ptap opening of inner_width times inner_height at least {PSD_HOLE_AREA:g} um^2",
+                 lambda ring: ring.kind != "ptap" or ring.um("inner_width") * ring.um("inner_height")
+                 >= PSD_HOLE_AREA - 1e-9, SOURCE_PSD),
+    )
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
@@ -108,9 +113,6 @@ class GuardRing(Primitive):
         if self.kind == "ptap":
             if self.buried:
                 reject(owner, "buried", True, "only an ntap ring can sit over nBuLay", SOURCE_NBL)
-            if width * height < PSD_HOLE_AREA - 1e-9:
-                reject(owner, "inner_width", self._values["inner_width"],
-                       f"encloses less than {PSD_HOLE_AREA} um^2 of pSD opening", SOURCE_PSD)
         else:
             for param, value in (("inner_width", width), ("inner_height", height)):
                 if value < NWELL_NOTCH - 1e-9:

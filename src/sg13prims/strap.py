@@ -1,8 +1,8 @@
 import math
 
-from .kit import CURRENT_LIMITS, DENSITY_SOURCE, METAL_RULES, METALS, SLIT_WIDTH, line_limit_ma, snap
+from .kit import CURRENT_LIMITS, DENSITY_SOURCE, METAL_RULES, METALS, MIN_AREA, SLIT_WIDTH, line_limit_ma, snap
 from .primitive import Primitive, rect
-from .quantities import Param, ParamError
+from .quantities import Param, ParamError, Relation
 
 
 class Strap(Primitive):
@@ -13,6 +13,13 @@ class Strap(Primitive):
     length = Param("um", min=0.2, max=2000, grid=0.005)
     width = Param("um", min=0, max=30, grid=0.005, default="0 um",
                   source="SG13G2 Layout Rules, section 7.3 Metal Slits (Slt.c); 0 picks the narrowest legal width")
+
+    relations = (
+        Relation("length times the width the current needs at least the least area of the layer",
+                 lambda strap: strap.um("length") * max(strap.um("width"), Strap.needed_width(
+                     strap.layer, strap.value("current", "mA"))) >= MIN_AREA.get(strap.layer, 0) - 1e-9,
+                 "SG13G2 Layout Rules, M1.d and Mn.d"),
+    )
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)

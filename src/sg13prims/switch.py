@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from .kit import CUT_RULES, DENSITY_SOURCE, METAL_RULES, TEXT_DATATYPE, layer, line_limit_ma, snap, units
+from .kit import CUT_RULES, DENSITY_SOURCE, METAL_RULES, SLIT_WIDTH, TEXT_DATATYPE, layer, line_limit_ma, snap, units
 from .mos import MosArray
 from .rings import NWELL_TIE_ENCLOSURE, PSD_ENCLOSURE, isolated_nest
 from .primitive import Device, Primitive, rect
@@ -75,6 +75,10 @@ class SwitchPair(Primitive):
                              f"per side or wider devices ({DENSITY_SOURCE})")
         self.gate_row = Strap(layer="Metal2", current=f"{self.gate_row_current()} mA", length="10 um")
         self.gate_exit = Strap(layer="Metal3", current=f"{gate} mA", length="10 um")
+        via = CUT_RULES["Via2"]
+        self.exit_width = max(self.gate_exit.drawn_width,
+                              snap(via["size"] + 2 * max(via["below"], via["above"], via["endcap"])))
+        self.gate_row_height = self.row_height_for_cuts()
         self.out_row = Strap(layer="TopMetal2", current=f"{side} mA", length="10 um")
         self.out_stub = Strap(layer="TopMetal1", current=f"{side / count} mA", length="10 um")
         self.vss_strap = Strap(layer="TopMetal1", current=f"{2 * side} mA", length="10 um")
@@ -161,8 +165,8 @@ class SwitchPair(Primitive):
         count = self.units_per_side
         return [
             ("gate sheet", "Metal1", self.sheet_width(), gate / count),
-            ("gate row", "Metal2", self.gate_row.drawn_width, self.gate_row_current()),
-            ("gate exit", "Metal3", self.gate_exit.drawn_width, gate),
+            ("gate row", "Metal2", self.gate_row_height, self.gate_row_current()),
+            ("gate exit", "Metal3", self.exit_width, gate),
             ("switch node bar", "Metal2", self.node_bar, self.node_bar_current),
             ("output stub", "TopMetal1", self.stub_width(), side / count),
             ("output row", "TopMetal2", max(self.out_row.drawn_width, self.OUT_ROW), side),
@@ -175,6 +179,23 @@ class SwitchPair(Primitive):
         found += [(line_limit_ma(metal, width) / current, metal, name)
                   for name, metal, width, current in self.straps() if current > 0]
         return sorted(found)
+
+    def row_height_for_cuts(self):
+        """Gate row height: what its current needs, or more where the cuts onto the row need it."""
+        gate = self.value("gate_current", "mA")
+        stacks = (("Metal1", "Metal2", self.sheet_width(), gate / self.units_per_side),
+                  ("Metal2", "Metal3", self.exit_width, gate))
+        height = self.gate_row.drawn_width
+        while height <= SLIT_WIDTH:
+            try:
+                for bottom, top, width, current in stacks:
+                    ViaStack(bottom=bottom, top=top, width=f"{snap(width)} um", height=f"{snap(height)} um",
+                             current=f"{current} mA")
+                return snap(height)
+            except ParamError:
+                height += 0.05
+        raise ParamError(f"SwitchPair {self.name}: no gate row up to {SLIT_WIDTH:g} um holds the cuts for "
+                         f"gate_current = {gate:g} mA")
 
     def unit_stacks(self):
         v = self.vertical()
@@ -192,7 +213,7 @@ class SwitchPair(Primitive):
             "output_row": stack("TopMetal1", "TopMetal2", self.stub_width(), *v["out_rows"]["OUTP"], per_unit),
             "gate_row": stack("Metal1", "Metal2", self.sheet_width(), *v["gate_rows"]["GP"],
                               gate / self.units_per_side),
-            "gate_exit": stack("Metal2", "Metal3", self.gate_exit.drawn_width, *v["gate_rows"]["GP"], gate),
+            "gate_exit": stack("Metal2", "Metal3", self.exit_width, *v["gate_rows"]["GP"], gate),
         }
 
     # FLOORPLAN
@@ -230,15 +251,18 @@ class SwitchPair(Primitive):
         v["out_bottom"] = v["cascode_top"]
         v["out_top"] = snap(v["out_bottom"] + self.OUT_BAR)
         row = max(self.out_row.drawn_width, self.OUT_ROW)
-        near = (snap(v["out_top"] - row), v["out_top"])
-        far = (snap(near[0] - self.OUT_ROW_GAP - row), snap(near[0] - self.OUT_ROW_GAP))
+        # the rows lie over the devices, but the stubs down to them keep TM1.b from the source strap
+        lowest = snap(v["vss_top"] + METAL_RULES["TopMetal1"]["space"])
+        far_bottom = max(snap(v["out_top"] - 2 * row - self.OUT_ROW_GAP), lowest)
+        far = (far_bottom, snap(far_bottom + row))
+        near = (snap(far[1] + self.OUT_ROW_GAP), snap(far[1] + self.OUT_ROW_GAP + row))
         v["out_rows"] = {"OUTN": near, "OUTP": far}
-        height = self.gate_row.drawn_width
+        height = self.gate_row_height
         upper = (snap(v["vss_bottom"] - self.ROW_GAP - height), snap(v["vss_bottom"] - self.ROW_GAP))
         lower = (snap(upper[0] - self.ROW_GAP - height), snap(upper[0] - self.ROW_GAP))
         v["gate_rows"] = {"GN": upper, "GP": lower}
         v["bottom"] = lower[0]
-        v["top"] = v["out_top"]
+        v["top"] = max(v["out_top"], near[1])
         return v
 
     # LAYOUT
@@ -292,7 +316,7 @@ class SwitchPair(Primitive):
 
         # gate exits on Metal3 to the bottom edge, mirror images about the axis
         axis = dx + total / 2
-        exit_width = self.gate_exit.drawn_width
+        exit_width = self.exit_width
         top = y(v["gate_rows"]["GN"][1])
         for net, x1 in (("GP", axis - self.EXIT_GAP / 2 - exit_width), ("GN", axis + self.EXIT_GAP / 2)):
             x1, x2 = snap(x1), snap(x1 + exit_width)
@@ -391,7 +415,7 @@ class SwitchPair(Primitive):
         stub = self.stub_width()
         x1 = snap(left + (width - stub) / 2)
         rows = v["out_rows"]
-        rect(cell, "TopMetal1", x1, rows["OUTP"][0], snap(x1 + stub), v["out_top"])
+        rect(cell, "TopMetal1", x1, rows["OUTP"][0], snap(x1 + stub), v["top"])
         self.stacks["output_row"].draw_at(cell, x1, rows[f"OUT{side}"][0])
 
         # gate sheet to the row of its side

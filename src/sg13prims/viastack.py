@@ -1,6 +1,6 @@
 import math
 
-from .kit import ARRAY_SPACE, CUT_CURRENT, CUT_RULES, CUTS, DENSITY_SOURCE, METAL_RULES, METALS, SLIT_WIDTH, snap
+from .kit import ARRAY_SPACE, CUT_CURRENT, CUT_RULES, CUTS, DENSITY_SOURCE, METAL_RULES, METALS, MIN_AREA, SLIT_WIDTH, snap
 from .primitive import Primitive, rect
 from .quantities import Param, ParamError, Relation
 
@@ -26,6 +26,10 @@ class ViaStack(Primitive):
                  lambda stack: all(_side(stack) >= METAL_RULES[metal]["width"] - 1e-9 for metal in
                                    METALS[METALS.index(stack.bottom):METALS.index(stack.top) + 1]),
                  "SG13G2 Layout Rules, M1.a, Mn.a, TM1.a and TM2.a"),
+        Relation("width times height at least the least area of every metal of the stack",
+                 lambda stack: all(stack.um("width") * stack.um("height") >= MIN_AREA.get(metal, 0) - 1e-9
+                                   for metal in METALS[METALS.index(stack.bottom):METALS.index(stack.top) + 1]),
+                 "SG13G2 Layout Rules, M1.d and Mn.d"),
     )
 
     def __init__(self, name=None, **values):

@@ -20,7 +20,7 @@ table, `CATALOG` in `src/sg13prims/catalog.py`. A typical cell is a size the blo
 | isolationring_typ | IsolationRing | opening 20 x 10 um, ring 0.85 um, VDDD | 21.7 x 11.7 | 254 |
 | mosarray_min | MosArray | sg13_lv_nmos, 1 x 0.43 um, L 0.13 um, 0 mA | 3.53 x 5.3 | 18.7 |
 | mosarray_typ | MosArray | sg13_lv_nmos, 8 x 5 um, L 0.13 um, 2 mA | 7.1 x 10.87 | 77.2 |
-| switchpair_min | SwitchPair | switch 10 um (5 um fingers), cascode 20 um (5 um fingers), 2 units, 0.1 mA, gate 3.1 mA | 22.04 x 29.55 | 651 |
+| switchpair_min | SwitchPair | switch 10 um (5 um fingers), cascode 10 um (2.5 um fingers), 2 units, 0.1 mA, gate 0.5 mA | 22.04 x 27.04 | 596 |
 | switchpair_typ | SwitchPair | switch 200 um, cascode 120 um (10 um fingers), 4 units, 8 mA, gate 5 mA | 44.04 x 40.5 | 1784 |
 | inverter_min | Inverter | 1 finger, NMOS 0.43 um, PMOS 0.43 um | 6.37 x 12.04 | 76.7 |
 | inverter_typ | Inverter | 4 fingers, NMOS 2 um, PMOS 3 um, the stage 2 currents of pa_driver | 7.9 x 16.18 | 128 |
@@ -49,18 +49,21 @@ latch-up rules. Both also draw no pins, so `lef()` of a bare one stops at its fi
 
 ## Smallest sets
 
-The limits of the Param declarations do not always give a cell that is drawn, or drawn clean. These are the
-findings, each with the set that replaced it:
+The limits of the Param declarations did not always give a cell that is drawn, or drawn clean. Where the cause is
+a rule of one class, the class now declares it as a relation beside its parameters (`relations`), so that the set
+is refused when it is built. The smallest sets of the catalog follow:
 
-- Strap: a 0.2 um long line is under the minimum area (M1.d, M2.d). Metal1 at 0.16 um needs 0.565 um.
-- ViaStack: 0.2 um holds no Via1 and is refused, and 0.29 um breaks M1.d and M2.d. 0.38 um square is clean.
-- GuardRing: a 0.31 um square opening is refused for pSD.l, so the opening is 0.5 um square.
-- MosArray: fingers under 0.43 um give Metal1 lines under M1.d. A bare sg13_lv_nmos array's 0.3 um Metal2 lines
-  also break M2.d under 0.48 um, which the fixture's bars mend.
-- SwitchPair: 10 um does not split into the default 10 um fingers. Below about 1.2 mA of gate current the gate
-  rows hold no Via1, and the gate exits hold too few Via2 up to 3.1 mA. Above that the drawable currents still
-  have gaps, because the exit's Via2 count grows in steps. With a 10 um cascode every finger split we tried breaks M2.b or TM1.b, or shorts OUTP and OUTN
-  to VSS in LVS, so the cascode is 20 um.
+- Strap: length times width at least M1.d or Mn.d, declared. Metal1 at 0.16 um needs 0.565 um of length.
+- ViaStack: width times height at least the least area of every metal, declared. A 0.38 um square is the
+  smallest Metal1 to Metal2 stack.
+- GuardRing: a ptap opening of at least pSD.l (0.25 um2), declared, so the opening is 0.5 um square.
+- MosArray: finger width times the Metal1 line width at least M1.d, declared, which gives 0.43 um fingers (0.57
+  um for the bare PCell line). A bare array's 0.3 um Metal2 lines also break M2.d under 0.48 um. They are left
+  to the caller's bars, as in the fixture, and not declared.
+- SwitchPair: 10 um does not split into the default 10 um fingers. The gate rows are now as high as their Via1 and
+  Via2 need, so a small gate current draws (0.5 mA gives 0.7 um rows). Short devices once brought the output stubs
+  within TM1.b of the source strap (a 10 um cascode of 2.5 um fingers), and the output rows now rise above the
+  devices where they must. One cascode finger per unit is refused, because its 1.25 um output stub is under TM1.a.
 - Inverter: 0.43 um fingers, as for the MosArray.
 - TaperedDriver: the limits' own set draws five stages with fingers under 0.43 um (M1.d). A one-stage driver is
   smaller, and its supply stacks are as wide as its arrays, so the NMOS needs three fingers to reach the 1.64 um
@@ -68,7 +71,7 @@ findings, each with the set that replaced it:
 - CascodeBias: a MIM under 4 um is refused (its TopVia2 strips), a MIM of 2 um or less breaks TM1.a, and Metal5 not
   under a MIM breaks Slt.c.M5, so the MIM fills its frame. A straight rppd (no bend) shorts the Metal3 exits of
   its two heads (VCAS to VDDH), 0.5 um heads break M2.d, and a gate finger under 3.1 um leaves the VCAS pin past
-  the TopMetal2 (Pin.h and the LEF pin check).
+  the TopMetal2 (Pin.h and the LEF pin check). These are not declared yet.
 
 ## Sign-off
 
