@@ -1,11 +1,10 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from ..kit import CUTS, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
 from ..rings import NBL_ENCLOSURE_ISO_ACTIV
-from . import CheckError
+from . import CheckError, read_top
 
 HELP = ("every NMOS gate sits in a closed ptap ring inside a closed NWell/nBuLay ring on the right supply, "
         "over nBuLay, with a closed VSS ptap ring outside")
@@ -57,26 +56,7 @@ def innermost(rings, polygon):
 # INPUT
 
 def load(path, top_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no such file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise CheckError(f"cannot read {path} as a layout: {str(error).splitlines()[0]}")
-    if top_name:
-        top = layout.cell(top_name)
-        if top is None:
-            raise CheckError(f"no cell {top_name} in {path}")
-    else:
-        tops = layout.top_cells()
-        if not tops:
-            raise CheckError(f"{path} holds no cells")
-        if len(tops) > 1:
-            names = ", ".join(sorted(cell.name for cell in tops)) or "none"
-            raise CheckError(f"{path} has {len(tops)} top cells ({names}), name one with --top")
-        top = tops[0]
+    layout, top = read_top(path, top_name, "--top")
     top.flatten(-1, True)
     return layout, top
 

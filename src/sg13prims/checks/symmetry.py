@@ -1,10 +1,9 @@
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
 from ..kit import CUTS, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
-from . import CheckError
+from . import CheckError, read_top
 
 HELP = ("side P is the mirror image of side N about the vertical axis, with the P and N rows of each row pair "
         "and the cuts that land on them exchanged")
@@ -64,26 +63,7 @@ class Units:
 # INPUT
 
 def load(path, cell_name=None):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"no such file: {path}")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except Exception as error:
-        raise CheckError(f"cannot read {path} as a layout: {str(error).splitlines()[0]}")
-    if cell_name:
-        top = layout.cell(cell_name)
-        if top is None:
-            raise CheckError(f"no cell {cell_name} in {path}")
-    else:
-        tops = layout.top_cells()
-        if not tops:
-            raise CheckError(f"{path} holds no cells")
-        if len(tops) > 1:
-            names = ", ".join(sorted(cell.name for cell in tops))
-            raise CheckError(f"{path} has {len(tops)} top cells ({names}), name one with --cell")
-        top = tops[0]
+    layout, top = read_top(path, cell_name, "--cell")
     if top.bbox().empty():
         raise CheckError(f"cell {top.name} is empty")
     return layout, top
