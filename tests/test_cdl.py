@@ -7,7 +7,6 @@ import klayout.db as db
 import pytest
 
 from pa_core.cells import BIAS_STACK, CELLS
-from pa_core.views import write_views
 from sg13prims.kit import kit_root
 from sg13prims.primitive import Device
 
@@ -73,7 +72,7 @@ def test_cdl_refuses_a_device_it_cannot_write():
 
 
 def test_views_write_cdl(tmp_path):
-    write_views(CELLS["pa_switch"](), tmp_path)
+    CELLS["pa_switch"]().write_views(tmp_path)
     assert (tmp_path / "cdl" / "pa_switch.cdl").read_text() == SWITCH_CDL
 
 
@@ -107,7 +106,7 @@ def kit_lvs(gds, cdl, top, run):
 @pytest.fixture(scope="module")
 def switch_views(tmp_path_factory):
     root = tmp_path_factory.mktemp("views")
-    write_views(CELLS["pa_switch"](), root)
+    CELLS["pa_switch"]().write_views(root)
     return root
 
 

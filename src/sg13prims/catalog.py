@@ -1,5 +1,4 @@
 import argparse
-from pathlib import Path
 
 from .bias import CascodeBias
 from .driver import Inverter, TaperedDriver
@@ -7,8 +6,6 @@ from .fixtures import LabelledStrap, LabelledViaStack, TappedInverter, TappedMos
 from .mos import MosArray
 from .rings import GuardRing, IsolationRing
 from .switch import SwitchPair
-
-VIEWS = ("gds", "spice", "cdl", "lef")
 
 NO_CURRENT = dict(nmos=0, pmos=0, nmos_gate=0, pmos_gate=0, output=0)
 DRIVER_CURRENTS = [  # mA, the first three stages of the pa_driver sizing
@@ -102,16 +99,6 @@ def build(name):
     return fixture(name, kind(name=f"{name}_core", **values))
 
 
-def write_views(primitive, root):
-    root = Path(root)
-    for view in VIEWS:
-        (root / view).mkdir(parents=True, exist_ok=True)
-    primitive.write_gds(root / "gds" / f"{primitive.name}.gds")
-    (root / "spice" / f"{primitive.name}.spice").write_text(primitive.spice())
-    (root / "cdl" / f"{primitive.name}.cdl").write_text(primitive.cdl())
-    (root / "lef" / f"{primitive.name}.lef").write_text(primitive.lef())
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the views of every catalog cell of sg13prims")
     parser.add_argument("--out", default="build/primitives")
@@ -121,7 +108,7 @@ def main(argv=None):
         if name not in CATALOG:
             parser.error(f"unknown cell {name}")
         primitive = build(name)
-        write_views(primitive, args.out)
+        primitive.write_views(args.out)
         bounds = primitive.layout().dbbox()
         print(f"catalog: {name} ({CATALOG[name][0].__name__}) {bounds.width():.3f} x {bounds.height():.3f} um "
               f"written to {args.out}")

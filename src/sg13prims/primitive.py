@@ -1,10 +1,13 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from .kit import PIN_DATATYPE, TEXT_DATATYPE, layer, new_layout, units
 from .lef import macro
 from .quantities import Typed
+
+VIEWS = ("gds", "spice", "cdl", "lef")
 
 
 def box(x1, y1, x2, y2):
@@ -112,6 +115,16 @@ class Primitive(Typed):
         cell = self.layout()
         cell.layout().write(str(path))
         return path
+
+    def write_views(self, root):
+        """GDS, SPICE, CDL and LEF of the primitive, each in its own folder under root."""
+        root = Path(root)
+        for view in VIEWS:
+            (root / view).mkdir(parents=True, exist_ok=True)
+        self.write_gds(root / "gds" / f"{self.name}.gds")
+        (root / "spice" / f"{self.name}.spice").write_text(self.spice())
+        (root / "cdl" / f"{self.name}.cdl").write_text(self.cdl())
+        (root / "lef" / f"{self.name}.lef").write_text(self.lef())
 
     # ABSTRACT
 
