@@ -66,7 +66,6 @@ class MosArray(Primitive):
                              "(SG13G2 Layout Rules, section 5.8 GatPoly)")
         if spec["hv"] and self.um("finger_width") < 0.3:
             raise ParamError("MosArray.finger_width: sg13_hv_nmos needs 0.3 um or more")
-        self.spec = spec
         if self.line_ends == "flush" and (self.um("down_exit") > 0 or self.um("up_exit") > 0):
             raise ParamError(f"MosArray {self.name}: exits need line_ends = staggered, so that the neighbours of "
                              "an exit end before it widens")
