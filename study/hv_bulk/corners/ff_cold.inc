@@ -3,6 +3,6 @@
 .lib cornerMOShv.lib mos_ff
 .lib cornerRES.lib res_bcs
 .lib cornerCAP.lib cap_bcs
-.include diodes.lib
+.lib cornerDIO.lib dio_ff
 .param vdd=1.32 vddh=3.63
 .temp -40

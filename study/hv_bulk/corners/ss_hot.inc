@@ -3,6 +3,6 @@
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs
 .lib cornerCAP.lib cap_wcs
-.include diodes.lib
+.lib cornerDIO.lib dio_ss
 .param vdd=1.08 vddh=2.97
 .temp 85

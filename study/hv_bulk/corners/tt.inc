@@ -3,6 +3,6 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include diodes.lib
+.lib cornerDIO.lib dio_tt
 .param vdd=1.2 vddh=3.3
 .temp 27
