@@ -17,7 +17,7 @@ Per side, from VSS up:
 | lower well resistor | `rppd`, 2 um by 7.75 um, 1.04 kohm at res_typ | W to VSS |
 | coupling capacitor | `cap_cmim`, 25.8 um square, 1.0 pF | OUT to W |
 
-The two sides are mirror-equal. The off-die tank is 14 nH in total (7 nH from VPA to each output) with no capacitor across the outputs. The deck keeps 0.01 pF there as a placeholder. The planning tank of 18 nH and 0.2 pF no longer applies, and the sizing code must start from this one.
+The two sides are mirror-equal. In `SwitchPair` the change is a well per side for the cascodes, with its ring on VDDH, and the two resistors and the coupling capacitor of each side beside it. The units of the two sides are interleaved (A B A B), so each cascode unit gets its own well and ring, and the wells of one side are joined to that side's resistors and capacitor. The assembly of `pa_core` draws it. The off-die tank is 14 nH in total (7 nH from VPA to each output) with no capacitor across the outputs. The deck keeps 0.01 pF there as a placeholder. The planning tank of 18 nH and 0.2 pF no longer applies, and the sizing code must start from this one.
 
 The coupling capacitor makes the well follow the drain at 1.84 GHz, so the cascode's drain-to-bulk voltage is only part of the drain swing. The resistors set the well's DC level, at about two thirds of the mean voltage of X1 (0.37 V against 0.56 V at ss_hot). That lower level is what keeps the source junction below 0.5 V when the switch turns on, and the higher coupling then keeps the drain-to-bulk voltage below 1.6 V at the drain peak. The divider dissipates 1.29 mW for both sides at ss_hot (`study/hv_bulk/divider_power.py ss_hot`), about 4 % of the VPA power.
 
