@@ -4,7 +4,9 @@ Design review
 The findings R1 to R9 come from the design review of the plan, held before design work began on the requirements
 and the plan alone. S1 and S2 are cases raised later by reading the plan and the specification. L1 to L6 come
 from the review after the switching cell landed. F1 to F3 are the three planted faults of the review's random
-draw (seed 90417) that passed every check of that time. Each row gives the failing case, its severity, the fix,
+draw (seed 90417) that passed every check of that time. W1 to W6 come from the review of the cascode well
+arrangement chosen by the cascode bulk study (attempt 4 with a divider), run on its schematic decks with an ideal
+drive (``study/hv_bulk/review``, whose README gives the command of each run). Each row gives the failing case, its severity, the fix,
 and what covers it now or which open item will. Rows that name an open item are not covered yet.
 
 .. list-table::
@@ -155,6 +157,64 @@ and what covers it now or which open item will. Rows that name an open item are 
      - As F1. In the mirrored layout each unit has one gate sheet and one Via1 stack, so LVS also sees it.
      - The fault ``gate_via_removed_one_unit``, caught by ``symmetry``.
 
+   * - W1
+     - The coupling of the cascode well to the drain is set by the 1.0 pF MIM against the well's own junction
+       capacitance (0.51 pF for the 16 um by 62 um estimate). With twice that area the drain-to-bulk voltage is
+       1.76 V and the junction 0.54 V at ff_cold, with half of it the junction is 0.70 V, and the rows hold only
+       from about 20 % below to 25 % above the estimate. Magic extracts no capacitance for that junction (the
+       isolated wells of ``pa_bias`` carry a few fF of wiring capacitance in its extracted netlist), and with
+       the box's area taken out (2.2 um wide, so only its sidewall is left) the junction reaches 0.93 V to 1.05 V
+       and the drain efficiency 42.1 % at ss_hot. The Schottky
+       variant behaves alike (1.90 V on the LV switch without the junction, 1.90 V drain-to-bulk at twice it).
+     - serious
+     - Not found yet. A MIM from the well to VSS beside a larger coupling MIM, with the tank from 10 nH to 14 nH
+       and the divider retuned, held the rows neither from no junction capacitance to twice the estimate nor
+       to 1.2 times it (best margin 0.11 V and 0.13 V short). The well must be drawn, its junction capacitance
+       must reach the netlist that signoff simulates, and the coupling and divider retuned to it.
+     - Open: ``miss:cascode_well_capacitance``. Runs ``box_*`` of the review and ``tune_a4d_box*``,
+       ``tune_a4s_tank16_box*`` and ``tune_a4dm_*`` of ``study/hv_bulk/tuning.csv``.
+   * - W2
+     - A step in the phase of the drive overstresses the stage. At ff_cold a step of 22 degrees gives 1.64 V
+       drain-to-bulk, 45 degrees gives 1.77 V and a junction of 0.57 V, and an advance of 45 degrees a junction
+       of 0.90 V. A step of 11 degrees gives 1.58 V, and 90 degrees spread over 8 cycles 1.56 V.
+     - moderate
+     - The drive phase may move by no more than about 11 degrees per carrier cycle, stated in the operating
+       conditions of ``pa_core``. NB-IoT phase modulation moves far slower.
+     - Review runs ``phase_step_*`` and ``phase_ramp_*``. No ``tran`` bench case yet.
+   * - W3
+     - A drive that stops or skips cycles with VPA present destroys the stage. With GP held high for 20 cycles
+       at ff_cold the cascode sees 5.83 V (limit 3.0 V), its drain-to-bulk 3.88 V, the switch 2.28 V and the
+       junction 1.60 V. One held cycle gives 4.97 V on the cascode. The operating note spoke only of the switch
+       node and of long stops.
+     - serious
+     - The operating conditions of ``pa_core`` forbid a skipped or held cycle while VPA is above 0 V and give
+       the figures. With the documented order (VPA down, drive stopped, drive restarted, VPA up) every row
+       holds. An on-die drain clamp was not tried, because it adds drain capacitance.
+     - Open: ``miss:stop_restart_with_vpa``. Review runs ``stop_hold_p``, ``miss_hold_p_*``,
+       ``stop_both_off`` and ``order_documented*``.
+   * - W4
+     - The order of VDDH and VCAS against VPA was not written down. VCAS rising through its window with VPA
+       at 1.2 V and the drive running gives a junction of 0.53 V at ff_cold, and a VPA ramp over 3 cycles gives
+       0.505 V (over 1 cycle, 0.88 V to 0.92 V).
+     - moderate
+     - The operating conditions of ``pa_core`` require VDDH up, VCAS settled and the drive toggling before VPA
+       leaves 0 V, and a VPA ramp no faster than over 5 cycles (junction 0.468 V).
+     - Review runs ``vcas_late_*``, ``ramp_*`` and ``start_dc``.
+   * - W5
+     - With the well resistors and the coupling capacitors of the two sides 5 % apart in the directions that
+       hurt, the rows fail at VCAS = 1.60 V and 1.65 V (drain-to-bulk 1.615 V and 1.604 V at ff_cold) and at
+       2.00 V (junction 0.514 V at ff_cold). The VCAS window of the study assumed equal sides.
+     - moderate
+     - The window for ``pa_bias`` is 1.70 V to 1.95 V, and the four well resistors are to be laid out common
+       centroid. ``pa_bias`` gives 1.789 V to 1.844 V at the three corners.
+     - Review runs ``mm_split_vcas*`` and ``mm_p_*``; study runs ``a4db_*``. ``miss:bias_vcas_at_crossings``
+       stays open.
+   * - W6
+     - VPA has about 4 % of headroom. At ff_cold VPA = 1.26 V gives 1.617 V drain-to-bulk and 1.32 V gives
+       1.714 V.
+     - moderate
+     - VPA, overshoot included, must stay below 1.24 V, stated in the operating conditions of ``pa_core``.
+     - Review runs ``vpa_1.26`` and ``vpa_1.32``.
 
 Noted, not serious: AM linearity stayed within 0.5 dB in the planning runs, AM-PM came out at 7 deg to 18 deg
 against the 5 deg stretch row, and a quarter-width switch lowered drain efficiency by 8 points at tt.

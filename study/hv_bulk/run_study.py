@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import itertools
 import os
 import re
 import shutil
@@ -43,6 +44,7 @@ ATTEMPTS = {
     "a4s": "a4_schottky_clamp.cir",
     "a4d": "a4_well_divider.cir",
     "a4db": "a4_divider_bias.cir",
+    "a4dm": "a4_divider_mim.cir",
 }
 
 # VARIANTS OF ATTEMPT 4, RUN AT EVERY CORNER INTO results.csv
@@ -120,6 +122,23 @@ def tuning_runs():
                 for lrw, lrg in (("7.5u", "7.5u"), ("7.5u", "15u"), ("7.5u", "25u"), ("3.75u", "7.5u"), ("1.9u", "3.75u")):
                     add("a4d", "l%s_cc%s_r%s_%s_%s" % (ltank, cc, lrw, lrg, corner), corner, ltank=ltank, ctank="0.01p",
                         cc=cc, wrw="1u", lrw=lrw, lrg=lrg)
+
+    # Well junction capacitance: the box estimate taken out (as Magic extracts it), halved, scaled and doubled.
+    for corner in CORNERS:
+        for box in ("2.2u", "8u", "13u", "19u", "32u"):
+            add("a4d", "box%s_%s" % (box, corner), corner, wbox=box)
+        for box in ("2.2u", "8u", "32u"):
+            add("a4s", "tank16_box%s_%s" % (box, corner), corner, ltank="16n", ctank="0.01p", cc="0.7p", wbox=box)
+
+    # A MIM from the well to VSS beside the coupling MIM, searched for a setting that holds with the box
+    # estimate taken out and at up to twice its size.
+    for corner in CORNERS:
+        for ltank, cc, cw, lrw, lrg in itertools.chain(
+                itertools.product(("10n", "12n"), ("1.5p", "2p"), ("0.5p", "1p"), ("4.06u", "6u"), ("3u", "5u", "7.75u")),
+                itertools.product(("14n",), ("1.5p", "2p"), ("0.5p", "0.8p"), ("4.06u",), ("3u", "5u", "7.75u"))):
+            for box in ("2.2u", "13u", "16u", "19u", "32u"):
+                add("a4dm", "l%s_cc%s_cw%s_r%s_%s_box%s_%s" % (ltank, cc, cw, lrw, lrg, box, corner), corner,
+                    ltank=ltank, cc=cc, cw=cw, lrw=lrw, lrg=lrg, wbox=box)
 
     # The divider as written: VCAS window at every corner.
     for corner in CORNERS:

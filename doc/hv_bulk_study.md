@@ -135,7 +135,7 @@ The divider arrangement (a4d) becomes the architecture. It meets every row at th
 - It uses only a MOS, `rppd` and `cap_cmim`, so `signoff` can extract the block with Magic. A Schottky device would need the project's own extracted netlist for every cell that holds it, `pa_core` included.
 - It has no parasitic pnp and no 20 mA to 48 mA of displacement current into the substrate at each edge.
 
-The cost is 1.29 mW in the dividers and about 3 points of drain efficiency against the baseline at ss_hot (52.2 % against 55.1 %). The tank changes to 14 nH with no capacitor.
+The cost is 1.29 mW in the dividers and about 3 points of drain efficiency against the baseline at ss_hot (52.2 % against 55.1 %). The tank changes to 14 nH with no capacitor. The review of the change (below) found that the choice holds only for a well junction capacitance close to its estimate, which is open.
 
 ## VCAS window
 
@@ -147,17 +147,39 @@ The chosen arrangement was run with VCAS from 1.40 V to 2.05 V in steps of 0.05 
 | ss_hot | 1.40 V to 2.05 V | 1.50 V to 2.05 V | efficiency 44.1 % at 1.45 V | none within the sweep |
 | ff_cold | 1.60 V to 2.00 V | 1.40 V to 2.05 V | junction 0.514 V at 1.55 V | LV 1.63 V and junction 0.512 V at 2.05 V |
 
-So every row holds at every corner for VCAS between 1.60 V and 2.00 V, at the 0.05 V resolution of the sweep. `pa_bias` must keep VCAS, ripple and start-up included, in that window at every corner.
+So every row holds at every corner for VCAS between 1.60 V and 2.00 V, at the 0.05 V resolution of the sweep, with the two sides equal. With 5 % between the wells of the two sides (W5 of the review below) the window is 1.70 V to 1.95 V, and `pa_bias` must keep VCAS, ripple and start-up included, in that narrower window at every corner.
 
 With the schematic of `pa_bias` in place of the VCAS source (deck `a4_divider_bias.cir`, runs `a4db_*`), VCAS stayed between 1.789 V and 1.844 V over the whole transient, and between 1.811 V and 1.842 V over the last 20 cycles, at the three corners. Every row holds, with figures within 0.02 V and 0.1 point of those with an ideal VCAS. The bias misses the window at some corner crossings outside the three CI corners (1.50 V to 2.11 V, listed as `miss:bias_vcas_at_crossings`), so the window does not yet hold over the whole specification range.
 
+## Review of the change
+
+The arrangement was reviewed by running its decks under start-up, drive stops, phase steps, mismatch, supply
+limits and layout uncertainty (`study/hv_bulk/review`, 74 decks on the schematic with an ideal drive, each listed
+in its README). The findings are W1 to W6 of the design review. Four of them add operating conditions, one narrows
+the VCAS window, and one is open.
+
+- The coupling depends on the well's own junction capacitance (W1). The rows hold only for a well area from about
+  20 % below to 25 % above the 16 um by 62 um estimate, and Magic extracts no capacitance for that junction.
+  With the box's area taken out (2.2 um wide, so only its sidewall is left) the junction reaches 0.93 V to 1.05 V (`tune_a4d_box2.2u_*`). A MIM from the well to VSS, searched
+  over coupling, tank and divider (`tune_a4dm_*`, 900 runs), found no setting that holds from no junction
+  capacitance to its estimate. This is open as `miss:cascode_well_capacitance`, and the assembly must draw the well
+  and put its capacitance into the netlist that signoff simulates before the coupling and divider are retuned.
+- The drive must never skip or hold a cycle while VPA is up (W3), its phase may move by no more than about 11
+  degrees per cycle (W2), VCAS must be settled before VPA rises (W4), and VPA must stay below 1.24 V (W6). The
+  operating conditions of `pa_core` state them.
+- Mismatch of 5 % between the two wells narrows the VCAS window to 1.70 V to 1.95 V (W5).
+
+The review found no fault in the start-up with the VPA ramp, the documented stop and restart order, VDDH at 2.97 V
+and 3.63 V, one-sided mismatch, the tank within 5 %, a tank Q of 20, loads of 160 Ω to 240 Ω, gate edges of 15 ps
+and 40 ps, six corner crossings and a time step of T/1024. The peak current in the lower divider resistor is
+1.91 mA (0.90 mA RMS) at ff_cold, against the kit rating of 2.4 mA for 2 um of `rppd`. The dividers dissipate
+1.62 mW at tt and 1.98 mW at ff_cold.
+
 ## Not run
 
-- The sf and fs corners, the corner crossings, mismatch and Monte Carlo, except the cases of the review below.
+- The sf and fs corners, Monte Carlo with the kit's mismatch models, and the corner crossings other than the six of the review.
 - Layout parasitics, a real gate driver, bond wires and the package. The isolation box size is an estimate, and the well resistors and the coupling capacitor are not laid out yet.
 - The RF variant of the MOS models (`rfmode=1`).
-- Current density in the `rppd` resistors of the divider. About 0.8 mA flows through them while the switch is off.
-- The start from a DC operating point without the VPA ramp (see the design review of the plan, R5).
 
 ## Notes on the planning assumptions
 

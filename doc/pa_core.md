@@ -43,9 +43,23 @@ the capacitors when the block is assembled, and it then needs a VDDH port for th
 
 ## Operating conditions
 
-VPA must be at 0 V whenever the drive on INP and INN is not toggling. With the drive stopped one switch stays on,
-and VPA then drives a DC current through one inductor half and that switch which is several times the RMS current
-the straps are sized for. The first turn-off after a restart spikes the switch node above the 1.6 V limit of the
-switch. The supply modulator must therefore ramp VPA up only after the drive runs, and ramp it down before the
-drive stops. The testbench case for a stop and restart in that order is not written yet and stands in the open
-items.
+The block is designed for VPA from 0 V to 1.2 V and must be started and stopped in this order:
+
+1. VDDD and VDDH up, VCAS settled inside its window (1.70 V to 1.95 V, see below).
+2. The drive toggling on INP and INN.
+3. VPA ramped up from 0 V, no faster than over 5 carrier cycles. The benches use 10 cycles.
+4. For a stop, VPA ramped down to 0 V before the drive stops.
+
+While VPA is above 0 V the drive must never skip or hold a cycle. With one gate held high the tank current
+builds up in the switch that stays on, and at the next turn-off the cascode drain rises far beyond every device
+limit (5.8 V on the cascode at ff_cold after a 20-cycle hold, 5.0 V after a single held cycle, both with VPA at
+1.2 V). The phase of the drive must move by no more than about 11 degrees per carrier cycle. A step of 22 degrees
+already lifts the cascode's drain-to-bulk voltage to 1.64 V at ff_cold. NB-IoT phase modulation moves far
+slower, because a symbol lasts more than 10,000 carrier cycles. VPA, including the overshoot of the supply
+modulator, must stay below 1.24 V. At 1.26 V the drain-to-bulk voltage reaches 1.62 V at ff_cold.
+
+The cascode wells hold the rows for VCAS from 1.60 V to 2.00 V with the two sides equal. With their resistors
+and capacitors 5 % apart in the direction that hurts, the window narrows to 1.70 V to 1.95 V, which is the
+window `pa_bias` must hold. These figures come from the review runs of the cascode bulk study
+(`study/hv_bulk/review`), on the schematic with an ideal drive. The stop and restart case is not in the `tran`
+bench yet and stands in the open items.
