@@ -168,11 +168,14 @@ and what covers it now or which open item will. Rows that name an open item are 
        variant behaves alike (1.90 V on the LV switch without the junction, 1.90 V drain-to-bulk at twice it).
      - serious
      - Not found yet. A MIM from the well to VSS beside a larger coupling MIM, with the tank from 10 nH to 14 nH
-       and the divider retuned, held the rows neither from no junction capacitance to twice the estimate nor
-       to 1.2 times it (best margin 0.11 V and 0.13 V short). The well must be drawn, its junction capacitance
-       must reach the netlist that signoff simulates, and the coupling and divider retuned to it.
+       and the divider retuned, held the rows neither from no junction capacitance to twice the estimate
+       (0.11 V short at best) nor to 1.2 times it (0.023 V short). Its best point
+       (``a4_divider_mim.cir``) misses the junction row by 0.014 V with no box at ff_cold and costs 5 points of
+       drain efficiency. The well must be drawn, its junction capacitance must reach the netlist that signoff
+       simulates, and the coupling and divider retuned to it.
      - Open: ``miss:cascode_well_capacitance``. Runs ``box_*`` of the review and ``tune_a4d_box*``,
-       ``tune_a4s_tank16_box*`` and ``tune_a4dm_*`` of ``study/hv_bulk/tuning.csv``.
+       ``tune_a4s_tank16_box*`` and ``tune_a4dm_*`` of ``study/hv_bulk/tuning.csv``, ``a4dm_*`` of
+       ``results.csv``.
    * - W2
      - A step in the phase of the drive overstresses the stage. At ff_cold a step of 22 degrees gives 1.64 V
        drain-to-bulk, 45 degrees gives 1.77 V and a junction of 0.57 V, and an advance of 45 degrees a junction

@@ -9,19 +9,18 @@ pa_core hv_bulk attempt 4 with a divider and a well capacitor: two MIMs set the 
 .param ton=0
 .param vpa=1.2 vcas=1.8
 .param nglv=80 nghv=50
-* Tank retuned so that the drain is lower when the switch turns on (14 nH in total, no capacitor
-* to speak of: 0.01 pF stands in for none).
-.param ltank=14n ctank=0.01p q=30 rload=200
+* Tank for the larger coupling capacitor (12 nH in total, 0.01 pF stands in for no capacitor).
+.param ltank=12n ctank=0.01p q=30 rload=200
 .param wtank={2*3.141592653589793*f0}
 .param wbox=16u lbox=62u
-* Well resistors: kit rppd, 2 um wide. At res_typ 4.06 um gives 0.56 kohm from the well to the
-* cascode source and 7.75 um gives 1.04 kohm from the well to VSS, heads included, so the well
-* sits at about two thirds of the source's DC level.
-.param wrw=2u lrw=4.06u lrg=7.75u
+* Well resistors: kit rppd, 2 um wide. At res_typ 6 um gives about 0.81 kohm from the well to the
+* cascode source and 3 um about 0.42 kohm from the well to VSS, so the well sits at about a third
+* of the source's DC level.
+.param wrw=2u lrw=6u lrg=3u
 * Coupling capacitor: kit cap_cmim, square, about 1.5 fF/um2.
-.param cc=1.0p
+.param cc=2p
 * Well capacitor: kit cap_cmim from the well to VSS.
-.param cw=1.0p
+.param cw=0.5p
 .param sidew={sqrt(cw/1.5e-15)*1e-6}
 .param sidec={sqrt(cc/1.5e-15)*1e-6}
 

@@ -60,6 +60,8 @@ VARIANTS = {
     "a4_late_on": ("a4_well_coupled.cir", {"ton": "10p"}),
     # no clamp: divider of 2.0 and 4.0 kohm
     "a4d_divider_4k": ("a4_well_divider.cir", {"wrw": "1u", "lrw": "7.5u", "lrg": "15u", "cc": "0.9p"}),
+    # the well MIM deck (best point of its search) with no well junction capacitance at all, as Magic extracts it
+    "a4dm_no_box": ("a4_divider_mim.cir", {"wbox": "2.2u", "lbox": "2.2u"}),
 }
 
 
@@ -139,6 +141,15 @@ def tuning_runs():
             for box in ("2.2u", "13u", "16u", "19u", "32u"):
                 add("a4dm", "l%s_cc%s_cw%s_r%s_%s_box%s_%s" % (ltank, cc, cw, lrw, lrg, box, corner), corner,
                     ltank=ltank, cc=cc, cw=cw, lrw=lrw, lrg=lrg, wbox=box)
+
+    # The same, finer around the best point, for no box at all and 0.8 and 1.2 times the estimate.
+    boxes = {"none": {"wbox": "2.2u", "lbox": "2.2u"}, "13u": {"wbox": "13u"}, "19u": {"wbox": "19u"}}
+    for corner in CORNERS:
+        for ltank, cc, cw, lrw, lrg in itertools.product(("11n", "12n", "13n"), ("1.8p", "2p", "2.3p"),
+                                                         ("0.3p", "0.5p", "0.7p"), ("6u", "8u"), ("2u", "3u")):
+            for box, sizes in boxes.items():
+                add("a4dm", "fine_l%s_cc%s_cw%s_r%s_%s_box%s_%s" % (ltank, cc, cw, lrw, lrg, box, corner), corner,
+                    ltank=ltank, cc=cc, cw=cw, lrw=lrw, lrg=lrg, **sizes)
 
     # The divider as written: VCAS window at every corner.
     for corner in CORNERS:
@@ -394,7 +405,8 @@ def main():
         merged = read_rows(target)
         merged.update({row["run"]: row for row in rows})
         rows = list(merged.values())
-        command = "study/hv_bulk/run_study.py (merged runs)"
+        command = "study/hv_bulk/run_study.py%s, with the runs %s rerun into it" % (
+            " --tune" if args.tune else "", "holding %r" % args.match if args.match else "of " + " ".join(args.only))
     else:
         command = " ".join(["study/hv_bulk/run_study.py"] + sys.argv[1:])
     write_csv(target, rows, command)

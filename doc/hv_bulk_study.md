@@ -56,6 +56,7 @@ VPA is 1.2 V and VCAS is 1.8 V at every corner, except in the deck with `pa_bias
 | `a4_schottky_clamp.cir` | as `a4_well_coupled`, 0.9 pF MIM, and a `schottky_nbl1` clamp of 30 by 10 units of 1 um by 0.3 um, anode on the well, cathode on X1 | VCAS 1.8 V | 18 nH, 0.05 pF |
 | `a4_well_divider.cir` | the chosen arrangement above | VCAS 1.8 V | 14 nH, none |
 | `a4_divider_bias.cir` | the chosen arrangement above | VCAS from the schematic of `pa_bias` | 14 nH, none |
+| `a4_divider_mim.cir` | as `a4_well_divider`, 2 pF coupling, 0.5 pF `cap_cmim` from the well to VSS, divider of 0.81 kΩ and 0.42 kΩ | VCAS 1.8 V | 12 nH, none |
 
 All HV devices use fingers of 10 um and the LV switch uses 80 fingers of 10 um. Attempt 4 and its Schottky clamp are the arrangements of the plan's second review. The tank and stack values of attempts 2 and 3 came from a sweep at ss_hot, because the power and efficiency targets apply there. We kept the value with the best efficiency that still met the HV bulk row at ss_hot where one existed.
 
@@ -68,6 +69,7 @@ The variants below are runs of the attempt 4 decks with some parameters changed,
 | `a4_tank14` | `a4_well_coupled.cir` | no clamp, tank 14 nH and no capacitor, 0.5 pF coupling |
 | `a4_late_on` | `a4_well_coupled.cir` | no clamp, each switch turns on 10 ps after the other turns off |
 | `a4d_divider_4k` | `a4_well_divider.cir` | divider of 2.0 kΩ and 4.0 kΩ (1 um wide `rppd`), 0.9 pF coupling |
+| `a4dm_no_box` | `a4_divider_mim.cir` | isolation box 2.2 um by 2.2 um, which leaves almost no well junction capacitance |
 
 ## Results
 
@@ -114,6 +116,12 @@ Made by `study/hv_bulk/run_study.py` (`results.csv`, run names in the last colum
 | a4db | tt | 13.2 | 55.3 | 3.07 | 1.45 | 2.19 | 1.38 | 0.00 | 0.43 | – | meets every row | a4db_tt |
 | a4db | ss_hot | 12.5 | 52.2 | 2.88 | 1.38 | 2.17 | 1.31 | 0.00 | 0.42 | – | meets every row | a4db_ss_hot |
 | a4db | ff_cold | 13.7 | 57.3 | 3.23 | 1.52 | 2.18 | 1.43 | 0.00 | 0.44 | – | meets every row | a4db_ff_cold |
+| a4dm | tt | 12.7 | 50.1 | 2.79 | 1.53 | 2.38 | 1.32 | 0.00 | 0.43 | – | meets every row | a4dm_tt |
+| a4dm | ss_hot | 12.0 | 47.0 | 2.60 | 1.47 | 2.35 | 1.28 | 0.00 | 0.45 | – | meets every row | a4dm_ss_hot |
+| a4dm | ff_cold | 13.3 | 52.4 | 2.96 | 1.60 | 2.40 | 1.37 | 0.00 | 0.42 | – | meets every row (HV bulk 1.596 V) | a4dm_ff_cold |
+| a4dm_no_box | tt | 12.8 | 48.2 | 3.02 | 1.38 | 2.47 | 1.32 | 0.00 | 0.47 | – | meets every row | a4dm_no_box_tt |
+| a4dm_no_box | ss_hot | 12.0 | 45.2 | 2.80 | 1.33 | 2.43 | 1.26 | 0.00 | 0.40 | – | meets every row | a4dm_no_box_ss_hot |
+| a4dm_no_box | ff_cold | 13.4 | 50.1 | 3.21 | 1.42 | 2.51 | 1.44 | 0.00 | 0.51 | – | fails junction | a4dm_no_box_ff_cold |
 
 In the chosen arrangement (a4d) the wells stay 1.39 V (ss_hot) to 1.85 V (ff_cold) below their rings. Its worst junction is the cascode's source junction during the VPA ramp, 5.5 cycles in. Over the last 20 cycles it is 0.29 V to 0.36 V. The peak substrate current of the Schottky clamps is 20 mA to 26 mA (30 by 10 units) and 37 mA to 48 mA (60 by 10), almost all of it displacement current.
 
@@ -161,8 +169,11 @@ the VCAS window, and one is open.
 - The coupling depends on the well's own junction capacitance (W1). The rows hold only for a well area from about
   20 % below to 25 % above the 16 um by 62 um estimate, and Magic extracts no capacitance for that junction.
   With the box's area taken out (2.2 um wide, so only its sidewall is left) the junction reaches 0.93 V to 1.05 V (`tune_a4d_box2.2u_*`). A MIM from the well to VSS, searched
-  over coupling, tank and divider (`tune_a4dm_*`, 900 runs), found no setting that holds from no junction
-  capacitance to its estimate. This is open as `miss:cascode_well_capacitance`, and the assembly must draw the well
+  over coupling, tank and divider (`tune_a4dm_*`, 900 runs, then 972 runs of `tune_a4dm_fine_*` around the best
+  point), found no setting that holds from no junction capacitance to 1.2 times its estimate. The best
+  (`a4_divider_mim.cir`) misses by 0.014 V on the junction with no box (0.514 V at ff_cold, run
+  `a4dm_no_box_ff_cold`), meets every row with the estimate but with 0.004 V left on the HV bulk row, and drops
+  the drain efficiency to 45.2 % to 47.0 % at ss_hot. This is open as `miss:cascode_well_capacitance`, and the assembly must draw the well
   and put its capacitance into the netlist that signoff simulates before the coupling and divider are retuned.
 - The drive must never skip or hold a cycle while VPA is up (W3), its phase may move by no more than about 11
   degrees per cycle (W2), VCAS must be settled before VPA rises (W4), and VPA must stay below 1.24 V (W6). The
