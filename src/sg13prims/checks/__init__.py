@@ -29,3 +29,23 @@ def read_top(path, cell_name, option):
         names = ", ".join(sorted(cell.name for cell in tops))
         raise CheckError(f"{path} has {len(tops)} top cells ({names}), name one with {option}")
     return layout, tops[0]
+
+
+def report(name, run):
+    """Print the lines of a check and its verdict, and return its exit code.
+
+    `run` returns the lines and the number of findings among them. A check that cannot run fails.
+    """
+    try:
+        lines, count = run()
+    except CheckError as error:
+        lines, count = [f"cannot run: {error}"], 1
+    except Exception as error:
+        lines, count = [f"cannot run: {type(error).__name__}: {error}"], 1
+    for line in lines:
+        print(f"{name}: {line}")
+    if count:
+        print(f"{name}: FAIL ({count} findings)")
+        return 1
+    print(f"{name}: PASS")
+    return 0

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..kit import CUTS, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
 from ..rings import NBL_ENCLOSURE_ISO_ACTIV
-from . import CheckError, read_top
+from . import CheckError, read_top, report
 
 HELP = ("every NMOS gate sits in a closed ptap ring inside a closed NWell/nBuLay ring on the right supply, "
         "over nBuLay, with a closed VSS ptap ring outside")
@@ -257,16 +257,7 @@ def add_arguments(parser):
 
 
 def main(args):
-    try:
+    def run():
         findings = check(args.gds, args.top)
-    except CheckError as error:
-        findings = [f"cannot run: {error}"]
-    except Exception as error:
-        findings = [f"cannot run: {type(error).__name__}: {error}"]
-    for finding in findings:
-        print(f"{NAME}: {finding}")
-    if findings:
-        print(f"{NAME}: FAIL ({len(findings)} findings)")
-        return 1
-    print(f"{NAME}: PASS")
-    return 0
+        return findings, len(findings)
+    return report(NAME, run)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ..kit import CUTS, LAYERS, METALS, PIN_DATATYPE, TEXT_DATATYPE
-from . import CheckError, read_top
+from . import CheckError, read_top, report
 
 HELP = ("side P is the mirror image of side N about the vertical axis, with the P and N rows of each row pair "
         "and the cuts that land on them exchanged")
@@ -249,16 +249,4 @@ def add_arguments(parser):
 
 
 def main(args):
-    try:
-        lines, count = check(args.gds, args.cell)
-    except CheckError as error:
-        lines, count = [f"cannot run: {error}"], 1
-    except Exception as error:
-        lines, count = [f"cannot run: {type(error).__name__}: {error}"], 1
-    for line in lines:
-        print(f"{NAME}: {line}")
-    if count:
-        print(f"{NAME}: FAIL ({count} findings)")
-        return 1
-    print(f"{NAME}: PASS")
-    return 0
+    return report(NAME, lambda: check(args.gds, args.cell))
