@@ -227,6 +227,13 @@ def run_one(name, deck, corner, overrides):
 
 
 # POST-PROCESSING
+def kept_mean(values, time_axis):
+    """Time average over the kept cycles at the end of the run."""
+    window = time_axis >= (CYCLES - CYCLES_KEPT) * PERIOD - 1e-15
+    integrate = getattr(np, "trapezoid", None) or np.trapz
+    return integrate(values[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+
+
 def evaluate(folder, deck_text):
     wave = read_raw(folder / "run.raw", axis="time")
     time_axis = wave["time"]
@@ -242,10 +249,7 @@ def evaluate(folder, deck_text):
     amplitude = 2 * abs(spectrum[CYCLES_KEPT])
     p_out = amplitude ** 2 / (2 * RLOAD)
 
-    supply = -node("vpa") * wave["i(vpa)"]
-    window = time_axis >= start - 1e-15
-    integrate = getattr(np, "trapezoid", None) or np.trapz
-    p_dc = integrate(supply[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+    p_dc = kept_mean(-node("vpa") * wave["i(vpa)"], time_axis)
 
     steady = time_axis >= start
     figures = {key: [0.0, "", 0.0, 0.0] for key in ("lv_peak", "hv_bulk", "hv_terminal", "iso_forward", "junction")}
@@ -305,7 +309,7 @@ def evaluate(folder, deck_text):
     substrate = [wave[key] for key in ("i(vsubp)", "i(vsubn)") if key in wave]
     if substrate:
         total = sum(substrate)
-        result["sub_mean_ua"] = 1e6 * integrate(total[window], time_axis[window]) / (time_axis[window][-1] - time_axis[window][0])
+        result["sub_mean_ua"] = 1e6 * kept_mean(total, time_axis)
         result["sub_peak_ma"] = 1e3 * float(np.max(abs(total)))
     for key, (value, label, cycle, steady_value) in figures.items():
         result[key + "_v"] = value
