@@ -10,9 +10,9 @@ export PYTHONPATH := $(CURDIR)/src
 PACKAGES = numpy scipy pint klayout pytest psutil
 IMPORTS = import numpy, scipy, pint, klayout.db, pytest, psutil
 
-.PHONY: all packages views primitives signoff test clean sizing driver-bench bias-design bias-bench
+.PHONY: all packages views primitives currents signoff test clean sizing driver-bench bias-design bias-bench
 
-all: views primitives signoff
+all: views primitives currents signoff
 
 packages:
 	@$(PYTHON) -c "$(IMPORTS)" 2>/dev/null || { \
@@ -27,14 +27,29 @@ views: packages
 primitives: packages
 	$(PYTHON) -m sg13prims.catalog --out build/primitives
 
+# CURRENT DENSITY OF PA_SWITCH
+# Every finger of the extracted switch is metered in one transient, and the own check follows those currents
+# through the drawn layout. CI runs ff_cold, where the currents are largest, and the fault drain_strap_narrow
+# reads its file.
+CURRENT_CORNER ?= ff_cold
+CURRENTS = build/currents/pa_switch_$(CURRENT_CORNER).json
+SWITCH_RECORDS = build/signoff/pa_core.extract.pa_switch/cells/pa_switch/rc/flat.res.ext
+
+currents: views
+	signoff extract $(CONFIG) pa_switch pa_driver
+	$(PYTHON) -m pa_core.measure.currents build/extracted/pa_switch.spice --positions $(SWITCH_RECORDS) \
+		--driver build/extracted/pa_driver.spice --corner $(CURRENT_CORNER) --run build/benches/currents_$(CURRENT_CORNER) \
+		--out $(CURRENTS)
+	$(PYTHON) -m sg13prims.checks current_density build/gds/pa_switch.gds $(CURRENTS)
+
 # Every configuration runs, and a SIGNOFF FAIL or ERROR of any of them fails the target.
 RUN_SIGNOFF = status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-signoff: views primitives
+signoff: views primitives currents
 	$(RUN_SIGNOFF)
 
 # pytest exits 5 when it collects nothing, which must not read as a pass
-test: views primitives
+test: views primitives currents
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "test: pytest collected no tests"; exit 1; fi; exit $$status
 	$(RUN_SIGNOFF)

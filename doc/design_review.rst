@@ -6,8 +6,11 @@ and the plan alone. S1 and S2 are cases raised later by reading the plan and the
 from the review after the switching cell landed. F1 to F3 are the three planted faults of the review's random
 draw (seed 90417) that passed every check of that time. W1 to W6 come from the review of the cascode well
 arrangement chosen by the cascode bulk study (attempt 4 with a divider), run on its schematic decks with an ideal
-drive (``study/hv_bulk/review``, whose README gives the command of each run). Each row gives the failing case, its severity, the fix,
-and what covers it now or which open item will. Rows that name an open item are not covered yet.
+drive (``study/hv_bulk/review``, whose README gives the command of each run). M1 to M4 are measurements of the
+second review on the landed cells, and V1 to V5 the findings of its reviewer. C1 was found by the first run of the
+current-density check. Each row gives the failing case, its
+severity, the fix, and what covers it now or which open item will. Rows that name an open item are not covered
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +70,8 @@ and what covers it now or which open item will. Rows that name an open item are 
      - serious
      - ``MosArray`` draws Metal2 over every line with vias along the finger and refuses an overloaded line.
      - ``test_bare_five_micron_fingers_at_21_ma_are_refused``, ``test_narrow_metal1_line_at_035_ma_passes``
-       and ``test_narrow_metal1_line_at_037_ma_fails``. The ``current_density`` check is open.
+       and ``test_narrow_metal1_line_at_037_ma_fails`` for the builder, ``test_narrow_metal1_line`` at 0.35 mA
+       and 0.37 mA for the ``current_density`` check, which holds the drawn lines of ``pa_switch`` (M1).
    * - R9
      - The locked ``pa_core:*`` row hides every regression while any item of ``pa_core`` fails.
      - serious
@@ -218,6 +222,81 @@ and what covers it now or which open item will. Rows that name an open item are 
      - moderate
      - VPA, overshoot included, must stay below 1.24 V, stated in the operating conditions of ``pa_core``.
      - Review runs ``vpa_1.26`` and ``vpa_1.32``.
+   * - M1
+     - The Metal1 of each switch line stops at the Activ edge and its bar is Metal2, so 0.30 um of Metal2 alone
+       carries the line into the bar (0.6 mA). The builder counted Metal1 beside it and reported 0.48 mA. A
+       metered extracted transient gave 0.598 mA at ff_cold, and the 30 mA design current 0.75 mA.
+     - serious
+     - Every line widens over its last 2 um before its bar to two pitches less Mn.e, with its Via1 packed from
+       that end, and the lines of the other role end 2.24 um short. The own ``current_density`` check follows the
+       simulated currents of every finger through the drawn layout, and the builder's margins are gone.
+     - ``current_density`` on ``pa_switch`` with the ff_cold currents of ``make currents`` in CI (least line
+       margin 1.34, pa_switch note), ``test_line_without_an_exit_meets_its_bar_on_bare_metal2``,
+       ``test_drawn_line_exits_are_wide_at_the_activ_edges`` and the fault ``drain_strap_narrow``.
+   * - M2
+     - The extracted ``pa_driver`` into the extracted ``pa_switch`` draws 12.6 mW at tt (10.55 mW on its
+       schematic), and its gates cross 0.36 % to 0.57 % below mid-rail at ff_cold.
+     - serious
+     - The driver is sized and judged on its extracted netlist, with a budget of 12 mW at tt.
+     - Open: the repair issue of the second review and the sizing issue.
+   * - M3
+     - Magic extracts no device and no capacitance for the p-well to nBuLay junction, signoff refuses an
+       ``isolbox``, and without the junction the divider's source junction reaches 0.93 V to 1.05 V.
+     - serious
+     - An own extracted netlist adds one capacitor from each isolated p-well to its ring.
+     - Open: the own-netlist issue and ``miss:cascode_well_capacitance``.
+   * - M4
+     - A fault draw (12 faults) left a missing Via4 stack on a decoupling line of ``pa_bias`` that every check
+       passes, and a parameter draw (72 sets) gave 3 crashes, 3 DRC-dirty layouts and 35 refusals inside the
+       declared limits.
+     - serious
+     - Each set becomes a test case, declared limits describe what a class accepts, and a structural test covers
+       the decoupling vias.
+     - Open: the repair issue of the second review.
+   * - V1
+     - Merging resistors below 0.05 ohm removes 5 of 2,775 in ``pa_switch``, and no two finger devices share
+       all four nets, so no netlist reduction reaches the transient budget.
+     - serious
+     - The budget of 150 s is held by the drawing, 400 device instances or fewer.
+     - Open: the sizing issue and the own-netlist issue.
+   * - V2
+     - With the extracted wiring of ``pa_switch`` lumped into the divider deck the junction reaches 0.48 V to
+       0.49 V at VCAS 1.80 V and 0.50 V at 1.83 V at ff_cold.
+     - serious
+     - The sizing decks carry the extracted wiring, and coupling, divider and tank are retuned for 0.05 V of
+       junction margin.
+     - Open: the sizing issue.
+   * - V3
+     - A layout fault keeps the clean own netlist, so pex errors and the efficiency rows of the fault are never
+       simulated.
+     - serious
+     - The own netlist is written by the views target before any damage to the GDS, and a netlist older than its
+       GDS is an error.
+     - Open: the own-netlist issue.
+   * - V4
+     - The chosen 14 nH tank raises the switch RMS current at ff_cold from 21.62 mA to 22.50 mA, and to 23.52 mA
+       with the wiring, so the worst line would reach 0.62 mA to 0.65 mA on the old exit.
+     - serious
+     - The exits of M1 are sized for the 0.75 mA design current of a line, and the check reads ff_cold currents
+       with the chosen tank and the extracted driver.
+     - ``make currents`` at ff_cold in CI: 0.67 mA on the worst switch line and 1.00 mA on the worst cascode
+       line, with margins of 1.34 and 1.49.
+   * - V5
+     - One linear junction capacitor computed at the tt bias reads the junction 0.013 V and the HV bulk voltage
+       0.020 V low against the ``isolbox`` at ss_hot.
+     - moderate
+     - Design margins stay 0.02 V inside both limits, and the junction budget is 0.45 V.
+     - The budgets of the plan. No run of the block yet.
+   * - C1
+     - The cascode gate current of ``pa_switch`` was taken as 1 mA, and VCAS reached its pins on 0.6 um of Metal1
+       and three Via1 at each edge. The metered run put 4.5 mA RMS into the cascode gates of one unit and 4.2 mA
+       into each pin at ff_cold, because the gate currents of the two sides cancel only at the carrier and their
+       even harmonics add.
+     - serious
+     - The cascode gate bar became a 4.85 um Metal1 plate under the output bar, joined along its length to a
+       1.8 um Metal2 and Metal3 strap that runs to pins on both layers at both edges, all sized for 6 mA a unit.
+     - ``current_density`` on ``pa_switch`` (VCAS margin 1.30 at ff_cold) and
+       ``test_vcas_strap_and_plate_for_the_cascode_gate_current``.
 
 Noted, not serious: AM linearity stayed within 0.5 dB in the planning runs, AM-PM came out at 7 deg to 18 deg
 against the 5 deg stretch row, and a quarter-width switch lowered drain efficiency by 8 points at tt.

@@ -62,3 +62,22 @@ def test_mos_tests_catch_lines_off_the_pcell(tmp_path):
                              "-k", "pcell"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PYTHONPATH=str(folder / "src")))
     assert result.returncode == 1 and "2 failed" in result.stdout.splitlines()[-1], result.stdout[-2000:]
+
+
+def test_current_density_catches_the_narrowed_drain_strap(tmp_path):
+    # the clean ff_cold currents of make currents, through the layout of the patched copy
+    currents = ROOT / "build" / "currents" / "pa_switch_ff_cold.json"
+    assert currents.is_file(), f"no {currents}, run make currents first"
+    folder = copy_source(tmp_path)
+    assert apply(ROOT / "tests" / "faults" / "drain_strap_narrow.patch", folder).returncode == 0
+    env = dict(os.environ, PYTHONPATH=str(folder / "src"))
+    build = subprocess.run([sys.executable, "-c", "from pa_core.cells import pa_switch; "
+                            "pa_switch().write_gds('pa_switch.gds')"], cwd=folder, capture_output=True, text=True,
+                           env=env)
+    assert build.returncode == 0, build.stderr
+    result = subprocess.run([sys.executable, "-m", "sg13prims.checks", "current_density", "pa_switch.gds",
+                             str(currents)], cwd=folder, capture_output=True, text=True, env=env)
+    assert result.returncode == 1, result.stdout[-2000:]
+    over = [line for line in result.stdout.splitlines() if "over its limit" in line]
+    assert len(over) == 1 and over[0].startswith("current_density: OUTP TopMetal1: cross-section over its limit, "
+                                                 "0.500 um"), result.stdout[-2000:]

@@ -90,8 +90,9 @@ def test_contact_count_matches_the_pcell():
 
 
 def test_too_few_vias_in_a_staggered_line():
-    # a 1 um finger less 0.24 um holds two Via1 (0.8 mA) and three contacts (0.9 mA)
-    values = dict(model="sg13_lv_nmos", finger_width="1 um", length="0.13 um", fingers=2, line_ends="staggered")
+    # a 1.2 um finger less 0.24 um and a 0.2 um exit holds two Via1 (0.8 mA) and three contacts (0.9 mA)
+    values = dict(model="sg13_lv_nmos", finger_width="1.2 um", length="0.13 um", fingers=2, line_ends="staggered",
+                  exit_length="0.2 um")
     MosArray(current="0.78 mA", **values)
     with pytest.raises(ParamError, match="2 Via1 per line carry 0.80 mA"):
         MosArray(current="0.82 mA", **values)
@@ -144,9 +145,43 @@ def test_single_finger_gate_bar_holds_a_contact():
 
 def test_exit_segment_against_hand_calculation():
     # a 0.78 um Metal2 exit carries 1.56 mA at 2 mA/um, twice the 0.75 mA of a switch line
-    array = MosArray(**dict(SWITCH, line_ends="staggered", down_exit="1 um"))
+    array = MosArray(**dict(SWITCH, line_ends="staggered", exit_length="0.5 um"))
     exits = [(metal, width, current) for segment, metal, width, current in array.segments() if segment == "exit"]
     assert exits == [("Metal2", 0.78, pytest.approx(0.75))]
+
+
+def test_line_without_an_exit_meets_its_bar_on_bare_metal2():
+    # Metal1 stops at the Activ edge, so 0.30 um of Metal2 alone carries the line there (0.6 mA)
+    values = dict(SWITCH, fingers=40, line_ends="staggered")
+    MosArray(**dict(values, current="11.8 mA"))
+    with pytest.raises(ParamError, match="Metal2 line of 0.3 um carries 0.610 mA of 0.610 mA along the junction"):
+        MosArray(**dict(values, current="12.2 mA"))
+    MosArray(**dict(values, current="15 mA", exit_length="0.5 um"))
+
+
+def test_drawn_exit_holds_the_first_via():
+    # the source lines leave downwards: 0.78 um of Metal2 from the Activ edge up to 0.5 um, with the first Via1
+    # 0.05 um above the edge; the drains start 0.24 + 0.5 um above it
+    layout = new_layout()
+    array = MosArray(**dict(SWITCH, fingers=2, current="0.5 mA", line_ends="staggered", exit_length="0.5 um"))
+    cell = array.layout(layout)
+    dbu = layout.dbu
+    low = db.Region(db.DBox(-5, 0, 5, 0.5).to_itype(dbu))
+    widths = sorted(round(polygon.bbox().width() * dbu, 3) for polygon in (region(cell, "Metal2") & low).merged().each())
+    assert widths == [0.78, 0.78]
+    vias = [polygon.bbox() for polygon in region(cell, "Via1").each() if polygon.bbox().top <= 500]
+    assert sorted(round(box.bottom * dbu, 3) for box in vias) == [0.05, 0.05]
+    drains = [polygon.bbox() for polygon in region(cell, "Metal2").merged().each()
+              if polygon.bbox().bottom > 0]
+    assert [round(box.bottom * dbu, 3) for box in drains] == [0.74]
+
+
+def test_finger_too_short_for_its_exit():
+    # 0.5 um of exit, 0.24 um of Mn.e and one Via1 with its two end caps need 1.03 um of finger
+    values = dict(SWITCH, fingers=2, current="0.2 mA", line_ends="staggered", exit_length="0.5 um")
+    MosArray(**dict(values, finger_width="1.03 um"))
+    with pytest.raises(ParamError, match="exit_length \\+ Mn.e"):
+        MosArray(**dict(values, finger_width="1.02 um"))
 
 
 def test_finger_just_below_the_metal1_area():

@@ -1,11 +1,13 @@
 import re
 
+import klayout.db as db
 import pytest
 
 from pa_core.cells import pa_switch
 from sg13prims.checks.__main__ import main as checks
 from sg13prims.kit import region
 from sg13prims.quantities import ParamError
+from sg13prims.mos import MosArray
 from sg13prims.switch import SwitchPair
 
 
@@ -64,8 +66,8 @@ def test_every_unit_mirrors_onto_the_other_side(count):
 @pytest.mark.parametrize("count", [1, 3, 5, 6, 7])
 def test_counts_without_a_mirror_pattern_are_refused(count):
     with pytest.raises(ParamError, match=f"units_per_side = {count}"):
-        SwitchPair(switch_width="840 um", cascode_width="840 um", units_per_side=count, switch_finger="1 um",
-                   cascode_finger="1 um")
+        SwitchPair(switch_width="840 um", cascode_width="840 um", units_per_side=count, switch_finger="4 um",
+                   cascode_finger="4 um")
 
 
 def test_layout_passes_the_symmetry_check(switch, tmp_path, capsys):
@@ -87,12 +89,35 @@ def test_gate_exits_have_equal_length(switch):
 # CURRENT DENSITY
 
 def test_lines_at_30_ma_against_hand_calculation(switch):
-    # 0.75 mA a line, Metal1 0.21 um at 0.110 ohm/sq beside Metal2 0.30 um at 0.088 ohm/sq
+    # 0.75 mA a line, Metal1 0.21 um at 0.110 ohm/sq beside Metal2 0.30 um at 0.088 ohm/sq, then 0.78 um of
+    # Metal2 alone from 0.5 um inside the Activ to the bar
     metal2 = 0.75 * (0.30 / 0.088) / (0.21 / 0.110 + 0.30 / 0.088)
-    margin, where = switch.switch.margins()
-    assert where == "Metal2 finger"
-    assert margin == pytest.approx(0.6 / metal2)
-    assert min(margin for margin, *_ in switch.margins()) >= 1
+    segments = {(segment, metal): (width, current) for segment, metal, width, current in switch.switch.segments()}
+    assert segments[("finger", "Metal2")] == (0.3, pytest.approx(metal2))
+    assert segments[("exit", "Metal2")] == (0.78, pytest.approx(0.75))
+
+
+def test_drawn_line_exits_are_wide_at_the_activ_edges(switch):
+    # just inside the Activ edge that faces its bar, every switch source line and every cascode drain line is a
+    # Metal2 exit of two pitches less Mn.e, 2 x 0.51 - 0.24 and 2 x 0.83 - 0.24 um, against the 0.375 um and 0.6 um
+    # that 0.75 mA and 1.2 mA need at 2 mA/um
+    cell = switch.layout()
+    dbu = cell.layout().dbu
+    thick = region(cell, "ThickGateOx")
+    metal2 = region(cell, "Metal2")
+    found = {"switch": [], "cascode": []}
+    devices = region(cell, "Activ").merged().interacting(region(cell, "GatPoly"))
+    for polygon in devices.each():
+        box = polygon.bbox()
+        if box.height() < 9000:
+            continue
+        role = "cascode" if thick.interacting(db.Region(polygon)).count() else "switch"
+        y = box.bottom + 100 if role == "switch" else box.top - 200
+        band = db.Region(db.Box(box.left - 1000, y, box.right + 1000, y + 100))
+        found[role] += [round(piece.bbox().width() * dbu, 3) for piece in (metal2 & band).merged().each()
+                        if box.left <= piece.bbox().center().x <= box.right]
+    assert sorted(set(found["switch"])) == [0.78] and len(found["switch"]) == 4 * 21
+    assert sorted(set(found["cascode"])) == [1.42] and len(found["cascode"]) == 4 * 13
 
 
 def test_gate_rows_carry_half_a_side(switch):
@@ -166,11 +191,42 @@ def test_gate_rows_hold_the_cuts_of_a_small_gate_current():
 
 def test_short_devices_keep_the_output_stubs_off_the_source_strap():
     # 5 + 1 + 2.5 + 3 um puts the output bar top at 11.5 um, and two 4 um rows with their 2 um gap would reach
-    # down to 1.5 um, within the 1.64 um of TM1.b from the source strap that ends at 0
+    # down to 1.5 um, within the 1.64 um of TM1.b from the source strap that ends at 0. The VCAS strap of 1 um
+    # lies 0.3 um above the output bar, so the cell ends at 12.8 um.
     switch = SwitchPair(switch_width="10 um", cascode_width="10 um", switch_finger="5 um", cascode_finger="2.5 um",
-                        units_per_side=2, current="0.1 mA", gate_current="0.5 mA")
+                        units_per_side=2, current="0.1 mA", gate_current="0.5 mA", line_exit="0.5 um")
     v = switch.vertical()
     assert v["out_top"] == pytest.approx(11.5)
     assert v["out_rows"]["OUTP"] == pytest.approx((1.64, 5.64))
     assert v["out_rows"]["OUTN"] == pytest.approx((7.64, 11.64))
-    assert v["top"] == pytest.approx(11.64)
+    assert v["vcas_strap"] == pytest.approx((11.8, 12.8))
+    assert v["top"] == pytest.approx(12.8)
+
+
+def test_vcas_strap_and_plate_for_the_cascode_gate_current():
+    # 6 mA of one unit's cascode gates: 60 % of it on Metal2 at 2 mA/um is 1.8 um of strap, and the Metal1 plate
+    # runs from 0.25 um above the cascode over the 3 um output bar and the 0.3 um gap to its top
+    switch = pa_switch()
+    v = switch.vertical()
+    assert v["vcas_strap"][1] - v["vcas_strap"][0] == pytest.approx(1.8)
+    assert v["vcas_bar"] == pytest.approx((v["cascode_top"] + 0.25, v["vcas_strap"][1]))
+    values = dict(model="sg13_hv_nmos", finger_width="10 um", length="0.45 um", fingers=2, gate_bar="1.5 um")
+    MosArray(gate_current="2.9 mA", **values)
+    with pytest.raises(ParamError, match="gate bar of 1.5 um Metal1 carries 1.550 mA per end"):
+        MosArray(gate_current="3.1 mA", **values)
+
+
+def test_exit_too_long_for_the_fingers_is_refused():
+    # 2 um of exit, Mn.e and one Via1 with its end caps need 2.53 um of finger
+    values = dict(switch_width="10 um", cascode_width="10 um", switch_finger="5 um", units_per_side=2,
+                  current="0.1 mA", gate_current="0.5 mA")
+    SwitchPair(cascode_finger="2.5 um", line_exit="1.97 um", **values)
+    with pytest.raises(ParamError, match="line_exit \\+ Mn.e"):
+        SwitchPair(cascode_finger="2.5 um", **values)
+
+
+def test_cascode_gate_current_just_past_the_widest_plate():
+    # 6.5 mA needs 0.6 x 6.5 / 2 = 1.95 um of strap, and 3 + 0.3 + 1.95 - 0.25 = 5 um of plate, the widest gate bar
+    SwitchPair(switch_width="800 um", cascode_width="500 um", cascode_gate_current="6.5 mA")
+    with pytest.raises(ParamError, match="cascode_gate_current = 6.6 milliampere: is above the limit 6.5 mA"):
+        SwitchPair(switch_width="800 um", cascode_width="500 um", cascode_gate_current="6.6 mA")

@@ -11,8 +11,11 @@ SIZING = Path(__file__).resolve().parent / "driver_sizing.toml"
 # Widths of the planning runs in the design review (R2), until the sizing code sets them.
 SWITCH_WIDTH = "800 um"
 CASCODE_WIDTH = "500 um"
-SIDE_CURRENT = "30 mA"  # RMS per side, with margin over the 21 mA of an ideal core
+SIDE_CURRENT = "30 mA"  # RMS per side, against 25 mA in the cascodes of a side at ff_cold (switch currents bench)
 GATE_MARGIN = 1.2  # over the largest RMS gate current of the driver bench
+# 1.3 times the 4.5 mA RMS of the cascode gates of one unit at ff_cold (switch currents bench). The two VCAS pins
+# carry 7.7 mA together, about half each.
+CASCODE_GATE_CURRENT = "6 mA"
 
 # DRIVER
 # The gate load, stage count, fanout, last-stage ratio and stage currents come from the sizing file.
@@ -28,7 +31,7 @@ def pa_switch(path=SIZING, gate_current=None):
     if gate_current is None:
         gate_current = f"{GATE_MARGIN * driver_sizing(path)['stage'][-1]['output_ma']:.2f} mA"
     return SwitchPair(name="pa_switch", switch_width=SWITCH_WIDTH, cascode_width=CASCODE_WIDTH,
-                      current=SIDE_CURRENT, gate_current=gate_current)
+                      current=SIDE_CURRENT, gate_current=gate_current, cascode_gate_current=CASCODE_GATE_CURRENT)
 
 
 def driver_sizing(path=SIZING):

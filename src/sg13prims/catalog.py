@@ -55,7 +55,7 @@ CATALOG = {
     # 10 um per side does not split into 10 um fingers
     "switchpair_min": (SwitchPair, dict(switch_width="10 um", switch_finger="5 um", cascode_width="10 um",
                                         cascode_finger="2.5 um", units_per_side=2, current="0.1 mA",
-                                        gate_current="0.5 mA", cascode_gate_current="0 mA"), None),
+                                        gate_current="0.5 mA", cascode_gate_current="0 mA", line_exit="0 um"), None),
     "switchpair_typ": (SwitchPair, dict(switch_width="200 um", cascode_width="120 um", units_per_side=4,
                                         current="8 mA", gate_current="5 mA"), None),
 

@@ -45,17 +45,23 @@ class MosArray(Primitive):
     down_lines = Param(None, choices=("source", "drain"), default="source")  # the other lines leave upwards
     down_exit = Param("um", min=0, max=50, grid=0.005, default="0 um")
     up_exit = Param("um", min=0, max=50, grid=0.005, default="0 um")
+    exit_length = Param("um", min=0, max=5, grid=0.005, default="0 um")  # widened line end inside the finger
 
     # The upper layers of a line end on the caller's bars, so only its Metal1, which ends at the Activ, is held here.
     relations = (
         Relation("finger width times the Metal1 line width at least M1.d",
                  lambda array: array.um("finger_width") * array.line_widths()["Metal1"] >= MIN_AREA["Metal1"] - 1e-9,
                  "SG13G2 Layout Rules, M1.d"),
+        Relation("finger width at least exit_length + Mn.e + one Via1 with V1.c1 at both ends",
+                 lambda array: array.line_ends == "flush" or array.line_top == "Metal1"
+                 or array.um("finger_width") >= array.stagger() + array.LEAST_SPAN - 1e-9,
+                 "SG13G2 Layout Rules, Mn.e and V1.c1"),
     )
 
     # DRAWN LINE WIDTHS
     M1_LINE = round(CUT_RULES["Via1"]["size"] + 2 * CUT_RULES["Via1"]["below"], 3)  # covers a Via1 with V1.c
     END_SPACE = rule("Mn_e")  # a line end to the widened exit of its neighbour
+    LEAST_SPAN = round(CUT_RULES["Via1"]["size"] + 2 * CUT_RULES["Via1"]["endcap"], 3)  # one Via1 on a line
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
@@ -66,7 +72,8 @@ class MosArray(Primitive):
                              "(SG13G2 Layout Rules, section 5.8 GatPoly)")
         if spec["hv"] and self.um("finger_width") < 0.3:
             raise ParamError("MosArray.finger_width: sg13_hv_nmos needs 0.3 um or more")
-        if self.line_ends == "flush" and (self.um("down_exit") > 0 or self.um("up_exit") > 0):
+        if self.line_ends == "flush" and (self.um("down_exit") > 0 or self.um("up_exit") > 0
+                                          or self.um("exit_length") > 0):
             raise ParamError(f"MosArray {self.name}: exits need line_ends = staggered, so that the neighbours of "
                              "an exit end before it widens")
         self.check_lines()
@@ -111,7 +118,7 @@ class MosArray(Primitive):
         return {metal: self.line_current() * value / total for metal, value in conductance.items()}
 
     def line_shares(self):
-        """Current of each layer where the line meets its exit, the busiest point over the finger."""
+        """Current of each layer along the finger, shared by conductance, at the whole line current."""
         return self.shares(self.line_widths())
 
     def segments(self):
@@ -119,9 +126,13 @@ class MosArray(Primitive):
         widths = self.line_widths()
         found = [("finger", metal, widths[metal], share) for metal, share in self.line_shares().items()]
         if self.line_top != "Metal1" and self.line_ends == "staggered":
-            exit_widths = {metal: self.exit_width() for metal in self.layers[1:]}
-            found += [("exit", metal, exit_widths[metal], share)
-                      for metal, share in self.shares(exit_widths).items()]
+            # Metal1 ends at the Activ edge, so the upper layers alone carry the line into its bar: on the widened
+            # exit where there is one, on the bare line otherwise
+            if self.um("exit_length") > 0:
+                ends, name = {metal: self.exit_width() for metal in self.layers[1:]}, "exit"
+            else:
+                ends, name = {metal: widths[metal] for metal in self.layers[1:]}, "junction"
+            found += [(name, metal, ends[metal], share) for metal, share in self.shares(ends).items()]
         return found
 
     def contact_count(self):
@@ -130,23 +141,36 @@ class MosArray(Primitive):
         return int(math.floor((self.um("finger_width") - 2 * PCELL_CONTACT_END + rule["space"])
                               / (rule["size"] + rule["space"]) + 1e-9))
 
+    def stagger(self):
+        """How far the upper layers of a staggered line end short of the far Activ edge."""
+        return snap(self.END_SPACE + self.um("exit_length"))
+
     def via_span(self, index):
         """Bottom and top of the upper layers of line `index` over the finger."""
         finger = self.um("finger_width")
         bottom, top = 0.0, finger
         if self.line_ends == "staggered":
             if self.line_role(index) == self.down_lines:
-                top = snap(finger - self.END_SPACE)
+                top = snap(finger - self.stagger())
             else:
-                bottom = self.END_SPACE
+                bottom = self.stagger()
         return bottom, top
 
-    def via_rows(self, cut, span):
+    def via_rows(self, cut, span, from_top=False):
+        """Cut rows along a line: centred on a flush line, packed from the exit end of a staggered one, so that
+        its widened exit holds the first row."""
         rule = CUT_RULES[cut]
         size, space = rule["size"], rule["space"]
         count = int(math.floor((span[1] - span[0] - 2 * rule["endcap"] + space) / (size + space) + 1e-9))
-        start = snap(span[0] + (span[1] - span[0] - (count * (size + space) - space)) / 2)
-        return [snap(start + row * (size + space)) for row in range(count)]
+        if self.line_ends == "flush":
+            start = snap(span[0] + (span[1] - span[0] - (count * (size + space) - space)) / 2)
+            return [snap(start + row * (size + space)) for row in range(count)]
+        if from_top:
+            return sorted(snap(span[1] - rule["endcap"] - size - row * (size + space)) for row in range(count))
+        return [snap(span[0] + rule["endcap"] + row * (size + space)) for row in range(count)]
+
+    def leaves_upwards(self, index):
+        return self.line_ends == "staggered" and self.line_role(index) != self.down_lines
 
     def cut_loads(self):
         """(cut, count per line, current it must carry) for the busiest line."""
@@ -176,13 +200,6 @@ class MosArray(Primitive):
                 raise ParamError(
                     f"MosArray {self.name}: {count} {cut} per line carry {count * CUT_CURRENT[cut]:.2f} mA, "
                     f"below the {current:.3f} mA of a line ({DENSITY_SOURCE})")
-
-    def margins(self):
-        """Least ratio of limit to current over the segments and cuts of a line."""
-        ratios = [(line_limit_ma(metal, width) / current, f"{metal} {segment}")
-                  for segment, metal, width, current in self.segments() if current > 0]
-        ratios += [(count * CUT_CURRENT[cut] / current, cut) for cut, count, current in self.cut_loads() if current > 0]
-        return min(ratios) if ratios else (math.inf, "")
 
     def check_gate_bar(self):
         limit = line_limit_ma("Metal1", self.um("gate_bar"))
@@ -237,6 +254,7 @@ class MosArray(Primitive):
         if self.line_top == "Metal1":
             return
         exit_half = self.exit_width() / 2
+        inside = self.um("exit_length")
         for index in range(self.line_count()):
             centre = self.line_x(index)
             rect(cell, "Metal1", snap(centre - widths["Metal1"] / 2), 0, snap(centre + widths["Metal1"] / 2), finger)
@@ -244,15 +262,17 @@ class MosArray(Primitive):
             for metal in self.layers[1:]:
                 half = widths[metal] / 2
                 rect(cell, metal, snap(centre - half), span[0], snap(centre + half), span[1])
-            goes_down = self.line_role(index) == self.down_lines
-            length = self.um("down_exit") if goes_down else self.um("up_exit")
-            if length > 0:
-                low, high = (-length, 0.0) if goes_down else (finger, snap(finger + length))
+
+            # widened exit from inside the finger out to the bar
+            upwards = self.leaves_upwards(index)
+            outside = self.um("up_exit") if upwards else self.um("down_exit")
+            if self.line_ends == "staggered" and (inside > 0 or outside > 0):
+                low, high = (snap(finger - inside), snap(finger + outside)) if upwards else (-outside, inside)
                 for metal in self.layers[1:]:
                     rect(cell, metal, snap(centre - exit_half), low, snap(centre + exit_half), high)
             for cut in ("Via1", "Via2", "Via3")[:len(self.layers) - 1]:
                 size = CUT_RULES[cut]["size"]
-                for bottom in self.via_rows(cut, span):
+                for bottom in self.via_rows(cut, span, from_top=upwards):
                     rect(cell, cut, snap(centre - size / 2), bottom, snap(centre + size / 2), snap(bottom + size))
 
     def gate_span(self):

@@ -1,10 +1,10 @@
 import klayout.db as db
 
-from .kit import CUT_RULES, DENSITY_SOURCE, METAL_RULES, SLIT_WIDTH, TEXT_DATATYPE, layer, line_limit_ma, snap, units
-from .mos import MosArray
+from .kit import CUT_RULES, DENSITY_SOURCE, METAL_RULES, SLIT_WIDTH, TEXT_DATATYPE, layer, snap, units
+from .mos import GATE_BAR_TOP, MosArray
 from .rings import NWELL_TIE_ENCLOSURE, PSD_ENCLOSURE, isolated_nest
 from .primitive import Device, Primitive, rect
-from .quantities import Count, Param, ParamError
+from .quantities import Count, Param, ParamError, Relation
 from .strap import Strap
 from .viastack import ViaStack
 
@@ -33,7 +33,18 @@ class SwitchPair(Primitive):
     units_per_side = Count(min=2, max=8, default=2, source="mirror patterns A B A B and A B B A B A A B")
     current = Param("mA", min=0.1, max=200, default="30 mA", source=DENSITY_SOURCE)  # RMS per side
     gate_current = Param("mA", min=0, max=100, default="13 mA", source=DENSITY_SOURCE)  # RMS per side
-    cascode_gate_current = Param("mA", min=0, max=20, default="1 mA", source=DENSITY_SOURCE)
+    cascode_gate_current = Param("mA", min=0, max=6.5, default="1 mA",  # RMS of one unit
+                                 source="a larger current needs a gate plate over the 5 um that MosArray draws")
+    line_exit = Param("um", min=0, max=5, grid=0.005, default="2 um",
+                      source="widened end of every line inside its finger, so that no line meets its bar on bare "
+                             "Metal2")
+
+    relations = (
+        Relation("switch_finger and cascode_finger at least line_exit + Mn.e + one Via1 with V1.c1 at both ends",
+                 lambda pair: min(pair.um("switch_finger"), pair.um("cascode_finger"))
+                 >= pair.um("line_exit") + MosArray.END_SPACE + MosArray.LEAST_SPAN - 1e-9,
+                 "SG13G2 Layout Rules, Mn.e and V1.c1"),
+    )
 
     # SPACINGS (um)
     TAP = 0.36          # p-well tap column on each unit boundary, Activ and Metal1
@@ -52,7 +63,8 @@ class SwitchPair(Primitive):
     TAP_CUT_END = 0.1        # column end to its first cut
     TAP_TIE = 3.0            # Metal2 tie from the foot of each tap column down to the source bar
     TAP_TIE_WIDTH = 0.3
-    VCAS_STACK = 0.5    # Metal1 to Metal2 under each end of the cascode gate bar
+    VCAS_GAP = 0.3      # output bar to the VCAS strap, Mn.e
+    VCAS_STRAP = 1.0    # at least, Metal2 and Metal3 over the top of the cascode gate plate
 
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
@@ -61,10 +73,20 @@ class SwitchPair(Primitive):
             raise ParamError(f"SwitchPair.units_per_side = {count}: only {sorted(PATTERNS)} units per side can be "
                              "placed so that the mirror about the array axis maps each side onto the other")
         self.pattern = PATTERNS[int(count)]
+
+        # The cascode gate currents of the two sides cancel only at the carrier, so every unit's gate current
+        # reaches the VCAS pins at both edges. Its gate bar is therefore a Metal1 plate under the output bar, up to
+        # a Metal2 and Metal3 strap that runs to both edges.
+        # Metal2 takes more than half of it where the strap meets the pins (56 % at ff_cold), so each layer is
+        # sized for 60 %.
+        cascode_gate = self.value("cascode_gate_current", "mA")
+        self.vcas_height = max(self.VCAS_STRAP, Strap.needed_width("Metal2", 0.6 * cascode_gate))
+        plate = snap(self.OUT_BAR + self.VCAS_GAP + self.vcas_height + GATE_BAR_TOP)
         self.switch = self._unit_array("switch", "sg13_lv_nmos", self.um("switch_width"), self.um("switch_finger"),
                                        self.um("switch_length"), "source")
         self.cascode = self._unit_array("cascode", "sg13_hv_nmos", self.um("cascode_width"),
-                                        self.um("cascode_finger"), self.um("cascode_length"), "drain")
+                                        self.um("cascode_finger"), self.um("cascode_length"), "drain",
+                                        gate_bar=f"{plate} um", gate_current=f"{cascode_gate} mA")
         side = self.value("current", "mA")
         gate = self.value("gate_current", "mA")
         self.sheet = Strap(layer="Metal1", current=f"{gate / count} mA", length="10 um")
@@ -92,7 +114,7 @@ class SwitchPair(Primitive):
                              f"cascode fingers per unit give units {self.unit_width()} um wide, too narrow for "
                              f"their wiring. Use fewer units per side or wider devices. ({error})") from None
 
-    def _unit_array(self, role, model, total, finger, length, down_lines):
+    def _unit_array(self, role, model, total, finger, length, down_lines, **gate):
         count = self.units_per_side
         fingers = total / count / finger
         if abs(fingers - round(fingers)) > 1e-6 or round(fingers) < 1:
@@ -102,7 +124,8 @@ class SwitchPair(Primitive):
         # the bars meet the Activ edges, so the lines are staggered and leave without a narrow exit
         return MosArray(name=f"{self.name}_{role}", model=model, finger_width=f"{finger} um",
                         length=f"{length} um", fingers=int(round(fingers)), current=f"{per_unit} mA",
-                        line_ends="staggered", down_lines=down_lines)
+                        line_ends="staggered", down_lines=down_lines, exit_length=f"{self.um('line_exit')} um",
+                        **gate)
 
     # NETLIST
 
@@ -158,28 +181,6 @@ class SwitchPair(Primitive):
         inner = 0 < index < array.line_count() - 1
         return per_finger * (2 if inner else 1)
 
-    def straps(self):
-        """(name, layer, drawn width, RMS current) of every strap of the cell."""
-        side = self.value("current", "mA")
-        gate = self.value("gate_current", "mA")
-        count = self.units_per_side
-        return [
-            ("gate sheet", "Metal1", self.sheet_width(), gate / count),
-            ("gate row", "Metal2", self.gate_row_height, self.gate_row_current()),
-            ("gate exit", "Metal3", self.exit_width, gate),
-            ("switch node bar", "Metal2", self.node_bar, self.node_bar_current),
-            ("output stub", "TopMetal1", self.stub_width(), side / count),
-            ("output row", "TopMetal2", max(self.out_row.drawn_width, self.OUT_ROW), side),
-            ("source strap", "TopMetal1", max(self.vss_strap.drawn_width, self.VSS_BAR), 2 * side),
-        ]
-
-    def margins(self):
-        """Ratio of limit to current of the lines and every strap, least first, with where it lies."""
-        found = [self.switch.margins() + ("switch lines",), self.cascode.margins() + ("cascode lines",)]
-        found += [(line_limit_ma(metal, width) / current, metal, name)
-                  for name, metal, width, current in self.straps() if current > 0]
-        return sorted(found)
-
     def row_height_for_cuts(self):
         """Gate row height: what its current needs, or more where the cuts onto the row need it."""
         gate = self.value("gate_current", "mA")
@@ -214,6 +215,8 @@ class SwitchPair(Primitive):
             "gate_row": stack("Metal1", "Metal2", self.sheet_width(), *v["gate_rows"]["GP"],
                               gate / self.units_per_side),
             "gate_exit": stack("Metal2", "Metal3", self.exit_width, *v["gate_rows"]["GP"], gate),
+            "vcas": stack("Metal1", "Metal3", self.unit_width() * len(self.pattern), *v["vcas_strap"],
+                          self.value("cascode_gate_current", "mA")),
         }
 
     # FLOORPLAN
@@ -250,6 +253,7 @@ class SwitchPair(Primitive):
         v["vcas_bar"] = (snap(v["cascode_top"] - bar[3]), snap(v["cascode_top"] - bar[1]))
         v["out_bottom"] = v["cascode_top"]
         v["out_top"] = snap(v["out_bottom"] + self.OUT_BAR)
+        v["vcas_strap"] = (snap(v["out_top"] + self.VCAS_GAP), snap(v["out_top"] + self.VCAS_GAP + self.vcas_height))
         row = max(self.out_row.drawn_width, self.OUT_ROW)
         # the rows lie over the devices, but the stubs down to them keep TM1.b from the source strap
         lowest = snap(v["vss_top"] + METAL_RULES["TopMetal1"]["space"])
@@ -262,7 +266,7 @@ class SwitchPair(Primitive):
         lower = (snap(upper[0] - self.ROW_GAP - height), snap(upper[0] - self.ROW_GAP))
         v["gate_rows"] = {"GN": upper, "GP": lower}
         v["bottom"] = lower[0]
-        v["top"] = max(v["out_top"], near[1])
+        v["top"] = max(v["vcas_strap"][1], near[1])
         return v
 
     # LAYOUT
@@ -296,23 +300,14 @@ class SwitchPair(Primitive):
                          height=f"{snap(v['vss_top'] - v['vss_bottom'])} um",
                          current="0 mA").draw_at(cell, snap(x), y(v["vss_bottom"]))
 
-        # cascode gate out on Metal2 to both edges, from stacks between the ring and the end tap columns
-        low, high = v["vcas_bar"]
-        vcas = f"{self.value('cascode_gate_current', 'mA') / 2} mA"
-        stack = self.VCAS_STACK
-        inset = snap((margin - stack) / 2)
-        # the stacks reach past the bar to hold enough Via1 for half the gate current each
-        stack_low, stack_high = snap(low - 0.3), snap(high + 0.3)
-        for x in (inset, snap(dx + total + self.TAP / 2 + inset)):
-            ViaStack(bottom="Metal1", top="Metal2", width=f"{stack} um", height=f"{snap(stack_high - stack_low)} um",
-                     current=vcas).draw_at(cell, x, y(stack_low))
-        rect(cell, "Metal1", inset, y(low), dx, y(high))
-        rect(cell, "Metal1", dx + total, y(low), snap(dx + total + self.TAP / 2 + inset + stack), y(high))
-        rect(cell, "Metal2", outer.left, y(stack_low), inset + stack, y(stack_high))
-        rect(cell, "Metal2", snap(dx + total + self.TAP / 2 + inset), y(stack_low), outer.right, y(stack_high))
+        # VCAS strap on Metal2 and Metal3 out to both edges, over the rings
+        low, high = v["vcas_strap"]
+        for metal in ("Metal2", "Metal3"):
+            rect(cell, metal, outer.left, y(low), dx, y(high))
+            rect(cell, metal, dx + total, y(low), outer.right, y(high))
         for x in (outer.left, outer.right - 1.0):
-            self.add_pin(cell, "VCAS", "Metal2", db.DBox(x, y(stack_low), x + 1.0, y(stack_high)).to_itype(0.001),
-                         "INPUT")
+            for metal in ("Metal2", "Metal3"):
+                self.add_pin(cell, "VCAS", metal, db.DBox(x, y(low), x + 1.0, y(high)).to_itype(0.001), "INPUT")
 
         # gate exits on Metal3 to the bottom edge, mirror images about the axis
         axis = dx + total / 2
@@ -379,6 +374,7 @@ class SwitchPair(Primitive):
 
         # shared bars and rows
         rect(cell, "Metal1", 0, v["vcas_bar"][0], total, v["vcas_bar"][1])
+        self.stacks["vcas"].draw_at(cell, 0, v["vcas_strap"][0])
         for metal in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"):
             rect(cell, metal, 0, v["vss_bottom"], total, v["vss_top"])
         for low, high in v["gate_rows"].values():

@@ -44,6 +44,21 @@ FAULTS = {
           "    def draw_unit_links(self, cell, letter, left, v, gate_via=True):\n"),
          ("        self.stacks[\"gate_row\"].draw_at(",
           "        if gate_via:\n            self.stacks[\"gate_row\"].draw_at(")]),
+    "drain_strap_narrow": (
+        "src/sg13prims/switch.py",
+        "Deliberate test bug: the TopMetal1 output stub of the first unit (side P) is drawn 0.5 um wide between\n"
+        "its output bar and its OUTP row, where it carries the drain current of the whole unit. At 15 mA/um that\n"
+        "is 7.5 mA, below the simulated RMS current of a unit. The current_density check must fail.\n",
+        [("            self.draw_unit_links(cell, letter, left, v)\n",
+          "            self.draw_unit_links(cell, letter, left, v, narrow=index == 0)\n"),
+         ("    def draw_unit_links(self, cell, letter, left, v):\n",
+          "    def draw_unit_links(self, cell, letter, left, v, narrow=False):\n"),
+         ("        rect(cell, \"TopMetal1\", x1, rows[\"OUTP\"][0], snap(x1 + stub), v[\"top\"])\n",
+          "        if narrow:\n"
+          "            middle = snap(x1 + stub / 2)\n"
+          "            rect(cell, \"TopMetal1\", middle - 0.25, rows[\"OUTP\"][0], middle + 0.25, v[\"top\"])\n"
+          "        else:\n"
+          "            rect(cell, \"TopMetal1\", x1, rows[\"OUTP\"][0], snap(x1 + stub), v[\"top\"])\n")]),
     "lines_off_pcell": (
         "src/sg13prims/mos.py",
         "Deliberate test bug: the library places every source and drain line 0.33 um right of the PCell's Metal1 "

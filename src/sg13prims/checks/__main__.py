@@ -1,9 +1,9 @@
 import argparse
 import sys
 
-from . import guard, symmetry
+from . import current_density, guard, symmetry
 
-CHECKS = {"guard": guard, "symmetry": symmetry}
+CHECKS = {"guard": guard, "symmetry": symmetry, "current_density": current_density}
 
 
 def main(argv=None):

@@ -15,11 +15,18 @@ make
 make test
 ```
 
-`make` builds the views and signs off, and `make test` builds the views, runs the tests and signs off. Both first
-try to import the Python packages and run pip only when an import fails, and they stop if pip fails. `make views`
-alone writes `build/gds/`, `build/spice/`, `build/cdl/` and `build/lef/` for the block, and `make primitives`
-writes the same views of the primitive catalog under `build/primitives/`. CI runs `.ci/run`, which calls `make
-test` and prints the open items of `signoff/pending`.
+`make` builds the views, meters the switch and signs off, and `make test` does the same with the tests run before
+the sign-off. Both first try to import the Python packages and run pip only when an import fails, and they stop if
+pip fails. `make views` alone writes `build/gds/`, `build/spice/`, `build/cdl/` and `build/lef/` for the block, and
+`make primitives` writes the same views of the primitive catalog under `build/primitives/`. CI runs `.ci/run`,
+which calls `make test` and prints the open items of `signoff/pending`.
+
+`make currents` extracts `pa_switch` and `pa_driver` with `signoff extract`, runs one transient of the extracted
+switch driven by the extracted driver with every finger metered (`benches/switch_currents.sp`, about 4 minutes on
+one thread), writes the RMS current and one period of every finger terminal to
+`build/currents/pa_switch_ff_cold.json`, and runs the current-density check on the drawn switch with those
+currents. `make currents CURRENT_CORNER=tt` (or `ss_hot`) runs another corner. The fault `drain_strap_narrow`
+reads the ff_cold file, so the sign-off targets run `currents` first.
 
 The sign-off runs two configurations, `signoff/pa_core.toml` for the block and `signoff/primitives.toml` for the
 catalog, and a `SIGNOFF FAIL` of either fails the target.
@@ -92,7 +99,7 @@ matched, and the match still holds with every VDDD label removed from the GDS.
 
 | path | contents |
 | --- | --- |
-| `src/sg13prims/` | quantities, primitives, LEF writer, the catalog and its fixtures, own layout checks of the guard rings (`python -m sg13prims.checks guard GDS`) and of the mirror symmetry of a differential cell with its P and N rows exchanged (`python -m sg13prims.checks symmetry GDS`) |
+| `src/sg13prims/` | quantities, primitives, LEF writer, the catalog and its fixtures, own layout checks of the guard rings (`python -m sg13prims.checks guard GDS`), of the mirror symmetry of a differential cell with its P and N rows exchanged (`python -m sg13prims.checks symmetry GDS`) and of current density with simulated finger currents (`python -m sg13prims.checks current_density GDS CURRENTS`) |
 | `src/pa_core/` | the cells of the block, the view writer, the driver and bias sizing files and generators, and the bench post-processing |
 | `signoff/` | sign-off configurations of the block and the catalog, the copy of the locked limits, the open items |
 | `benches/` | ngspice decks of the benches, `primitives_dc.sp` for the catalog's sign-off |

@@ -20,8 +20,8 @@ table, `CATALOG` in `src/sg13prims/catalog.py`. A typical cell is a size the blo
 | isolationring_typ | IsolationRing | opening 20 x 10 um, ring 0.85 um, VDDD | 21.7 x 11.7 | 254 |
 | mosarray_min | MosArray | sg13_lv_nmos, 1 x 0.43 um, L 0.13 um, 0 mA | 3.53 x 5.3 | 18.7 |
 | mosarray_typ | MosArray | sg13_lv_nmos, 8 x 5 um, L 0.13 um, 2 mA | 7.1 x 10.87 | 77.2 |
-| switchpair_min | SwitchPair | switch 10 um (5 um fingers), cascode 10 um (2.5 um fingers), 2 units, 0.1 mA, gate 0.5 mA | 22.04 x 27.04 | 596 |
-| switchpair_typ | SwitchPair | switch 200 um, cascode 120 um (10 um fingers), 4 units, 8 mA, gate 5 mA | 44.04 x 40.5 | 1784 |
+| switchpair_min | SwitchPair | switch 10 um (5 um fingers), cascode 10 um (2.5 um fingers), 2 units, 0.1 mA, gate 0.5 mA, no line exit | 22.04 x 28.2 | 622 |
+| switchpair_typ | SwitchPair | switch 200 um, cascode 120 um (10 um fingers), 4 units, 8 mA, gate 5 mA | 44.04 x 41.8 | 1841 |
 | inverter_min | Inverter | 1 finger, NMOS 0.43 um, PMOS 0.43 um | 6.37 x 12.04 | 76.7 |
 | inverter_typ | Inverter | 4 fingers, NMOS 2 um, PMOS 3 um, the stage 2 currents of pa_driver | 7.9 x 16.18 | 128 |
 | tapereddriver_min | TaperedDriver | 10 fF from 2.5 fF at fanout 4 (one stage), NMOS 3 x 0.43 um, ratio 1 | 17.66 x 16.41 | 290 |
