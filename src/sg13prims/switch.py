@@ -76,9 +76,8 @@ class SwitchPair(Primitive):
 
         # The cascode gate currents of the two sides cancel only at the carrier, so every unit's gate current
         # reaches the VCAS pins at both edges. Its gate bar is therefore a Metal1 plate under the output bar, up to
-        # a Metal2 and Metal3 strap that runs to both edges.
-        # Metal2 takes more than half of it where the strap meets the pins (56 % at ff_cold), so each layer is
-        # sized for 60 %.
+        # a Metal2 and Metal3 strap that runs to both edges. Metal2 takes more than half of the current where the
+        # strap meets the pins (56 % at ff_cold), so the strap is as wide as 60 % needs on Metal2.
         cascode_gate = self.value("cascode_gate_current", "mA")
         self.vcas_height = max(self.VCAS_STRAP, Strap.needed_width("Metal2", 0.6 * cascode_gate))
         plate = snap(self.OUT_BAR + self.VCAS_GAP + self.vcas_height + GATE_BAR_TOP)

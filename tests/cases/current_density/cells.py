@@ -108,8 +108,9 @@ def single(cell, width=0.3, vias=len(VIA_ROWS), drain_pin=True, source_width=Non
     return [finger]
 
 
-def two_lines(cell):
-    """Two fingers whose 0.3 um drain lines meet in a Metal2 bar along the top edge."""
+def mirrored_pair(cell, drain_width, drain_top):
+    """Two fingers with their drains facing, sources to pins at both side edges and one gate pin below, and
+    their drain lines up to drain_top."""
     left = Finger(cell, 0.0, 0.0)
     right = Finger(cell, 4.0, 0.0, mirrored=True)
     left.strap("source", LEFT)
@@ -118,9 +119,15 @@ def two_lines(cell):
     pin(cell, "Metal1", "S", 7.9, 0.1, 8.2, 1.9)
     for finger in (left, right):
         finger.gate_line(BOTTOM + 0.4)
-        finger.riser("drain", 0.3, TOP - 1.0)
+        finger.riser("drain", drain_width, drain_top)
     draw(cell, "Metal1", 0.95, BOTTOM, 5.25, BOTTOM + 0.4)
     pin(cell, "Metal1", "G", 0.95, BOTTOM, 5.25, BOTTOM + 0.3)
+    return left, right
+
+
+def two_lines(cell):
+    """Two fingers whose 0.3 um drain lines meet in a Metal2 bar along the top edge."""
+    left, right = mirrored_pair(cell, 0.3, TOP - 1.0)
     draw(cell, "Metal2", 1.0, TOP - 1.0, 5.2, TOP)
     pin(cell, "Metal2", "D", 1.0, TOP - 0.3, 5.2, TOP)
     return [left, right]
@@ -129,17 +136,7 @@ def two_lines(cell):
 def shared(cell):
     """Two mirrored fingers whose 0.6 um drain lines meet in a Metal2 bar. A single 1.5 um Metal3 line takes
     their sum up to the pin, on a column of 6 Via2 at the middle of the bar."""
-    left = Finger(cell, 0.0, 0.0)
-    right = Finger(cell, 4.0, 0.0, mirrored=True)
-    left.strap("source", LEFT)
-    right.strap("source", 8.2)
-    pin(cell, "Metal1", "S", LEFT, 0.1, LEFT + 0.3, 1.9)
-    pin(cell, "Metal1", "S", 7.9, 0.1, 8.2, 1.9)
-    for finger in (left, right):
-        finger.gate_line(BOTTOM + 0.4)
-        finger.riser("drain", 0.6, 5.0)
-    draw(cell, "Metal1", 0.95, BOTTOM, 5.25, BOTTOM + 0.4)
-    pin(cell, "Metal1", "G", 0.95, BOTTOM, 5.25, BOTTOM + 0.3)
+    left, right = mirrored_pair(cell, 0.6, 5.0)
     draw(cell, "Metal2", 1.38, 5.0, 4.82, 7.5)
 
     # The vias stand in one column on the axis of symmetry. Spread across the bar, they would let the Metal3
