@@ -134,6 +134,14 @@ def root(name):
     return name.rsplit(".", 1)[0]
 
 
+def finger_devices(netlist):
+    """The devices of the netlist, each of which must be a four-terminal finger of a switch or cascode."""
+    for device in netlist.devices:
+        if device.model not in MODELS or len(device.nodes) != 4:
+            raise NetlistError("%s is no finger: %s with %d nodes" % (device.name, device.model, len(device.nodes)))
+    return netlist.devices
+
+
 def match_fingers(netlist, records):
     """Every finger device with its own record, one to one."""
     named = {}
@@ -167,9 +175,7 @@ def match_fingers(netlist, records):
     fingers = []
     owner = {}
     bare = {}
-    for device in netlist.devices:
-        if device.model not in MODELS or len(device.nodes) != 4:
-            raise NetlistError("%s is no finger: %s with %d nodes" % (device.name, device.model, len(device.nodes)))
+    for device in finger_devices(netlist):
         drain, gate, source, body = device.nodes
         record = by_substrate.get(suffix(body))
         if record is None:
@@ -216,9 +222,7 @@ def meter(text, netlist):
         if tokens and tokens[0][0].lower() in "rc":
             taken.update(tokens[1:3])
     devices = {}
-    for device in netlist.devices:
-        if device.model not in MODELS or len(device.nodes) != 4:
-            raise NetlistError("%s is no finger: %s with %d nodes" % (device.name, device.model, len(device.nodes)))
+    for device in finger_devices(netlist):
         if devices.setdefault(device.name.lower(), device) is not device:
             raise NetlistError("two devices are named %s" % device.name)
         taken.update(device.nodes)
