@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/src
 PACKAGES = numpy scipy pint klayout pytest psutil
 IMPORTS = import numpy, scipy, pint, klayout.db, pytest, psutil
 
-.PHONY: all packages views primitives currents signoff test clean sizing driver-bench bias-design bias-bench
+.PHONY: all packages views primitives currents signoff test clean sizing driver-bench driver-bench-extracted bias-design bias-bench
 
 all: views primitives currents signoff
 
@@ -85,6 +85,12 @@ sizing: packages
 
 driver-bench: views
 	$(PYTHON) -m pa_core.measure.driver --corner $(CORNER) --run build/benches/driver_$(CORNER)
+
+# The extracted switch and driver, as signoff extract writes them; one run takes about 30 minutes.
+driver-bench-extracted: views
+	signoff extract $(CONFIG) pa_switch pa_driver
+	$(PYTHON) -m pa_core.measure.driver --corner $(CORNER) --driver build/extracted/pa_driver.spice \
+		--switch build/extracted/pa_switch.spice --timeout 3600 --run build/benches/driver_extracted_$(CORNER)
 
 # BIAS DESIGN AND BENCHES
 # Not part of CI. The bias design file is committed; the search takes minutes.

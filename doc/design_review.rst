@@ -6,7 +6,7 @@ and the plan alone. S1 and S2 are cases raised later by reading the plan and the
 from the review after the switching cell landed. F1 to F3 are the three planted faults of the review's random
 draw (seed 90417) that passed every check of that time. W1 to W6 come from the review of the cascode well
 arrangement chosen by the cascode bulk study (attempt 4 with a divider), run on its schematic decks with an ideal
-drive (``study/hv_bulk/review``, whose README gives the command of each run). M1 to M4 are measurements of the
+drive (``study/hv_bulk/review``, whose ``results.csv`` gives the command of each run). M1 to M4 are measurements of the
 second review on the landed cells, and V1 to V5 the findings of its reviewer. C1 was found by the first run of the
 current-density check. Each row gives the failing case, its
 severity, the fix, and what covers it now or which open item will. Rows that name an open item are not covered

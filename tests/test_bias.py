@@ -3,6 +3,7 @@ import re
 import tomllib
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 import pytest
 
@@ -19,6 +20,9 @@ CASES = Path(__file__).parent / "cases" / "bias"
 spec = importlib.util.spec_from_file_location("bias_raw_cases", CASES / "raw.py")
 raw_cases = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(raw_cases)
+spec = importlib.util.spec_from_file_location("bias_decoupling_cases", CASES / "decoupling.py")
+decoupling = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(decoupling)
 
 VALID = dict(target="1.8 V", resistor_width="1 um", resistor_length="17.11 um", resistor_bends=7,
              peaking_width="1 um", peaking_length="10.43 um", peaking_bends=1,
@@ -58,7 +62,6 @@ def test_valid_values_build():
 
 
 @pytest.mark.parametrize("name, value, why", [
-    ("resistor_bends", 8, None),
     ("upper_model", "sg13_lv_pmos", "one of"),
     ("gate_model", "sg13_lv_nmos", "one of"),
     ("wells", "shared", "one of"),
@@ -69,13 +72,35 @@ def test_rejected(name, value, why):
     values = dict(VALID, **{name: value})
     if value is None:
         values.pop(name)
-    if name == "resistor_bends":
-        # an even b passes with the minimum stripe space, and draws a broken rppd from 0.4 um on
-        CascodeBias(**dict(values, resistor_space="0.39 um"))
-        with pytest.raises(ParamError, match="even b"):
-            CascodeBias(**dict(values, resistor_space="0.4 um"))
-        return
     with pytest.raises(ParamError, match=why):
+        CascodeBias(**values)
+
+
+@pytest.mark.parametrize("prefix", ["resistor", "peaking"])
+@pytest.mark.parametrize("bends, space, builds", [
+    (8, "0.36 um", True), (8, "0.37 um", False), (8, "0.4 um", False), (8, "0.69 um", False),
+    (7, "0.68 um", False), (7, "0.69 um", True), (1, "0.5 um", False), (1, "9.99 um", True),
+])
+def test_stripe_space_of_a_bent_resistor(prefix, bends, space, builds):
+    # 2 x Rppd.b = 0.36 um keeps the stripes under one pSD and EXTBlock; from 0.69 um an odd b is drawn clean
+    values = dict(VALID, **{f"{prefix}_bends": bends, f"{prefix}_space": space})
+    if builds:
+        CascodeBias(**values)
+        return
+    with pytest.raises(ParamError, match=f"{prefix}_space up to 0.36 um, or from 0.69 um with odd {prefix}_bends"):
+        CascodeBias(**values)
+
+
+@pytest.mark.parametrize("rows, finger, builds", [
+    (1, "3.08 um", True), (1, "3.07 um", False), (2, "0.43 um", True), (1, "20 um", True),
+])
+def test_gate_nest_holds_the_vcas_pin(rows, finger, builds):
+    # one row of 3.08 um opens 1.3 + 3.08 + 0.82 = 5.2 um, and the three rings add 2.4 um on each side
+    values = dict(VALID, gate_rows=rows, gate_finger=finger)
+    if builds:
+        CascodeBias(**values)
+        return
+    with pytest.raises(ParamError, match="10 um VCAS pin on the TopMetal2 of its wall does not hold .*Pin.h"):
         CascodeBias(**values)
 
 
@@ -151,11 +176,40 @@ def test_gate_capacitor_lies_under_the_mim(cell):
 def test_mim_beyond_its_frame_is_refused():
     values = dict(VALID, gate_rows=1, gate_fingers=10)
     frame = CascodeBias(**values).plan()["mim"]
-    width = f"{int(frame.width() * 100) / 100:.2f} um"
-    CascodeBias(**dict(values, cap_width=width, cap_length="20 um")).layout()
-    wider = f"{int(frame.width() * 100) / 100 + 0.02:.2f} um"
+    # two MIMs with their 2 um gap fill the frame, since one of its size is above MIM.g
+    width = int((frame.width() - 2.0) / 2 * 100) / 100
+    length = f"{int(frame.height() * 100) / 100:.2f} um"
+    CascodeBias(**dict(values, cap_count=2, cap_width=f"{width:.2f} um", cap_length=length)).layout()
     with pytest.raises(ParamError, match="frame"):
-        CascodeBias(**dict(values, cap_width=wider, cap_length="20 um")).layout()
+        CascodeBias(**dict(values, cap_count=2, cap_width=f"{width + 0.01:.2f} um", cap_length=length)).layout()
+
+
+MIN_SET = dict(target="1.5 V", resistor_width="0.6 um", resistor_length="0.5 um", resistor_bends=1,
+               peaking_width="0.6 um", peaking_length="0.5 um", peaking_bends=1, upper_model="sg13_lv_nmos",
+               upper_width="1 um", upper_length="0.13 um", upper_fingers=1, lower_model="sg13_lv_nmos",
+               lower_width="1 um", lower_length="0.13 um", lower_fingers=1, cap_width="39.37 um",
+               cap_length="40.4 um", cap_count=1, gate_length="0.45 um", gate_finger="3.1 um", gate_fingers=1,
+               gate_rows=1, load_current="0 mA", stack_current="0 mA")
+
+
+@pytest.mark.parametrize("length, builds", [("11.1 um", False), ("23.49 um", False), ("23.5 um", True)])
+def test_short_mim_leaves_metal5_bare_or_its_plate_open(length, builds):
+    # The frame of this set is 40.51 um tall, and above a MIM of 11.1 um lie 29.41 + 0.6 um of bare
+    # Metal5 (Slt.c). The second TopMetal2 band, the one at the walls, starts 21.805 um above the MIM bottom, and
+    # the strip of TopVia2 ends 1 um below the MIM top, so a MIM of 23.49 um holds no TopVia2 under that band.
+    primitive = CascodeBias(**dict(MIN_SET, cap_length=length))
+    if builds:
+        primitive.layout()
+        return
+    with pytest.raises(ParamError, match="Slt.c.M5" if length == "11.1 um" else "left off VCAS"):
+        primitive.layout()
+
+
+def test_narrow_mim_leaves_metal5_bare():
+    # 41.13 - 10 + 1.75 - 0.65 = 32.23 um of bare Metal5 beside a MIM of 10 um in the 41.13 um wide frame
+    with pytest.raises(ParamError, match="cap_width and cap_length: 1 MIM of 10 by 40.4 um .*Slt.c.M5"):
+        CascodeBias(**dict(MIN_SET, cap_width="10 um")).layout()
+    CascodeBias(**dict(MIN_SET, cap_width="35 um")).layout()
 
 
 @pytest.mark.parametrize("width, count", [(75.0, 1), (75.01, 2), (152.0, 2), (152.02, 3)])
@@ -181,6 +235,38 @@ def test_drawn_mim_area(cell):
     mim = region(cell.layout(), "MIM").merged()
     assert mim.count() == 3
     assert mim.area() * 1e-6 == pytest.approx(3 * 33.78 * 115.52)
+
+
+def gate_cap_lines(top, finger=20.0, length=2.0):
+    """Source and drain diffusion of every gate-capacitor finger, found from the drawn gates of that size."""
+    gates = (region(top, "GatPoly") & region(top, "Activ")).merged()
+    cap = db.Region([gate for gate in gates.each()
+                     if abs(gate.bbox().height() - finger * 1000) < 10 and abs(gate.bbox().width() - length * 1000) < 10])
+    lines = []
+    for bottom in sorted({gate.bbox().bottom for gate in cap.each()}):
+        band = db.Region(db.Box(top.bbox().left, bottom, top.bbox().right, bottom + int(finger * 1000)))
+        pieces = ((region(top, "Activ") & band) - cap).merged()
+        lines += list(pieces.interacting(cap.sized(1)).each())
+    return lines
+
+
+def lines_without_via4(top):
+    via4 = region(top, "Via4")
+    return [line.bbox() for line in gate_cap_lines(top) if via4.interacting(db.Region(line)).is_empty()]
+
+
+def test_every_gate_cap_line_has_its_via4_stack(cell):
+    # three rows of 44 fingers of 20 um by 2 um, so 45 lines a row
+    assert len(gate_cap_lines(cell.layout())) == 3 * 45
+    assert lines_without_via4(cell.layout()) == []
+
+
+def test_a_gate_cap_line_without_its_via4_stack_is_found():
+    primitive = pa_bias()
+    top = primitive.layout()
+    victim = gate_cap_lines(top)[50].bbox()
+    assert decoupling.remove_via4_over(top, victim) > 0
+    assert lines_without_via4(top) == [victim]
 
 
 def test_drawn_resistor_squares(cell):

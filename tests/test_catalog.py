@@ -85,7 +85,9 @@ def test_every_class_has_a_smallest_and_a_typical_cell():
             name = f"{kind.__name__.lower()}_{size}"
             assert name in catalog.CATALOG, f"no cell {name}"
             assert issubclass(catalog.CATALOG[name][0], kind)
-    assert len(catalog.CATALOG) == 2 * len(CLASSES)
+    for name, (kind, _, _) in catalog.CATALOG.items():
+        owners = [owner for owner in CLASSES if name.startswith(f"{owner.__name__.lower()}_")]
+        assert len(owners) == 1 and issubclass(kind, owners[0]), f"{name} is not named after its class"
 
 
 def test_every_cell_has_four_views(written):

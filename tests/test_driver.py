@@ -75,7 +75,7 @@ def test_driver_follows_the_sizing_file(driver, sizing):
     assert driver.stages == taper["stages"]
     assert driver.fanout == pytest.approx(taper["fanout"], rel=1e-5)
     assert driver.last_ratio == taper["last_ratio"]
-    assert 1.0 <= taper["crossing_pct"] <= 4.0
+    assert 3.0 <= taper["crossing_pct"] <= 5.0
 
 
 def test_stage_widths_by_hand(driver, sizing):
@@ -252,3 +252,56 @@ def test_layout_needs_stage_currents():
     bare = TaperedDriver(load_capacitance="1.27 pF", input_capacitance="12 fF", last_ratio=1.5)
     with pytest.raises(ParamError, match="no stage currents"):
         bare.layout()
+
+
+# DERIVED LIMITS
+
+@pytest.mark.parametrize("finger", ["nmos_finger", "pmos_finger"])
+def test_inverter_finger_just_below_the_metal1_area(finger):
+    # a 0.21 um Metal1 line needs 0.09 / 0.21 = 0.4286 um of finger (M1.d)
+    Inverter(**dict(INVERTER, **{finger: "0.43 um"}))
+    with pytest.raises(ParamError, match=rf"Inverter.{finger} = 0.42 micrometer: is below the limit 0.43 um .*M1.d"):
+        Inverter(**dict(INVERTER, **{finger: "0.42 um"}))
+
+
+# a one-stage driver of three 0.43 um fingers, and a chain from a single 0.43 um finger
+SMALLEST = {"finger_max": dict(load_capacitance="0.01 pF", input_capacitance="2.5 fF", fanout_target=4,
+                               first_nmos_width="1.29 um", ratio=1, last_ratio=1),
+            "first_nmos_width": dict(load_capacitance="0.3 pF", input_capacitance="12 fF", last_ratio=1.5)}
+
+
+@pytest.mark.parametrize("param", ["finger_max", "first_nmos_width"])
+def test_driver_widths_just_below_the_least_finger(param):
+    TaperedDriver(**SMALLEST[param], **{param: "0.43 um"})
+    words = rf"TaperedDriver.{param} = 0.42 micrometer: is below the limit 0.43 um .*M1.d"
+    with pytest.raises(ParamError, match=words):
+        TaperedDriver(**SMALLEST[param], **{param: "0.42 um"})
+
+
+ONE_STAGE = dict(load_capacitance="0.2395 pF", input_capacitance="229.5 fF", fanout_target=3.541,
+                 first_nmos_width="3.85 um", ratio=1, finger_max="1.71 um", current_margin=1)
+
+
+def test_one_stage_supply_stack_under_tm1_is_refused_when_built():
+    # 3.85 um * 2 / 2.5 = 3.08 um of NMOS in two fingers: 2 * 0.51 + 0.3 = 1.32 um of stack
+    with pytest.raises(ParamError, match=r"supply stacks .* are 1.32 um wide, below the 1.64 um .*TM1.a"):
+        TaperedDriver(**ONE_STAGE, last_ratio=1.5)
+    # 3.85 um in three fingers: 3 * 0.51 + 0.3 = 1.83 um
+    driver = TaperedDriver(**ONE_STAGE, last_ratio=1)
+    assert (driver.stages, driver.inverters[0].fingers) == (1, 3)
+    x1, x2 = driver.supply_span()
+    assert x2 - x1 == pytest.approx(1.83)
+
+
+def test_stage_with_fingers_under_the_least_is_refused_when_built():
+    # a 0.5 um first stage at 0.43 um per finger splits into two of 0.25 um
+    with pytest.raises(ParamError, match=r"stage 1 .*Inverter.nmos_finger = 0.25 micrometer.*M1.d"):
+        TaperedDriver(load_capacitance="0.3 pF", input_capacitance="12 fF", last_ratio=1.5, first_nmos_width="0.5 um",
+                      finger_max="0.43 um")
+
+
+def test_stage_over_200_fingers_is_refused_when_built():
+    # 20 pF from 12 fF takes 6 stages at fanout 3.443, and stage 5 holds 6 um * 3.443 ** 4 / 3 = 281 um of NMOS,
+    # 563 fingers of 0.5 um
+    with pytest.raises(ParamError, match=r"stage 5 .*Inverter.fingers = 563: is above the limit 200"):
+        TaperedDriver(load_capacitance="20 pF", input_capacitance="12 fF", last_ratio=1.5, finger_max="0.5 um")

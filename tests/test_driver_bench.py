@@ -195,6 +195,7 @@ def test_figures_of_a_synthetic_run_by_hand():
     # Falling GP meets rising GN where 1 - t / 50 = (t - 2) / 80, at 410 / 13 ps and 4.8 / 13 of the rail,
     # which is the worse: 100 * (4.8 / 13 - 0.5) = -13.077 %.
     assert rows["crossing_error_pct"] == pytest.approx(-13.077, abs=0.01)
+    assert rows["crossing_least_pct"] == pytest.approx(-13.077, abs=0.01)
     assert rows["drive_skew_ps"] == pytest.approx(2.0, abs=0.01)
     assert rows["driver_power_mw"] == pytest.approx(6.0)
     assert rows["gate_current_p_ma"] == pytest.approx(4 / np.sqrt(2), rel=1e-3)
@@ -261,6 +262,20 @@ def test_deck_without_a_corner_line_fails():
         bench.render(text, bench.corners()["tt"])
 
 
+def test_stage_nets_of_an_extracted_netlist():
+    # Magic writes drain and source in either order and one node per terminal, NET__labelNxtM
+    text = (CASES / "extracted_driver.spice").read_text()
+    assert bench.stage_nets_of(text) == ["gp1", "GP"]
+
+
+def test_stage_nets_of_a_schematic_netlist():
+    text = (".subckt pa_driver INP INN GP GN VDDD VSS\n"
+            "XP1N GP1 INP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1\n"
+            "XP1P GP1 INP VDDD VDDD sg13_lv_pmos w=4u l=0.13u ng=1\n"
+            "XP2N GP GP1 VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1\n.ends\n")
+    assert bench.stage_nets_of(text) == ["GP1", "GP"]
+
+
 def test_stage_nets_of_a_garbled_netlist_fail():
     with pytest.raises(DriverError, match="no pa_driver subcircuit"):
         bench.stage_nets_of("* nothing here\n")
@@ -279,19 +294,19 @@ def test_run_on_a_broken_driver_netlist_fails():
 # GENERATOR
 
 @pytest.mark.parametrize("results, expected", [
-    ([(1.25, 0.6), (1.5, 2.9), (1.75, 4.96)], (1.5, 2.9)),
-    ([(1.75, 4.96), (1.5, 2.9), (1.25, 0.6)], (1.5, 2.9)),
-    ([(1.5, 3.5), (1.25, 1.4)], (1.5, 3.5)),
-    ([(1.25, 1.4), (1.5, 3.5)], (1.5, 3.5)),
+    ([(1.5, 2.9), (1.625, 3.9), (1.75, 4.96)], (1.625, 3.9)),
+    ([(1.75, 4.96), (1.625, 3.9), (1.5, 2.9)], (1.625, 3.9)),
+    ([(1.625, 3.1), (1.75, 4.95)], (1.625, 3.1)),
+    ([(1.75, 4.95), (1.625, 3.1)], (1.625, 3.1)),
 ])
 def test_search_picks_the_ratio_nearest_the_target_in_both_orders(results, expected):
-    # 3.5 % lies 1.0 from the 2.5 % target and 1.4 % lies 1.1 from it
+    # 3.1 % lies 0.9 from the 4 % target and 4.95 % lies 0.95 from it
     assert gate.choose(results) == expected
 
 
 def test_search_with_no_ratio_inside_the_band_fails():
     with pytest.raises(DriverError, match="no searched last-stage ratio"):
-        gate.choose([(1.0, -2.4), (1.25, 0.6), (1.75, 4.96)])
+        gate.choose([(1.375, 1.9), (1.5, 2.95), (1.75, 5.05)])
 
 
 @pytest.mark.parametrize("amplitudes", [(2e-3, 5e-3), (5e-3, 2e-3)])
@@ -319,6 +334,17 @@ def test_probed_netlist_keeps_every_device():
     assert all(line.endswith(" 0") for line in sources)
 
 
+@pytest.mark.parametrize("skew", [2 * PS, -2 * PS])
+def test_crossings_above_mid_rail_give_worst_and_least_in_both_orders(skew):
+    # Rising edges of 50 ps and falling ones of 80 ps, GN 2 ps off. One crossing lies where t / 50 = 1 - (t - 2) / 80,
+    # at 0.6308 of the rail (+13.077 %), the other where 1 - t / 80 = (t - 2) / 50, at 0.6 (+10 %). A negative skew
+    # swaps which edge pair gives which.
+    rows, _ = bench.figures(synthetic(skew=skew, rise=50 * PS, fall=80 * PS), 1.2, ["GP1", "GP", "GN1", "GN"])
+    rows = dict(rows)
+    assert rows["crossing_error_pct"] == pytest.approx(13.077, abs=0.01)
+    assert rows["crossing_least_pct"] == pytest.approx(10.0, abs=0.01)
+
+
 # SIMULATION AT TT
 
 @pytest.fixture(scope="module")
@@ -331,7 +357,8 @@ def tt_run():
 
 def test_tt_crossing_lies_above_mid_rail(tt_run):
     rows, _ = tt_run
-    assert 1.0 <= rows["crossing_error_pct"] <= 4.0
+    assert 3.0 <= rows["crossing_error_pct"] <= 5.0
+    assert 0.0 <= rows["crossing_least_pct"] <= rows["crossing_error_pct"]
     recorded = tomllib.loads(SIZING.read_text())["taper"]["crossing_pct"]
     assert rows["crossing_error_pct"] == pytest.approx(recorded, abs=0.05)
 

@@ -192,3 +192,30 @@ def test_finger_just_below_the_metal1_area():
     for finger, top in (("0.42 um", "Metal2"), ("0.56 um", "Metal1")):
         with pytest.raises(ParamError, match="Metal1 line width at least M1.d"):
             MosArray(finger_width=finger, line_top=top, **values)
+
+
+# LEAST LENGTH OF EACH MODEL
+
+@pytest.mark.parametrize("model, least, rule_id", [
+    ("sg13_lv_nmos", 0.13, "Gat.a1"),
+    ("sg13_lv_pmos", 0.13, "Gat.a2"),
+    ("sg13_hv_nmos", 0.45, "Gat.a3"),
+])
+def test_length_just_below_the_least_length_of_its_model(model, least, rule_id):
+    MosArray(model=model, finger_width="1 um", length=f"{least} um", fingers=2)
+    with pytest.raises(ParamError, match="MosArray.length") as refusal:
+        MosArray(model=model, finger_width="1 um", length=f"{least - 0.01:.2f} um", fingers=2)
+    if least > 0.13:
+        assert f"{model} allows {least:g} um" in str(refusal.value) and rule_id in str(refusal.value)
+
+
+def test_hv_length_refused_at_the_lv_length():
+    with pytest.raises(ParamError, match=r"MosArray.length = 0.14 um: .*sg13_hv_nmos allows 0.45 um .*Gat.a3"):
+        MosArray(model="sg13_hv_nmos", finger_width="1 um", length="0.14 um", fingers=2)
+
+
+def test_hv_pitch_grows_with_the_length():
+    # 0.83 um of line pitch at 0.45 um, and a longer gate adds its extra length to it
+    hv = dict(model="sg13_hv_nmos", finger_width="1 um", fingers=2)
+    assert MosArray(**hv, length="0.45 um").pitch == pytest.approx(0.83)
+    assert MosArray(**hv, length="0.5 um").pitch == pytest.approx(0.88)

@@ -121,3 +121,10 @@ def test_place():
     nest.place(cell)
     assert cell.child_instances() == 3
     assert cell.dbbox() == nest.outer
+
+
+def test_only_an_ntap_ring_is_buried():
+    build(GuardRing, BURIED)
+    with pytest.raises(ParamError, match=r"GuardRing: kind ntap where buried.*nmosi\.b"):
+        build(GuardRing, PTAP, ring_width="1 um", buried=True)
+    assert not build(GuardRing, PTAP, buried=False).buried

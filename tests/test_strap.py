@@ -110,3 +110,40 @@ def test_via_stack_just_below_the_least_area():
     ViaStack(bottom="Metal1", top="Metal2", width="0.38 um", height="0.38 um", current="0 mA")
     with pytest.raises(ParamError, match="least area of every metal"):
         ViaStack(bottom="Metal1", top="Metal2", width="0.375 um", height="0.38 um", current="0 mA")
+
+
+# LEAST WIDTH AND LENGTH OF EACH LAYER
+
+@pytest.mark.parametrize("layer_name, least, rule_id", [
+    ("Metal1", "0.16 um", "M1.a"),
+    ("Metal3", "0.2 um", "M3.a"),
+    ("TopMetal1", "1.64 um", "TM1.a"),
+    ("TopMetal2", "2 um", "TM2.a"),
+])
+def test_width_just_below_the_least_width_of_its_layer(layer_name, least, rule_id):
+    assert Strap(layer=layer_name, current="0 mA", length="10 um", width=least).drawn_width == pytest.approx(
+        float(least.split()[0]))
+    below = f"{float(least.split()[0]) - 0.005:.3f} um"
+    with pytest.raises(ParamError) as refusal:
+        Strap(layer=layer_name, current="0 mA", length="10 um", width=below)
+    assert "Strap.width" in str(refusal.value) and f"(SG13G2 Layout Rules, {rule_id})" in str(refusal.value)
+
+
+@pytest.mark.parametrize("layer_name, least, rule_id", [("TopMetal1", 1.64, "TM1.a"), ("TopMetal2", 2.0, "TM2.a")])
+def test_top_metal_strap_just_shorter_than_its_width(layer_name, least, rule_id):
+    strap = Strap(layer=layer_name, current="0 mA", length=f"{least} um")
+    assert strap.drawn_width == pytest.approx(least)
+    with pytest.raises(ParamError, match=rf"Strap.length = {least - 0.005:g} um: .*{rule_id}"):
+        Strap(layer=layer_name, current="0 mA", length=f"{least - 0.005:.3f} um")
+
+
+def test_drawn_width_just_past_its_current():
+    # 0.3 um of Metal2 is a narrow line of 0.6 mA
+    Strap(layer="Metal2", current="0.6 mA", length="10 um", width="0.3 um")
+    with pytest.raises(ParamError, match=r"Strap.width = 0.3 um: .*Metal2 carries 0.600 mA, below 0.610 mA"):
+        Strap(layer="Metal2", current="0.61 mA", length="10 um", width="0.3 um")
+
+
+def test_strap_on_an_unknown_layer_is_refused():
+    with pytest.raises(ParamError, match="layer = nokit_metal: must be one of"):
+        Strap(layer="nokit_metal", current="0 mA", length="10 um")

@@ -1,6 +1,9 @@
+import csv
 import importlib.util
+import shlex
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -112,3 +115,61 @@ def test_device_on_a_node_not_in_the_raw_file_fails(tmp_path):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(SimulationError):
         study.evaluate(tmp_path, DEVICES)
+
+
+# REVIEW DECKS
+
+REVIEW = STUDY.parent / "review"
+review_spec = importlib.util.spec_from_file_location("review_decks", REVIEW / "decks.py")
+decks = importlib.util.module_from_spec(review_spec)
+review_spec.loader.exec_module(decks)
+
+
+@pytest.mark.parametrize("case, removed, added", [
+    ("box_w11", ".param wbox=16u lbox=62u", ".param wbox=11u lbox=62u"),
+    ("load_160", ".param ltank=14n ctank=0.01p q=30 rload=200", ".param ltank=14n ctank=0.01p q=30 rload=160"),
+    ("stop_hold_p", ".tran {per/256} {60*per} 0 {per/256}", ".tran {per/256} {100*per} 0 {per/256}"),
+    # 5 periods of 1.84 GHz end at 2717.39 ps
+    ("ramp_5", "VPA vpa 0 PWL(0 0 {10*per} {vpa})", "VPA vpa 0 PWL(0p 0 2717.39p 1.2)"),
+    ("mm_p_dud", ".param wrw=2u lrw=4.06u lrg=7.75u", ".param wrw=2u lrwp=3.844u lrgp=8.152u lrwn=4.06u lrgn=7.75u"),
+    ("mm_split_vcas2.00", ".param vpa=1.2 vcas=1.8", ".param vpa=1.2 vcas=2"),
+])
+def test_generated_deck_carries_its_change(case, removed, added):
+    study_lines = (STUDY.parent / "a4_well_divider.cir").read_text().splitlines()
+    lines = decks.deck(case).splitlines()
+    assert removed in study_lines and removed not in lines
+    assert added in lines
+
+
+def test_unknown_case_fails():
+    with pytest.raises(KeyError):
+        decks.deck("nocase")
+
+
+@pytest.mark.parametrize("case, corner, named", [("nocase", "tt", "nocase"), ("box_w11", "nocorner", "nocorner")])
+def test_unknown_case_or_corner_stops_before_any_run(tmp_path, case, corner, named):
+    result = subprocess.run([sys.executable, str(REVIEW / "run_cases.py"), case, "--corners", corner], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 2
+    assert named in result.stderr and "Traceback" not in result.stderr
+
+
+def test_deck_without_the_edited_line_fails(monkeypatch):
+    garbled = (STUDY.parent / "a4_well_divider.cir").read_text().replace("{60*per}", "{50*per}")
+    monkeypatch.setattr(decks, "base", lambda bias=False: garbled)
+    with pytest.raises(ValueError):
+        decks.deck("stop_hold_p")
+
+
+def test_every_review_row_names_a_case_and_corner_of_its_command():
+    lines = (REVIEW / "results.csv").read_text().splitlines()
+    assert lines[0].startswith("# made by study/hv_bulk/review/run_cases.py")
+    rows = list(csv.DictReader(lines[1:]))
+    assert len({row["command"] for row in rows}) == len(rows)
+    for row in rows:
+        words = shlex.split(row["command"])
+        assert words[:2] == ["python3", "study/hv_bulk/review/run_cases.py"]
+        assert words[2:5] == [row["case"], "--corners", row["corner"]]
+        assert row["case"] in decks.CASES
+        assert any((folder / (row["corner"] + ".inc")).is_file()
+                   for folder in (REVIEW / "corners", STUDY.parent / "corners"))

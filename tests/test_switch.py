@@ -82,7 +82,7 @@ def test_layout_passes_the_symmetry_check(switch, tmp_path, capsys):
 
 def test_gate_exits_have_equal_length(switch):
     metal3 = region(switch.layout(), "Metal3").merged()
-    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().width() == 7560)
+    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().width() == 7540)
     assert len(tall) == 2 and tall[0] == tall[1]
 
 
@@ -121,9 +121,9 @@ def test_drawn_line_exits_are_wide_at_the_activ_edges(switch):
 
 
 def test_gate_rows_carry_half_a_side(switch):
-    # each row segment feeds one of the two units of a side, 15.12 mA / 2 on Metal2 at 2 mA/um
-    assert switch.gate_row_current() == pytest.approx(7.56)
-    assert switch.gate_row.drawn_width == pytest.approx(3.78)
+    # each row segment feeds one of the two units of a side, 15.07 mA / 2 on Metal2 at 2 mA/um
+    assert switch.gate_row_current() == pytest.approx(7.535)
+    assert switch.gate_row.drawn_width == pytest.approx(3.77)
 
 
 def test_gate_current_moves_the_straps_and_not_the_netlist():
@@ -172,9 +172,11 @@ def test_units_too_narrow_for_their_wiring_are_refused_when_built():
         SwitchPair(**values)
 
 
-def test_one_unit_per_side_names_the_parameter():
-    with pytest.raises(ParamError, match="SwitchPair.units_per_side = 1: is below the limit 2"):
+def test_units_per_side_is_a_choice_of_the_patterns():
+    with pytest.raises(ParamError, match=r"SwitchPair.units_per_side = 1: must be one of \[2, 4, 8\] \(mirror patterns"):
         SwitchPair(switch_width="800 um", cascode_width="500 um", units_per_side=1)
+    with pytest.raises(ParamError, match="must be a whole number"):
+        SwitchPair(switch_width="800 um", cascode_width="800 um", units_per_side=4.0)
 
 
 def test_gate_rows_hold_the_cuts_of_a_small_gate_current():
@@ -217,12 +219,40 @@ def test_vcas_strap_and_plate_for_the_cascode_gate_current():
 
 
 def test_exit_too_long_for_the_fingers_is_refused():
-    # 2 um of exit, Mn.e and one Via1 with its end caps need 2.53 um of finger
-    values = dict(switch_width="10 um", cascode_width="10 um", switch_finger="5 um", units_per_side=2,
-                  current="0.1 mA", gate_current="0.5 mA")
-    SwitchPair(cascode_finger="2.5 um", line_exit="1.97 um", **values)
+    # 0.07 um of exit, Mn.e and one Via1 with its end caps need 0.6 um of finger
+    values = dict(switch_width="10 um", switch_finger="5 um", cascode_width="12 um", cascode_finger="0.6 um",
+                  units_per_side=2, current="0.1 mA", gate_current="0.5 mA")
+    SwitchPair(line_exit="0.07 um", **values)
     with pytest.raises(ParamError, match="line_exit \\+ Mn.e"):
-        SwitchPair(cascode_finger="2.5 um", **values)
+        SwitchPair(line_exit="0.075 um", **values)
+
+
+def test_facing_exits_keep_m2b():
+    # the exit of a source line ends 1.145 um into its 2.5 um finger and the drain exit beside it starts 1.145 um
+    # from the other end, 0.21 um apart
+    values = dict(switch_width="10 um", cascode_width="10 um", switch_finger="5 um", cascode_finger="2.5 um",
+                  units_per_side=2, current="0.1 mA", gate_current="0.5 mA")
+    SwitchPair(line_exit="1.145 um", **values)
+    with pytest.raises(ParamError, match="2 line_exit \\+ M2.b between the facing exits does not hold"):
+        SwitchPair(line_exit="1.15 um", **values)
+    # the default 2 um exit passes the line end rule on 4 um fingers, and needs 4.21 um between facing exits
+    wider = dict(values, cascode_width="16 um", cascode_finger="4 um")
+    with pytest.raises(ParamError, match="M2.b"):
+        SwitchPair(**wider)
+    SwitchPair(**dict(wider, line_exit="1.895 um"))
+
+
+# UNIT SIDES
+
+MIN_SET = dict(switch_width="10 um", switch_finger="5 um", cascode_width="10 um", cascode_finger="2.5 um",
+               units_per_side=2, current="0.1 mA", gate_current="0.5 mA", cascode_gate_current="0 mA",
+               line_exit="0 um")
+
+
+def test_pa_switch_keeps_the_tap_column_and_tgo_margin(switch):
+    # 25 cascode fingers of 0.83 um pitch and 0.3 um of ends, then 0.18 um of tap and 0.7 um of TGO.b each side
+    assert switch.core_width() == pytest.approx(21.05)
+    assert switch.unit_width() == pytest.approx(21.05 + 2 * 0.88)
 
 
 def test_cascode_gate_current_just_past_the_widest_plate():

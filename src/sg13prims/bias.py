@@ -2,15 +2,24 @@ import math
 
 import klayout.db as db
 
-from .kit import DENSITY_SOURCE, TEXT_DATATYPE, layer, new_layout, pcell, snap
+from .kit import DENSITY_SOURCE, SLIT_WIDTH, TEXT_DATATYPE, layer, new_layout, pcell, rule, snap, units
 from .mos import MosArray
 from .primitive import Device, Primitive, box, rect
-from .quantities import Count, Param, ParamError
+from .quantities import Count, Param, ParamError, Relation
 from .rings import GuardRing, contact_row, isolated_nest
 from .viastack import ViaStack
 
 RPPD_SOURCE = "SG13G2 Process Specification, section 2.8 Rppd; rppd PCell bounds of the kit (w, l, b, ps)"
 RPPD_RULES = "SG13G2 Layout Rules, section 5.13 Rppd (Rppd.a)"
+# the PCell heads are w - 0.04 um by 0.3 um, and their Metal1 to Metal3 stacks need M2.d from w = 0.52 um
+HEAD_RULES = "SG13G2 Layout Rules, Rppd.a, and M2.d over the 0.3 um tall heads of the rppd PCell"
+BEND_SOURCE = "a straight rppd brings the Metal3 exits of its two heads together"
+# Up to 2 Rppd.b the stripes share one pSD and EXTBlock. Wider spaces up to 0.68 um break pSD.b or EXTB.b at
+# the bends, because the PCell stops before its pSD notch fill for b of 2 or more, and an even b from 0.4 um on
+# draws a single head.
+SPACE_PLAIN = round(2 * rule("Rppd_b"), 3)
+SPACE_WIDE = 0.69
+SPACE_SOURCE = "IHP PCell traps for the rppd PCell; SG13G2 Layout Rules, pSD.b and EXTB.b"
 MIM_SOURCE = "SG13G2 Process Specification, section 2.12 MIM Capacitor; SG13G2 Layout Rules, MIM.a and MIM.g; cmim PCell bounds"
 SOA_SOURCE = "SOA parameters of the kit's PSP models (VDB_MAX 1.6 V)"
 MIM_AREA_MAX = 5625.0  # um2 per device, MIM.g
@@ -44,6 +53,17 @@ WALL_TO_MIM = 1.75      # wall edge to MIM: TM1.b to a cmim top plate, which can
 BAND = 20.0             # TopMetal2 band height, under the 30 um of Slt.c
 BAND_GAP = 2.5
 CHANNEL_GAP = 1.0       # VCAS track to the gate nest
+VCAS_PIN = 10.0         # TopMetal2 pin on the left wall, centred on the gate nest
+
+
+def space_relation(prefix):
+    def holds(bias):
+        space = bias.um(f"{prefix}_space")
+        odd = getattr(bias, f"{prefix}_bends") % 2 == 1
+        return space <= SPACE_PLAIN + 1e-9 or (odd and space >= SPACE_WIDE - 1e-9)
+
+    return Relation(f"{prefix}_space up to {SPACE_PLAIN:g} um, or from {SPACE_WIDE:g} um with odd {prefix}_bends",
+                    holds, SPACE_SOURCE)
 
 
 def rppd_resistance(width, length, bends, space, sheet=RPPD_SHEET):
@@ -60,13 +80,13 @@ class CascodeBias(Primitive):
     target = Param("V", min=1.5, max=2.1,
                    source="VCAS window of the design review (R1, L2): the switch node follows VCAS one for one")
 
-    resistor_width = Param("um", min=0.5, max=10, grid=0.01, source=RPPD_RULES)
+    resistor_width = Param("um", min=0.52, max=10, grid=0.01, source=HEAD_RULES)
     resistor_length = Param("um", min=0.5, max=1000, grid=0.01, source=RPPD_SOURCE)
-    resistor_bends = Count(min=0, max=100, source=RPPD_SOURCE)
+    resistor_bends = Count(min=1, max=100, source=f"{RPPD_SOURCE}; {BEND_SOURCE}")
     resistor_space = Param("um", min=0.18, max=9.99, grid=0.01, default="0.18 um", source=RPPD_SOURCE)
-    peaking_width = Param("um", min=0.5, max=10, grid=0.01, source=RPPD_RULES)
+    peaking_width = Param("um", min=0.52, max=10, grid=0.01, source=HEAD_RULES)
     peaking_length = Param("um", min=0.5, max=1000, grid=0.01, source=RPPD_SOURCE)
-    peaking_bends = Count(min=0, max=100, source=RPPD_SOURCE)
+    peaking_bends = Count(min=1, max=100, source=f"{RPPD_SOURCE}; {BEND_SOURCE}")
     peaking_space = Param("um", min=0.18, max=9.99, grid=0.01, default="0.18 um", source=RPPD_SOURCE)
 
     # M1 and M2, then M3 and M4 from the top of the stack down
@@ -88,7 +108,8 @@ class CascodeBias(Primitive):
     # thick-oxide gate capacitor under the MIM, gate on VCAS
     gate_model = Param(None, choices={"sg13_hv_nmos"}, default="sg13_hv_nmos", source=GATE_SOURCE)
     gate_length = Param("um", min=0.45, max=10, grid=0.01, source="SG13G2 Layout Rules, section 5.8 GatPoly; nmosHV PCell")
-    gate_finger = Param("um", min=0.3, max=20, grid=0.01, source=GATE_SOURCE)
+    gate_finger = Param("um", min=0.43, max=20, grid=0.01,
+                        source=f"{GATE_SOURCE}; SG13G2 Layout Rules, M1.d of the 0.21 um Metal1 line of a finger")
     gate_fingers = Count(min=1, max=200, source=GATE_SOURCE)
     gate_rows = Count(min=1, max=8)
 
@@ -96,13 +117,16 @@ class CascodeBias(Primitive):
     load_current = Param("mA", min=0, max=20, default="2 mA", source=DENSITY_SOURCE)  # RMS of both cascode gates
     stack_current = Param("mA", min=0, max=5, default="0.1 mA", source=DENSITY_SOURCE)  # DC of the diode stack
 
+    relations = (
+        space_relation("resistor"),
+        space_relation("peaking"),
+        Relation(f"gate_rows of gate_finger give a gate nest at least as tall as the {VCAS_PIN:g} um VCAS pin on "
+                 "the TopMetal2 of its wall",
+                 lambda bias: bias.nest_height() >= VCAS_PIN - 1e-9, "SG13G2 Layout Rules, Pin.h"),
+    )
+
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
-        for prefix in ("resistor", "peaking"):
-            bends, space = getattr(self, f"{prefix}_bends"), self.um(f"{prefix}_space")
-            if bends % 2 == 0 and bends > 0 and space >= 0.4 - 1e-9:
-                raise ParamError(f"CascodeBias.{prefix}_bends = {bends}: an even b with ps of 0.4 um or more "
-                                 "draws a broken rppd (IHP PCell traps)")
         area = self.um("cap_width") * self.um("cap_length")
         if area > MIM_AREA_MAX + 1e-9:
             raise ParamError(f"CascodeBias.cap_width = {self.um('cap_width')} um: {area:.0f} um2 per MIM is above "
@@ -139,6 +163,15 @@ class CascodeBias(Primitive):
         for index in range(1, len(self.stack())):
             nets.append((below[index - 1], below[index - 1], below[index], below[index]))
         return nets
+
+    def opening_height(self):
+        """Opening of the gate nest: every row of fingers, the stripes and buses between them, and both ends."""
+        finger = self.um("gate_finger")
+        return snap(FIRST_ROW + (self.gate_rows - 1) * (finger + ROW_GAP) + finger + LAST_ROW)
+
+    def nest_height(self):
+        # the rings grow the opening alike on every side, so any width gives the height
+        return isolated_nest("10 um", f"{self.opening_height()} um", well_net="VSS", name="probe").outer.height()
 
     def gate_area(self):
         """Drawn gate area of the gate capacitor in um2."""
@@ -232,9 +265,8 @@ class CascodeBias(Primitive):
         pitch = self.gate.pitch
         fit = int((stack.width() - 2 * 2.4 - 2 * EDGE - 0.3) // pitch)
         active = self.gate.active_width()
-        finger = self.um("gate_finger")
         opening_width = snap(max(stack.width() - 2 * 2.4, active + 2 * EDGE))
-        opening_height = snap(FIRST_ROW + (self.gate_rows - 1) * (finger + ROW_GAP) + finger + LAST_ROW)
+        opening_height = self.opening_height()
         nest = isolated_nest(f"{opening_width} um", f"{opening_height} um", well_net="VSS", name=f"{self.name}_cn")
         origin = db.DVector(snap(stack.left - nest.outer.left),
                             snap(tracks["VCAS"] + TRACK + CHANNEL_GAP - nest.outer.bottom))
@@ -458,9 +490,11 @@ class CascodeBias(Primitive):
                              f"{length} um, the frame over the gate capacitor is {mim.width():.2f} by "
                              f"{mim.height():.2f} um")
         cap = pcell(layout, "cmim", w=f"{width:g}u", l=f"{length:g}u")
+        mims = db.Region()
         for index in range(self.cap_count):
             x = snap(mim.left + index * (width + MIM_GAP))
             cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(db.DVector(x, mim.bottom))))
+            mims.insert(box(x, mim.bottom, x + width, mim.bottom + length))
 
             # TopVia2 strips over the top plate
             strip = 3.0
@@ -476,17 +510,30 @@ class CascodeBias(Primitive):
         for x in walls:
             plate -= db.Region(box(x - WALL_SPACE, outline.bottom - WALL_SPACE, x + WALL + WALL_SPACE,
                                    outline.top + WALL_SPACE))
+        # Metal5 that no MIM covers would need slits where it is Slt.c wide, and the plate has none
+        if not (plate.merged() - mims).sized(-units(SLIT_WIDTH / 2)).is_empty():
+            raise ParamError(f"CascodeBias.cap_count, cap_width and cap_length: {self.cap_count} MIM of {width:g} by "
+                             f"{length:g} um leave {SLIT_WIDTH:g} um or more of the Metal5 plate uncovered in the "
+                             f"{mim.width():.2f} by {mim.height():.2f} um frame (SG13G2 Layout Rules, Slt.c.M5)")
         cell.shapes(layer(layout, "Metal5")).insert(plate.merged())
         height = outline.top - mim.bottom
         count = math.ceil((height + BAND_GAP) / (BAND + BAND_GAP))
         band = snap((height - (count - 1) * BAND_GAP) / count)
+        bands = db.Region()
         for index in range(count):
             y = snap(mim.bottom + index * (band + BAND_GAP))
-            rect(cell, "TopMetal2", outline.left, y, outline.right, min(y + band, outline.top))
+            bands.insert(rect(cell, "TopMetal2", outline.left, y, outline.right, min(y + band, outline.top)))
+
+        # The bands meet only through the top plates, so a short MIM that reaches no band at the walls is open.
+        at_walls = bands.interacting(db.Region([box(x, outline.bottom, x + WALL, outline.top) for x in walls]))
+        strips = db.Region(cell.shapes(layer(layout, "TopVia2"))) & mims
+        if strips.interacting(at_walls).is_empty():
+            raise ParamError(f"CascodeBias.cap_length = {length:g} um: the TopVia2 of the MIM top plates reach no "
+                             "TopMetal2 band that meets the VCAS walls, so the MIMs would be left off VCAS")
 
         # pins at the plates
         middle = snap((outline.bottom + outline.top) / 2)
-        self.add_pin(cell, "VCAS", "TopMetal2", box(outline.left, middle - 5.0, outline.left + WALL, middle + 5.0),
-                     "OUTPUT")
+        self.add_pin(cell, "VCAS", "TopMetal2",
+                     box(outline.left, middle - VCAS_PIN / 2, outline.left + WALL, middle + VCAS_PIN / 2), "OUTPUT")
         vss = frame["tracks"]["VSS"]
         self.add_pin(cell, "VSS", "Metal5", box(start, vss, start + 1.0, vss + 4.0), use="GROUND")

@@ -10,8 +10,8 @@ from .switch import SwitchPair
 NO_CURRENT = dict(nmos=0, pmos=0, nmos_gate=0, pmos_gate=0, output=0)
 DRIVER_CURRENTS = [  # mA, the first three stages of the pa_driver sizing
     dict(nmos=0.2629, pmos=0.2494, nmos_gate=0.04595, pmos_gate=0.07653, output=0.3288),
-    dict(nmos=0.751, pmos=0.7406, nmos_gate=0.1193, pmos_gate=0.214, output=0.9815),
-    dict(nmos=2.378, pmos=2.284, nmos_gate=0.3499, pmos_gate=0.647, output=3.064),
+    dict(nmos=0.751, pmos=0.7408, nmos_gate=0.1193, pmos_gate=0.214, output=0.9816),
+    dict(nmos=2.375, pmos=2.281, nmos_gate=0.3499, pmos_gate=0.6471, output=3.059),
 ]
 BIAS_STACK = dict(
     resistor_width="1 um", resistor_length="17.11 um", resistor_bends=8,
@@ -51,6 +51,9 @@ CATALOG = {
                                     current="0 mA"), TappedMos),
     "mosarray_typ": (MosArray, dict(model="sg13_lv_nmos", finger_width="5 um", length="0.13 um", fingers=8,
                                     current="2 mA"), TappedMos),
+    # the least length of the HV model (Gat.a3)
+    "mosarray_hv": (MosArray, dict(model="sg13_hv_nmos", finger_width="1 um", length="0.45 um", fingers=2,
+                                   current="0 mA"), TappedMos),
 
     # 10 um per side does not split into 10 um fingers
     "switchpair_min": (SwitchPair, dict(switch_width="10 um", switch_finger="5 um", cascode_width="10 um",
@@ -59,31 +62,31 @@ CATALOG = {
     "switchpair_typ": (SwitchPair, dict(switch_width="200 um", cascode_width="120 um", units_per_side=4,
                                         current="8 mA", gate_current="5 mA"), None),
 
-    # fingers of 0.43 um, as for the MosArray
+    # fingers of 0.43 um, the least that Inverter declares (M1.d)
     "inverter_min": (Inverter, dict(fingers=1, nmos_finger="0.43 um", pmos_finger="0.43 um"), TappedInverter),
     "inverter_typ": (Inverter, dict(fingers=4, nmos_finger="2 um", pmos_finger="3 um", nmos_current="0.751 mA",
-                                    pmos_current="0.7406 mA", nmos_gate_current="0.1193 mA",
-                                    pmos_gate_current="0.214 mA", output_current="0.9815 mA"), TappedInverter),
+                                    pmos_current="0.7408 mA", nmos_gate_current="0.1193 mA",
+                                    pmos_gate_current="0.214 mA", output_current="0.9816 mA"), TappedInverter),
 
-    # The limits' own set (0.1 fF in, fanout target 3, 0.3 um first stage and fingers) draws five stages with
-    # fingers under 0.43 um (M1.d). One stage is the smallest driver, and its supply stacks are as wide as its
-    # arrays, so the NMOS has three fingers of 0.43 um to reach the 1.64 um of TopMetal1 (TM1.a).
+    # The limits' own set (0.1 fF in, fanout target 3, 0.43 um first stage and fingers) draws five stages, and the
+    # second splits into fingers under 0.43 um (M1.d). One stage is the smallest driver, and its supply stacks are as
+    # wide as its arrays, so the NMOS has three fingers of 0.43 um to reach the 1.64 um of TopMetal1 (TM1.a).
     "tapereddriver_min": (TaperedDriver, dict(load_capacitance="0.01 pF", input_capacitance="2.5 fF",
                                               fanout_target=4, first_nmos_width="1.29 um", ratio=1, last_ratio=1,
                                               finger_max="0.43 um", current_margin=1, currents=[NO_CURRENT]), None),
     "tapereddriver_typ": (TaperedDriver, dict(load_capacitance="0.3 pF", input_capacitance="12 fF", last_ratio=1.5,
                                               currents=DRIVER_CURRENTS), None),
 
-    # A straight resistor shorts its two head exits, and 0.5 um heads break M2.d. Under 3.1 um the gate finger
-    # leaves the VCAS pin past the TopMetal2 (Pin.h). The MIM fills its frame, since the TopVia2 strips need 4 um,
-    # a MIM of 2 um or less breaks TM1.a, and Metal5 that no MIM covers breaks Slt.c.M5.
-    "cascodebias_min": (CascodeBias, dict(target="1.5 V", resistor_width="0.6 um", resistor_length="0.5 um",
-                                          resistor_bends=1, peaking_width="0.6 um", peaking_length="0.5 um",
+    # One bend and heads of 0.52 um (M2.d), and one row of 3.08 um fingers, whose gate nest is as tall as the VCAS
+    # pin (Pin.h). The MIM nearly fills its frame, since the TopVia2 strips need 4 um, a MIM of 2 um or less breaks
+    # TM1.a, and Metal5 that no MIM covers breaks Slt.c.M5.
+    "cascodebias_min": (CascodeBias, dict(target="1.5 V", resistor_width="0.52 um", resistor_length="0.5 um",
+                                          resistor_bends=1, peaking_width="0.52 um", peaking_length="0.5 um",
                                           peaking_bends=1, upper_model="sg13_lv_nmos", upper_width="1 um",
                                           upper_length="0.13 um", upper_fingers=1, lower_model="sg13_lv_nmos",
                                           lower_width="1 um", lower_length="0.13 um", lower_fingers=1,
                                           cap_width="39.37 um", cap_length="40.4 um", cap_count=1,
-                                          gate_length="0.45 um", gate_finger="3.1 um", gate_fingers=1, gate_rows=1,
+                                          gate_length="0.45 um", gate_finger="3.08 um", gate_fingers=1, gate_rows=1,
                                           load_current="0 mA", stack_current="0 mA"), None),
     # the pa_bias design point
     "cascodebias_typ": (CascodeBias, dict(target="1.8 V", **BIAS_STACK, cap_width="33.78 um", cap_length="115.52 um",

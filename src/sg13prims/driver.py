@@ -2,7 +2,7 @@ import math
 
 import klayout.db as db
 
-from .kit import DBU, DENSITY_SOURCE, TEXT_DATATYPE, layer, line_limit_ma, snap, units
+from .kit import DBU, DENSITY_SOURCE, METAL_RULES, MIN_AREA, TEXT_DATATYPE, layer, line_limit_ma, snap, units
 from .mos import MosArray
 from .primitive import Device, Primitive, rect
 from .quantities import Count, Param, ParamError
@@ -12,7 +12,11 @@ from .viastack import ViaStack
 
 ARCHITECTURE = "pa_core architecture note, section Driver"
 DESIGN_NOTE = "pa_driver design note, section Sizing"
-PCELL_TRAP = "IHP PCell traps: a finger under 0.3 um off the 10 nm grid has no contacts"
+# A narrower finger leaves the Metal1 under the Via1 of its source and drain lines below the least area.
+LEAST_FINGER = round(math.ceil(MIN_AREA["Metal1"] / MosArray.M1_LINE / 0.01 - 1e-9) * 0.01, 2)
+FINGER_AREA = (f"SG13G2 Layout Rules, M1.d: a finger under {LEAST_FINGER:g} um leaves its {MosArray.M1_LINE:g} um "
+               f"Metal1 line under {MIN_AREA['Metal1']:g} um2")
+SUPPLY_WIDTH = "SG13G2 Layout Rules, TM1.a"
 GATE_LENGTH = "SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a1)"
 STAGE_CURRENTS = ("nmos", "pmos", "nmos_gate", "pmos_gate", "output")
 
@@ -48,8 +52,8 @@ def inverter(name, nmos, pmos, finger_max, length, currents=None):
     """
     fingers = max(1, math.ceil(nmos / finger_max - 1e-9))
     while True:
-        values = dict(fingers=fingers, nmos_finger=f"{max(0.3, _grid(nmos / fingers))} um",
-                      pmos_finger=f"{max(0.3, _grid(pmos / fingers))} um", length=f"{length} um")
+        values = dict(fingers=fingers, nmos_finger=f"{_grid(nmos / fingers)} um",
+                      pmos_finger=f"{_grid(pmos / fingers)} um", length=f"{length} um")
         for key, value in (currents or {}).items():
             values[f"{key}_current"] = f"{value:.4f} mA"
         try:
@@ -66,8 +70,8 @@ class Inverter(Primitive):
     ports = ("IN", "OUT", "VDDD", "VSS")
 
     fingers = Count(min=1, max=200)
-    nmos_finger = Param("um", min=0.3, max=10, grid=0.01, source=PCELL_TRAP)
-    pmos_finger = Param("um", min=0.3, max=20, grid=0.01, source=PCELL_TRAP)
+    nmos_finger = Param("um", min=LEAST_FINGER, max=10, grid=0.01, source=FINGER_AREA)
+    pmos_finger = Param("um", min=LEAST_FINGER, max=20, grid=0.01, source=FINGER_AREA)
     length = Param("um", min=0.13, max=0.13, grid=0.01, default="0.13 um", source=GATE_LENGTH)
     nmos_current = Param("mA", min=0, max=100, default="0 mA", source=DENSITY_SOURCE)  # RMS drain current
     pmos_current = Param("mA", min=0, max=100, default="0 mA", source=DENSITY_SOURCE)
@@ -241,10 +245,10 @@ class TaperedDriver(Primitive):
     load_capacitance = Param("pF", min=0.01, max=20, source=DESIGN_NOTE)  # measured by the switch gate bench
     input_capacitance = Param("fF", min=0.1, max=1000, source=DESIGN_NOTE)
     fanout_target = Param(None, min=3, max=4, default=3.5, source=ARCHITECTURE)
-    first_nmos_width = Param("um", min=0.3, max=10, grid=0.01, default="2 um", source=PCELL_TRAP)
+    first_nmos_width = Param("um", min=LEAST_FINGER, max=10, grid=0.01, default="2 um", source=FINGER_AREA)
     ratio = Param(None, min=1, max=3, default=2, source=DESIGN_NOTE)  # PMOS to NMOS before the last stage
     last_ratio = Param(None, min=1, max=3, source=DESIGN_NOTE)
-    finger_max = Param("um", min=0.3, max=10, grid=0.01, default="2 um", source=PCELL_TRAP)  # NMOS finger
+    finger_max = Param("um", min=LEAST_FINGER, max=10, grid=0.01, default="2 um", source=FINGER_AREA)  # NMOS finger
     length = Param("um", min=0.13, max=0.13, grid=0.01, default="0.13 um", source=GATE_LENGTH)
     current_margin = Param(None, min=1, max=4, default=1.5, source=DESIGN_NOTE)  # over the measured RMS currents
 
@@ -277,6 +281,7 @@ class TaperedDriver(Primitive):
                 if missing:
                     raise ParamError(f"TaperedDriver: stage {index + 1} has no {', '.join(missing)} current")
         self.inverters = [self._stage(index) for index in range(self.stages)]
+        self.check_supply_width()
 
     # SIZING
 
@@ -296,11 +301,24 @@ class TaperedDriver(Primitive):
         currents = None
         if self.currents is not None:
             currents = {key: self.stage_current(index, key) for key in STAGE_CURRENTS}
-        return inverter(f"{self.name}_stage{index + 1}", nmos, pmos, self.um("finger_max"), self.um("length"),
-                        currents)
+        try:
+            return inverter(f"{self.name}_stage{index + 1}", nmos, pmos, self.um("finger_max"), self.um("length"),
+                            currents)
+        except ParamError as error:
+            raise ParamError(f"TaperedDriver {self.name}: stage {index + 1} of {nmos:.3f} um NMOS and {pmos:.3f} um "
+                             f"PMOS cannot be drawn: {error}") from error
 
     def first_stage(self):
         return self.inverters[0]
+
+    def check_supply_width(self):
+        # a one-stage driver has supply stacks only as wide as its arrays
+        x1, x2 = self.supply_span()
+        least = METAL_RULES["TopMetal1"]["width"]
+        if snap(x2 - x1) < least - 1e-9:
+            raise ParamError(f"TaperedDriver {self.name}: the supply stacks between the input and output columns are "
+                             f"{snap(x2 - x1):g} um wide, below the {least:g} um of TopMetal1 ({SUPPLY_WIDTH}). More "
+                             "NMOS fingers (a smaller finger_max) or a second stage widen them.")
 
     # NETLIST
 
@@ -334,6 +352,22 @@ class TaperedDriver(Primitive):
         probe = isolated_nest("10 um", "10 um", name="probe")
         isolation, offset = probe.rings[1]
         return isolation.outer.moved(offset).top - probe.inner.top
+
+    def stage_positions(self):
+        """Left and right edge of every stage along a chain."""
+        positions = []
+        x = 0.0
+        for stage in self.inverters:
+            positions.append((x, snap(x + stage.cell_width())))
+            x = snap(x + stage.cell_width())
+        return positions
+
+    def supply_span(self):
+        """Left and right edge of the supply stacks along a chain, between its rising columns."""
+        positions = self.stage_positions()
+        first, last = self.inverters[0], self.inverters[-1]
+        return (snap(positions[0][0] + first.array_x()),
+                snap(positions[-1][0] + last.output_x() - last.COLUMN_GAP))
 
     def frame(self):
         frames = [stage.own_frame() for stage in self.inverters]
@@ -372,13 +406,10 @@ class TaperedDriver(Primitive):
 
     def draw_chain(self, layout, rows):
         chain = layout.create_cell(f"{self.name}_chain")
-        positions = []
-        x = 0.0
-        for stage in self.inverters:
+        positions = self.stage_positions()
+        for stage, (x, _) in zip(self.inverters, positions):
             stage_cell = stage.layout(layout)
             chain.insert(db.CellInstArray(stage_cell.cell_index(), db.Trans(db.Vector(units(x), 0))))
-            positions.append((x, snap(x + stage.cell_width())))
-            x = snap(x + stage.cell_width())
 
         # input and gate columns rise on Metal3 alone through the supply bar to the top edge
         top = self.supply_rows(rows)["vdd"][1]
@@ -389,8 +420,7 @@ class TaperedDriver(Primitive):
         rect(chain, "Metal3", left, rows["pmos_out_top"] - 0.2, positions[-1][1], top)
 
         # supply stacks between the two rising columns
-        x1 = snap(positions[0][0] + first.array_x())
-        x2 = snap(positions[-1][0] + last.output_x() - last.COLUMN_GAP)
+        x1, x2 = self.supply_span()
         supplies = self.supply_rows(rows)
         for device, (low, high) in (("nmos", supplies["vss"]), ("pmos", supplies["vdd"])):
             current = self.supply_current(device) / 2

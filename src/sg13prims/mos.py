@@ -6,14 +6,17 @@ from .kit import (CUT_CURRENT, CUT_RULES, DENSITY_SOURCE, METAL_RULES, METALS, S
                   MIN_AREA, pcell, rule, snap)
 from .primitive import Device, Primitive, rect
 from .quantities import Count, Param, ParamError, Relation
+from .strap import ParamRelation
 
 # DEVICE TABLE
 # pitch: source/drain line pitch the PCell draws at its minimum contact spacing
+# gate: the GatPoly rule that sets the least length of the model
 DEVICES = {
-    "sg13_lv_nmos": dict(pcell="nmos", length=(0.13, 10.0), pitch=0.51, hv=False),
-    "sg13_hv_nmos": dict(pcell="nmosHV", length=(0.45, 10.0), pitch=0.83, hv=True),
-    "sg13_lv_pmos": dict(pcell="pmos", length=(0.13, 10.0), pitch=0.51, hv=False),
+    "sg13_lv_nmos": dict(pcell="nmos", length=(rule("Gat_a1"), 10.0), gate="Gat.a1", pitch=0.51, hv=False),
+    "sg13_hv_nmos": dict(pcell="nmosHV", length=(rule("Gat_a3"), 10.0), gate="Gat.a3", pitch=0.83, hv=True),
+    "sg13_lv_pmos": dict(pcell="pmos", length=(rule("Gat_a2"), 10.0), gate="Gat.a2", pitch=0.51, hv=False),
 }
+LEAST_LENGTHS = ", ".join(f"{spec['length'][0]:g} um for {model} ({spec['gate']})" for model, spec in DEVICES.items())
 PCELL_LINE = (0.07, 0.23)  # Metal1 line of the PCell, left and right edge from the line origin
 ACTIV_EDGE = 0.07          # Activ edge to the first line origin
 PCELL_CONTACT_END = 0.07   # line end to its first contact, as the PCell draws it
@@ -49,6 +52,11 @@ class MosArray(Primitive):
 
     # The upper layers of a line end on the caller's bars, so only its Metal1, which ends at the Activ, is held here.
     relations = (
+        ParamRelation("length", "length at least the least length of the model",
+                      lambda array: array.um("length") >= DEVICES[array.model]["length"][0] - 1e-9,
+                      lambda array: f"{array.model} allows {DEVICES[array.model]['length'][0]:g} um",
+                      lambda array: f"SG13G2 Layout Rules, section 5.8 GatPoly, {DEVICES[array.model]['gate']}",
+                      f"SG13G2 Layout Rules, section 5.8 GatPoly: {LEAST_LENGTHS}"),
         Relation("finger width times the Metal1 line width at least M1.d",
                  lambda array: array.um("finger_width") * array.line_widths()["Metal1"] >= MIN_AREA["Metal1"] - 1e-9,
                  "SG13G2 Layout Rules, M1.d"),
@@ -66,10 +74,6 @@ class MosArray(Primitive):
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
         spec = DEVICES[self.model]
-        low, high = spec["length"]
-        if not low - 1e-9 <= self.um("length") <= high + 1e-9:
-            raise ParamError(f"MosArray.length = {self.um('length')} um: {self.model} allows {low} to {high} um "
-                             "(SG13G2 Layout Rules, section 5.8 GatPoly)")
         if spec["hv"] and self.um("finger_width") < 0.3:
             raise ParamError("MosArray.finger_width: sg13_hv_nmos needs 0.3 um or more")
         if self.line_ends == "flush" and (self.um("down_exit") > 0 or self.um("up_exit") > 0

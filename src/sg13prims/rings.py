@@ -33,6 +33,7 @@ SOURCE_CONT = "SG13G2 Layout Rules, section 5.14 Cont and section 7.2 LU.d1"
 SOURCE_PSD = "SG13G2 Layout Rules, section 5.10 pSD, pSD.b and pSD.l"
 SOURCE_NWELL = "SG13G2 Layout Rules, section 5.1 NWell, NW.b and NW.e"
 SOURCE_NBL = "SG13G2 Layout Rules, section 5.3 nBuLay, NBL.a and NBL.b"
+SOURCE_BURIED = "SG13G2 Layout Rules, section 6.5 nmosi and nmosiHV, nmosi.b"
 SOURCE_ISO = "SG13G2 Layout Rules, section 6.5 nmosi and nmosiHV, nmosi.b, nmosi.c and nmosi.d"
 
 
@@ -103,6 +104,10 @@ class GuardRing(Primitive):
         Relation(f"a ptap opening of inner_width times inner_height at least {PSD_HOLE_AREA:g} um^2",
                  lambda ring: ring.kind != "ptap" or ring.um("inner_width") * ring.um("inner_height")
                  >= PSD_HOLE_AREA - 1e-9, SOURCE_PSD),
+        # A ptap over nBuLay is the tap of an isolated p-well, which nmosi.b wants 1.24 um inside the nBuLay, and the
+        # ring's nBuLay ends at its Activ.
+        Relation("kind ntap where buried, since only an ntap ring can sit over nBuLay",
+                 lambda ring: ring.kind == "ntap" or not ring.buried, SOURCE_BURIED),
     )
 
     def __init__(self, name=None, **values):
@@ -110,10 +115,7 @@ class GuardRing(Primitive):
         owner = type(self).__name__
         width, height, ring = self.um("inner_width"), self.um("inner_height"), self.um("ring_width")
 
-        if self.kind == "ptap":
-            if self.buried:
-                reject(owner, "buried", True, "only an ntap ring can sit over nBuLay", SOURCE_NBL)
-        else:
+        if self.kind == "ntap":
             for param, value in (("inner_width", width), ("inner_height", height)):
                 if value < NWELL_NOTCH - 1e-9:
                     reject(owner, param, self._values[param],

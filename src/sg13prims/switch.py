@@ -1,3 +1,5 @@
+import math
+
 import klayout.db as db
 
 from .kit import CUT_RULES, DENSITY_SOURCE, METAL_RULES, SLIT_WIDTH, TEXT_DATATYPE, layer, snap, units
@@ -30,7 +32,8 @@ class SwitchPair(Primitive):
                           source="SG13G2 Layout Rules, section 5.8 GatPoly: Gat.a1 is the least length, 1 um a design bound")
     cascode_length = Param("um", min=0.45, max=2, grid=0.01, default="0.45 um",
                            source="SG13G2 Layout Rules, section 5.8 GatPoly: Gat.a3 is the least length, 2 um a design bound")
-    units_per_side = Count(min=2, max=8, default=2, source="mirror patterns A B A B and A B B A B A A B")
+    units_per_side = Count(choices=set(PATTERNS), default=2,
+                           source="mirror patterns A B A B and A B B A B A A B, and the doubled second one")
     current = Param("mA", min=0.1, max=200, default="30 mA", source=DENSITY_SOURCE)  # RMS per side
     gate_current = Param("mA", min=0, max=100, default="13 mA", source=DENSITY_SOURCE)  # RMS per side
     cascode_gate_current = Param("mA", min=0, max=6.5, default="1 mA",  # RMS of one unit
@@ -44,6 +47,10 @@ class SwitchPair(Primitive):
                  lambda pair: min(pair.um("switch_finger"), pair.um("cascode_finger"))
                  >= pair.um("line_exit") + MosArray.END_SPACE + MosArray.LEAST_SPAN - 1e-9,
                  "SG13G2 Layout Rules, Mn.e and V1.c1"),
+        Relation("switch_finger and cascode_finger at least 2 line_exit + M2.b between the facing exits",
+                 lambda pair: min(pair.um("switch_finger"), pair.um("cascode_finger"))
+                 >= 2 * pair.um("line_exit") + METAL_RULES["Metal2"]["space"] - 1e-9,
+                 "SG13G2 Layout Rules, M2.b"),
     )
 
     # SPACINGS (um)
@@ -69,10 +76,7 @@ class SwitchPair(Primitive):
     def __init__(self, name=None, **values):
         super().__init__(name, **values)
         count = self.units_per_side
-        if count not in PATTERNS or count != int(count):
-            raise ParamError(f"SwitchPair.units_per_side = {count}: only {sorted(PATTERNS)} units per side can be "
-                             "placed so that the mirror about the array axis maps each side onto the other")
-        self.pattern = PATTERNS[int(count)]
+        self.pattern = PATTERNS[count]
 
         # The cascode gate currents of the two sides cancel only at the carrier, so every unit's gate current
         # reaches the VCAS pins at both edges. Its gate bar is therefore a Metal1 plate under the output bar, up to
@@ -97,8 +101,9 @@ class SwitchPair(Primitive):
         self.gate_row = Strap(layer="Metal2", current=f"{self.gate_row_current()} mA", length="10 um")
         self.gate_exit = Strap(layer="Metal3", current=f"{gate} mA", length="10 um")
         via = CUT_RULES["Via2"]
-        self.exit_width = max(self.gate_exit.drawn_width,
-                              snap(via["size"] + 2 * max(via["below"], via["above"], via["endcap"])))
+        # On the 0.01 um grid, so that the centred Via2 array lands on the 5 nm grid and the two sides mirror
+        exit_width = max(self.gate_exit.drawn_width, via["size"] + 2 * max(via["below"], via["above"], via["endcap"]))
+        self.exit_width = snap(math.ceil(round(exit_width / 0.01, 6)) * 0.01)
         self.gate_row_height = self.row_height_for_cuts()
         self.out_row = Strap(layer="TopMetal2", current=f"{side} mA", length="10 um")
         self.out_stub = Strap(layer="TopMetal1", current=f"{side / count} mA", length="10 um")

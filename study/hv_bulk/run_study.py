@@ -18,7 +18,7 @@ sys.path.insert(0, str(HERE.parents[1] / "src"))
 
 from pa_core.measure.simulator import read_raw  # noqa: E402
 
-RUNS = HERE / "runs"
+RUNS = HERE.parents[1] / "build" / "study" / "hv_bulk" / "runs"
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 F0 = 1.84e9

@@ -155,7 +155,9 @@ def figures(wave, rail, stage_nets):
     for side in "pn":
         for direction, word in ((1, "rise"), (-1, "fall")):
             rows.append((f"g{side}_{word}_ps", 1e12 * float(edge_times(time, gates[side], rail, direction).max())))
-    rows.append(("crossing_error_pct", worst_crossing(crossing_offsets(time, gates["p"], gates["n"], rail))))
+    offsets = crossing_offsets(time, gates["p"], gates["n"], rail)
+    rows.append(("crossing_error_pct", worst_crossing(offsets)))
+    rows.append(("crossing_least_pct", float(offsets.min())))  # the margin to mid-rail
     rows.append(("drive_skew_ps", 1e12 * worst_magnitude(skews(time, gates["p"], gates["n"], rail))))
 
     supply = np.interp(grid, axis, -vector(wave, "v(vddd)") * vector(wave, "i(vddd)"))
@@ -221,28 +223,37 @@ def ngspice(folder, deck_name, timeout=600):
 
 
 def stage_nets_of(netlist_text):
-    """Output nets of the driver stages, from the drains of its subcircuit."""
+    """Output nets of the driver stages, from the drain and source nets of its subcircuit.
+
+    Magic names each device terminal of a labelled net NET__labelNxtM and writes drain and source in either
+    order, so terminals are taken back to their net, and the supplies are left out.
+    """
     body = re.search(r"^\.subckt pa_driver\b.*?^\.ends", netlist_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not body:
         raise DriverError("no pa_driver subcircuit in the driver netlist")
+    lines = body.group(0).splitlines()
+    ports = lines[0].split()[2:]
+    supplies = {port.upper() for port in ports if port.upper() not in ("GP", "GN", "INP", "INN")}
     nets = []
-    for line in body.group(0).splitlines()[1:-1]:
+    for line in lines[1:-1]:
         parts = line.split()
         if len(parts) >= 6 and parts[0].upper().startswith("X") and parts[5].startswith("sg13_lv_"):
-            if parts[1] not in nets:
-                nets.append(parts[1])
+            for terminal in (parts[1], parts[3]):
+                net = terminal.split("__label")[0]
+                if net.upper() not in supplies and net not in nets:
+                    nets.append(net)
     if not nets:
         raise DriverError("the pa_driver subcircuit holds no driver device")
     return nets
 
 
-def run(corner_name, folder, driver, switch):
+def run(corner_name, folder, driver, switch, timeout=600):
     table = corners()
     if corner_name not in table:
         raise DriverError(f"no corner {corner_name} among {', '.join(sorted(table))}")
     corner = table[corner_name]
     deck = prepare(folder, corner, {"pa_driver.spice": driver, "pa_switch.spice": switch})
-    wall = ngspice(folder, deck.name)
+    wall = ngspice(folder, deck.name, timeout=timeout)
     wave = read_raw(Path(folder) / "driver.raw")
     rows, node = figures(wave, corner["vdd"], stage_nets_of(Path(driver).read_text()))
     return rows + [("wall_s", wall)], node
@@ -254,10 +265,11 @@ def main(argv=None):
     parser.add_argument("--driver", type=Path, default=ROOT / "build" / "spice" / "pa_driver.spice")
     parser.add_argument("--switch", type=Path, default=ROOT / "build" / "spice" / "pa_switch.spice")
     parser.add_argument("--run", type=Path, help="run folder, emptied first")
+    parser.add_argument("--timeout", type=int, default=600, help="seconds; the extracted netlists need about 30 min")
     args = parser.parse_args(argv)
     folder = args.run or ROOT / "build" / "benches" / f"driver_{args.corner}"
     try:
-        rows, node = run(args.corner, folder.resolve(), args.driver.resolve(), args.switch.resolve())
+        rows, node = run(args.corner, folder.resolve(), args.driver.resolve(), args.switch.resolve(), args.timeout)
     except (OSError, DriverError, ValueError) as error:
         print(f"driver: {error}", file=sys.stderr)
         return 2

@@ -19,9 +19,12 @@ GENERATOR = "python3 -m pa_core.measure.gate"
 
 # LAST-STAGE SEARCH
 # A crossing below mid-rail leaves both switches off, so the target sits above it, inside the 5 % stretch row.
-RATIOS = (1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0)
-TARGET_PCT = 2.5
-ACCEPTED_PCT = (1.0, 4.0)
+# The search runs on the schematic at tt, and the extracted chain crosses 0.7 to 2.8 points lower than its
+# schematic, most at ss_hot and least at ff_cold. The schematic target is therefore 4 %, which keeps the extracted
+# ff_cold crossing above mid-rail and the extracted ss_hot one under 5 %.
+RATIOS = tuple(1 + 0.125 * step for step in range(17))
+TARGET_PCT = 4.0
+ACCEPTED_PCT = (3.0, 5.0)
 CURRENT_CORNERS = ("tt", "ff_cold")
 WORKERS = 3  # ngspice runs at a time on the shared machine
 

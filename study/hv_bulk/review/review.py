@@ -14,28 +14,36 @@ import run_study  # noqa: E402
 from pa_core.measure.simulator import read_raw  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-RUNS = HERE / "runs"
-CORNERS = STUDY / "corners"
+ROOT = STUDY.parents[1]
+RUNS = ROOT / "build" / "study" / "hv_bulk" / "review" / "runs"
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-BIAS = STUDY.parents[1] / "build" / "spice" / "pa_bias.spice"
+BIAS = ROOT / "build" / "spice" / "pa_bias.spice"
 PERIOD = run_study.PERIOD
 LIMITS = {"lv_peak": 1.6, "hv_bulk": 1.6, "hv_terminal": 3.0, "iso_forward": 0.1, "junction": 0.5}
 
 
+def corner_file(corner):
+    """Corner include of this folder, else that of the study."""
+    for folder in (HERE / "corners", STUDY / "corners"):
+        path = folder / (corner + ".inc")
+        if path.is_file():
+            return path
+    raise FileNotFoundError("no corner %s in %s or %s" % (corner, HERE / "corners", STUDY / "corners"))
+
+
 # RUN ONE DECK
-def run(name, deck_path, corner, corner_text=None):
+def run(name, text, corner):
+    """Write the deck, corner and kit settings into a fresh run folder and run ngspice there."""
     folder = RUNS / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    text = Path(deck_path).read_text()
     (folder / "deck.cir").write_text(text)
-    if corner_text is None:
-        local = HERE / "corners" / (corner + ".inc")
-        corner_text = (local if local.exists() else CORNERS / (corner + ".inc")).read_text()
-    (folder / "corner.inc").write_text(corner_text)
+    shutil.copy(corner_file(corner), folder / "corner.inc")
     shutil.copy(SPICEINIT, folder / ".spiceinit")
     if "pa_bias.spice" in text:
+        if not BIAS.is_file():
+            raise FileNotFoundError("no %s: run make views first" % BIAS)
         shutil.copy(BIAS, folder / "pa_bias.spice")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, env=env,
@@ -84,26 +92,6 @@ def power(wave, start_cycle, stop_cycle, rload=200.0):
     supply_grid = np.interp(grid, time_axis, supply)
     p_dc = float(np.mean(supply_grid))
     return 10 * np.log10(p_out / 1e-3), 100 * p_out / p_dc if p_dc > 0 else float("nan")
-
-
-def summary(folder, deck_text, windows=None, label=""):
-    """Peak of every row over the whole run and in each window (cycles), with the cycle of the peak."""
-    time_axis, worst, wave = rows(folder, deck_text)
-    cycle = time_axis / PERIOD
-    out = ["%s" % label]
-    for key, limit in LIMITS.items():
-        index = int(np.argmax(worst[key]))
-        text = "  %-12s %.3f V at cycle %6.2f (limit %.1f, margin %+.3f)" % (
-            key, worst[key][index], cycle[index], limit, limit - worst[key][index])
-        for start, stop in (windows or []):
-            mask = (cycle >= start) & (cycle < stop)
-            text += " | c%g-%g: %.3f" % (start, stop, np.max(worst[key][mask]))
-        out.append(text)
-    out.append("  well below ring, least: %.3f V" % min(
-        float(np.min(wave["v(vddh)"] - wave["v(%s)" % w])) for w in ("wp", "wn")))
-    if "v(vcas)" in wave:
-        out.append("  vcas %.3f..%.3f V" % (np.min(wave["v(vcas)"]), np.max(wave["v(vcas)"])))
-    return "\n".join(out), time_axis, worst, wave
 
 
 def per_cycle(time_axis, worst, keys=None):

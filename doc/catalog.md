@@ -4,7 +4,8 @@ The catalog draws every primitive class of `sg13prims` at its smallest cell and 
 cells off on their own with `signoff/primitives.toml`. `python3 -m sg13prims.catalog --out build/primitives`
 (or `make primitives`) writes the GDS, SPICE, CDL and LEF view of each cell, and the parameter sets live in one
 table, `CATALOG` in `src/sg13prims/catalog.py`. A typical cell is a size the block uses or would use, and
-`cascodebias_typ` is the `pa_bias` design point itself.
+`cascodebias_typ` is the `pa_bias` design point itself. A few more cells, each named after its class, hold a
+limit that no smallest or typical cell reaches, such as `mosarray_hv` at the least length of the HV model.
 
 ## Cells
 
@@ -20,13 +21,14 @@ table, `CATALOG` in `src/sg13prims/catalog.py`. A typical cell is a size the blo
 | isolationring_typ | IsolationRing | opening 20 x 10 um, ring 0.85 um, VDDD | 21.7 x 11.7 | 254 |
 | mosarray_min | MosArray | sg13_lv_nmos, 1 x 0.43 um, L 0.13 um, 0 mA | 3.53 x 5.3 | 18.7 |
 | mosarray_typ | MosArray | sg13_lv_nmos, 8 x 5 um, L 0.13 um, 2 mA | 7.1 x 10.87 | 77.2 |
+| mosarray_hv | MosArray | sg13_hv_nmos, 2 x 1 um, L 0.45 um, 0 mA | 5.22 x 5.87 | 30.6 |
 | switchpair_min | SwitchPair | switch 10 um (5 um fingers), cascode 10 um (2.5 um fingers), 2 units, 0.1 mA, gate 0.5 mA, no line exit | 22.04 x 28.2 | 622 |
 | switchpair_typ | SwitchPair | switch 200 um, cascode 120 um (10 um fingers), 4 units, 8 mA, gate 5 mA | 44.04 x 41.8 | 1841 |
 | inverter_min | Inverter | 1 finger, NMOS 0.43 um, PMOS 0.43 um | 6.37 x 12.04 | 76.7 |
 | inverter_typ | Inverter | 4 fingers, NMOS 2 um, PMOS 3 um, the stage 2 currents of pa_driver | 7.9 x 16.18 | 128 |
 | tapereddriver_min | TaperedDriver | 10 fF from 2.5 fF at fanout 4 (one stage), NMOS 3 x 0.43 um, ratio 1 | 17.66 x 16.41 | 290 |
 | tapereddriver_typ | TaperedDriver | 0.3 pF from 12 fF (three stages), last ratio 1.5, the first three stage currents of pa_driver | 47.74 x 23.43 | 1118 |
-| cascodebias_min | CascodeBias | rppd 0.6 x 0.5 um with one bend, four sg13_lv_nmos of 1 um, one MIM of 39.37 x 40.4 um, one gate finger of 3.1 um | 50.93 x 41.71 | 2124 |
+| cascodebias_min | CascodeBias | rppd 0.52 x 0.5 um with one bend, four sg13_lv_nmos of 1 um, one MIM of 39.37 x 40.4 um, one gate finger of 3.08 um | 50.61 x 41.69 | 2110 |
 | cascodebias_typ | CascodeBias | the pa_bias design point | 115.16 x 116.72 | 13441 |
 
 The areas are those of the sign-off's LVS. Parameters not listed take their defaults.
@@ -53,25 +55,44 @@ The limits of the Param declarations did not always give a cell that is drawn, o
 a rule of one class, the class now declares it as a relation beside its parameters (`relations`), so that the set
 is refused when it is built. The smallest sets of the catalog follow:
 
-- Strap: length times width at least M1.d or Mn.d, declared. Metal1 at 0.16 um needs 0.565 um of length.
+- Strap: length times width at least M1.d or Mn.d, declared. Metal1 at 0.16 um needs 0.565 um of length. A
+  drawn width is at least the least width of its layer (M1.a, M2.a to M5.a, TM1.a, TM2.a) and carries the current,
+  and the length is at least the least width too, which matters only on TopMetal1 (1.64 um) and TopMetal2 (2 um).
+  All three are declared, and their refusals name the rule of the strap's own layer.
 - ViaStack: width times height at least the least area of every metal, declared. A 0.38 um square is the
   smallest Metal1 to Metal2 stack.
-- GuardRing: a ptap opening of at least pSD.l (0.25 um2), declared, so the opening is 0.5 um square.
-- MosArray: finger width times the Metal1 line width at least M1.d, declared, which gives 0.43 um fingers (0.57
-  um for the bare PCell line). A bare array's 0.3 um Metal2 lines also break M2.d under 0.48 um. They are left
-  to the caller's bars, as in the fixture, and not declared.
+- GuardRing: a ptap opening of at least pSD.l (0.25 um2), declared, so the opening is 0.5 um square. Only an
+  ntap ring may be buried, declared. A ptap over nBuLay is the tap of an isolated p-well, and its nBuLay, which
+  ends at the tap Activ, breaks nmosi.b.
+- MosArray: the least length follows the model (0.13 um by Gat.a1 and Gat.a2, 0.45 um for sg13_hv_nmos by
+  Gat.a3), declared, and `mosarray_hv` draws the HV device at 0.45 um. The finger width times the Metal1 line width
+  is at least M1.d, declared, which gives 0.43 um fingers (0.57 um for the bare PCell line). A bare array's 0.3 um
+  Metal2 lines also break M2.d under 0.48 um. They are left to the caller's bars, as in the fixture, and not
+  declared.
 - SwitchPair: 10 um does not split into the default 10 um fingers. The gate rows are now as high as their Via1 and
   Via2 need, so a small gate current draws (0.5 mA gives 0.7 um rows). Short devices once brought the output stubs
   within TM1.b of the source strap (a 10 um cascode of 2.5 um fingers), and the output rows now rise above the
   devices where they must. One cascode finger per unit is refused, because its 1.25 um output stub is under TM1.a.
-- Inverter: 0.43 um fingers, as for the MosArray.
-- TaperedDriver: the limits' own set draws five stages with fingers under 0.43 um (M1.d). A one-stage driver is
-  smaller, and its supply stacks are as wide as its arrays, so the NMOS needs three fingers to reach the 1.64 um
-  of TopMetal1.
-- CascodeBias: a MIM under 4 um is refused (its TopVia2 strips), a MIM of 2 um or less breaks TM1.a, and Metal5 not
-  under a MIM breaks Slt.c.M5, so the MIM fills its frame. A straight rppd (no bend) shorts the Metal3 exits of
-  its two heads (VCAS to VDDH), 0.5 um heads break M2.d, and a gate finger under 3.1 um leaves the VCAS pin past
-  the TopMetal2 (Pin.h and the LEF pin check). These are not declared yet.
+  The units per side are a declared choice of 2, 4 or 8, the counts that have a mirror pattern. The exits of
+  neighbouring lines face each other inside a finger, so a finger is at least twice the line exit plus M2.b,
+  declared. A switch of about 0.66 um or a cascode of 0.7 um or more still breaks M2.b, because the node bars of
+  neighbouring units end 0.06 um apart. The units do not widen with the line exits yet, and the set is listed as
+  `miss:draw_switchpair_long_node_bars`.
+- Inverter: 0.43 um fingers, as for the MosArray, now the declared least of both the NMOS and the PMOS finger.
+- TaperedDriver: the first stage and the NMOS finger are at least 0.43 um (M1.d), declared. The limits' own set
+  still draws five stages, and the second splits into fingers under 0.43 um. A one-stage driver is smaller, and its
+  supply stacks are as wide as its arrays, so the NMOS needs three fingers to reach the 1.64 um of TopMetal1. A
+  driver whose supply stacks are narrower than TM1.a, or whose stages need fingers under 0.43 um or more than 200
+  fingers, is refused when it is built, and the refusal names the stage and the rule.
+- CascodeBias: a MIM under 4 um is refused (its TopVia2 strips) and a MIM of 2 um or less breaks TM1.a. A straight
+  rppd shorts the Metal3 exits of its two heads (VCAS to VDDH), so the bends are at least 1, declared. The heads are
+  0.04 um narrower than the rppd and 0.3 um tall, so their stacks meet M2.d from a width of 0.52 um, declared. The
+  stripe space is at most 2 Rppd.b (0.36 um), or at least 0.69 um with an odd bend count, declared. Between the two
+  the PCell breaks pSD.b or EXTB.b, and an even count from 0.4 um on draws a single head. The gate nest must be as
+  tall as the 10 um VCAS pin on its wall (Pin.h), declared, which one row of fingers meets from 3.08 um, and a
+  finger is at least 0.43 um (M1.d), declared. The MIM row depends on the planned frame, so it is checked when the
+  cell is drawn. A row that leaves 30 um of the Metal5 plate uncovered is refused (Slt.c.M5), and so is a row of
+  MIMs too short to reach the TopMetal2 band at the VCAS walls, whose top plates would be open.
 
 ## Sign-off
 

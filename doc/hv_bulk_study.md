@@ -162,9 +162,10 @@ With the schematic of `pa_bias` in place of the VCAS source (deck `a4_divider_bi
 ## Review of the change
 
 The arrangement was reviewed by running its decks under start-up, drive stops, phase steps, mismatch, supply
-limits and layout uncertainty (`study/hv_bulk/review`, 74 decks on the schematic with an ideal drive, each listed
-in its README). The findings are W1 to W6 of the design review. Four of them add operating conditions, one narrows
-the VCAS window, and one is open.
+limits and layout uncertainty (`study/hv_bulk/review`, 74 cases on the schematic with an ideal drive, generated
+from the study decks when each run starts and listed in its README). The figures of the review runs below are in its
+`results.csv`, each row with the one command that repeats its run. The findings are W1 to W6 of the design review.
+Four of them add operating conditions, one narrows the VCAS window, and one is open.
 
 - The coupling depends on the well's own junction capacitance (W1). The rows hold only for a well area from about
   20 % below to 25 % above the 16 um by 62 um estimate, and Magic extracts no capacitance for that junction.

@@ -79,7 +79,7 @@ The least margin (limit over RMS current) of each path, as the check prints it, 
 | switch lines, Metal1 | far end of the switch node lines | 1.68 | 1.91 | 1.55 |
 | cascode lines | Metal1 0.21 um at the far end | 1.59 | 1.83 | 1.49 |
 | cascode lines | Metal2 0.59 um, just below the exit | 1.76 | 2.02 | 1.64 |
-| gate path | GP and GN rows (Metal2 3.78 um) and exits (Metal3 7.56 um) | 1.83 | 2.58 | 1.36 |
+| gate path | GP and GN rows (Metal2 3.78 um) and exits (Metal3 7.56 um) before the last-stage ratio of 1.625 | 1.83 | 2.58 | 1.36 |
 | cascode gates | VCAS strap, Metal2 1.8 um at the pins | 2.08 | 3.79 | 1.30 |
 | drain straps | TopMetal2 output rows at the edges | 4.43 | 5.07 | 4.14 |
 | drain straps | TopVia1 of an output bar | 8.61 | 9.88 | 8.05 |
