@@ -118,15 +118,16 @@ own, because the drawn layout is judged by the check.
 | --- | --- |
 | DRC, kit KLayout deck without density | no violation |
 | LVS, Magic and Netgen | 8 devices and 7 ports match |
-| extraction (rc) | 260 finger devices, 2,808 resistors, 1,089 fF of wiring |
-| area | 4,690 um2 (98.40 um by 47.66 um) |
+| extraction (rc) | 260 finger devices, 2,808 resistors, 1,088 fF of wiring |
+| area | 4,688 um2 (98.40 um by 47.64 um) |
 | faults | `guard_ring_removed` fails `guard`; `cascode_gate_open` fails LVS; `drain_stub_narrow_one_unit`, `units_swapped` and `gate_via_removed_one_unit` fail `symmetry`; `drain_strap_narrow` fails `current_density` |
 
-The cell grew by 207 um2 (from 45.56 um to 47.66 um of height) for the VCAS strap and its gap above the output
-bar. `cascode_gate_open` cuts the gate plate of the last unit at its boundary and removes the Via1 from that
-plate to the VCAS strap, because the strap joins every unit, so a cut of the plate alone leaves the gates on
-VCAS. `drain_strap_narrow` draws the TopMetal1 output stub of the first unit 0.5 um wide between its output bar
-and its OUTP row, and the check reads 12.45 mA there against 7.5 mA with the clean ff_cold currents.
+The cell grew by 207 um2 (from 45.56 um to 47.66 um of height) for the VCAS strap and its gap above the output bar;
+the gate exits, rounded up to the 0.01 um grid for the driver of last-stage ratio 1.625, took 0.02 um of that back.
+`cascode_gate_open` cuts the gate plate of the last unit at its boundary and removes the Via1 from that plate to
+the VCAS strap, because the strap joins every unit, so a cut of the plate alone leaves the gates on VCAS.
+`drain_strap_narrow` draws the TopMetal1 output stub of the first unit 0.5 um wide between its output bar and its
+OUTP row, and the check reads 12.45 mA there against 7.5 mA with the clean ff_cold currents.
 
 The strap resistance and drain capacitance of each side and the time of one extracted transient are in the
 report on the extracted switching cell, which was run on the layout before the line exits and the VCAS strap.
