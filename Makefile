@@ -10,7 +10,7 @@ export PYTHONPATH := $(CURDIR)/src
 PACKAGES = numpy scipy pint klayout pytest psutil
 IMPORTS = import numpy, scipy, pint, klayout.db, pytest, psutil
 
-.PHONY: all packages views primitives currents signoff test clean sizing driver-bench driver-bench-extracted bias-design bias-bench
+.PHONY: all packages views primitives currents signoff test clean refine sizing driver-sizing driver-bench driver-bench-extracted bias-design bias-bench
 
 all: views primitives currents signoff
 
@@ -75,12 +75,21 @@ benches: views
 	$(PYTHON) -m pa_core.measure.bench tran $(SCHEMATIC) --run $(BENCH_RUNS)/tran_schematic > $(BENCH_RUNS)/tran_schematic.txt
 	@cd $(BENCH_RUNS) && grep -H . strap.txt cap_*.txt tran_*.txt
 
-# DRIVER SIZING AND BENCH
-# Not part of CI. The sizing generator writes its own switch schematic, because the cell builder of pa_switch
-# reads the gate current from the sizing file.
+# SIZING
+# Not part of CI. `sizing` reads the refined point of `refine` and the extracted switch and writes
+# src/pa_core/sizing.toml, which the cell builders and the benches read; rerun it after a change of widths.
+# The driver sizing writes its own switch schematic, because the cell builder of pa_switch reads the gate current
+# from the driver sizing file.
 CORNER ?= tt
 
-sizing: packages
+refine: packages
+	$(PYTHON) -m pa_core.refine
+
+sizing: views
+	signoff extract $(CONFIG) pa_switch pa_driver pa_bias
+	$(PYTHON) -m pa_core.sizing --switch build/extracted/pa_switch.spice --extracted build/extracted
+
+driver-sizing: packages
 	$(PYTHON) -m pa_core.measure.gate
 
 driver-bench: views

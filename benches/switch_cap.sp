@@ -6,7 +6,9 @@ pa_switch off-state drain capacitance at 1.84 GHz
 .temp 27
 
 * BIAS
-.param f0=1.84e9 vpa=1.2 vcas=1.8 vddd=1.2
+.param f0=1.84e9 vpa=1.2 vddd=1.2
+* VCAS comes from the sizing file.
+.include sizing.inc
 VGP gp 0 0
 VGN gn 0 0
 VCAS vcas 0 {vcas}

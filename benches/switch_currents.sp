@@ -13,9 +13,9 @@ pa_switch finger currents, driven by the extracted pa_driver, with the off-die t
 
 * OPERATING POINT
 .param f0=1.84e9 per={1/f0} tr=50p
-.param vpa=1.2 vcas=1.8
-.param lfeed=7n q=30 rload=200
-.param wtank={2*3.141592653589793*f0}
+.param vpa=1.2
+* The tank, its load resistance and VCAS come from the sizing file.
+.include sizing.inc
 
 * DRIVE AND SUPPLIES
 * The phase path drives the chains rail to rail with 50 ps edges, and the chains drive the switch gates.
@@ -28,11 +28,8 @@ VDDD vddd 0 {vdd}
 
 XDUT outp outn gp gn vcas 0 vddd pa_switch
 
-* OFF-DIE FEEDS AND LOAD
-LP vpa lp {lfeed}
-RLP lp outp {wtank*lfeed/q}
-LN vpa ln {lfeed}
-RLN ln outn {wtank*lfeed/q}
+* OFF-DIE TANK AND LOAD
+XTANK vpa outp outn tank
 RLOAD outp outn {rload}
 
 .save v(outp) v(outn) v(vpa) i(vpa)

@@ -9,9 +9,9 @@ pa_switch gate charge in operation and the input charge of the first driver stag
 * OPERATING POINT
 .param vddd=1.2
 .param f0=1.84e9 per={1/f0} tr=25p tin=50p
-.param vpa=1.2 vcas=1.8
-.param ltank=18n ctank=0.2p q=30 rload=200
-.param wtank={2*3.141592653589793*f0}
+.param vpa=1.2
+* The tank, its load resistance and VCAS come from the sizing file.
+.include sizing.inc
 
 * SWITCH WITH AN IDEAL GATE DRIVE
 VGP gp 0 PULSE(0 {vddd} 0 {tr} {tr} {per/2-tr} {per})
@@ -22,12 +22,7 @@ VDDD vddd 0 {vddd}
 XDUT outp outn gp gn vcas 0 vddd pa_switch
 
 * OFF-DIE TANK AND LOAD
-LP vpa lp {ltank/2}
-RLP lp outp {wtank*ltank/2/q}
-LN vpa ln {ltank/2}
-RLN ln outn {wtank*ltank/2/q}
-CT outp ct {ctank}
-RCT ct outn {1/(wtank*ctank*q)}
+XTANK vpa outp outn tank
 RLOAD outp outn {rload}
 
 * FIRST STAGE WITH A FANOUT OF FOUR

@@ -7,9 +7,9 @@ pa_switch transient with an ideal drive and the off-die tank
 
 * OPERATING POINT
 .param f0=1.84e9 per={1/f0} tr=25p
-.param vdd=1.2 vpa=1.2 vcas=1.8 vddd=1.2
-.param ltank=18n ctank=0.2p q=30 rload=200
-.param wtank={2*3.141592653589793*f0}
+.param vdd=1.2 vpa=1.2 vddd=1.2
+* The tank, its load resistance and VCAS come from the sizing file.
+.include sizing.inc
 
 * DRIVE AND SUPPLIES
 VGP gp 0 PULSE(0 {vdd} 0 {tr} {tr} {per/2-tr} {per})
@@ -21,12 +21,7 @@ VDDD vddd 0 {vddd}
 XDUT outp outn gp gn vcas 0 vddd pa_switch
 
 * OFF-DIE TANK AND LOAD
-LP vpa lp {ltank/2}
-RLP lp outp {wtank*ltank/2/q}
-LN vpa ln {ltank/2}
-RLN ln outn {wtank*ltank/2/q}
-CT outp ct {ctank}
-RCT ct outn {1/(wtank*ctank*q)}
+XTANK vpa outp outn tank
 RLOAD outp outn {rload}
 
 .tran {per/256} {60*per} 0 {per/256}

@@ -146,7 +146,7 @@ def test_halved_load_fails_the_agreement(tmp_path):
     text = (bench.BENCHES / "switch_tran.sp").read_text()
     copy = deck_cases.with_load(text, 100)
     changed = [line for line in copy.splitlines() if line not in text.splitlines()]
-    assert changed == [".param ltank=18n ctank=0.2p q=30 rload=100"]
+    assert changed == ["RLOAD outp outn 100"]
     deck = tmp_path / "switch_tran.sp"
     deck.write_text(copy)
 

@@ -1,16 +1,15 @@
 import tomllib
 from pathlib import Path
 
+from pa_core import design
 from sg13prims.bias import CascodeBias
 from sg13prims.driver import TaperedDriver
 from sg13prims.switch import SwitchPair
 
 SIZING = Path(__file__).resolve().parent / "driver_sizing.toml"
 
-# PLANNING POINT
-# Widths of the planning runs in the design review (R2), until the sizing code sets them.
-SWITCH_WIDTH = "800 um"
-CASCODE_WIDTH = "500 um"
+# SWITCHING PAIR
+# Widths, fingers and lengths come from the sizing file (python3 -m pa_core.sizing).
 SIDE_CURRENT = "30 mA"  # RMS per side, against 25 mA in the cascodes of a side at ff_cold (switch currents bench)
 GATE_MARGIN = 1.2  # over the largest RMS gate current of the driver bench
 # 1.3 times the 4.5 mA RMS of the cascode gates of one unit at ff_cold (switch currents bench). The two VCAS pins
@@ -26,12 +25,18 @@ BIAS_TARGET = "1.8 V"
 BIAS_STACK = Path(__file__).resolve().parent / "bias_stack.toml"
 
 
-def pa_switch(path=SIZING, gate_current=None):
+def pa_switch(path=SIZING, gate_current=None, sizing=design.SIZING):
     # The gate current sizes only the gate straps, so the gate bench can run on a switch built without it.
     if gate_current is None:
         gate_current = f"{GATE_MARGIN * driver_sizing(path)['stage'][-1]['output_ma']:.2f} mA"
-    return SwitchPair(name="pa_switch", switch_width=SWITCH_WIDTH, cascode_width=CASCODE_WIDTH,
-                      current=SIDE_CURRENT, gate_current=gate_current, cascode_gate_current=CASCODE_GATE_CURRENT)
+    values = design.values(sizing)
+    devices = {}
+    for role in ("switch", "cascode"):
+        part = values[role]
+        devices.update({f"{role}_width": f"{part['width_um']:g} um", f"{role}_finger": f"{part['finger_um']:g} um",
+                        f"{role}_length": f"{part['length_um']:g} um"})
+    return SwitchPair(name="pa_switch", current=SIDE_CURRENT, gate_current=gate_current,
+                      cascode_gate_current=CASCODE_GATE_CURRENT, **devices)
 
 
 def driver_sizing(path=SIZING):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pa_core import design
 from . import simulator
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
@@ -39,6 +40,7 @@ def prepare(folder, deck, netlist):
     shutil.copy(deck, folder / deck.name)
     shutil.copy(netlist, folder / "pa_switch.spice")
     shutil.copy(spiceinit, folder / ".spiceinit")
+    design.write_include(folder)
 
 
 def ngspice(folder, deck):

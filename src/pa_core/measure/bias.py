@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pa_core import design
 from . import simulator
 from .extracted import NetlistError, net_of, parse_netlist
 
@@ -58,6 +59,7 @@ def ngspice(folder, deck_text, files=()):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(simulator.spiceinit(BiasError), folder / ".spiceinit")
+    design.write_include(folder)
     for name, text in files:
         (folder / name).write_text(text)
     (folder / "run.sp").write_text(deck_text)

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pa_core import design
 from . import bench, driver, simulator
 from .extracted import CASCODE, SWITCH, NetlistError, logical_lines, net_of, parse_netlist
 
@@ -436,6 +437,7 @@ def measure(netlist_path, records_path, corner_name, folder, command, driver_pat
     (folder / METERS).write_text(save_list(instance, meters))
     shutil.copy(driver_path, folder / "pa_driver.spice")
     shutil.copy(spiceinit, folder / ".spiceinit")
+    design.write_include(folder)
 
     _, wall = simulator.ngspice(folder, deck.name, error=CurrentsError, timeout=timeout)
     wave = simulator.read_raw(folder / RAW, axis="time", error=CurrentsError)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pa_core import design
 from . import simulator
 from .bench import CYCLES, KEPT, PERIOD
 
@@ -215,6 +216,7 @@ def prepare(folder, corner, files, deck=DECK):
     for name, source in files.items():
         shutil.copy(source, folder / name)
     shutil.copy(spiceinit, folder / ".spiceinit")
+    design.write_include(folder)
     return folder / Path(deck).name
 
 

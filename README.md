@@ -31,8 +31,13 @@ reads the ff_cold file, so the sign-off targets run `currents` first.
 The sign-off runs two configurations, `signoff/pa_core.toml` for the block and `signoff/primitives.toml` for the
 catalog, and a `SIGNOFF FAIL` of either fails the target.
 
-The driver is sized from a measured gate load. `make sizing` runs the switch gate bench and the last-stage search
-and rewrites `src/pa_core/driver_sizing.toml`, which is committed. `make driver-bench CORNER=ss_hot` runs the
+The block is sized in two steps, both committed as generated files. `make refine` searches the cascode well
+network, the tank, VCAS and the widths on a deck of the switching core with the extracted wiring and writes
+`src/pa_core/well_point.toml`. `make sizing` extracts the cells, runs the thesis equations with an on-state DC run
+and the AC drain capacitance of the extracted switch, and writes `src/pa_core/sizing.toml`, which the cell
+builders and the benches read (the benches get the tank and VCAS from it as `sizing.inc`). The driver is sized
+from a measured gate load: `make driver-sizing` runs the switch gate bench and the last-stage search and rewrites
+`src/pa_core/driver_sizing.toml`. `make driver-bench CORNER=ss_hot` runs the
 driver bench at one corner of the specification (tt, ss_hot or ff_cold). In the same way `make bias-design`
 searches the cascode bias stack and its decoupling and rewrites `src/pa_core/bias_stack.toml`, and `make
 bias-bench` runs the bias DC and ripple benches on the schematic and on the netlist of `signoff extract`. None of
