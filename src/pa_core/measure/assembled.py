@@ -1,0 +1,540 @@
+import argparse
+import math
+import re
+import shlex
+import shutil
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import bench, driver, simulator
+from .extracted import CASCODE, NetlistError, logical_lines, parse_netlist
+
+ROOT = Path(__file__).resolve().parents[3]
+DECK = ROOT / "benches" / "assembled_tran.sp"
+EXTRACTED = ROOT / "build" / "extracted"
+RAW = "assembled.raw"
+TIMEOUT = 3600
+CMIM_DENSITY = 1.5e-15  # F/um2, the square MIM of the cascode bulk study
+
+# INSTANCES OF THE DECK, in the order of their ports
+SWITCH_NODES = ("outp", "outn", "gp", "gn", "vcas", "0", "vddd", "wellp", "welln", "swp", "swn")
+DRIVER_NODES = ("inp", "inn", "gp", "gn", "vddd_drv", "0")
+BIAS_NODES = ("vcas", "vddh", "vddd", "0")
+INSTANCES = {"xsw": ("pa_switch", SWITCH_NODES), "xdrv": ("pa_driver", DRIVER_NODES), "xbias": ("pa_bias", BIAS_NODES)}
+WELLS = {"p": ("OUTP", "WELLP", "SWP"), "n": ("OUTN", "WELLN", "SWN")}
+
+# SOA LIMITS of the PSP parameter files, per device type and limit class
+LIMITS = {"lv": 1.6, "hv_terminal": 3.0, "hv_bulk": 1.6, "junction": 0.5, "isolation": 0.1}
+LV = ("sg13_lv_nmos", "sg13_lv_pmos")
+PMOS = ("sg13_lv_pmos",)
+PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vgb": ("g", "b"), "vds": ("d", "s"), "vdb": ("d", "b"),
+         "vsb": ("s", "b")}
+ROWS = {"lv": tuple(PAIRS), "hv_terminal": ("vgs", "vgd", "vgb", "vds"), "hv_bulk": ("vdb", "vsb")}
+
+KIT_DEVICES = ("sg13_", "rppd", "rsil", "rhigh", "cap_", "isolbox", "dantenna", "dpantenna", "schottky")
+
+
+class AssembledError(RuntimeError):
+    pass
+
+
+# DESIGN POINT
+
+def read_point(path):
+    """Coupling, well divider, tank and junction of the design point, in SI units."""
+    path = Path(path)
+    if not path.is_file():
+        raise AssembledError(f"no design point file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise AssembledError(f"{path} cannot be read: {error}")
+
+    def number(section, key, least=0.0):
+        value = data.get(section, {}).get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise AssembledError(f"{path}: [{section}] {key} must be a number, not {value!r}")
+        if not value > least:
+            raise AssembledError(f"{path}: [{section}] {key} = {value} must be above {least}")
+        return float(value)
+
+    point = {
+        "coupling_f": 1e-12 * number("coupling", "capacitance_pf"),
+        "resistor_width_m": 1e-6 * number("well_resistors", "width_um"),
+        "to_source_m": 1e-6 * number("well_resistors", "to_source_um"),
+        "to_vss_m": 1e-6 * number("well_resistors", "to_vss_um"),
+        "tank_h": 1e-9 * number("tank", "inductance_nh"),
+        "tank_f": 1e-12 * number("tank", "capacitance_pf", least=-1e-30),
+        "box_width_m": 1e-6 * number("well_junction", "width_um"),
+        "box_length_m": 1e-6 * number("well_junction", "length_um"),
+    }
+    if data.get("well_junction", {}).get("model") != "isolbox":
+        raise AssembledError(f"{path}: [well_junction] model must be \"isolbox\", the deck holds no other")
+    if data.get("bias", {}).get("vcas") != "pa_bias":
+        raise AssembledError(f"{path}: [bias] vcas must be \"pa_bias\", the deck makes VCAS with no other source")
+    return point
+
+
+def point_include(point, source):
+    side = math.sqrt(point["coupling_f"] / CMIM_DENSITY)
+    lines = [f"* written by python3 -m pa_core.measure.assembled from {source}",
+             f".param cside={side:.4g}u wres={point['resistor_width_m'] * 1e6:.4g}u"
+             f" lsource={point['to_source_m'] * 1e6:.4g}u lground={point['to_vss_m'] * 1e6:.4g}u",
+             f".param ltank={point['tank_h'] * 1e9:.6g}n"
+             f" wbox={point['box_width_m'] * 1e6:.4g}u lbox={point['box_length_m'] * 1e6:.4g}u"]
+    if point["tank_f"] > 0:
+        lines += [f".param ctank={point['tank_f'] * 1e12:.6g}p",
+                  "CT outp ct {ctank}", "RCT ct outn {1/(wtank*ctank*q)}"]
+    return "\n".join(lines) + "\n"
+
+
+# CASCODE SIDES BY CONNECTIVITY
+
+class Nets:
+    """Nodes joined by the wiring resistors of one extracted cell."""
+
+    def __init__(self, netlist):
+        self.parent = {}
+        for resistor in netlist.resistors:
+            self.join(resistor.a, resistor.b)
+
+    def find(self, node):
+        self.parent.setdefault(node, node)
+        while self.parent[node] != node:
+            self.parent[node] = self.parent[self.parent[node]]
+            node = self.parent[node]
+        return node
+
+    def join(self, a, b):
+        self.parent[self.find(a)] = self.find(b)
+
+
+@dataclass
+class Side:
+    output: str
+    devices: list      # HV devices whose drain reaches this output
+    sources: list      # their other channel node, in device order
+
+
+def cascode_sides(netlist):
+    """Every HV device of the switch assigned to OUTP or OUTN by the wiring its drain or source sits on."""
+    nets = Nets(netlist)
+    roots = {}
+    for port in ("OUTP", "OUTN"):
+        if port not in netlist.ports:
+            raise AssembledError(f"{netlist.name} has no port {port}")
+        roots[port] = nets.find(port)
+    if roots["OUTP"] == roots["OUTN"]:
+        raise AssembledError(f"OUTP and OUTN of {netlist.name} are joined through its wiring")
+
+    sides = {port: Side(port, [], []) for port in roots}
+    cascodes = [device for device in netlist.devices if device.model == CASCODE]
+    if not cascodes:
+        raise AssembledError(f"{netlist.name} holds no {CASCODE}")
+    for device in cascodes:
+        if len(device.nodes) != 4:
+            raise AssembledError(f"{device.name} has {len(device.nodes)} nodes, not d g s b")
+        channel = (device.nodes[0], device.nodes[2])
+        found = [(port, index) for index, node in enumerate(channel) for port, root in roots.items()
+                 if nets.find(node) == root]
+        if len(found) != 1:
+            reached = ", ".join(f"{channel[index]} on {port}" for port, index in found) or "neither output"
+            raise AssembledError(f"{device.name} cannot be given a side: its channel nodes reach {reached}")
+        port, index = found[0]
+        sides[port].devices.append(device)
+        sides[port].sources.append(channel[1 - index])
+    for side in sides.values():
+        if not side.devices:
+            raise AssembledError(f"no {CASCODE} of {netlist.name} has its drain on {side.output}")
+    return sides, nets
+
+
+def switch_node(side, nets):
+    """Node for the well's upper resistor: a cascode source on the switch node net with the most cascodes."""
+    groups = {}
+    for source in side.sources:
+        groups.setdefault(nets.find(source), []).append(source)
+    chosen = min(groups.values(), key=lambda members: (-len(members), min(members)))
+    return min(chosen)
+
+
+def rewrite_switch(text, name="pa_switch_wells"):
+    """The extracted switch with its cascode bulks on WELLP and WELLN and the switch nodes as ports.
+
+    Returns the new netlist text, the node chosen on each side's switch node, and the HV device count per side.
+    """
+    netlist = parse_netlist(text)
+    sides, nets = cascode_sides(netlist)
+    well_of = {}
+    for label, (output, well, _) in WELLS.items():
+        for device in sides[output].devices:
+            well_of[device.name] = well
+    taps = {label: switch_node(sides[output], nets) for label, (output, _, _) in WELLS.items()}
+    taken = {node.upper() for device in netlist.devices for node in device.nodes} | {p.upper() for p in netlist.ports}
+    for _, well, _ in WELLS.values():
+        if well in taken:
+            raise AssembledError(f"{netlist.name} already has a node {well}")
+
+    result = []
+    for _, line in logical_lines(text):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".subckt":
+            line = " ".join([".subckt", name, *tokens[2:], "WELLP", "WELLN", taps["p"], taps["n"]])
+        elif tokens and tokens[0].lower() == ".ends":
+            line = f".ends {name}"
+        elif tokens and tokens[0] in well_of:
+            tokens[4] = well_of[tokens[0]]
+            line = " ".join(tokens)
+        result.append(line)
+    counts = {label: len(sides[output].devices) for label, (output, _, _) in WELLS.items()}
+    return "\n".join(result) + "\n", taps, counts
+
+
+# INSTANCE COUNT
+
+def deck_files(folder, deck_name):
+    """Text of the deck and of every file it includes from its folder, in include order."""
+    folder = Path(folder)
+    texts = []
+
+    def add(name):
+        path = folder / name
+        if not path.is_file():
+            raise AssembledError(f"the deck includes {name}, which is not in {folder}")
+        text = path.read_text()
+        texts.append(text)
+        for _, line in logical_lines(text):
+            tokens = line.split()
+            if len(tokens) == 2 and tokens[0].lower() == ".include":
+                add(tokens[1].strip("'\""))
+
+    add(deck_name)
+    return texts
+
+
+def count_instances(texts):
+    """Flattened instances of a deck: kit devices, wiring R and C of the cells, and the bench's own R, C and L."""
+    cells = {}
+    top = []
+    for index, text in enumerate(texts):
+        body = None
+        control = False
+        lines = logical_lines(text)
+        if index == 0:
+            lines = lines[1:]  # title line
+        for _, line in lines:
+            tokens = line.split()
+            if not tokens or tokens[0].startswith("*"):
+                continue
+            head = tokens[0].lower()
+            if head == ".control":
+                control = True
+            elif head == ".endc":
+                control = False
+            elif control:
+                continue
+            elif head == ".subckt":
+                if body is not None or len(tokens) < 2:
+                    raise AssembledError(f"cannot read {line!r}")
+                body = cells.setdefault(tokens[1].lower(), [])
+            elif head == ".ends":
+                body = None
+            elif not head.startswith("."):
+                (top if body is None else body).append(tokens)
+
+    counts = {"devices": 0, "wiring_resistors": 0, "wiring_capacitors": 0, "bench_rcl": 0, "sources": 0}
+
+    def walk(elements, inside, stack):
+        for tokens in elements:
+            kind = tokens[0][0].lower()
+            if kind == "x":
+                model = [token for token in tokens[1:] if "=" not in token][-1].lower()
+                if model in cells:
+                    if model in stack:
+                        raise AssembledError(f"subcircuit {model} instantiates itself")
+                    walk(cells[model], True, stack | {model})
+                elif model.startswith(KIT_DEVICES):
+                    counts["devices"] += 1
+                else:
+                    raise AssembledError(f"{tokens[0]} is an instance of {model}, which is neither a cell nor a "
+                                         "kit device")
+            elif kind in "mdqj":
+                counts["devices"] += 1
+            elif kind in "rc" and inside:
+                counts["wiring_resistors" if kind == "r" else "wiring_capacitors"] += 1
+            elif kind in "rcl":
+                counts["bench_rcl"] += 1
+            elif kind in "vibefgh":
+                counts["sources"] += 1
+            else:
+                raise AssembledError(f"cannot count element {tokens[0]}")
+
+    walk(top, False, frozenset())
+    counts["instances"] = counts["devices"] + counts["wiring_resistors"] + counts["wiring_capacitors"]
+    return counts
+
+
+# DEVICE TERMINALS
+
+@dataclass
+class Terminals:
+    cell: str
+    name: str
+    model: str
+    nodes: dict        # d g s b to the vector of the run, or "0"
+
+
+def deck_node(instance, ports, outside, node):
+    """Top-level name of a node of a cell instance."""
+    table = {port.upper(): top for port, top in zip(ports, outside)}
+    if node.upper() in table:
+        return table[node.upper()]
+    if node == "0":
+        return "0"
+    return f"{instance}.{node.lower()}"
+
+
+def cell_terminals(instance, netlist):
+    cell, outside = INSTANCES[instance]
+    if len(netlist.ports) != len(outside):
+        raise AssembledError(f"{netlist.name} has {len(netlist.ports)} ports, the deck connects {len(outside)}")
+    found = []
+    for device in netlist.devices:
+        if not device.model.startswith("sg13_"):
+            continue
+        if len(device.nodes) != 4:
+            raise AssembledError(f"{device.name} of {netlist.name} has {len(device.nodes)} nodes, not d g s b")
+        nodes = {terminal: deck_node(instance, netlist.ports, outside, node)
+                 for terminal, node in zip("dgsb", device.nodes)}
+        found.append(Terminals(cell, device.name, device.model, nodes))
+    if not found:
+        raise AssembledError(f"{netlist.name} holds no MOS device")
+    return found
+
+
+def save_list(terminals):
+    nodes = {"outp", "outn", "vpa", "vddd", "vddh", "gp", "gn", "vcas", "wellp", "welln", "swp", "swn"}
+    nodes |= {node for device in terminals for node in device.nodes.values() if node != "0"}
+    currents = ["vpa", "vddd", "vddh", "vdrv"]
+    return "".join(f".save v({node})\n" for node in sorted(nodes)) + "".join(f".save i({name})\n"
+                                                                            for name in currents)
+
+
+# FIGURES
+
+def vector(wave, name):
+    if name not in wave:
+        raise AssembledError(f"the run saved no {name}")
+    return wave[name]
+
+
+def node_wave(wave, node):
+    return np.zeros_like(wave["time"]) if node == "0" else vector(wave, f"v({node})")
+
+
+def mean_power(wave, grid, voltage, current, sign=-1.0):
+    return float(np.mean(np.interp(grid, wave["time"], sign * voltage * current)))
+
+
+def fundamental(wave, first_cycle, cycles):
+    grid = (first_cycle + np.arange(cycles * bench.POINTS) / bench.POINTS) * bench.PERIOD
+    differential = np.interp(grid, wave["time"], vector(wave, "v(outp)") - vector(wave, "v(outn)"))
+    return 2 * abs(np.fft.rfft(differential)[cycles]) / grid.size
+
+
+def power_rows(wave):
+    _, pout, vpa_power = bench.output_figures(wave)
+    grid = bench.CYCLES * bench.PERIOD - bench.KEPT * bench.PERIOD + np.arange(bench.KEPT * bench.POINTS) \
+        * bench.PERIOD / bench.POINTS
+    vddd_power = mean_power(wave, grid, vector(wave, "v(vddd)"), vector(wave, "i(vddd)"))
+    vddh_power = mean_power(wave, grid, vector(wave, "v(vddh)"), vector(wave, "i(vddh)"))
+    driver_power = mean_power(wave, grid, vector(wave, "v(vddd)"), vector(wave, "i(vdrv)"), sign=1.0)
+    if pout <= 0 or vpa_power <= 0 or vddd_power <= 0 or vddh_power <= 0:
+        raise AssembledError(f"output {pout:.4g} W and supply powers {vpa_power:.4g}, {vddd_power:.4g} and "
+                             f"{vddh_power:.4g} W must be positive")
+    earlier = fundamental(wave, 20, 20)
+    later = fundamental(wave, 40, 20)
+    return [("pout_dbm", 10 * math.log10(pout / 1e-3)), ("pout_mw", 1e3 * pout),
+            ("drain_eff_pct", 100 * pout / vpa_power),
+            ("total_eff_pct", 100 * pout / (vpa_power + vddd_power + vddh_power)),
+            ("vpa_power_mw", 1e3 * vpa_power), ("vddd_power_mw", 1e3 * vddd_power),
+            ("driver_power_mw", 1e3 * driver_power), ("vddh_power_mw", 1e3 * vddh_power),
+            ("settling_db", 20 * math.log10(later / earlier))]
+
+
+def crossing_rows(wave, rail):
+    grid = driver.window(wave)
+    inside = wave["time"] >= grid[0]
+    time = wave["time"][inside]
+    offsets = driver.crossing_offsets(time, vector(wave, "v(gp)")[inside], vector(wave, "v(gn)")[inside], rail)
+    return [("crossing_error_pct", driver.worst_crossing(offsets)), ("crossing_least_pct", float(offsets.min()))]
+
+
+class Worst:
+    """Largest value per row and cell, with the device and voltage that set it."""
+
+    def __init__(self):
+        self.rows = {}
+
+    def keep(self, row, cell, value, where):
+        for key in (row, f"{row} {cell}"):
+            if key not in self.rows or value > self.rows[key][0]:
+                self.rows[key] = (value, where)
+
+
+def voltage_rows(wave, terminals):
+    worst = Worst()
+    for device in terminals:
+        volts = {terminal: node_wave(wave, node) for terminal, node in device.nodes.items()}
+        peaks = {pair: float(np.max(np.abs(volts[a] - volts[b]))) for pair, (a, b) in PAIRS.items()}
+        groups = ("lv",) if device.model in LV else ("hv_terminal", "hv_bulk")
+        for group in groups:
+            pair = max(ROWS[group], key=lambda key: peaks[key])
+            worst.keep(group, device.cell, peaks[pair], f"{device.name} {pair}")
+
+        # n+ over the p-well when the well rises above it, p+ over the NWell when it rises above the well
+        sign = -1.0 if device.model in PMOS else 1.0
+        for terminal in "ds":
+            forward = max(float(np.max(sign * (volts["b"] - volts[terminal]))), 0.0)
+            worst.keep("junction", device.cell, forward, f"{device.name} b{terminal}")
+
+    ring = vector(wave, "v(vddh)")
+    for well in ("wellp", "welln"):
+        forward = max(float(np.max(vector(wave, f"v({well})") - ring)), 0.0)
+        worst.keep("isolation", "pa_switch", forward, f"{well} over VDDH")
+    return worst.rows
+
+
+# RUN
+
+def corner_table(path=driver.LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise AssembledError(f"no limits file {path}")
+    found = {}
+    for corner in tomllib.loads(path.read_text()).get("corner", []):
+        params = corner.get("params", {})
+        try:
+            found[corner["name"]] = dict(process=corner["process"], vdd=float(corner["vdd"]),
+                                         temp=float(corner["temp"]), res=corner.get("res", "typ"),
+                                         cap=corner.get("cap", "typ"), vddh=float(params["vddh"]),
+                                         vpa=float(params["vpa"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise AssembledError(f"{path}: corner {corner.get('name')} lacks or garbles {error}")
+    if not found:
+        raise AssembledError(f"{path} lists no corner")
+    return found
+
+
+def substitute(text, pattern, replacement):
+    text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise AssembledError(f"the deck must hold one line matching {pattern!r}, not {count}")
+    return text
+
+
+def render(text, corner):
+    process = corner["process"]
+    for library, section in (("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{corner['res']}"),
+                             ("CAP", f"cap_{corner['cap']}"), ("DIO", f"dio_{process}")):
+        text = substitute(text, rf"^\.lib corner{library}\.lib \w+$", f".lib corner{library}.lib {section}")
+    text = substitute(text, r"^\.temp \S+$", f".temp {corner['temp']:g}")
+    return substitute(text, r"^\.param vddd=\S+ vddh=\S+ vpa=\S+$",
+                      f".param vddd={corner['vdd']:g} vddh={corner['vddh']:g} vpa={corner['vpa']:g}")
+
+
+def prepare(folder, corner, point_path, netlists, deck=DECK):
+    """Fresh run folder with the rendered deck and its includes; returns the terminals, taps and side counts."""
+    spiceinit = simulator.spiceinit(AssembledError)
+    for needed in (deck, *netlists.values()):
+        if not Path(needed).is_file():
+            raise AssembledError(f"missing {needed}")
+    point = read_point(point_path)
+    texts = {cell: Path(path).read_text() for cell, path in netlists.items()}
+    switch_text, taps, counts = rewrite_switch(texts["pa_switch"])
+
+    terminals = []
+    for instance, text in (("xdrv", texts["pa_driver"]), ("xsw", switch_text), ("xbias", texts["pa_bias"])):
+        terminals += cell_terminals(instance, parse_netlist(text))
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / deck.name).write_text(render(deck.read_text(), corner))
+    (folder / "pa_driver.spice").write_text(texts["pa_driver"])
+    (folder / "pa_switch_wells.spice").write_text(switch_text)
+    (folder / "pa_bias.spice").write_text(texts["pa_bias"])
+    (folder / "point.inc").write_text(point_include(point, point_path))
+    (folder / "saves.inc").write_text(save_list(terminals))
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    return terminals, taps, counts
+
+
+def run(corner_name, folder, point_path, netlists, timeout=TIMEOUT, keep=False):
+    table = corner_table()
+    if corner_name not in table:
+        raise AssembledError(f"no corner {corner_name} among {', '.join(sorted(table))}")
+    corner = table[corner_name]
+    folder = Path(folder)
+    terminals, taps, counts = prepare(folder, corner, point_path, netlists)
+    instances = count_instances(deck_files(folder, DECK.name))
+
+    _, wall = simulator.ngspice(folder, DECK.name, error=AssembledError, timeout=timeout)
+    rows, notes = evaluate(folder, corner, terminals, taps, counts)
+    rows += [(key, value) for key, value in instances.items()]
+    rows.append(("wall_s", wall))
+    if not keep:
+        (folder / RAW).unlink()
+    return rows, notes
+
+
+def evaluate(folder, corner, terminals, taps, counts):
+    wave = simulator.read_raw(Path(folder) / RAW, axis="time", error=AssembledError)
+    rows = power_rows(wave) + crossing_rows(wave, corner["vdd"])
+    vcas = vector(wave, "v(vcas)")[wave["time"] >= (bench.CYCLES - bench.KEPT) * bench.PERIOD]
+    rows += [("vcas_min_v", float(vcas.min())), ("vcas_max_v", float(vcas.max()))]
+    notes = [("switch_node_p", taps["p"]), ("switch_node_n", taps["n"]),
+             ("cascodes_p", counts["p"]), ("cascodes_n", counts["n"])]
+    for key, (value, where) in sorted(voltage_rows(wave, terminals).items()):
+        label = key.replace(" ", "_")
+        rows.append((f"{label}_v", value))
+        notes.append((f"{label}_at", where))
+    return rows, notes
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m pa_core.measure.assembled")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--point", type=Path, default=ROOT / "tests" / "cases" / "assembled" / "point.toml",
+                        help="design point TOML: coupling, well resistors, tank, well junction")
+    parser.add_argument("--driver", type=Path, default=EXTRACTED / "pa_driver.spice")
+    parser.add_argument("--switch", type=Path, default=EXTRACTED / "pa_switch.spice")
+    parser.add_argument("--bias", type=Path, default=EXTRACTED / "pa_bias.spice")
+    parser.add_argument("--run", type=Path, help="run folder, emptied first")
+    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="ngspice time limit in seconds")
+    parser.add_argument("--keep", action="store_true", help="keep the raw file in the run folder")
+    args = parser.parse_args(argv)
+    folder = (args.run or ROOT / "build" / "benches" / f"assembled_{args.corner}").resolve()
+    netlists = {"pa_driver": args.driver.resolve(), "pa_switch": args.switch.resolve(),
+                "pa_bias": args.bias.resolve()}
+    try:
+        rows, notes = run(args.corner, folder, args.point.resolve(), netlists, args.timeout, args.keep)
+    except (OSError, NetlistError, AssembledError, bench.BenchError, driver.DriverError) as error:
+        print(f"assembled: {error}", file=sys.stderr)
+        return 2
+    print("command: python3 -m pa_core.measure.assembled " + shlex.join(argv))
+    for name, value in rows:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, value in notes:
+        print(f"{name}: {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
