@@ -86,7 +86,7 @@ def test_worst_lv_device_is_picked_in_either_order(peaks, worst):
                                      {"d": f"d{index}", "g": "g", "s": "0", "b": "b"}) for index in range(2)]
     rows = assembled.voltage_rows(one_device_wave(peaks), terminals)
     # VDS 1.7 V beats VDB 1.6 V and VGD 1.5 V
-    assert rows["lv"] == (1.7, f"{worst} vds")
+    assert rows["lv"] == (1.7, f"{worst} vds", 0.46)
 
 
 def test_junction_forward_of_pmos_and_nmos():
@@ -98,12 +98,12 @@ def test_junction_forward_of_pmos_and_nmos():
         assembled.Terminals("pa_switch", "MN", "sg13_lv_nmos", {"d": "d0", "g": "0", "s": "0", "b": "pwell"})]
     rows = assembled.voltage_rows(wave, terminals)
     # p+ drain at 1.3 V over an NWell at 0.8 V, and a p-well at 0.8 V over an n+ source at 0 V
-    assert rows["junction pa_driver"] == (pytest.approx(0.5), "MP bd")
-    assert rows["junction pa_switch"] == (pytest.approx(0.8), "MN bs")
-    assert rows["isolation"] == (0.0, "wellp over VDDH")
+    assert rows["junction pa_driver"] == (pytest.approx(0.5), "MP bd", 0.46)
+    assert rows["junction pa_switch"] == (pytest.approx(0.8), "MN bs", 0.46)
+    assert rows["isolation"] == (0.0, "wellp over VDDH", None)
 
     wave["v(welln)"] = np.array([0, 3.35, 0, 0, 0])
-    assert assembled.voltage_rows(wave, terminals)["isolation"] == (pytest.approx(0.05), "welln over VDDH")
+    assert assembled.voltage_rows(wave, terminals)["isolation"] == (pytest.approx(0.05), "welln over VDDH", 0.46)
 
 
 # MISSING OR GARBLED INPUT

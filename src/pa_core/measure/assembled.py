@@ -25,10 +25,9 @@ SWITCH_NODES = ("outp", "outn", "gp", "gn", "vcas", "0", "vddd", "wellp", "welln
 DRIVER_NODES = ("inp", "inn", "gp", "gn", "vddd_drv", "0")
 BIAS_NODES = ("vcas", "vddh", "vddd", "0")
 INSTANCES = {"xsw": ("pa_switch", SWITCH_NODES), "xdrv": ("pa_driver", DRIVER_NODES), "xbias": ("pa_bias", BIAS_NODES)}
-WELLS = {"p": ("OUTP", "WELLP", "SWP"), "n": ("OUTN", "WELLN", "SWN")}
+WELLS = {"p": ("OUTP", "WELLP"), "n": ("OUTN", "WELLN")}
 
-# SOA LIMITS of the PSP parameter files, per device type and limit class
-LIMITS = {"lv": 1.6, "hv_terminal": 3.0, "hv_bulk": 1.6, "junction": 0.5, "isolation": 0.1}
+# VOLTAGE ROWS, per device type and limit class of the specification
 LV = ("sg13_lv_nmos", "sg13_lv_pmos")
 PMOS = ("sg13_lv_pmos",)
 PAIRS = {"vgs": ("g", "s"), "vgd": ("g", "d"), "vgb": ("g", "b"), "vds": ("d", "s"), "vdb": ("d", "b"),
@@ -54,12 +53,12 @@ def read_point(path):
     except tomllib.TOMLDecodeError as error:
         raise AssembledError(f"{path} cannot be read: {error}")
 
-    def number(section, key, least=0.0):
+    def number(section, key, zero=False):
         value = data.get(section, {}).get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise AssembledError(f"{path}: [{section}] {key} must be a number, not {value!r}")
-        if not value > least:
-            raise AssembledError(f"{path}: [{section}] {key} = {value} must be above {least}")
+        if value < 0 or (value == 0 and not zero):
+            raise AssembledError(f"{path}: [{section}] {key} = {value} must be above 0")
         return float(value)
 
     point = {
@@ -68,7 +67,7 @@ def read_point(path):
         "to_source_m": 1e-6 * number("well_resistors", "to_source_um"),
         "to_vss_m": 1e-6 * number("well_resistors", "to_vss_um"),
         "tank_h": 1e-9 * number("tank", "inductance_nh"),
-        "tank_f": 1e-12 * number("tank", "capacitance_pf", least=-1e-30),
+        "tank_f": 1e-12 * number("tank", "capacitance_pf", zero=True),
         "box_width_m": 1e-6 * number("well_junction", "width_um"),
         "box_length_m": 1e-6 * number("well_junction", "length_um"),
     }
@@ -170,12 +169,12 @@ def rewrite_switch(text, name="pa_switch_wells"):
     netlist = parse_netlist(text)
     sides, nets = cascode_sides(netlist)
     well_of = {}
-    for label, (output, well, _) in WELLS.items():
+    for output, well in WELLS.values():
         for device in sides[output].devices:
             well_of[device.name] = well
-    taps = {label: switch_node(sides[output], nets) for label, (output, _, _) in WELLS.items()}
+    taps = {label: switch_node(sides[output], nets) for label, (output, _) in WELLS.items()}
     taken = {node.upper() for device in netlist.devices for node in device.nodes} | {p.upper() for p in netlist.ports}
-    for _, well, _ in WELLS.values():
+    for _, well in WELLS.values():
         if well in taken:
             raise AssembledError(f"{netlist.name} already has a node {well}")
 
@@ -190,7 +189,7 @@ def rewrite_switch(text, name="pa_switch_wells"):
             tokens[4] = well_of[tokens[0]]
             line = " ".join(tokens)
         result.append(line)
-    counts = {label: len(sides[output].devices) for label, (output, _, _) in WELLS.items()}
+    counts = {label: len(sides[output].devices) for label, (output, _) in WELLS.items()}
     return "\n".join(result) + "\n", taps, counts
 
 
@@ -375,37 +374,43 @@ def crossing_rows(wave, rail):
 
 
 class Worst:
-    """Largest value per row and cell, with the device and voltage that set it."""
+    """Largest value per row and cell, with the device and voltage that set it and the cycle of the peak."""
 
-    def __init__(self):
+    def __init__(self, time):
+        self.time = time
         self.rows = {}
 
-    def keep(self, row, cell, value, where):
+    def keep(self, row, cell, values, where, clip=False):
+        index = int(np.argmax(values))
+        value = float(values[index])
+        if clip and value <= 0:
+            value, cycle = 0.0, None
+        else:
+            cycle = round(float(self.time[index] / bench.PERIOD), 2)
         for key in (row, f"{row} {cell}"):
             if key not in self.rows or value > self.rows[key][0]:
-                self.rows[key] = (value, where)
+                self.rows[key] = (value, where, cycle)
 
 
 def voltage_rows(wave, terminals):
-    worst = Worst()
+    worst = Worst(wave["time"])
     for device in terminals:
         volts = {terminal: node_wave(wave, node) for terminal, node in device.nodes.items()}
-        peaks = {pair: float(np.max(np.abs(volts[a] - volts[b]))) for pair, (a, b) in PAIRS.items()}
+        magnitudes = {pair: np.abs(volts[a] - volts[b]) for pair, (a, b) in PAIRS.items()}
         groups = ("lv",) if device.model in LV else ("hv_terminal", "hv_bulk")
         for group in groups:
-            pair = max(ROWS[group], key=lambda key: peaks[key])
-            worst.keep(group, device.cell, peaks[pair], f"{device.name} {pair}")
+            pair = max(ROWS[group], key=lambda key: np.max(magnitudes[key]))
+            worst.keep(group, device.cell, magnitudes[pair], f"{device.name} {pair}")
 
         # n+ over the p-well when the well rises above it, p+ over the NWell when it rises above the well
         sign = -1.0 if device.model in PMOS else 1.0
         for terminal in "ds":
-            forward = max(float(np.max(sign * (volts["b"] - volts[terminal]))), 0.0)
-            worst.keep("junction", device.cell, forward, f"{device.name} b{terminal}")
+            worst.keep("junction", device.cell, sign * (volts["b"] - volts[terminal]), f"{device.name} b{terminal}",
+                       clip=True)
 
     ring = vector(wave, "v(vddh)")
     for well in ("wellp", "welln"):
-        forward = max(float(np.max(vector(wave, f"v({well})") - ring)), 0.0)
-        worst.keep("isolation", "pa_switch", forward, f"{well} over VDDH")
+        worst.keep("isolation", "pa_switch", vector(wave, f"v({well})") - ring, f"{well} over VDDH", clip=True)
     return worst.rows
 
 
@@ -500,10 +505,10 @@ def evaluate(folder, corner, terminals, taps, counts):
     rows += [("vcas_min_v", float(vcas.min())), ("vcas_max_v", float(vcas.max()))]
     notes = [("switch_node_p", taps["p"]), ("switch_node_n", taps["n"]),
              ("cascodes_p", counts["p"]), ("cascodes_n", counts["n"])]
-    for key, (value, where) in sorted(voltage_rows(wave, terminals).items()):
+    for key, (value, where, cycle) in sorted(voltage_rows(wave, terminals).items()):
         label = key.replace(" ", "_")
         rows.append((f"{label}_v", value))
-        notes.append((f"{label}_at", where))
+        notes.append((f"{label}_at", where if cycle is None else f"{where}, cycle {cycle:g}"))
     return rows, notes
 
 
