@@ -10,7 +10,8 @@ export PYTHONPATH := $(CURDIR)/src
 PACKAGES = numpy scipy pint klayout pytest psutil
 IMPORTS = import numpy, scipy, pint, klayout.db, pytest, psutil
 
-.PHONY: all packages views primitives currents signoff test clean sizing driver-bench driver-bench-extracted bias-design bias-bench
+.PHONY: all packages views primitives currents signoff test clean sizing driver-bench driver-bench-extracted bias-design bias-bench \
+	assembled
 
 all: views primitives currents signoff
 
@@ -107,3 +108,12 @@ bias-bench: views
 		--run build/benches/bias_ripple_schematic
 	$(PYTHON) -m pa_core.measure.bias ripple $(BIAS_EXTRACTED) --switch build/spice/pa_switch.spice \
 		--run build/benches/bias_ripple_extracted
+
+# ASSEMBLED TRANSIENT
+# Not part of CI. The extracted driver, switch and bias at one corner, with the switch's cascodes moved into
+# their wells in the run folder only. One run takes about 4 minutes.
+POINT ?= tests/cases/assembled/point.toml
+
+assembled: views
+	signoff extract $(CONFIG) pa_driver pa_switch pa_bias
+	$(PYTHON) -m pa_core.measure.assembled --corner $(CORNER) --point $(POINT) --run build/benches/assembled_$(CORNER)

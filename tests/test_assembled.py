@@ -46,6 +46,12 @@ def test_cascode_reaching_both_outputs_fails():
         assembled.rewrite_switch(text)
 
 
+def test_switch_nodes_joined_across_sides_fail():
+    text = (CASES / "switch_small.spice").read_text().replace(".ends", "Rw18 sa sd 0.1\n.ends")
+    with pytest.raises(AssembledError, match="switch nodes of both sides are joined"):
+        assembled.rewrite_switch(text)
+
+
 def test_side_without_cascode_fails():
     text = (CASES / "switch_small.spice").read_text()
     for name in ("X6", "X7", "X8"):

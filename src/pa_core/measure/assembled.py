@@ -173,6 +173,8 @@ def rewrite_switch(text, name="pa_switch_wells"):
         for device in sides[output].devices:
             well_of[device.name] = well
     taps = {label: switch_node(sides[output], nets) for label, (output, _) in WELLS.items()}
+    if nets.find(taps["p"]) == nets.find(taps["n"]):
+        raise AssembledError(f"the switch nodes of both sides are joined through the wiring at {taps['p']}")
     taken = {node.upper() for device in netlist.devices for node in device.nodes} | {p.upper() for p in netlist.ports}
     for _, well in WELLS.values():
         if well in taken:
