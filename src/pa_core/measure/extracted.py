@@ -30,6 +30,14 @@ class Resistor:
 
 
 @dataclass
+class Capacitor:
+    name: str
+    a: str
+    b: str
+    value: float
+
+
+@dataclass
 class Device:
     name: str
     nodes: tuple
@@ -43,7 +51,11 @@ class Netlist:
     ports: list
     resistors: list = field(default_factory=list)
     devices: list = field(default_factory=list)
-    capacitors: int = 0
+    capacitances: list = field(default_factory=list)
+
+    @property
+    def capacitors(self):
+        return len(self.capacitances)
 
 
 def spice_number(text):
@@ -101,8 +113,7 @@ def parse_netlist(text):
         elif head[0] == "c":
             if len(tokens) != 4:
                 raise NetlistError(where + "capacitor needs name, two nodes and a value: %r" % line)
-            spice_number(tokens[3])
-            netlist.capacitors += 1
+            netlist.capacitances.append(Capacitor(tokens[0], tokens[1], tokens[2], spice_number(tokens[3])))
         elif head[0] == "x":
             positional = [token for token in tokens[1:] if "=" not in token]
             params = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
