@@ -16,6 +16,7 @@ from pa_core.measure.simulator import SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
 TABLE = ROOT / "doc" / "reports" / "well_refine.csv"
+WINDOW_TABLE = ROOT / "doc" / "reports" / "well_window.csv"
 POINT_FILE = ROOT / "src" / "pa_core" / "well_point.toml"
 WIRING = "build/extracted/pa_switch.spice"
 RUNS = well.RUNS / "refine"
@@ -91,6 +92,8 @@ def slack(figures, bounds):
 
 
 def failures(figures, bounds):
+    if "error" in figures:
+        return ["run"]
     return sorted(key for key, value in slack(figures, bounds).items() if value < 0)
 
 
@@ -162,6 +165,47 @@ def best(candidates):
     if feasible:
         return max(feasible, key=lambda candidate: (candidate.summary["objective"], -candidate.number))
     return max(candidates, key=lambda candidate: (candidate.summary["worst"], -candidate.number))
+
+
+# MARGINS TABLE
+WORST = {"junction_v": max, "lv_peak_v": max, "hv_bulk_v": max, "hv_terminal_v": max, "pout_dbm": min,
+         "drain_eff_pct": min, "total_eff_est_pct": min}
+
+
+def margin_table(rows):
+    """Per corner and VCAS case, the worse of the two mismatch directions of each figure."""
+    table = []
+    for corner in well.CORNERS:
+        for label in ("low", "target", "high"):
+            chosen = [row for row in rows if row["corner"] == corner and row["vcas_case"] == label and row["mismatch"]]
+            if len(chosen) != 2 or any("error" in row for row in chosen):
+                raise RefineError("%s %s lacks a run of each mismatch direction" % (corner, label))
+            line = {"corner": corner, "vcas_case": label, "vcas": chosen[0]["vcas"]}
+            line.update({key: pick(row[key] for row in chosen) for key, pick in WORST.items()})
+            table.append(line)
+    return table
+
+
+def markdown(table):
+    lines = ["| corner | VCAS (V) | junction (V) | LV (V) | HV bulk (V) | HV terminal (V) | Pout (dBm) "
+             "| drain eff. (%) | total eff., estimate (%) |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+    for line in table:
+        lines.append("| %s | %.3f (%s) | %.3f | %.3f | %.3f | %.3f | %.2f | %.1f | %.1f |" % (
+            line["corner"], line["vcas"], line["vcas_case"], line["junction_v"], line["lv_peak_v"], line["hv_bulk_v"],
+            line["hv_terminal_v"], line["pout_dbm"], line["drain_eff_pct"], line["total_eff_est_pct"]))
+    return "\n".join(lines)
+
+
+def divider_currents(rows):
+    """Largest RMS and peak current of either rppd over every run, with the run that gave it."""
+    found = {}
+    for key in ("upper_rms_ma", "lower_rms_ma", "upper_peak_ma", "lower_peak_ma"):
+        present = [row for row in rows if key in row]
+        if present:
+            row = max(present, key=lambda row: row[key])
+            found[key] = (row[key], row["corner"], row["vcas"], row["mismatch"])
+    return found
 
 
 # SEARCH SPACE
@@ -323,10 +367,9 @@ def window(runner, point, low, high, step):
 
     def one(spec):
         corner, vcas, shift = spec
-        case = replace(point, vcas=float(vcas), mismatch=shift)
-        row = run_case(case, corner, "target", 0.0, folder / ("%s_%.3f_%+.2f" % (corner, vcas, shift)),
-                       runner.wiring, runner.wiring_path)
-        row.update(vcas_case="sweep", mismatch=shift, command=well.command(case, corner, runner.wiring_path))
+        row = run_case(replace(point, vcas=float(vcas)), corner, "target", shift,
+                       folder / ("%s_%.3f_%+.2f" % (corner, vcas, shift)), runner.wiring, runner.wiring_path)
+        row["vcas_case"] = "sweep"
         return row
 
     with ThreadPoolExecutor(max_workers=runner.jobs) as pool:
@@ -334,7 +377,7 @@ def window(runner, point, low, high, step):
     holds = {}
     for vcas in values:
         chosen = [row for row in rows if row["vcas"] == float(vcas)]
-        holds[float(vcas)] = all("error" not in row and not failures(row, runner.bounds) for row in chosen)
+        holds[float(vcas)] = not any(failures(row, runner.bounds) for row in chosen)
     return rows, holds, window_edges(holds)
 
 
@@ -346,6 +389,17 @@ def window_edges(holds):
         if current and (best_range is None or current[-1] - current[0] > best_range[1] - best_range[0]):
             best_range = (current[0], current[-1])
     return best_range
+
+
+def write_window(path, rows, command):
+    columns = ["corner", "vcas", "mismatch"] + FIGURE_COLUMNS + ["command"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write("# made by %s\n" % command)
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: "%.6g" % value if isinstance(value, float) else value for key, value in row.items()})
 
 
 # POINT FILE
@@ -400,15 +454,17 @@ def start_point(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pa_core.refine")
-    parser.add_argument("action", choices=("search", "judge", "window"))
+    parser.add_argument("action", choices=("search", "judge"))
     for key, (flag, unit, _) in well.OPTIONS.items():
         if key not in ("mismatch",):
             parser.add_argument(flag, dest=key, type=int if key == "clamp_units" else float, help=unit)
     parser.add_argument("--samples", type=int, default=8)
     parser.add_argument("--budget", type=int, default=40, help="candidates in all, each about 19 runs")
     parser.add_argument("--from-point", type=Path, help="start from a point file")
-    parser.add_argument("--range", nargs=3, type=float, metavar=("LOW", "HIGH", "STEP"), default=(1.55, 2.0, 0.025))
+    parser.add_argument("--window", nargs=3, type=float, metavar=("LOW", "HIGH", "STEP"),
+                        help="sweep VCAS over the chosen point at every corner, both wells raised in turn")
     parser.add_argument("--table", type=Path, default=TABLE)
+    parser.add_argument("--window-table", type=Path, default=WINDOW_TABLE)
     parser.add_argument("--point-out", type=Path)
     parser.add_argument("--label", default="refine")
     parser.add_argument("--jobs", type=int, default=2)
@@ -419,28 +475,25 @@ def main(argv=None):
         point = read_point(args.from_point) if args.from_point else start_point(args)
         if args.action == "search":
             chosen = search(runner, point, args.samples, args.budget)
-        elif args.action == "judge":
+        else:
             chosen = runner.judge(point, "judge")
-        if args.action in ("search", "judge"):
-            write_table(args.table, runner.candidates, command)
-            print("chosen c%03d: %s" % (chosen.number, describe(chosen.point)))
-            if args.point_out:
-                write_point(args.point_out, chosen, None, command)
-            return 0 if chosen.summary["feasible"] else 1
-        rows, holds, edges = window(runner, point, *args.range)
-        with open(args.table, "w", newline="") as handle:
-            handle.write("# made by %s\n" % command)
-            columns = ["corner", "vcas", "mismatch"] + FIGURE_COLUMNS + ["command"]
-            writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
-            writer.writeheader()
-            for row in rows:
-                writer.writerow({key: "%.6g" % value if isinstance(value, float) else value
-                                 for key, value in row.items() if key in columns})
-        for vcas, ok in holds.items():
-            failed = sorted({key for row in rows if row["vcas"] == vcas for key in failures(row, runner.bounds)})
-            print("VCAS %.3f V: %s" % (vcas, "holds" if ok else "fails " + " ".join(failed)))
-        print("window: %s" % ("%.3f to %.3f V" % edges if edges else "none"))
-        return 0 if edges else 1
+        write_table(args.table, runner.candidates, command)
+        print("chosen c%03d: %s" % (chosen.number, describe(chosen.point)))
+        if "least" in chosen.summary:
+            print(markdown(margin_table(chosen.rows)))
+            for key, (value, corner, vcas, shift) in divider_currents(chosen.rows).items():
+                print("%s = %.3f (%s, VCAS %.3f V, mismatch %+.2f)" % (key, value, corner, vcas, shift))
+        edges = None
+        if args.window:
+            rows, holds, edges = window(runner, chosen.point, *args.window)
+            write_window(args.window_table, rows, command)
+            for vcas, holds_there in holds.items():
+                failed = sorted({key for row in rows if row["vcas"] == vcas for key in failures(row, runner.bounds)})
+                print("VCAS %.3f V: %s" % (vcas, "holds" if holds_there else "fails " + " ".join(failed)))
+            print("window: %s" % ("%.3f to %.3f V" % edges if edges else "none"))
+        if args.point_out:
+            write_point(args.point_out, chosen, edges, command)
+        return 0 if chosen.summary["feasible"] and (edges or not args.window) else 1
     except (RefineError, well.WellError, NetlistError, OSError) as error:
         print("refine: %s" % error, file=sys.stderr)
         return 2
