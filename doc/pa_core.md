@@ -31,6 +31,13 @@ off-die tank of 14 nH in total and no capacitor across the outputs. The `pa_swit
 has the cascodes in the switch's p-well at VSS. The cell is redrawn with the cascode wells, the resistors and
 the capacitors when the block is assembled, and it then needs a VDDH port for the well rings.
 
+With the extracted wiring of `pa_switch` in the deck, the table above no longer holds: its junction reaches 0.46 V
+to 0.54 V. The network, the tank, VCAS and the widths were retuned with that wiring (Cascode well network with the
+extracted switch wiring), to a 780 um switch, a 510 um cascode, 0.979 pF of coupling, 1.51 kohm and 2.49 kohm of
+`rppd` (2 um by 11.42 um and 18.97 um), a 12.25 nH tank and a VCAS target of 1.738 V. `src/pa_core/well_point.toml`
+holds that point for the sizing code. It is judged with an ideal drive and without the wiring of the wells, so it
+is judged again once the cell is redrawn.
+
 ## Ports
 
 | port | direction | description |
@@ -45,7 +52,7 @@ the capacitors when the block is assembled, and it then needs a VDDH port for th
 
 The block is designed for VPA from 0 V to 1.2 V and must be started and stopped in this order:
 
-1. VDDD and VDDH up, VCAS settled inside its window (1.70 V to 1.95 V, see below).
+1. VDDD and VDDH up, VCAS settled inside its window (1.70 V to 1.81 V, see below).
 2. The drive toggling on INP and INN.
 3. VPA ramped up from 0 V, no faster than over 5 carrier cycles. The benches use 10 cycles.
 4. For a stop, VPA ramped down to 0 V before the drive stops.
@@ -58,8 +65,9 @@ already lifts the cascode's drain-to-bulk voltage to 1.64 V at ff_cold. NB-IoT p
 slower, because a symbol lasts more than 10,000 carrier cycles. VPA, including the overshoot of the supply
 modulator, must stay below 1.24 V. At 1.26 V the drain-to-bulk voltage reaches 1.62 V at ff_cold.
 
-The cascode wells hold the rows for VCAS from 1.60 V to 2.00 V with the two sides equal. With their resistors
-and capacitors 5 % apart in the direction that hurts, the window narrows to 1.70 V to 1.95 V, which is the
-window `pa_bias` must hold. These figures come from the review runs of the cascode bulk study
-(`study/hv_bulk/review`), on the schematic with an ideal drive. The stop and restart case is not in the `tran`
+On the schematic the cascode wells of the study point held the rows for VCAS from 1.60 V to 2.00 V with the two
+sides equal, and from 1.70 V to 1.95 V with their resistors and capacitors 5 % apart in the direction that hurts
+(review runs of the cascode bulk study, `study/hv_bulk/review`, ideal drive). With the extracted wiring and the
+retuned point the window is 1.70 V to 1.81 V with the wells 5 % apart in either direction. This is the window
+`pa_bias` must hold, so its target moves from 1.80 V to 1.738 V. The stop and restart case is not in the `tran`
 bench yet and stands in the open items.
