@@ -121,8 +121,17 @@ def test_point_file_missing_or_garbled_fails(tmp_path):
         sizing.refined_point(garbled)
     short = tmp_path / "short.toml"
     short.write_text("[point]\ncoupling_pf = 1.15\n")
-    with pytest.raises(SizingError, match="source_kohm"):
+    with pytest.raises(SizingError, match="switch_width_um"):
         sizing.refined_point(short)
+    good = (sizing.ROOT / "tests/cases/sizing/point.toml").read_text()
+    assert sizing.refined_point(CASES / "point.toml")["tank_pf"] == 0
+    for old, new, name in (("tank_pf = 0", "tank_pf = -0.1", "tank_pf"),
+                           ("upper_rppd_um = [2, 11.42]", "upper_rppd_um = [2]", "upper_rppd_um"),
+                           ("vcas_target_v = 1.738", 'vcas_target_v = "1.738"', "vcas_target_v")):
+        broken = tmp_path / f"{name}.toml"
+        broken.write_text(good.replace(old, new))
+        with pytest.raises(SizingError, match=name):
+            sizing.refined_point(broken)
 
 
 def test_ports_of_a_cell_the_bench_cannot_tie_fail(tmp_path):
@@ -179,6 +188,13 @@ def test_drain_capacitance_of_a_hand_made_cell(tmp_path):
     assert found["cs_p"] == pytest.approx(0.40e-12, rel=1e-3)
     assert found["cs_n"] == pytest.approx(0.42e-12, rel=1e-3)
     assert sizing.worse_side(found) == pytest.approx(0.42e-12, rel=1e-3)
+
+
+def test_well_junction_against_the_linear_capacitor_of_the_plan(tmp_path):
+    # The plan puts 501 fF in place of the study's 16 um by 62 um isolbox at the well's mean reverse bias at tt.
+    corner = sizing.corners()["tt"]
+    found = sizing.junction_capacitance(tmp_path / "junction", corner, 0.6, corner["vddh"], 16.0, 62.0)
+    assert found == pytest.approx(0.501e-12, rel=0.15)
 
 
 def test_on_resistance_eq9_beside_the_dc_run(tmp_path):

@@ -17,6 +17,7 @@ POINT = HERE / "well_point.toml"
 OUT = HERE / "sizing.toml"
 DRIVER = HERE / "driver_sizing.toml"
 BIAS = HERE / "bias_stack.toml"
+BOX_UM = (16.0, 62.0)  # isolbox of the cascode bulk study, until the well is drawn
 
 F0 = 1.84e9
 LOAD = 200.0           # ohm, across the outputs
@@ -25,9 +26,10 @@ STRETCH = 2.3          # eq. (10)
 BUDGET = 400           # device instances of the signed-off block
 DESIGN_CORNER = "ss_hot"
 
-# Starting widths of the refinement (architecture, planning runs); the refined point overrides them.
-SWITCH = dict(model="sg13_lv_nmos", width_um=800.0, length_um=0.13, finger_um=10.0)
-CASCODE = dict(model="sg13_hv_nmos", width_um=500.0, length_um=0.45, finger_um=10.0)
+# The refined point sets the widths. Fingers stay at 10 um, where the Metal1 line along a switch finger carries
+# its share of the side current (a 12.5 um finger puts 0.601 mA on 0.30 um of Metal2 at the exit).
+SWITCH = dict(model="sg13_lv_nmos", length_um=0.13, finger_um=10.0)
+CASCODE = dict(model="sg13_hv_nmos", length_um=0.45, finger_um=10.0)
 
 
 class SizingError(ValueError):
@@ -131,6 +133,7 @@ def corner_lines(corner):
                       f".lib cornerMOShv.lib mos_{corner['process']}",
                       f".lib cornerRES.lib res_{corner['res']}",
                       f".lib cornerCAP.lib cap_{corner['cap']}",
+                      f".lib cornerDIO.lib dio_{corner['process']}",
                       f".temp {corner['temp']:g}"])
 
 
@@ -341,16 +344,58 @@ def cell_instances(folder, cells=("pa_switch", "pa_driver", "pa_bias")):
 # REFINED POINT
 
 def refined_point(path=POINT):
+    """The point of python3 -m pa_core.refine, checked for every value the sizing reads."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"no refined point {path}, run python3 -m pa_core.refine")
     try:
-        point = tomllib.loads(path.read_text())
+        point = tomllib.loads(path.read_text()).get("point", {})
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path} is garbled: {error}")
-    for key in ("coupling_pf", "source_kohm", "ground_kohm", "junction_pf", "inductance_nh", "vcas_v"):
-        positive(f"{path.name} {key}", point.get("point", {}).get(key))
+    for key in ("switch_width_um", "cascode_width_um", "coupling_pf", "upper_rppd_ohm_typ", "lower_rppd_ohm_typ",
+                "tank_nh", "vcas_target_v"):
+        positive(f"{path.name} {key}", point.get(key))
+    for key in ("upper_rppd_um", "lower_rppd_um", "vcas_window_v"):
+        pair = point.get(key)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise SizingError(f"{path.name} {key} = {pair!r} is no pair")
+        for value in pair:
+            positive(f"{path.name} {key}", value)
+    capacitance = point.get("tank_pf")
+    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or capacitance < 0:
+        raise SizingError(f"{path.name} tank_pf = {capacitance!r} is no number of 0 pF or more")
     return point
+
+
+# WELL JUNCTION
+# The p-well to nBuLay and ring junction of the kit's isolbox, at the reverse bias of the well's DC level below
+# VDDH. The drawn well size follows in the layout issue; the study's box stands in until then.
+JUNCTION_DECK = """well junction of the isolated p-well at its reverse bias
+{corners}
+VW well 0 DC {well} AC 1
+VR ring 0 DC {ring}
+XI well ring 0 isolbox w={width}u l={length}u
+.control
+set num_threads=1
+set numdgt=10
+ac lin 1 {f0} {f0}
+let cj = imag(-i(vw))/(2*pi*{f0})
+print cj
+quit
+.endc
+.end
+"""
+
+
+def junction_capacitance(folder, corner, well, ring, width_um, length_um):
+    folder = fresh(folder)
+    (folder / "junction.sp").write_text(JUNCTION_DECK.format(corners=corner_lines(corner), well=well, ring=ring,
+                                                             width=width_um, length=length_um, f0=F0))
+    log, _ = ngspice(folder, "junction.sp", SizingError)
+    found = re.findall(r"^\s*cj\s*=\s*([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise SizingError("the junction run printed no cj")
+    return positive("well junction", float(found[0]))
 
 
 # FILE
@@ -392,31 +437,39 @@ def budget(views, extracted=None):
 def size(switch_netlist, run, point_path=POINT, views="build/spice", extracted=None):
     table = corners()
     corner = table[DESIGN_CORNER]
-    point = refined_point(point_path)["point"]
-    switch = dict(SWITCH, **{key[7:]: value for key, value in point.items() if key.startswith("switch_")})
-    cascode = dict(CASCODE, **{key[8:]: value for key, value in point.items() if key.startswith("cascode_")})
+    point = refined_point(point_path)
+    vcas = point["vcas_target_v"]
+    switch = dict(SWITCH, width_um=point["switch_width_um"])
+    cascode = dict(CASCODE, width_um=point["cascode_width_um"])
 
     run = Path(run)
     lv = on_state(run / "dc_switch", switch, corner, corner["vdd"])
-    hv = on_state(run / "dc_cascode", cascode, corner, point["vcas_v"])
-    drains = drain_capacitance(run / "ac", switch_netlist, corner, point["vcas_v"])
+    hv = on_state(run / "dc_cascode", cascode, corner, vcas)
+    drains = drain_capacitance(run / "ac", switch_netlist, corner, vcas)
     cs_cell = worse_side(drains)
 
     # The drain swings from near 0 V to about pi times VPA, and the junctions are larger at low voltage.
     sweep = [0.1 + 0.25 * step for step in range(16)]
-    swing = [worse_side(drain_capacitance(run / f"ac_{volts:.2f}", switch_netlist, corner, point["vcas_v"],
-                                          drain=volts)) for volts in sweep]
-    cs_well = well_capacitance(point)
+    swing = [worse_side(drain_capacitance(run / f"ac_{volts:.2f}", switch_netlist, corner, vcas, drain=volts))
+             for volts in sweep]
+
+    # The divider holds the well at its share of the switch node, which sits near VCAS - VT in the off half.
+    upper, lower = point["upper_rppd_ohm_typ"], point["lower_rppd_ohm_typ"]
+    well_dc = max(vcas - hv["vt_v"], 0.0) * lower / (upper + lower)
+    junction = junction_capacitance(run / "junction", corner, well_dc, corner["vddh"], BOX_UM[0], BOX_UM[1])
+    network = dict(coupling_pf=point["coupling_pf"], junction_pf=junction * 1e12, source_kohm=upper / 1e3,
+                   ground_kohm=lower / 1e3)
+    cs_well = well_capacitance(network)
     cs = cs_cell + cs_well
 
     equations = tank(cs)
-    refined = tank(cs, inductance=point["inductance_nh"] * 1e-9)
-    capacitance = point.get("capacitance_pf", 0.0)
-    if isinstance(capacitance, bool) or not isinstance(capacitance, (int, float)) or capacitance < 0:
-        raise SizingError(f"refined tank capacitance {capacitance!r} is no number of 0 pF or more")
+    inductance = point["tank_nh"] * 1e-9
+    refined = tank(cs, inductance=inductance)
+    capacitance = point["tank_pf"]
     chosen_q = unloaded_q(capacitance * 1e-12, cs)
+    mean = swing_mean(sweep, swing)
     return {
-        "corner": dict(name=DESIGN_CORNER, vddd_v=corner["vdd"], vpa_v=corner["vpa"]),
+        "corner": dict(name=DESIGN_CORNER, vddd_v=corner["vdd"], vpa_v=corner["vpa"], vddh_v=corner["vddh"]),
         "switch": dict(model=switch["model"], width_um=switch["width_um"], length_um=switch["length_um"],
                        finger_um=switch["finger_um"], fingers=device_fingers(switch)),
         "cascode": dict(model=cascode["model"], width_um=cascode["width_um"], length_um=cascode["length_um"],
@@ -426,24 +479,23 @@ def size(switch_netlist, run, point_path=POINT, views="build/spice", extracted=N
                               cascode_eq9_ohm=hv["eq9_ohm"], cascode_dc_ohm=hv["dc_ohm"],
                               series_eq9_ohm=lv["eq9_ohm"] + hv["eq9_ohm"], series_dc_ohm=lv["dc_ohm"] + hv["dc_ohm"]),
         "drain": dict(cell_p_pf=drains["cs_p"] * 1e12, cell_n_pf=drains["cs_n"] * 1e12, well_pf=cs_well * 1e12,
-                      cs_pf=cs * 1e12, cell_swing_mean_pf=swing_mean(sweep, swing) * 1e12,
-                      cell_at_low_pf=swing[0] * 1e12, cell_at_high_pf=swing[-1] * 1e12,
-                      swing_low_v=sweep[0], swing_high_v=sweep[-1]),
+                      cs_pf=cs * 1e12, cell_swing_mean_pf=mean * 1e12, cell_at_low_pf=swing[0] * 1e12,
+                      cell_at_high_pf=swing[-1] * 1e12, swing_low_v=sweep[0], swing_high_v=sweep[-1]),
         "equations": dict(half_inductance_nh=equations["inductance"] / 2 * 1e9,
                           capacitance_pf=equations["capacitance"] * 1e12, loaded_q=equations["loaded_q"],
                           unloaded_q=equations["unloaded_q"], tank_bound=equations["bound"],
                           tank_efficiency=equations["efficiency"]),
-        "tank": dict(inductance_nh=point["inductance_nh"], capacitance_pf=capacitance,
+        "tank": dict(inductance_nh=point["tank_nh"], capacitance_pf=capacitance,
                      eq11_capacitance_pf=refined["capacitance"] * 1e12, eq11_capacitor=refined["capacitor"],
-                     eq11_swing_capacitance_pf=tank_capacitance(point["inductance_nh"] * 1e-9,
-                                                                swing_mean(sweep, swing) + cs_well) * 1e12,
+                     eq11_swing_capacitance_pf=tank_capacitance(inductance, mean + cs_well) * 1e12,
                      part_q=PART_Q, load_ohm=LOAD, loaded_q=refined["loaded_q"], unloaded_q=chosen_q,
                      tank_bound=1 - refined["loaded_q"] / chosen_q,
                      tank_efficiency=1 / (1 + refined["loaded_q"] / chosen_q)),
-        "well": {key: value for key, value in point.items()
-                 if key in ("coupling_pf", "source_kohm", "ground_kohm", "junction_pf", "rppd_w_um",
-                            "source_l_um", "ground_l_um")},
-        "bias": dict(vcas_v=point["vcas_v"]),
+        "well": dict(coupling_pf=point["coupling_pf"], rppd_w_um=point["upper_rppd_um"][0],
+                     source_l_um=point["upper_rppd_um"][1], ground_l_um=point["lower_rppd_um"][1],
+                     source_kohm=upper / 1e3, ground_kohm=lower / 1e3, box_w_um=BOX_UM[0], box_l_um=BOX_UM[1],
+                     dc_v=well_dc, junction_pf=junction * 1e12),
+        "bias": dict(vcas_v=vcas, window_low_v=point["vcas_window_v"][0], window_high_v=point["vcas_window_v"][1]),
         "budget": budget(views, extracted),
     }
 
