@@ -2,7 +2,8 @@ import math
 
 import klayout.db as db
 
-from .kit import DBU, DENSITY_SOURCE, METAL_RULES, MIN_AREA, TEXT_DATATYPE, layer, line_limit_ma, snap, units
+from .kit import (DBU, DENSITY_SOURCE, METAL_RULES, METALS, MIN_AREA, SHEET_RESISTANCE, TEXT_DATATYPE, layer,
+                  line_limit_ma, snap, units)
 from .mos import MosArray
 from .primitive import Device, Primitive, rect
 from .quantities import Count, Param, ParamError
@@ -19,6 +20,7 @@ FINGER_AREA = (f"SG13G2 Layout Rules, M1.d: a finger under {LEAST_FINGER:g} um l
 SUPPLY_WIDTH = "SG13G2 Layout Rules, TM1.a"
 GATE_LENGTH = "SG13G2 Layout Rules, section 5.8 GatPoly (Gat.a1)"
 STAGE_CURRENTS = ("nmos", "pmos", "nmos_gate", "pmos_gate", "output")
+LINE_TOPS = ("Metal2", "Metal3", "Metal4")
 
 
 # TAPER
@@ -44,16 +46,16 @@ class LineExitError(ParamError):
     pass
 
 
-def inverter(name, nmos, pmos, finger_max, length, currents=None):
+def inverter(name, nmos, pmos, finger_max, length, currents=None, line_top="Metal2", line_exit=0.0):
     """An Inverter of about the given widths (um), split into equal fingers no wider than finger_max for the NMOS.
 
-    A source or drain line leaves its finger on Metal2 alone and serves two fingers, so fingers are added until
-    that Metal2 carries the line current.
+    An inner source or drain line serves two fingers, so fingers are added until every line carries its current.
     """
     fingers = max(1, math.ceil(nmos / finger_max - 1e-9))
     while True:
         values = dict(fingers=fingers, nmos_finger=f"{_grid(nmos / fingers)} um",
-                      pmos_finger=f"{_grid(pmos / fingers)} um", length=f"{length} um")
+                      pmos_finger=f"{_grid(pmos / fingers)} um", length=f"{length} um", line_top=line_top,
+                      line_exit=f"{line_exit} um")
         for key, value in (currents or {}).items():
             values[f"{key}_current"] = f"{value:.4f} mA"
         try:
@@ -78,6 +80,10 @@ class Inverter(Primitive):
     nmos_gate_current = Param("mA", min=0, max=50, default="0 mA", source=DENSITY_SOURCE)
     pmos_gate_current = Param("mA", min=0, max=50, default="0 mA", source=DENSITY_SOURCE)
     output_current = Param("mA", min=0, max=100, default="0 mA", source=DENSITY_SOURCE)
+    line_top = Param(None, choices=LINE_TOPS, default="Metal2")  # every line and its exit from Metal2 up to this
+    # 0 keeps flush lines that leave at their own width; above 0 the lines are staggered and widen over this
+    # length inside the finger and on out to their bars
+    line_exit = Param("um", min=0, max=5, grid=0.005, default="0 um")
 
     # SPACINGS (um)
     GATE_EDGE = 0.25    # Activ edge to the Metal1 gate bar, as MosArray draws it
@@ -100,17 +106,35 @@ class Inverter(Primitive):
         bar = max(0.6, Strap.needed_width("Metal1", gate))
         values = dict(name=f"{self.name}_{suffix}", model=model, finger_width=f"{self.um(finger)} um",
                       length=f"{self.um('length')} um", fingers=self.fingers, gate_bar=f"{bar} um",
-                      gate_current=f"{2 * gate} mA")
-
-        # the exit is the narrowest part of a line, so it is checked before the finger itself
+                      gate_current=f"{2 * gate} mA", line_top=self.line_top)
+        if self.staggered():
+            values.update(line_ends="staggered", down_lines="drain", exit_length=f"{self.um('line_exit')} um")
         bare = MosArray(**values)
-        exit_width = bare.line_widths()["Metal2"]
-        limit = line_limit_ma("Metal2", exit_width)
+
+        # a flush line leaves at its own width, the narrowest part of the line, so it is checked first
         line = self.value(current, "mA") * (2 if self.fingers > 1 else 1) / self.fingers
-        if line > limit + 1e-9:
-            raise LineExitError(f"Inverter {self.name}: a {model} line leaves its finger on {exit_width} um of "
-                                f"Metal2 with {line:.3f} mA, above {limit:.3f} mA ({DENSITY_SOURCE})")
-        return MosArray(current=f"{self.value(current, 'mA')} mA", **values)
+        if not self.staggered():
+            widths = {metal: bare.line_widths()[metal] for metal in bare.layers[1:]}
+            conductance = {metal: width / SHEET_RESISTANCE[metal] for metal, width in widths.items()}
+            for metal, width in widths.items():
+                share = line * conductance[metal] / sum(conductance.values())
+                limit = line_limit_ma(metal, width)
+                if share > limit + 1e-9:
+                    raise LineExitError(f"Inverter {self.name}: a {model} line leaves its finger on {width} um of "
+                                        f"{metal} with {share:.3f} mA, above {limit:.3f} mA ({DENSITY_SOURCE})")
+
+        # with the exits widened, the finger, its far end or its cuts may be the part that cannot carry the line
+        try:
+            return MosArray(current=f"{self.value(current, 'mA')} mA", **values)
+        except ParamError as error:
+            raise LineExitError(f"Inverter {self.name}: {error}") from error
+
+    def staggered(self):
+        return self.um("line_exit") > 0
+
+    def exit_width(self, array):
+        """Width of every layer of a line from the Activ edge to its bar."""
+        return array.exit_width() if self.staggered() else array.line_widths()["Metal2"]
 
     # NETLIST
 
@@ -185,19 +209,22 @@ class Inverter(Primitive):
         self.draw_output(cell, x0, rows)
 
     def draw_lines(self, cell, x0, rows):
+        # a staggered exit starts at the Activ edge, where the widened part inside the finger ends
+        inside = 0.0 if self.staggered() else self.OVERLAP
         nmos_top, pmos_bottom = 0.0, rows["pmos"]
         nmos_bottom = -self.um("nmos_finger")
         pmos_top = rows["pmos"] + self.um("pmos_finger")
         for array, drain_span, source_span in (
-                (self.nmos, (nmos_top - self.OVERLAP, rows["nmos_out"] + self.OVERLAP),
-                 (rows["vss_top"] - self.OVERLAP, nmos_bottom + self.OVERLAP)),
-                (self.pmos, (rows["pmos_out_top"] - self.OVERLAP, pmos_bottom + self.OVERLAP),
-                 (pmos_top - self.OVERLAP, rows["vdd_bottom"] + self.OVERLAP))):
-            half = array.line_widths()["Metal2"] / 2
+                (self.nmos, (nmos_top - inside, rows["nmos_out"] + self.OVERLAP),
+                 (rows["vss_top"] - self.OVERLAP, nmos_bottom + inside)),
+                (self.pmos, (rows["pmos_out_top"] - self.OVERLAP, pmos_bottom + inside),
+                 (pmos_top - inside, rows["vdd_bottom"] + self.OVERLAP))):
+            half = self.exit_width(array) / 2
             for lines, (low, high) in ((array.drain_lines(), drain_span), (array.source_lines(), source_span)):
                 for index in lines:
                     centre = x0 + array.line_x(index)
-                    rect(cell, "Metal2", snap(centre - half), snap(low), snap(centre + half), snap(high))
+                    for metal in array.layers[1:]:
+                        rect(cell, metal, snap(centre - half), snap(low), snap(centre + half), snap(high))
 
     def gate_bar_rows(self, rows):
         nmos = self.nmos.gate_bar_box()
@@ -225,10 +252,12 @@ class Inverter(Primitive):
         xo = self.output_x()
         for array, low, high in ((self.nmos, rows["nmos_out"], rows["nmos_out"] + self.bar_height("nmos")),
                                  (self.pmos, rows["pmos_out_top"] - self.bar_height("pmos"), rows["pmos_out_top"])):
-            first = x0 + array.line_x(array.drain_lines()[0]) - array.line_widths()["Metal2"] / 2
-            rect(cell, "Metal2", snap(first), snap(low), right, snap(high))
+            first = x0 + array.line_x(array.drain_lines()[0]) - self.exit_width(array) / 2
+            for metal in array.layers[1:]:
+                rect(cell, metal, snap(first), snap(low), right, snap(high))
         low, high = rows["nmos_out"], rows["pmos_out_top"]
-        ViaStack(bottom="Metal2", top="Metal3", width=f"{snap(right - xo)} um", height=f"{snap(high - low)} um",
+        top = METALS[max(METALS.index("Metal3"), METALS.index(self.line_top))]
+        ViaStack(bottom="Metal2", top=top, width=f"{snap(right - xo)} um", height=f"{snap(high - low)} um",
                  current=f"{self.value('output_current', 'mA')} mA").draw_at(cell, xo, low)
 
 
@@ -251,6 +280,8 @@ class TaperedDriver(Primitive):
     finger_max = Param("um", min=LEAST_FINGER, max=10, grid=0.01, default="2 um", source=FINGER_AREA)  # NMOS finger
     length = Param("um", min=0.13, max=0.13, grid=0.01, default="0.13 um", source=GATE_LENGTH)
     current_margin = Param(None, min=1, max=4, default=1.5, source=DESIGN_NOTE)  # over the measured RMS currents
+    line_top = Param(None, choices=LINE_TOPS, default="Metal2")  # as Inverter
+    line_exit = Param("um", min=0, max=5, grid=0.005, default="0 um")
 
     # SPACINGS (um)
     AXIS_GAP = 2.0        # between the two chains
@@ -303,7 +334,7 @@ class TaperedDriver(Primitive):
             currents = {key: self.stage_current(index, key) for key in STAGE_CURRENTS}
         try:
             return inverter(f"{self.name}_stage{index + 1}", nmos, pmos, self.um("finger_max"), self.um("length"),
-                            currents)
+                            currents, self.line_top, self.um("line_exit"))
         except ParamError as error:
             raise ParamError(f"TaperedDriver {self.name}: stage {index + 1} of {nmos:.3f} um NMOS and {pmos:.3f} um "
                              f"PMOS cannot be drawn: {error}") from error

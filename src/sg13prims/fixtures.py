@@ -167,6 +167,8 @@ class TappedInverter(Primitive):
                      current="0 mA").draw_at(cell, snap(tap.left), snap(tap.bottom))
             low, high = (tap.bottom, edge) if side == "bottom" else (edge, tap.top)
             bar = rect(cell, "Metal2", tap.left, low, tap.right, high)
+            for metal in stage.nmos.layers[2:]:
+                rect(cell, metal, tap.left, low, tap.right, high)
             self.add_pin(cell, net, "Metal2", bar, use=use)
 
         # input and output pins on the Metal3 columns, in the gap between the rings

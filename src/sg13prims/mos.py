@@ -137,7 +137,25 @@ class MosArray(Primitive):
             else:
                 ends, name = {metal: widths[metal] for metal in self.layers[1:]}, "junction"
             found += [(name, metal, ends[metal], share) for metal, share in self.shares(ends).items()]
+            found.append(("far end", "Metal1", widths["Metal1"], self.far_end_current()))
         return found
+
+    def far_end_current(self):
+        """Current of the Metal1 alone between the far Activ edge of a staggered line and its nearest Via1.
+
+        The line collects its current evenly along the finger, so this is the line current times that length over
+        the finger.
+        """
+        finger = self.um("finger_width")
+        worst = 0.0
+        for index in range(min(self.line_count(), 3)):
+            upwards = self.leaves_upwards(index)
+            rows = self.via_rows("Via1", self.via_span(index), from_top=upwards)
+            if not rows:
+                return self.line_current()
+            bare = rows[0] if upwards else finger - (rows[-1] + CUT_RULES["Via1"]["size"])
+            worst = max(worst, bare / finger)
+        return self.line_current() * worst
 
     def contact_count(self):
         """Contacts the PCell places along one source or drain line."""

@@ -26,7 +26,7 @@ RATIOS = tuple(1 + 0.125 * step for step in range(17))
 TARGET_PCT = 4.0
 ACCEPTED_PCT = (3.0, 5.0)
 CURRENT_CORNERS = ("tt", "ff_cold")
-WORKERS = 3  # ngspice runs at a time on the shared machine
+WORKERS = 2  # ngspice runs at a time on the shared machine
 
 
 # GATE LOAD AND FIRST STAGE
@@ -153,7 +153,8 @@ def um(text):
 def generate(folder, switch, design):
     folder = Path(folder)
     width = um(design["first_nmos_width"])
-    first = inverter("first_stage", width, width * design["ratio"], um(design["finger_max"]), 0.13)
+    first = inverter("first_stage", width, width * design["ratio"], um(design["finger_max"]), 0.13,
+                     line_top=design["line_top"], line_exit=um(design["line_exit"]))
     measured = measure_load(folder / "gate", switch, first)
     sizing = dict(gate_charge_pc=measured["gate_charge_pc"], load_capacitance_pf=measured["gate_cap_pf"],
                   first_nmos_width_um=width, first_ratio=float(design["ratio"]),
