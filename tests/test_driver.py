@@ -9,12 +9,13 @@ import klayout.db as db
 import pytest
 
 from pa_core.cells import SIZING, pa_driver
-from sg13prims.driver import Inverter, TaperedDriver, inverter, stage_count, stage_fanout
+from sg13prims.driver import Inverter, LineExitError, TaperedDriver, inverter, stage_count, stage_fanout
 from sg13prims.kit import LAYERS, TEXT_DATATYPE
 from sg13prims.quantities import ParamError
 
 CASES = Path(__file__).parent / "cases" / "driver"
 INVERTER = dict(fingers=4, nmos_finger="1 um", pmos_finger="2 um")
+STAGGERED = dict(fingers=4, nmos_finger="5 um", pmos_finger="5 um", line_top="Metal4", line_exit="0.29 um")
 
 
 @pytest.fixture(scope="module")
@@ -144,6 +145,35 @@ def test_fingers_are_added_for_the_line_exit():
     stage = inverter("probe", 10.0, 20.0, 2.0, 0.13, dict(nmos=3.0, pmos=1.0, nmos_gate=0, pmos_gate=0, output=0))
     assert stage.fingers == 10
     assert inverter("probe", 10.0, 20.0, 2.0, 0.13).fingers == 5
+
+
+def test_staggered_line_just_past_its_limit_along_the_finger():
+    # 0.21 um of Metal1 (1.909 S) beside 0.3 um of Metal2 to Metal4 (3.409 S each) puts 3.409 / 12.136 of a line on
+    # Metal2, so 0.6 mA there is a 2.136 mA line, and lines of two of four fingers carry 4.272 mA
+    Inverter(**STAGGERED, nmos_current="4.27 mA")
+    with pytest.raises(LineExitError, match="Metal2 line of 0.3 um carries 0.601 mA .* along the finger"):
+        Inverter(**STAGGERED, nmos_current="4.28 mA")
+
+
+def test_fingers_are_added_for_a_staggered_line():
+    # 4.28 mA in four 5 um fingers is past the Metal2 limit (above). Five fingers of 4 um carry 1.712 mA a line,
+    # and the lowest Via1 of a source line sits 0.89 um above the far Activ edge, so the Metal1 alone carries
+    # 1.712 * 0.89 / 4 = 0.381 mA, above 0.36 mA. Six fingers of 3.33 um give 1.427 * 0.63 / 3.33 = 0.27 mA.
+    currents = dict(nmos=4.28, pmos=1.0, nmos_gate=0, pmos_gate=0, output=0)
+    stage = inverter("probe", 20.0, 20.0, 5.0, 0.13, currents, "Metal4", 0.29)
+    assert (stage.fingers, stage.um("nmos_finger")) == (6, 3.33)
+
+
+def test_staggered_exits_reach_the_output_bar_on_every_layer():
+    stage = Inverter(**STAGGERED, nmos_current="4 mA")
+    cell = stage.layout()
+    rows = stage.rows()
+    # between the NMOS Activ and its output bar, right of the input column and left of the output column
+    gap = db.DBox(stage.array_x(), 0.05, stage.output_x(), rows["nmos_out"] - 0.05).to_itype(0.001)
+    for metal in ("Metal2", "Metal3", "Metal4"):
+        exits = (flat_region(cell, metal) & db.Region(gap)).merged()
+        # two drain lines, each 2 * 0.51 - 0.24 um wide (Mn.e from the next exit)
+        assert sorted(polygon.bbox().width() * 0.001 for polygon in exits.each()) == pytest.approx([0.78, 0.78])
 
 
 # NETLIST

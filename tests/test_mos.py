@@ -90,12 +90,22 @@ def test_contact_count_matches_the_pcell():
 
 
 def test_too_few_vias_in_a_staggered_line():
-    # a 1.2 um finger less 0.24 um and a 0.2 um exit holds two Via1 (0.8 mA) and three contacts (0.9 mA)
+    # a 1.14 um finger less 0.24 um and a 0.2 um exit holds two Via1 (0.8 mA) and three contacts (0.9 mA)
+    values = dict(model="sg13_lv_nmos", finger_width="1.14 um", length="0.13 um", fingers=2, line_ends="staggered",
+                  exit_length="0.2 um")
+    MosArray(current="0.8 mA", **values)
+    with pytest.raises(ParamError, match="2 Via1 per line carry 0.80 mA"):
+        MosArray(current="0.81 mA", **values)
+
+
+def test_far_end_of_a_staggered_line_just_past_its_limit():
+    # Via1 rows packed from the exit end of a 1.2 um finger sit at 0.96 and 0.55 um, so 0.55 um of the 0.21 um
+    # Metal1 (0.36 mA) carries the line alone: 0.785 * 0.55 / 1.2 = 0.3598 mA, 0.79 * 0.55 / 1.2 = 0.3621 mA
     values = dict(model="sg13_lv_nmos", finger_width="1.2 um", length="0.13 um", fingers=2, line_ends="staggered",
                   exit_length="0.2 um")
-    MosArray(current="0.78 mA", **values)
-    with pytest.raises(ParamError, match="2 Via1 per line carry 0.80 mA"):
-        MosArray(current="0.82 mA", **values)
+    MosArray(current="0.785 mA", **values)
+    with pytest.raises(ParamError, match="Metal1 line of 0.21 um carries 0.362 mA .* along the far end"):
+        MosArray(current="0.79 mA", **values)
 
 
 def test_too_few_contacts():

@@ -82,7 +82,7 @@ def test_layout_passes_the_symmetry_check(switch, tmp_path, capsys):
 
 def test_gate_exits_have_equal_length(switch):
     metal3 = region(switch.layout(), "Metal3").merged()
-    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().width() == 7540)
+    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().width() == 7590)
     assert len(tall) == 2 and tall[0] == tall[1]
 
 
@@ -121,9 +121,9 @@ def test_drawn_line_exits_are_wide_at_the_activ_edges(switch):
 
 
 def test_gate_rows_carry_half_a_side(switch):
-    # each row segment feeds one of the two units of a side, 15.07 mA / 2 on Metal2 at 2 mA/um
-    assert switch.gate_row_current() == pytest.approx(7.535)
-    assert switch.gate_row.drawn_width == pytest.approx(3.77)
+    # each row segment feeds one of the two units of a side, 15.17 mA / 2 on Metal2 at 2 mA/um
+    assert switch.gate_row_current() == pytest.approx(7.585)
+    assert switch.gate_row.drawn_width == pytest.approx(3.795)
 
 
 def test_gate_current_moves_the_straps_and_not_the_netlist():

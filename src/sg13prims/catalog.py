@@ -9,9 +9,9 @@ from .switch import SwitchPair
 
 NO_CURRENT = dict(nmos=0, pmos=0, nmos_gate=0, pmos_gate=0, output=0)
 DRIVER_CURRENTS = [  # mA, the first three stages of the pa_driver sizing
-    dict(nmos=0.2629, pmos=0.2494, nmos_gate=0.04595, pmos_gate=0.07653, output=0.3288),
-    dict(nmos=0.751, pmos=0.7408, nmos_gate=0.1193, pmos_gate=0.214, output=0.9816),
-    dict(nmos=2.375, pmos=2.281, nmos_gate=0.3499, pmos_gate=0.6471, output=3.059),
+    dict(nmos=0.2702, pmos=0.2576, nmos_gate=0.04571, pmos_gate=0.07615, output=0.3405),
+    dict(nmos=0.7754, pmos=0.756, nmos_gate=0.1254, pmos_gate=0.2193, output=1.006),
+    dict(nmos=2.428, pmos=2.304, nmos_gate=0.3633, pmos_gate=0.6575, output=3.106),
 ]
 BIAS_STACK = dict(
     resistor_width="1 um", resistor_length="17.11 um", resistor_bends=8,
@@ -64,9 +64,11 @@ CATALOG = {
 
     # fingers of 0.43 um, the least that Inverter declares (M1.d)
     "inverter_min": (Inverter, dict(fingers=1, nmos_finger="0.43 um", pmos_finger="0.43 um"), TappedInverter),
-    "inverter_typ": (Inverter, dict(fingers=4, nmos_finger="2 um", pmos_finger="3 um", nmos_current="0.751 mA",
-                                    pmos_current="0.7408 mA", nmos_gate_current="0.1193 mA",
-                                    pmos_gate_current="0.214 mA", output_current="0.9816 mA"), TappedInverter),
+    # stage 2 of pa_driver
+    "inverter_typ": (Inverter, dict(fingers=2, nmos_finger="3.21 um", pmos_finger="6.42 um", nmos_current="0.7754 mA",
+                                    pmos_current="0.756 mA", nmos_gate_current="0.1254 mA",
+                                    pmos_gate_current="0.2193 mA", output_current="1.006 mA", line_top="Metal4",
+                                    line_exit="0.29 um"), TappedInverter),
 
     # The limits' own set (0.1 fF in, fanout target 3, 0.43 um first stage and fingers) draws five stages, and the
     # second splits into fingers under 0.43 um (M1.d). One stage is the smallest driver, and its supply stacks are as
@@ -75,6 +77,7 @@ CATALOG = {
                                               fanout_target=4, first_nmos_width="1.29 um", ratio=1, last_ratio=1,
                                               finger_max="0.43 um", current_margin=1, currents=[NO_CURRENT]), None),
     "tapereddriver_typ": (TaperedDriver, dict(load_capacitance="0.3 pF", input_capacitance="12 fF", last_ratio=1.5,
+                                              finger_max="6 um", line_top="Metal4", line_exit="0.29 um",
                                               currents=DRIVER_CURRENTS), None),
 
     # One bend and heads of 0.52 um (M2.d), and one row of 3.08 um fingers, whose gate nest is as tall as the VCAS
