@@ -19,9 +19,9 @@ CASCODE_GATE_CURRENT = "6 mA"
 
 # DRIVER
 # The gate load, stage count, fanout, last-stage ratio and stage currents come from the sizing file.
-# Every line carries Metal2 to Metal4 and leaves on exits widened over 0.29 um inside its finger, which holds the
-# first Via1 row. The lines then carry 2.1 mA, so the last stage needs 14 fingers where 0.3 um of bare Metal2
-# needed 49.
+# Every line carries Metal2 to Metal4 and leaves on an exit widened over 0.29 um inside its finger, which holds
+# its first Via1 row. A line then carries 2.1 mA, against 0.6 mA on bare Metal2, so the chains need far fewer
+# fingers.
 DRIVER_DESIGN = dict(first_nmos_width="2 um", ratio=2, fanout_target=3.5, finger_max="6 um", current_margin=1.5,
                      line_top="Metal4", line_exit="0.29 um")
 
