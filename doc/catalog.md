@@ -25,9 +25,9 @@ limit that no smallest or typical cell reaches, such as `mosarray_hv` at the lea
 | switchpair_min | SwitchPair | switch 10 um (5 um fingers), cascode 10 um (2.5 um fingers), 2 units, 0.1 mA, gate 0.5 mA, no line exit | 22.04 x 28.2 | 622 |
 | switchpair_typ | SwitchPair | switch 200 um, cascode 120 um (10 um fingers), 4 units, 8 mA, gate 5 mA | 44.04 x 41.8 | 1841 |
 | inverter_min | Inverter | 1 finger, NMOS 0.43 um, PMOS 0.43 um | 6.37 x 12.04 | 76.7 |
-| inverter_typ | Inverter | 4 fingers, NMOS 2 um, PMOS 3 um, the stage 2 currents of pa_driver | 7.9 x 16.18 | 128 |
+| inverter_typ | Inverter | stage 2 of pa_driver: 2 fingers, NMOS 3.21 um, PMOS 6.42 um, its currents, lines to Metal4 with 0.29 um exits | 6.88 x 20.81 | 143 |
 | tapereddriver_min | TaperedDriver | 10 fF from 2.5 fF at fanout 4 (one stage), NMOS 3 x 0.43 um, ratio 1 | 17.66 x 16.41 | 290 |
-| tapereddriver_typ | TaperedDriver | 0.3 pF from 12 fF (three stages), last ratio 1.5, the first three stage currents of pa_driver | 47.74 x 23.43 | 1118 |
+| tapereddriver_typ | TaperedDriver | 0.3 pF from 12 fF (three stages), last ratio 1.5, NMOS fingers up to 6 um, lines to Metal4 with 0.29 um exits, the first three stage currents of pa_driver | 36.58 x 35.05 | 1282 |
 | cascodebias_min | CascodeBias | rppd 0.52 x 0.5 um with one bend, four sg13_lv_nmos of 1 um, one MIM of 39.37 x 40.4 um, one gate finger of 3.08 um | 50.61 x 41.69 | 2110 |
 | cascodebias_typ | CascodeBias | the pa_bias design point | 115.16 x 116.72 | 13441 |
 
@@ -42,7 +42,8 @@ A cell is signed off as drawn where the class gives it taps and pins. The others
   PMOS), joins the drain lines by a Metal2 bar above the fingers and the source lines by one below the gate bar,
   and puts the pins d, g, s and b on the bars, the gate bar and the ring.
 - `TappedInverter` widens the gap between the output bars of an `Inverter`, as a chain does, and places a ptap
-  ring round the NMOS and an ntap ring in NWell round the PMOS, with supply bars over the source line ends.
+  ring round the NMOS and an ntap ring in NWell round the PMOS, with supply bars on every layer of the source
+  lines over their ends.
 - `LabelledStrap` and `LabelledViaStack` give the metal one port (A), because a LEF without a pin fails the
   sign-off's LEF check.
 
@@ -79,6 +80,8 @@ is refused when it is built. The smallest sets of the catalog follow:
   neighbouring units end 0.06 um apart. The units do not widen with the line exits yet, and the set is listed as
   `miss:draw_switchpair_long_node_bars`.
 - Inverter: 0.43 um fingers, as for the MosArray, now the declared least of both the NMOS and the PMOS finger.
+  The smallest set keeps flush lines (no `line_exit`). Staggered lines need the exit, Mn.e and one Via1 with its
+  endcaps in every finger, declared by `MosArray`, which is 0.82 um at the 0.29 um exit of `pa_driver`.
 - TaperedDriver: the first stage and the NMOS finger are at least 0.43 um (M1.d), declared. The limits' own set
   still draws five stages, and the second splits into fingers under 0.43 um. A one-stage driver is smaller, and its
   supply stacks are as wide as its arrays, so the NMOS needs three fingers to reach the 1.64 um of TopMetal1. A
@@ -102,11 +105,11 @@ GuardRing and IsolationRing stand as `tool:` rows in `signoff/pending`, and `tes
 them to one net named by its pin, with closed tap rings. The run therefore ends in `SIGNOFF OPEN`.
 
 The analog kind needs a specification measured by a bench. `benches/primitives_dc.sp` sweeps both inverters and
-biases the typical MOS array on the extracted netlists:
+biases the typical MOS array on the extracted netlists. The figures are from `signoff run signoff/primitives.toml`:
 
 | row | bound | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| inverter_typ_threshold | 30 to 70 % of vdd | 49.7 | 49.5 | 50.0 |
+| inverter_typ_threshold | 30 to 70 % of vdd | 50.5 | 50.0 | 51.0 |
 | inverter_min_threshold | 30 to 70 % of vdd | 48.7 | 49.0 | 48.5 |
 | mosarray_typ_on_resistance | 5 to 50 ohm | 16.2 | 22.8 | 12.9 |
 

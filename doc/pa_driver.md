@@ -24,7 +24,8 @@ of the switch bench and an ideal 25 ps gate drive, and integrates the current in
 falling half cycle of cycle 60. The same deck measures the input charge of the first stage, loaded by four copies
 of itself. `python3 -m pa_core.measure.gate` runs it, computes the taper, searches the last-stage ratio and
 writes `src/pa_core/driver_sizing.toml`, which the cell builder reads. The builder refuses a file that was made
-for another first stage or another stage count.
+for another first stage or another stage count. The figures below are from `make sizing`, which runs it with two
+ngspice runs at a time.
 
 | quantity | value |
 | --- | --- |
@@ -33,7 +34,7 @@ for another first stage or another stage count.
 | first stage | 2 um NMOS, 4 um PMOS, 11.96 fF effective input |
 | stages | ceil(ln(1274 / 11.96) / ln 3.5) = 4 |
 | fanout | (1274 / 11.96) ^ (1/4) = 3.212 |
-| last-stage PMOS to NMOS ratio | 1.625 |
+| last-stage PMOS to NMOS ratio | 1.75 |
 
 Every stage before the last has a PMOS to NMOS ratio of 2. Stage widths follow from the total gate width of the
 first stage times the fanout to the power of the stage index, split by the ratio of that stage.
@@ -41,31 +42,27 @@ first stage times the fanout to the power of the stage index, split by the ratio
 | stage | fingers | NMOS | PMOS |
 | --- | --- | --- | --- |
 | 1 | 1 | 2.00 um | 4.00 um |
-| 2 | 4 | 6.44 um | 12.84 um |
-| 3 | 12 | 20.64 um | 41.28 um |
-| 4 | 49 | 75.95 um | 122.99 um |
+| 2 | 2 | 6.42 um | 12.84 um |
+| 3 | 4 | 20.64 um | 41.28 um |
+| 4 | 14 | 72.38 um | 126.56 um |
+
+The NMOS fingers are at most 6 um (`finger_max`), which sets the first three stages. The last stage would take 13
+fingers by width and takes 14 for its line current (see Current density). Both chains hold 84 device instances,
+against 264 when every line left its finger on 0.3 um of Metal2 (1, 4, 12 and 49 fingers). A finger_max of 5 um
+gives 96 instances and 2 % less area. We keep 6 um because the block holds at most 400 instances and the switch
+alone holds 260.
 
 The last-stage ratio sets where the two gate signals cross. A crossing below mid-rail leaves both switches off
 and interrupts the tank current, so the crossing must stay above mid-rail on the extracted chain at every corner,
-and under the 5 % of the stretch row. The extracted chain crosses 0.4 to 2.2 points lower than its schematic (see
+and under the 5 % of the stretch row. The extracted chain crosses 0.7 to 2.9 points lower than its schematic (see
 Results), so the generator aims at +4 % on the schematic at tt, inside +3 to +5 %. It runs the driver bench at tt
-for ratios from 1 to 3 in steps of 0.125 and takes the one nearest +4 % inside that band. Only 1.625 lies inside
-(1.5 gives +2.9 % and 1.75 gives +5.0 %). The search runs on chains whose finger count follows from the width
-alone. The drawn chain has more fingers in its upper stages, so the generator runs it once more, and it crosses at
-+4.04 %.
+for ratios from 1 to 3 in steps of 0.125 and takes the one nearest +4 % inside that band. Three lie inside:
+1.625 gives +3.05 %, 1.75 gives +4.09 % and 1.875 gives +4.93 %. The search runs on chains whose finger count
+follows from the width alone, so the generator runs the drawn chain once more, and it crosses at +4.17 %.
 
-The ratio was 1.5 before the extracted chain was run. It crossed below mid-rail at ff_cold once extracted
-(-0.28 %), and 1.75 and 2 put the extracted ss_hot crossing at +5.9 % and +8.8 %:
-
-| last-stage ratio | extracted tt | extracted ss_hot | extracted ff_cold |
-| --- | --- | --- | --- |
-| 1.5 | +1.52 to +1.68 % | +2.30 to +2.43 % | -0.28 % |
-| 1.75 | +4.28 % | +5.90 % | +2.45 % |
-| 2 | +6.49 % | +8.82 % | +4.61 % |
-
-Each entry is the least and the greatest crossing of the last 20 cycles where they differ (one figure is the worst
-crossing). The 1.75 and 2 chains kept the 50 fingers and stage currents of the 1.5 chain, so they differ from it
-only in the PMOS finger width of the last stage.
+Fewer fingers moved the schematic crossing about one point down at a given ratio, because the model's diffusion
+areas follow the finger count. The 264-instance chain took 1.625 by the same search. Before that, a ratio of 1.5
+had crossed below mid-rail at ff_cold once extracted (-0.28 %).
 
 The limits of the parameters that are design choices rather than kit rules are these:
 
@@ -83,18 +80,30 @@ Specification (section 2.15) applied to RMS current.
 
 | stage | NMOS drain | PMOS drain | output | NMOS gate | PMOS gate |
 | --- | --- | --- | --- | --- | --- |
-| 1 | 0.26 mA | 0.25 mA | 0.33 mA | 0.05 mA | 0.08 mA |
-| 2 | 0.75 mA | 0.74 mA | 0.98 mA | 0.12 mA | 0.21 mA |
-| 3 | 2.38 mA | 2.28 mA | 3.06 mA | 0.35 mA | 0.65 mA |
-| 4 | 9.74 mA | 8.93 mA | 12.56 mA | 1.24 mA | 1.87 mA |
+| 1 | 0.27 mA | 0.26 mA | 0.34 mA | 0.05 mA | 0.08 mA |
+| 2 | 0.78 mA | 0.76 mA | 1.01 mA | 0.13 mA | 0.22 mA |
+| 3 | 2.43 mA | 2.30 mA | 3.11 mA | 0.36 mA | 0.66 mA |
+| 4 | 9.83 mA | 8.98 mA | 12.64 mA | 1.21 mA | 1.95 mA |
 
-- A source or drain line leaves its finger on Metal2 alone, 0.3 um wide at the 0.51 um pitch, which carries
-  0.6 mA. An inner line serves two fingers, so `Inverter` refuses a stage whose line current at the exit is above
-  that, and the chain adds fingers until it fits. This is what sets 49 fingers in the last stage.
+- Every source and drain line carries Metal2, Metal3 and Metal4 of 0.3 um over the 0.21 um Metal1 along its
+  finger. The lines are staggered, with the drains leaving towards the gate bar and the sources towards the supply
+  bar. Each line widens to 0.78 um on all three layers for its last 0.29 um inside the finger, which holds its
+  first Via1 row, and keeps that width out to its bar. The neighbours of the other role end 0.24 um (Mn.e) short
+  of the widened part.
+- An inner line serves two fingers. The busiest part of a line is then the narrow stack at the start of its exit,
+  where the full line current divides by conductance and Metal2 takes 0.281 of it, so a line carries 2.14 mA
+  (0.6 mA on each 0.3 um layer). The exits carry 4.68 mA. The Metal1 alone between the far Activ edge and the
+  nearest Via1 carries the current collected over that length, which must stay under 0.36 mA. `Inverter` refuses
+  a stage whose line, exit, far end, contacts or vias cannot carry its current, and the chain adds fingers until
+  it fits. The last NMOS at 13 fingers would put 0.64 mA on Metal2.
+- A Metal2 and Metal3 stack was also built and run, from the same sizing file. Its lines carry 1.54 mA, so the
+  last stage needs 21 fingers and the chains 116 instances at a finger_max of 5 um. Extracted at tt, that chain
+  drew 12.57 mW against 12.89 mW for the Metal4 stack and crossed at +3.19 %. We did not take it, because the
+  instance count decides the transient time of the block and 0.3 mW does not.
 - Each gate bar is fed from the input column at one end, so it is sized for the whole gate current of its device
-  (2.81 um of Metal1 for the last PMOS).
-- The output bars are Metal2 sized for the drain current of their device. The output column is Metal2 and
-  Metal3, with Metal3 alone sized for the stage output current (9.42 um for GP and GN).
+  (2.93 um of Metal1 for the last PMOS).
+- The output bars are drawn on every layer of the lines, each sized for the drain current of its device. The
+  output column is Metal2 to Metal4, with Metal3 alone sized for the stage output current (9.48 um for GP and GN).
 - The supply bars are stacked from Metal2 to TopMetal1 between the input and gate columns, and TopMetal1 carries
   the currents of every stage of both chains.
 
@@ -123,28 +132,40 @@ above it, and the least crossing is the margin to mid-rail. The skew compares li
 period apart.
 
 The schematic runs are `make driver-bench CORNER=NAME`, on `build/spice/pa_driver.spice` and
-`build/spice/pa_switch.spice`. The extracted runs are `make driver-bench-extracted CORNER=NAME`, on the two
-netlists that `signoff extract signoff/pa_core.toml pa_switch pa_driver` writes, with every wiring resistor and
-coupling capacitor of both cells. One extracted run takes 540 to 560 s on one thread, against 10 s for the
-schematic.
+`build/spice/pa_switch.spice`. The extracted runs use the two netlists that `signoff extract signoff/pa_core.toml
+pa_switch pa_driver` writes, with every wiring resistor and coupling capacitor of both cells, and the command of
+`make driver-bench-extracted CORNER=NAME`. We extracted once and ran that command for each corner, two at a time.
+One extracted run takes 497 to 523 s on one thread, against 10 s for the schematic.
 
 | figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 | --- | --- | --- | --- | --- | --- | --- |
-| GP rise, 10 to 90 % | 96.4 ps | 119.1 ps | 139.0 ps | 175.3 ps | 67.3 ps | 82.3 ps |
-| GP fall, 10 to 90 % | 62.3 ps | 79.7 ps | 97.8 ps | 127.6 ps | 43.7 ps | 55.6 ps |
-| crossing, worst | +4.04 % | +2.96 % | +6.33 % | +4.12 % | +1.57 % | +1.15 % |
-| crossing, least | +4.04 % | +2.80 % | +6.33 % | +3.99 % | +1.57 % | +0.98 % |
-| skew between the sides | below 0.001 ps | 0.24 ps | below 0.001 ps | 0.31 ps | below 0.001 ps | 0.18 ps |
-| VDDD power, both chains | 10.55 mW | 12.53 mW | 7.96 mW | 9.33 mW | 13.57 mW | 15.68 mW |
-| RMS gate current, GP / GN | 9.06 mA | 9.16 / 9.20 mA | 6.40 mA | 6.58 / 6.60 mA | 12.54 mA | 12.32 / 12.36 mA |
-| largest junction forward voltage | 0.055 V (GP1) | 0.048 V (GP1) | 0.060 V (GN1) | 0.045 V (GN1) | 0.048 V (GP2) | 0.040 V (GP1) |
+| GP rise, 10 to 90 % | 95.4 ps | 120.5 ps | 137.6 ps | 177.1 ps | 66.7 ps | 83.3 ps |
+| GP fall, 10 to 90 % | 59.7 ps | 78.3 ps | 92.1 ps | 123.9 ps | 42.5 ps | 55.5 ps |
+| crossing, worst | +4.17 % | +2.85 % | +6.24 % | +3.36 % | +1.76 % | +1.10 % |
+| crossing, least | +4.17 % | +2.69 % | +6.24 % | +3.23 % | +1.76 % | +0.93 % |
+| skew between the sides | below 0.001 ps | 0.25 ps | below 0.001 ps | 0.32 ps | below 0.001 ps | 0.19 ps |
+| VDDD power, both chains | 10.62 mW | 12.89 mW | 8.03 mW | 9.62 mW | 13.66 mW | 16.12 mW |
+| RMS gate current, GP / GN | 9.15 mA | 9.16 / 9.20 mA | 6.48 mA | 6.59 / 6.61 mA | 12.63 mA | 12.30 / 12.34 mA |
+| largest junction forward voltage | 0.054 V (GN1) | 0.053 V (GP1) | 0.057 V (GP1) | 0.045 V (GN1) | 0.048 V (GP2) | 0.044 V (GP1) |
 
-The extracted gates cross above mid-rail at the three corners, by 0.98 % at least (ff_cold), and under the 5 % of
-the stretch row (4.12 % at ss_hot). The schematic at ss_hot crosses at 6.33 %, past 5 %, but the stretch row is
-judged on the extracted block. Extraction slows every edge by about a quarter and raises the VDDD power by about
-18 %, which is the wiring capacitance of both cells. It moves the crossing 0.4 to 2.2 points down, most where the
+The extracted gates cross above mid-rail at the three corners, by 0.93 % at least (ff_cold), and under the 5 % of
+the stretch row (3.36 % at ss_hot). The schematic at ss_hot crosses at 6.24 %, past 5 %, but the stretch row is
+judged on the extracted block. Extraction slows every edge by about a quarter and raises the VDDD power by 18 to
+21 %, which is the wiring capacitance of both cells. It moves the crossing 0.7 to 2.9 points down, most where the
 edges are slowest. The skew of the extracted runs comes from the wiring of the two chains and of the switch, which
 are mirror images, so it stays under 0.4 ps.
+
+The extracted chain of 264 instances (last-stage ratio 1.625, lines on 0.3 um of Metal2) was run with the same
+commands before this one:
+
+| extracted figure | tt, 264 | tt, 84 | ss_hot, 264 | ss_hot, 84 | ff_cold, 264 | ff_cold, 84 |
+| --- | --- | --- | --- | --- | --- | --- |
+| crossing, worst | +2.96 % | +2.85 % | +4.12 % | +3.36 % | +1.15 % | +1.10 % |
+| crossing, least | +2.80 % | +2.69 % | +3.99 % | +3.23 % | +0.98 % | +0.93 % |
+| VDDD power, both chains | 12.53 mW | 12.89 mW | 9.33 mW | 9.62 mW | 15.68 mW | 16.12 mW |
+
+The new chain draws about 3 % more power. Its Metal3 and Metal4 over every line add wiring capacitance, and the
+larger last-stage ratio adds PMOS width. The 12 mW budget of the driver at tt was already exceeded by the old chain.
 
 The same schematic bench was run at the crossings of the specification ranges (`python3
 study/crossings/run_crossings.py`, outside CI, results in `study/crossings/results.csv`). The extracted chain was
@@ -165,16 +186,17 @@ currents stay below the 12.56 mA that sizes the straps.
 
 ## Sign-off
 
-`signoff run signoff/pa_core.toml --only drc,lvs,pex,lef` passes for `pa_driver`, and the own `guard` check
-passes on `build/gds/pa_driver.gds`.
+`signoff run signoff/pa_core.toml` passes drc, lvs, pex, lef, rebuilt and faults for `pa_driver` and `pa_switch`,
+and stays open only on the specification rows of the unbuilt block. The own `guard` check passes on
+`build/gds/pa_driver.gds` (a test of `tests/test_driver.py`).
 
 | item | result |
 | --- | --- |
 | DRC, kit KLayout deck without density | no violation |
 | LVS, Magic and Netgen | 16 devices and 6 ports match |
-| extraction (rc) | 264 finger devices, 2403 resistors |
-| LEF | 6 pins, 123.82 um by 37.595 um |
-| area | 4,655 um2 |
+| extraction (rc) | 84 finger devices, 1131 resistors |
+| LEF | 6 pins, 78.18 um by 47.31 um |
+| area | 3,699 um2 |
 
-The extracted cell has 264 finger devices, which adds to the transient time of an extracted `pa_core`. Metal3 over
-the line exits would halve the finger count of the last stage, and this is not done yet.
+The 264-instance chain had 2403 resistors and 4,655 um2. The shorter chain is taller, because the fingers of the
+last two stages are longer.
