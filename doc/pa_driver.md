@@ -168,21 +168,21 @@ The new chain draws about 3 % more power. Its Metal3 and Metal4 over every line 
 larger last-stage ratio adds PMOS width. The 12 mW budget of the driver at tt was already exceeded by the old chain.
 
 The same schematic bench was run at the crossings of the specification ranges (`python3
-study/crossings/run_crossings.py`, outside CI, results in `study/crossings/results.csv`). The extracted chain was
-not run there.
+study/crossings/run_crossings.py`, outside CI, results in `study/crossings/results.csv`), with the bias runs of
+that script limited to two at a time. The extracted chain was not run there.
 
 | figure | ss_cold (ss, -40 C, 1.08 V) | ff_hot_low (ff, 85 C, 1.08 V) | ss, 27 C, 1.2 V | ff, 27 C, 1.2 V |
 | --- | --- | --- | --- | --- |
-| GP and GN rise, 10 to 90 % | 130.3 ps | 100.0 ps | 109.9 ps | 82.1 ps |
-| GP and GN fall, 10 to 90 % | 92.8 ps | 71.5 ps | 72.4 ps | 54.7 ps |
-| crossing above mid-rail | +9.91 % | +1.35 % | +6.15 % | +1.43 % |
-| VDDD power, both chains | 8.05 mW | 9.01 mW | 10.01 mW | 11.15 mW |
-| RMS gate current per side | 6.68 mA | 8.35 mA | 8.05 mA | 10.27 mA |
-| largest junction forward voltage | 0.072 V (GN1) | 0.044 V (GN1) | 0.069 V (GN1) | 0.045 V (GP1) |
+| GP and GN rise, 10 to 90 % | 127.9 ps | 99.0 ps | 108.8 ps | 81.4 ps |
+| GP and GN fall, 10 to 90 % | 85.3 ps | 68.8 ps | 68.9 ps | 53.0 ps |
+| crossing above mid-rail | +9.92 % | +1.41 % | +6.20 % | +1.57 % |
+| VDDD power, both chains | 8.12 mW | 9.08 mW | 10.08 mW | 11.22 mW |
+| RMS gate current per side | 6.81 mA | 8.42 mA | 8.13 mA | 10.35 mA |
+| largest junction forward voltage | 0.069 V (GN1) | 0.043 V (GN1) | 0.067 V (GN1) | 0.044 V (GN1) |
 
-The schematic gates never cross below mid-rail there. At ff_hot_low the schematic crossing is 1.35 %, and the
-extracted one is expected near the ff_cold offset lower (about 0.4 points), which is not yet a run. The gate
-currents stay below the 12.56 mA that sizes the straps.
+The schematic gates never cross below mid-rail there. At ff_hot_low the schematic crossing is 1.41 %, and the
+extracted one is expected near the ff_cold offset lower (about 0.7 points), which is not yet a run. The gate
+currents stay below the 12.64 mA that sizes the straps.
 
 ## Sign-off
 
