@@ -86,7 +86,7 @@ sizing: packages
 driver-bench: views
 	$(PYTHON) -m pa_core.measure.driver --corner $(CORNER) --run build/benches/driver_$(CORNER)
 
-# The extracted switch and driver, as signoff extract writes them; one run takes about 30 minutes.
+# The extracted switch and driver, as signoff extract writes them; one run takes about 9 minutes.
 driver-bench-extracted: views
 	signoff extract $(CONFIG) pa_switch pa_driver
 	$(PYTHON) -m pa_core.measure.driver --corner $(CORNER) --driver build/extracted/pa_driver.spice \

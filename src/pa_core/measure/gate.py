@@ -19,7 +19,7 @@ GENERATOR = "python3 -m pa_core.measure.gate"
 
 # LAST-STAGE SEARCH
 # A crossing below mid-rail leaves both switches off, so the target sits above it, inside the 5 % stretch row.
-# The search runs on the schematic at tt, and the extracted chain crosses 0.7 to 2.8 points lower than its
+# The search runs on the schematic at tt, and the extracted chain crosses 0.7 to 2.9 points lower than its
 # schematic, most at ss_hot and least at ff_cold. The schematic target is therefore 4 %, which keeps the extracted
 # ff_cold crossing above mid-rail and the extracted ss_hot one under 5 %.
 RATIOS = tuple(1 + 0.125 * step for step in range(17))

@@ -60,8 +60,8 @@ for ratios from 1 to 3 in steps of 0.125 and takes the one nearest +4 % inside t
 1.625 gives +3.05 %, 1.75 gives +4.09 % and 1.875 gives +4.93 %. The search runs on chains whose finger count
 follows from the width alone, so the generator runs the drawn chain once more, and it crosses at +4.17 %.
 
-Fewer fingers moved the schematic crossing about one point down at a given ratio, because the model's diffusion
-areas follow the finger count. The 264-instance chain took 1.625 by the same search. Before that, a ratio of 1.5
+Fewer fingers moved the schematic crossing about one point down at a given ratio, and the schematic netlist
+differs only in the finger count (`ng`). The 264-instance chain took 1.625 by the same search. Before that, a ratio of 1.5
 had crossed below mid-rail at ff_cold once extracted (-0.28 %).
 
 The limits of the parameters that are design choices rather than kit rules are these:
@@ -90,9 +90,9 @@ Specification (section 2.15) applied to RMS current.
   bar. Each line widens to 0.78 um on all three layers for its last 0.29 um inside the finger, which holds its
   first Via1 row, and keeps that width out to its bar. The neighbours of the other role end 0.24 um (Mn.e) short
   of the widened part.
-- An inner line serves two fingers. The busiest part of a line is then the narrow stack at the start of its exit,
-  where the full line current divides by conductance and Metal2 takes 0.281 of it, so a line carries 2.14 mA
-  (0.6 mA on each 0.3 um layer). The exits carry 4.68 mA. The Metal1 alone between the far Activ edge and the
+- An inner line serves two fingers. The narrow stack just short of the exit carries nearly the whole line
+  current, and the check takes the whole of it there. It divides by conductance and Metal2 takes 0.281 of it, so
+  a line carries 2.14 mA (0.6 mA on each 0.3 um layer). The exits carry 4.68 mA. The Metal1 alone between the far Activ edge and the
   nearest Via1 carries the current collected over that length, which must stay under 0.36 mA. `Inverter` refuses
   a stage whose line, exit, far end, contacts or vias cannot carry its current, and the chain adds fingers until
   it fits. The last NMOS at 13 fingers would put 0.64 mA on Metal2.
@@ -111,8 +111,8 @@ Specification (section 2.15) applied to RMS current.
 
 Each stage is a column cell: the input column on the left, the NMOS array at the bottom with its gate bar above
 it, the PMOS array at the top with its gate bar below it, and the output column on the right. The output column of
-one stage abuts the input column of the next, so the stage output is one Metal2 and Metal3 strap from the drains
-of one stage to the gates of the next. The chain P cell is placed left of the vertical axis and the same cell,
+one stage abuts the input column of the next, so the stage output is one strap from the drains of one stage to
+the gates of the next. The chain P cell is placed left of the vertical axis and the same cell,
 mirrored, right of it, so the two chains are exact mirror images and the last stages meet at the axis.
 
 - Every NMOS sits in one p-well inside a ptap ring on VSS, an NWell and nBuLay isolation ring on VDDD and a

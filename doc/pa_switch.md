@@ -92,6 +92,10 @@ The check passes at all three corners. On a 0.5 um mesh the Metal1 margins read 
 cells are longer than the via pitch. On a 0.125 um mesh the line figures stay within 2 % of the 0.25 um ones,
 and only a local figure of the gate plate beside its poly contacts falls, from 1.99 to 1.57.
 
+The gate rows and exits follow the output current of the driver. With the 84-instance driver they are 3.795 um
+of Metal2 and 7.59 um of Metal3, and `make currents` at ff_cold reads 11.05 mA through an exit, a margin of 1.37,
+with every path passing. The other corners were not run again for this driver.
+
 The cascode gate current had been estimated at 1 mA and the VCAS bar was 0.6 um of Metal1 with three Via1 at
 each pin. The first metered run put 4.2 mA RMS into each pin, because the even harmonics of the cascode gate
 currents of the two sides add, so the gate plate and the strap above are now sized for 6 mA a unit.
@@ -119,11 +123,11 @@ own, because the drawn layout is judged by the check.
 | DRC, kit KLayout deck without density | no violation |
 | LVS, Magic and Netgen | 8 devices and 7 ports match |
 | extraction (rc) | 260 finger devices, 2,808 resistors, 1,088 fF of wiring |
-| area | 4,688 um2 (98.40 um by 47.64 um) |
+| area | 4,693 um2 (98.40 um by 47.69 um) |
 | faults | `guard_ring_removed` fails `guard`; `cascode_gate_open` fails LVS; `drain_stub_narrow_one_unit`, `units_swapped` and `gate_via_removed_one_unit` fail `symmetry`; `drain_strap_narrow` fails `current_density` |
 
 The cell grew by 207 um2 (from 45.56 um to 47.66 um of height) for the VCAS strap and its gap above the output bar;
-the gate exits, rounded up to the 0.01 um grid for the driver of last-stage ratio 1.625, took 0.02 um of that back.
+the gate exits of the 84-instance driver (7.59 um) add 0.03 um to it.
 `cascode_gate_open` cuts the gate plate of the last unit at its boundary and removes the Via1 from that plate to
 the VCAS strap, because the strap joins every unit, so a cut of the plate alone leaves the gates on VCAS.
 `drain_strap_narrow` draws the TopMetal1 output stub of the first unit 0.5 um wide between its output bar and its
