@@ -19,14 +19,14 @@ GENERATOR = "python3 -m pa_core.measure.gate"
 
 # LAST-STAGE SEARCH
 # A crossing below mid-rail leaves both switches off, so the target sits above it, inside the 5 % stretch row.
-# The search runs on the schematic at tt, and the extracted chain crosses 0.7 to 2.8 points lower than its
+# The search runs on the schematic at tt, and the extracted chain crosses 0.7 to 2.9 points lower than its
 # schematic, most at ss_hot and least at ff_cold. The schematic target is therefore 4 %, which keeps the extracted
 # ff_cold crossing above mid-rail and the extracted ss_hot one under 5 %.
 RATIOS = tuple(1 + 0.125 * step for step in range(17))
 TARGET_PCT = 4.0
 ACCEPTED_PCT = (3.0, 5.0)
 CURRENT_CORNERS = ("tt", "ff_cold")
-WORKERS = 3  # ngspice runs at a time on the shared machine
+WORKERS = 2  # ngspice runs at a time on the shared machine
 
 
 # GATE LOAD AND FIRST STAGE
@@ -153,7 +153,8 @@ def um(text):
 def generate(folder, switch, design):
     folder = Path(folder)
     width = um(design["first_nmos_width"])
-    first = inverter("first_stage", width, width * design["ratio"], um(design["finger_max"]), 0.13)
+    first = inverter("first_stage", width, width * design["ratio"], um(design["finger_max"]), 0.13,
+                     line_top=design["line_top"], line_exit=um(design["line_exit"]))
     measured = measure_load(folder / "gate", switch, first)
     sizing = dict(gate_charge_pc=measured["gate_charge_pc"], load_capacitance_pf=measured["gate_cap_pf"],
                   first_nmos_width_um=width, first_ratio=float(design["ratio"]),
