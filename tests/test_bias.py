@@ -322,6 +322,23 @@ def test_a_different_target_is_refused():
         bias_values(design, target="1.9 V")
 
 
+@pytest.mark.parametrize("corner", list(measure.CORNERS))
+def test_wide_stack_finger_against_two_in_the_model_range(corner, tmp_path):
+    # The stack fingers are 20 um, twice the W range of the model card. At 30 uA one such finger must sit within
+    # 5 mV of the same width as two 10 um fingers, which the card covers.
+    spec = measure.CORNERS[corner]
+    deck = "\n".join([
+        "one 20 um finger against two of 10 um", f".lib cornerMOShv.lib {spec['mos']}", f".temp {spec['temp']}",
+        "I1 0 wide 30u", "I2 0 split 30u",
+        "XW wide wide 0 0 sg13_hv_nmos w=20u l=0.7u ng=1", "XS split split 0 0 sg13_hv_nmos w=20u l=0.7u ng=2",
+        ".control", "op", "print v(wide) v(split)", "quit", ".endc", ".end"])
+    log = measure.ngspice(tmp_path, deck + "\n")
+    found = dict(re.findall(r"^v\((wide|split)\) = ([-+.\deE]+)", log, re.M))
+    assert set(found) == {"wide", "split"}, log
+    assert 0.6 < float(found["split"]) < 0.9
+    assert float(found["wide"]) == pytest.approx(float(found["split"]), abs=0.005)
+
+
 def test_best_peaking_against_a_hand_case():
     # VCAS = X1 - I Rp with X1 of 2.0 and 2.1 V at 20 and 40 uA: 5 kohm puts both at 1.9 V
     x1 = np.array([2.0, 2.1])

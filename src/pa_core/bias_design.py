@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from sg13prims.bias import RPPD_HEAD, RPPD_KAPPA, RPPD_SHEET, RPPD_WIDTH_GROWTH
 
-from .measure.bias import CORNERS, LIMITS, PAIRS, VDDH_POINTS, BiasError, ngspice, read_raw
+from .measure.bias import CORNERS, LIMITS, PAIRS, VDDH_POINTS, WORKERS, BiasError, ngspice, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
 RESULT = Path(__file__).resolve().parent / "bias_stack.toml"
@@ -20,10 +20,17 @@ TARGET = 1.8
 RPPD_WIDTH = 1.0          # um, drawn
 RPPD_SPACE = 0.18         # um between stripes, the PCell minimum
 STRIPE_MAX = 20.0         # um, longest rppd stripe
-FINGER_MAX = 10.0         # um, widest MOS finger
+FINGER_MAX = 20.0         # um, widest MOS finger that MosArray draws
+
+# DEVICE INSTANCES
+# Magic extracts every MOS finger as its own instance, and the transient time of the block grows with them, so
+# the stack and the gate capacitor share a fixed count. VCAS needs about 100 um of stack device width for 10 mV
+# of error, so the stack takes most of it.
+MOS_FINGERS = 20
+STACK_FINGERS = 13
 
 # SEARCH BOUNDS
-RP_RANGE = (1000.0, 20000.0)
+RP_RANGE = (1000.0, 40000.0)
 RP_STEP = 10.0
 CURRENT_RANGE = (21e-6, 48e-6)  # the 20 to 50 uA window, less a margin for the extracted wiring
 MARGIN = 0.8  # share of the SOA limit a stack may use at DC, to leave room for ripple and mismatch
@@ -139,7 +146,7 @@ def evaluate(stacks, peakings, folder, drawn=False):
             raise BiasError(f"{corner}: the sweep did not reach the VDDH points {VDDH_POINTS}")
         return vectors
 
-    with ThreadPoolExecutor(len(CORNERS)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         per_corner = list(pool.map(one, CORNERS))
 
     outcomes = []
@@ -177,6 +184,10 @@ def best_peaking(x1, current, vcas_at, peaking_at, target=TARGET):
     return float(grid[best]), float(errors[best])
 
 
+def stack_fingers(stack):
+    return sum(fingers(width) for _, width, _ in stack.devices)
+
+
 def accept(outcome):
     if outcome.current.min() < CURRENT_RANGE[0] or outcome.current.max() > CURRENT_RANGE[1]:
         return False
@@ -187,10 +198,10 @@ def accept(outcome):
 
 HV = "sg13_hv_nmos"
 LV = "sg13_lv_nmos"
-UPPER = [(HV, w, l) for w, l in itertools.product((50, 100, 200), (0.45, 1.0, 2.0, 4.0))]
-LOWER = [(HV, w, l) for w, l in itertools.product((50, 100, 200), (0.45, 1.0, 2.0))] + \
-        [(LV, w, l) for w, l in itertools.product((10, 40), (0.5, 1.0, 2.0))]
-RESISTANCES = (40e3, 42.5e3, 45e3)
+UPPER = [(HV, w, l) for w, l in itertools.product((40, 60, 80, 100), (0.45, 0.7, 1.0, 2.0))]
+LOWER = [(HV, w, l) for w, l in itertools.product((40, 60, 80, 100), (0.45, 0.7, 1.0))] + \
+        [(LV, w, l) for w, l in itertools.product((20, 40), (0.5, 1.0, 2.0))]
+RESISTANCES = (35e3, 40e3, 45e3)
 REFERENCE_PEAKING = 6000.0
 KEEP = 24
 
@@ -198,18 +209,18 @@ KEEP = 24
 def candidates():
     for upper, lower, wells, resistance in itertools.product(UPPER, LOWER, ("shared", "own"), RESISTANCES):
         yield Stack((upper, upper, lower), wells, resistance)
-    for upper, lower, resistance in itertools.product(UPPER, LOWER[9:], RESISTANCES):
+    for upper, lower, resistance in itertools.product(UPPER, LOWER[12:], RESISTANCES):
         yield Stack((upper, upper, lower, lower), "shared", resistance)
 
 
-def search(folder=RUNS, verbose=True):
-    stacks = list(candidates())
+def search(folder=RUNS, target=TARGET, verbose=True):
+    stacks = [stack for stack in candidates() if stack_fingers(stack) <= STACK_FINGERS]
     first = evaluate(stacks, [REFERENCE_PEAKING] * len(stacks), Path(folder) / "grid")
     ranked = []
     for stack, outcome in zip(stacks, first):
         if not accept(outcome):
             continue
-        peaking, error = best_peaking(outcome.x1, outcome.current, outcome.vcas, REFERENCE_PEAKING)
+        peaking, error = best_peaking(outcome.x1, outcome.current, outcome.vcas, REFERENCE_PEAKING, target)
         ranked.append((error, stack, peaking))
     ranked.sort(key=lambda item: (item[0], item[1].label()))
 
@@ -219,13 +230,13 @@ def search(folder=RUNS, verbose=True):
                       Path(folder) / "check")
     final = []
     for (_, stack, peaking), outcome in zip(chosen, second):
-        peaking, _ = best_peaking(outcome.x1, outcome.current, outcome.vcas, peaking)
+        peaking, _ = best_peaking(outcome.x1, outcome.current, outcome.vcas, peaking, target)
         final.append((stack, peaking))
     third = evaluate([stack for stack, _ in final], [peaking for _, peaking in final], Path(folder) / "final",
                      drawn=True)
     results = []
     for (stack, peaking), outcome in zip(final, third):
-        error = float(np.max(np.abs(outcome.vcas - TARGET)))
+        error = float(np.max(np.abs(outcome.vcas - target)))
         results.append((error, stack, peaking, outcome, accept(outcome)))
         if verbose:
             print(f"{error * 1e3:6.1f} mV  Rp={peaking:7.0f}  I={outcome.current.min() * 1e6:5.1f}.."
@@ -239,11 +250,14 @@ def search(folder=RUNS, verbose=True):
 
 # The start of the drive and of VPA puts about 1.3 pC on the cascode gates, which the stack removes through some
 # kohm, so the decoupling is sized on the last 20 cycles of the ripple bench and not on the 1.84 GHz ripple alone.
-# A 2 um gate keeps the channel time constant near 11 ps at ss_hot, so the gate capacitor follows the 2 f0 ripple.
+# The few gate fingers left by the instance count are made as long as the model card allows, and the MIM row
+# over a taller gate nest holds the rest.
 GATE_MODEL = "sg13_hv_nmos"
-GATE_LENGTH = 2.0                 # um
-GATE_FINGERS_WIDTH = (10.0, 15.0, 20.0)  # um
-GATE_ROWS = (1, 2, 3, 4, 5)
+GATE_LENGTHS = (5.0, 10.0)          # um, up to the L range of the model card
+GATE_FINGER_WIDTHS = (10.0, 20.0)   # um
+GATE_ROWS = (1, 2)
+SPACE_STEP = 5.0                    # um of bare p-well added above the rows
+SPACE_MAX = 150.0
 EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted wiring
 
 
@@ -251,17 +265,24 @@ EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted
 class Decap:
     rows: int
     finger: float
+    length: float
     fingers: int
-    mim_count: int
-    mim_width: float
-    mim_length: float
-    area: float          # um2 of the whole cell
-    capacitance: float   # pF
+    space: float
+    width: float = 0.0         # um, gate nest opening, 0 for as wide as the stack row
+    mim_count: int = 1
+    mim_width: float = 10.0
+    mim_length: float = 10.0
+    area: float = 0.0          # um2 of the whole cell
+    capacitance: float = 0.0   # pF
 
     def section(self):
         return {"mim_w_um": self.mim_width, "mim_l_um": self.mim_length, "mim_count": self.mim_count,
-                "gate_model": GATE_MODEL, "gate_l_um": GATE_LENGTH, "gate_finger_um": self.finger,
-                "gate_fingers": self.fingers, "gate_rows": self.rows}
+                "gate_model": GATE_MODEL, "gate_l_um": self.length, "gate_finger_um": self.finger,
+                "gate_fingers": self.fingers, "gate_rows": self.rows, "gate_space_um": self.space,
+                "nest_width_um": self.width}
+
+    def label(self):
+        return f"{self.rows}x{self.fingers}x{self.finger:g}x{self.length:g}+{self.space:g}"
 
 
 def mim_tiling(frame, gap, area_max):
@@ -274,25 +295,50 @@ def mim_tiling(frame, gap, area_max):
     raise BiasError(f"no MIM tiling of {frame.width():.1f} by {frame.height():.1f} um")
 
 
+def gate_budget(design):
+    """Gate capacitor fingers left by the stack fingers of the design."""
+    return MOS_FINGERS - sum(device["fingers"] for device in design["device"])
+
+
 def decap_candidates(design):
-    """Every row count and finger width of the grid, with the fingers that fit and its MIM tiling."""
+    """Every row count, finger and gate nest height of the grid within the finger count, with its MIM tiling."""
     from pa_core.cells import bias_values
     from sg13prims.bias import MIM_AREA_MAX, MIM_GAP, CascodeBias
 
+    target = f"{design['target_v']} V"
+    budget = gate_budget(design)
+    spaces = [0.0] + [SPACE_STEP * step for step in range(1, int(SPACE_MAX / SPACE_STEP) + 1)]
     found = []
-    for rows, finger in itertools.product(GATE_ROWS, GATE_FINGERS_WIDTH):
-        probe = Decap(rows, finger, 1, 1, 10.0, 10.0, 0.0, 0.0)
-        values = dict(design, decap=probe.section())
-        fit = CascodeBias(name="pa_bias", **bias_values(values)).plan()["fit"]
-        probe.fingers = fit
-        frame = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section()))).plan()["mim"]
-        probe.mim_count, probe.mim_width, probe.mim_length = mim_tiling(frame, MIM_GAP, MIM_AREA_MAX)
-        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section())))
-        bounds = bias.layout().dbbox()
-        probe.area = bounds.width() * bounds.height()
-        probe.capacitance = bias.capacitance_pf()
-        found.append(probe)
-    return sorted(found, key=lambda item: (item.area, -item.capacitance))
+    for rows, finger, length in itertools.product(GATE_ROWS, GATE_FINGER_WIDTHS, GATE_LENGTHS):
+        probe = Decap(rows, finger, length, 1, 0.0)
+        fit = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section()), target)).plan()["fit"]
+        count = min(fit, budget // rows)
+        if count < 1:
+            continue
+        for space in spaces:
+            decap = Decap(rows, finger, length, count, space)
+            bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
+            frame = bias.plan()
+
+            # a cell taller than the stack row is widened to about a square
+            height = frame["outline"].top - frame["stack"].bottom
+            margin = frame["outline"].width() - frame["opening"][0]
+            if height > frame["right"] - frame["start"]:
+                decap.width = math.floor(height - margin)
+                bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
+                frame = bias.plan()
+            try:
+                decap.mim_count, decap.mim_width, decap.mim_length = mim_tiling(frame["mim"], MIM_GAP, MIM_AREA_MAX)
+            except BiasError:
+                break
+            # the cell spans the plate, from the left end of the tracks and the stack bottom to the nest top
+            decap.area = (frame["right"] - frame["start"]) * (frame["outline"].top - frame["stack"].bottom)
+            bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
+            decap.capacitance = bias.capacitance_pf()
+            found.append(decap)
+    if not found:
+        raise BiasError(f"the stack leaves no finger of the {MOS_FINGERS} for the gate capacitor")
+    return sorted(found, key=lambda item: (item.area, -item.capacitance, item.label()))
 
 
 def size_decap(text, folder=RUNS):
@@ -302,8 +348,10 @@ def size_decap(text, folder=RUNS):
     from .cells import bias_values, pa_switch
     from .measure.bias import ripple
     from sg13prims.bias import CascodeBias
+    from sg13prims.quantities import ParamError
 
     design = tomllib.loads(text)
+    target = f"{design['target_v']} V"
     switch = Path(folder) / "pa_switch.spice"
     switch.parent.mkdir(parents=True, exist_ok=True)
     switch.write_text(pa_switch().spice())
@@ -312,16 +360,21 @@ def size_decap(text, folder=RUNS):
         # a candidate with less capacitance than one that already failed cannot pass
         if any(decap.capacitance <= capacitance for capacitance, _ in tried):
             continue
-        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section())))
-        label = f"{decap.rows}x{decap.fingers}x{decap.finger:g}"
-        netlist = Path(folder) / f"pa_bias_{label}.spice"
+        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
+        try:
+            bias.layout()
+        except ParamError as error:
+            print(f"decap {decap.label()}: not drawn, {error}")
+            continue
+        netlist = Path(folder) / f"pa_bias_{decap.label()}.spice"
         netlist.write_text(bias.spice())
-        results = ripple(Path(folder) / f"ripple_{label}", netlist, switch, design["target_v"])
+        results = ripple(Path(folder) / f"ripple_{decap.label()}", netlist, switch, design["target_v"])
         worst = max(excursion for _, excursion in results.values())
         ripple_pp = max(peak for peak, _ in results.values())
-        print(f"decap {decap.rows} rows of {decap.fingers} x {decap.finger:g} um, {decap.mim_count} MIM of "
-              f"{decap.mim_width:g} x {decap.mim_length:g} um: {decap.capacitance:.1f} pF, {decap.area:.0f} um2, "
-              f"worst excursion {worst * 1e3:.1f} mV, ripple {ripple_pp * 1e3:.1f} mV")
+        print(f"decap {decap.rows} rows of {decap.fingers} x {decap.finger:g} um / {decap.length:g} um, "
+              f"{decap.space:g} um above, {decap.mim_count} MIM of {decap.mim_width:g} x {decap.mim_length:g} um: "
+              f"{decap.capacitance:.1f} pF, {decap.area:.0f} um2, worst excursion {worst * 1e3:.1f} mV, "
+              f"ripple {ripple_pp * 1e3:.1f} mV")
         if worst <= EXCURSION_BUDGET:
             return decap, worst, ripple_pp
         tried.append((decap.capacitance, worst))
@@ -374,13 +427,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pa_core.bias_design")
     parser.add_argument("--out", type=Path, default=RESULT)
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--target", type=float, default=TARGET, help="VCAS target in V")
     parser.add_argument("--decap-only", action="store_true",
                         help="keep the stack of the --out file and size only its decoupling")
     args = parser.parse_args(argv)
     if args.decap_only:
         return decap_only(args.out, args.runs)
     try:
-        results = search(args.runs)
+        results = search(args.runs, args.target)
     except BiasError as error:
         print(f"bias_design: {error}", file=sys.stderr)
         return 2
@@ -389,7 +443,9 @@ def main(argv=None):
         print("bias_design: no stack of the grid keeps its current and device voltages inside the limits",
               file=sys.stderr)
         return 1
-    text = result_text(error, stack, peaking, outcome)
+    text = result_text(error, stack, peaking, outcome, args.target)
+    for index, (corner, vddh) in enumerate(itertools.product(CORNERS, VDDH_POINTS)):
+        print(f"vcas {corner} {vddh} V = {outcome.vcas[index]:.4f} V, {outcome.current[index] * 1e6:.1f} uA")
     try:
         decap, excursion, ripple_pp = size_decap(text, args.runs / "decap")
     except BiasError as error:

@@ -81,7 +81,8 @@ def bias_values(design, target=BIAS_TARGET, **overrides):
     values.update(cap_width=f"{decap['mim_w_um']} um", cap_length=f"{decap['mim_l_um']} um",
                   cap_count=decap["mim_count"], gate_model=decap["gate_model"],
                   gate_length=f"{decap['gate_l_um']} um", gate_finger=f"{decap['gate_finger_um']} um",
-                  gate_fingers=decap["gate_fingers"], gate_rows=decap["gate_rows"])
+                  gate_fingers=decap["gate_fingers"], gate_rows=decap["gate_rows"],
+                  gate_space=f"{decap.get('gate_space_um', 0)} um", nest_width=f"{decap.get('nest_width_um', 0)} um")
     values.update(overrides)
     return values
 

@@ -46,6 +46,7 @@ STRIPE = (0.85, 1.15)   # ptap stripe above the fingers, TGO.b from the row's Th
 BUS = (-1.85, -0.25)    # Metal2 to Metal4 gate bus under the fingers
 FIRST_ROW = 1.3         # opening bottom to the first row
 LAST_ROW = 0.82         # last finger top to the opening top
+SPACE_LEAST = 2.0       # gate_space that clears a stripe above the last row from the ring
 EDGE = 1.2              # Activ to the opening sides, so the Via4 on the outer lines keep M5.f from the walls
 WALL = 2.4              # VCAS via wall from Metal4 to TopMetal2, over the ring band of the gate nest
 WALL_SPACE = 0.65       # Metal5 plate to a wall, M5.f
@@ -112,6 +113,9 @@ class CascodeBias(Primitive):
                         source=f"{GATE_SOURCE}; SG13G2 Layout Rules, M1.d of the 0.21 um Metal1 line of a finger")
     gate_fingers = Count(min=1, max=200, source=GATE_SOURCE)
     gate_rows = Count(min=1, max=8)
+    # bare p-well above the last row, so that the MIM row over the nest can hold more than the fingers under it
+    gate_space = Param("um", min=0, max=400, grid=0.01, default="0 um")
+    nest_width = Param("um", min=0, max=400, grid=0.01, default="0 um")  # gate nest opening, 0: as the stack row
 
     # CURRENTS
     load_current = Param("mA", min=0, max=20, default="2 mA", source=DENSITY_SOURCE)  # RMS of both cascode gates
@@ -120,6 +124,9 @@ class CascodeBias(Primitive):
     relations = (
         space_relation("resistor"),
         space_relation("peaking"),
+        Relation(f"gate_space zero or at least {SPACE_LEAST:g} um, for the ptap stripe above the last row",
+                 lambda bias: bias.um("gate_space") < 1e-9 or bias.um("gate_space") >= SPACE_LEAST - 1e-9,
+                 "SG13G2 Layout Rules, LU.b and Act.b"),
         Relation(f"gate_rows of gate_finger give a gate nest at least as tall as the {VCAS_PIN:g} um VCAS pin on "
                  "the TopMetal2 of its wall",
                  lambda bias: bias.nest_height() >= VCAS_PIN - 1e-9, "SG13G2 Layout Rules, Pin.h"),
@@ -167,7 +174,7 @@ class CascodeBias(Primitive):
     def opening_height(self):
         """Opening of the gate nest: every row of fingers, the stripes and buses between them, and both ends."""
         finger = self.um("gate_finger")
-        return snap(FIRST_ROW + (self.gate_rows - 1) * (finger + ROW_GAP) + finger + LAST_ROW)
+        return snap(FIRST_ROW + (self.gate_rows - 1) * (finger + ROW_GAP) + finger + LAST_ROW + self.um("gate_space"))
 
     def nest_height(self):
         # the rings grow the opening alike on every side, so any width gives the height
@@ -265,7 +272,7 @@ class CascodeBias(Primitive):
         pitch = self.gate.pitch
         fit = int((stack.width() - 2 * 2.4 - 2 * EDGE - 0.3) // pitch)
         active = self.gate.active_width()
-        opening_width = snap(max(stack.width() - 2 * 2.4, active + 2 * EDGE))
+        opening_width = snap(max(stack.width() - 2 * 2.4, active + 2 * EDGE, self.um("nest_width")))
         opening_height = self.opening_height()
         nest = isolated_nest(f"{opening_width} um", f"{opening_height} um", well_net="VSS", name=f"{self.name}_cn")
         origin = db.DVector(snap(stack.left - nest.outer.left),
@@ -422,7 +429,8 @@ class CascodeBias(Primitive):
                      height=f"{snap(BUS[1] - BUS[0])} um",
                      current=self.amps("load_current", self.gate_rows)).draw_at(cell, outline.left, snap(y + BUS[0]))
 
-            if row < self.gate_rows - 1:
+            # the last row needs its own stripe once bare p-well, not the ring, lies above it
+            if row < self.gate_rows - 1 or self.um("gate_space") > 0:
                 self.draw_stripe(cell, origin.x - 0.03, origin.x + width + 0.03, snap(y + finger + STRIPE[0]))
 
         # substrate ring to the plate along its top side, between the walls

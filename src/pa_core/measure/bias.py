@@ -13,7 +13,7 @@ from .extracted import NetlistError, net_of, parse_netlist
 
 BENCHES = Path(__file__).resolve().parents[3] / "benches"
 DECKS = {"dc": "bias_dc.sp", "ripple": "bias_ripple.sp"}
-WORKERS = 3  # other work shares the machine, so never more than three ngspice runs at once
+WORKERS = 2  # other work shares the machine, so never more than two ngspice runs at once
 
 # CORNERS of the locked limits, with the VDDH points of the bias window
 CORNERS = {
