@@ -104,6 +104,16 @@ def test_gate_nest_holds_the_vcas_pin(rows, finger, builds):
         CascodeBias(**values)
 
 
+@pytest.mark.parametrize("space, builds", [("0 um", True), ("1.99 um", False), ("2 um", True)])
+def test_bare_well_above_the_rows_clears_its_stripe(space, builds):
+    values = dict(VALID, gate_space=space)
+    if builds:
+        CascodeBias(**values)
+        return
+    with pytest.raises(ParamError, match="gate_space zero or at least 2 um, .*LU.b"):
+        CascodeBias(**values)
+
+
 def test_mim_area_limit():
     CascodeBias(**dict(VALID, cap_width="75 um", cap_length="75 um"))
     with pytest.raises(ParamError, match="5625"):
@@ -123,9 +133,9 @@ def test_spice_names_kit_devices(cell):
     assert re.search(r"^XR1 VDDH X1 VSS rppd w=1u l=[\d.]+u b=\d+ ps=0.18u$", text, re.MULTILINE)
     assert re.search(r"^XR2 X1 VCAS VSS rppd ", text, re.MULTILINE)
     assert re.search(r"^XM1 VCAS X1 X2 X2 sg13_hv_nmos ", text, re.MULTILINE)
-    assert len(re.findall(r"^XC\d+ VCAS VSS cap_cmim w=33.78u l=115.52u$", text, re.MULTILINE)) == 3
-    # the gate capacitor finger by finger: 3 rows of 44
-    assert len(re.findall(r"^XMC\d+ VSS VCAS VSS VSS sg13_hv_nmos w=20u l=2u ng=1$", text, re.MULTILINE)) == 132
+    assert len(re.findall(r"^XC\d+ VCAS VSS cap_cmim w=27.75u l=183.76u$", text, re.MULTILINE)) == 6
+    # the gate capacitor finger by finger: 2 rows of 3
+    assert len(re.findall(r"^XMC\d+ VSS VCAS VSS VSS sg13_hv_nmos w=20u l=10u ng=1$", text, re.MULTILINE)) == 6
     assert not re.search(r"\bm\s*=", text)
 
 
@@ -158,19 +168,19 @@ def drawn_gate_area(cell):
 
 def test_capacitance_against_the_drawn_areas(cell):
     # 4.35 fF/um2 of sg13_hv_nmos gate at 1.8 V and 1.5 fF/um2 of MIM; the stack's own gates are
-    # 2 x 100 um x 2 um and 100 um x 0.45 um
-    gate = drawn_gate_area(cell) - (2 * 100 * 2 + 100 * 0.45)
+    # 2 x 80 um x 0.7 um and 100 um x 1 um
+    gate = drawn_gate_area(cell) - (2 * 80 * 0.7 + 100 * 1)
     mim = region(cell.layout(), "MIM").merged().area() * 1e-6
-    assert gate == pytest.approx(3 * 44 * 20 * 2, rel=0.01)
+    assert gate == pytest.approx(2 * 3 * 20 * 10, rel=0.01)
     assert cell.capacitance_pf() == pytest.approx((4.35 * gate + 1.5 * mim) * 1e-3, rel=0.03)
 
 
 def test_gate_capacitor_lies_under_the_mim(cell):
     layout = cell.layout()
     gates = (region(layout, "GatPoly") & region(layout, "Activ")).merged()
-    # the MIM row reaches over part of the stack too, so only the stack's 445 um2 may be left bare
+    # the MIM row reaches over part of the stack too, so only the stack's 212 um2 may be left bare
     bare = gates - region(layout, "MIM")
-    assert bare.area() * 1e-6 <= 2 * 100 * 2 + 100 * 0.45 + 1e-6
+    assert bare.area() * 1e-6 <= 2 * 80 * 0.7 + 100 * 1 + 1e-6
 
 
 def test_mim_beyond_its_frame_is_refused():
@@ -233,11 +243,11 @@ def test_decoupling_of_a_garbled_result_file_fails(tmp_path):
 
 def test_drawn_mim_area(cell):
     mim = region(cell.layout(), "MIM").merged()
-    assert mim.count() == 3
-    assert mim.area() * 1e-6 == pytest.approx(3 * 33.78 * 115.52)
+    assert mim.count() == 6
+    assert mim.area() * 1e-6 == pytest.approx(6 * 27.75 * 183.76)
 
 
-def gate_cap_lines(top, finger=20.0, length=2.0):
+def gate_cap_lines(top, finger=20.0, length=10.0):
     """Source and drain diffusion of every gate-capacitor finger, found from the drawn gates of that size."""
     gates = (region(top, "GatPoly") & region(top, "Activ")).merged()
     cap = db.Region([gate for gate in gates.each()
@@ -256,15 +266,15 @@ def lines_without_via4(top):
 
 
 def test_every_gate_cap_line_has_its_via4_stack(cell):
-    # three rows of 44 fingers of 20 um by 2 um, so 45 lines a row
-    assert len(gate_cap_lines(cell.layout())) == 3 * 45
+    # two rows of 3 fingers of 20 um by 10 um, so 4 lines a row
+    assert len(gate_cap_lines(cell.layout())) == 2 * 4
     assert lines_without_via4(cell.layout()) == []
 
 
 def test_a_gate_cap_line_without_its_via4_stack_is_found():
     primitive = pa_bias()
     top = primitive.layout()
-    victim = gate_cap_lines(top)[50].bbox()
+    victim = gate_cap_lines(top)[5].bbox()
     assert decoupling.remove_via4_over(top, victim) > 0
     assert lines_without_via4(top) == [victim]
 
