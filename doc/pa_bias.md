@@ -2,8 +2,9 @@
 
 `pa_bias` makes VCAS, the common gate of the two `sg13_hv_nmos` cascodes of `pa_switch`. It is drawn by
 `CascodeBias`. An `rppd` current out of VDDH flows through a peaking resistor into a stack of three
-`sg13_hv_nmos`, so VCAS follows threshold voltages and not VDDH. VCAS is decoupled to VSS by a thick-oxide gate
-capacitor with three `cap_cmim` drawn over it.
+`sg13_hv_nmos`, so VCAS follows threshold voltages and not VDDH. VCAS is decoupled to VSS by six `cap_cmim`
+drawn over a small thick-oxide gate capacitor. The cell holds 19 MOS instances in its extracted netlist, against
+162 before, because the transient time of the block grows with every finger.
 
 ## Circuit
 
@@ -20,12 +21,12 @@ ring on VSS encloses them all.
 
 | part | value |
 | --- | --- |
-| R | rppd, w = 1 um, l = 17.11 um, b = 8, about 42.5 kohm |
-| Rp | rppd, w = 1 um, l = 10.43 um, b = 1, about 5.79 kohm |
-| M1, M2 | sg13_hv_nmos, 100 um / 2 um, 10 fingers |
-| M3 | sg13_hv_nmos, 100 um / 0.45 um, 10 fingers |
-| gate capacitor | sg13_hv_nmos, gate on VCAS, drain, source and bulk on VSS, 3 rows of 44 fingers of 20 um / 2 um, 5,280 um2 of gate, 23.0 pF |
-| MIM | 3 cap_cmim of 33.78 um by 115.52 um, 17.6 pF |
+| R | rppd, w = 1 um, l = 18.2 um, b = 7, about 40 kohm |
+| Rp | rppd, w = 1 um, l = 11.05 um, b = 1, about 6.11 kohm |
+| M1, M2 | sg13_hv_nmos, 80 um / 0.7 um, 4 fingers |
+| M3 | sg13_hv_nmos, 100 um / 1 um, 5 fingers |
+| gate capacitor | sg13_hv_nmos, gate on VCAS, drain, source and bulk on VSS, 2 rows of 3 fingers of 20 um / 10 um, 1,200 um2 of gate, 5.2 pF |
+| MIM | 6 cap_cmim of 27.75 um by 183.76 um, 46.0 pF |
 
 ## Ports
 
@@ -43,138 +44,163 @@ their Metal4 tracks, so benches can probe them.
 ## Sizing
 
 The stack is chosen by `python3 -m pa_core.bias_design`, which writes `src/pa_core/bias_stack.toml`. The cell
-reads that file, so no size is typed twice. The search simulates a fixed grid of 1,296 stacks (device type,
-width and length of the upper pair and of the lower device or pair, shared or own wells, R of 40 to 45 kohm)
-in one deck per corner, at tt, ss_hot and ff_cold and VDDH of 2.97, 3.3 and 3.63 V. Stacks that leave the 21 to
-48 uA current window or use more than 80 % of any SOA limit are dropped. VCAS is X1 - I·Rp, and X1 and I hardly
-depend on Rp, so Rp is picked for each stack as the value with the least worst error over the nine points. The
-best 24 are simulated again at their own Rp, and once more with the folded resistors of the layout.
+reads that file, so no size is typed twice. `--target` sets the VCAS target (1.8 V by default). The search
+simulates a fixed grid of stacks (device type, width and length of the upper pair and of the lower device or
+pair, shared or own wells, R of 35 to 45 kohm) in one deck per corner, at tt, ss_hot and ff_cold and VDDH of
+2.97, 3.3 and 3.63 V. Stacks that leave the 21 to 48 uA current window or use more than 80 % of any SOA limit are
+dropped. VCAS is X1 - I·Rp, and X1 and I hardly depend on Rp, so Rp is picked for each stack as the value with
+the least worst error over the nine points. The best 24 are simulated again at their own Rp, and once more with
+the folded resistors of the layout.
 
-All 24 stacks kept after the first pass were all-HV with each upper device on its own source, between 10.2 and
-26 mV of worst error. Note that the finger count matters: in an earlier run of the grid with single-finger
-devices, the final check with the drawn fingers moved the best stacks from about 8 mV to 24 mV and more, so the
-search uses the drawn fingers throughout.
+### Device instances
 
-The 1.84 GHz ripple alone would need far less. The start of the drive and the VPA ramp put about 1.3 pC on the
-cascode gates within the first five cycles (measured on an ideal VCAS source). The stack removes that charge
-through about 5 kohm, so VCAS still sits 20 to 30 mV above its DC value in the last 20 cycles, and the
-decoupling sets the cell area.
+Magic extracts every finger as its own device, and one transient of the block takes about 0.37 s per device
+instance at T/128. The cell is therefore held to 20 MOS fingers (`MOS_FINGERS`), of which the stack may take
+13 (`STACK_FINGERS`), and the finger counts of the file come from the search.
+
+The VCAS error follows the stack width, because only wide devices run in weak inversion at 20 to 50 uA, where
+the slow-hot and fast-cold shifts cancel. With 10 um fingers, the W range of the model card (W = 0.30 to 10 um,
+L = 0.45 to 10 um for `sg13_hv_nmos`), the best stack of 12 fingers left 47 mV of error, and 30 fingers were
+needed for 8 mV. The stack fingers are therefore 20 um, the widest `MosArray` draws and twice the card's range.
+The model follows a 20 um finger smoothly: at 30 uA and L = 0.7 um, one such finger sits within 3 mV of the same
+width drawn as two 10 um fingers at all three corners (`python3 -m pytest tests/test_bias.py -k wide`). With
+20 um fingers the best stacks of the grid gave:
+
+| stack fingers | worst error (mV) | stack |
+| --- | --- | --- |
+| 6 | 47.2 | 40/1, 40/1, 40/1 um |
+| 9 | 21.9 | 60/1, 60/1, 60/1 um |
+| 13 | 11.5 | 100/1, 100/1, 60/0.45 um |
+| 15 | 7.2 | 100/1, 100/1, 100/0.45 um |
+
+This table comes from a one-off first pass over a smaller grid of own-well stacks, so it ranks finger counts
+but is not the file's search. The file's search, which adds lengths of 0.7 um, found 80/0.7, 80/0.7 and
+100/1 um with 13 fingers and 10.3 mV, the error of the earlier 30-finger stack.
 
 ### Decoupling
 
-The decoupling is a gate capacitor of `sg13_hv_nmos` in its own isolated p-well at VSS, with the MIM plates
-drawn over it. Its gate sees 1.8 V against drain, source and bulk, inside the 3.0 V of the HV device, and
-`sg13_lv_nmos` is not used because 1.8 V is above its 1.6 V limit. An AC run at tt gave 4.35 fF/um2 of gate
-against 1.5 fF/um2 for `cap_cmim`.
+The 1.84 GHz ripple alone would need far less. The start of the drive and the VPA ramp put about 1.3 pC on the
+cascode gates within the first five cycles (measured on an ideal VCAS source). The stack removes that charge
+through about 6 kohm, so VCAS still sits above its DC value in the last 20 cycles, and the decoupling sets the
+cell area.
 
-We use a gate length of 2 um. The channel of an inverted gate fed from both sides has a time constant of
-R·C'·L²/12, and a DC run at VGS = 1.8 V gave a channel of 5.5 kohm per square at tt and 7.6 kohm at ss_hot, so
-the channel settles in about 11 ps at ss_hot (44 ps at 4 um). The gate then follows the 2 f0 ripple as well
-as the first nanoseconds, while 84 % of the row is gate. The fingers are 20 um wide, the widest `MosArray`
-draws. The ptap stripes between the rows keep every finger within the 20 um of LU.b from a tie.
+The gate capacitor is `sg13_hv_nmos` in its own isolated p-well at VSS. Its gate sees 1.8 V against drain,
+source and bulk, inside the 3.0 V of the HV device, and `sg13_lv_nmos` is not used because 1.8 V is above its
+1.6 V limit. An AC run at tt gave 4.35 fF/um2 of gate against 1.5 fF/um2 for `cap_cmim`. With only seven
+fingers left by the stack, each finger is made as large as the library and the model card allow, 20 um wide and
+10 um long, so it holds about 0.87 pF. The MIM row over the cell holds the rest.
 
-Note that the kit's PSP model adds a fixed gate resistance of 35 ohm (RGO) to every instance, whatever its
-width or finger count. With one instance per row, a first search found the gate capacitor useless at 2 f0 and
-needed 49.5 pF. Magic extracts every finger as its own device, so the schematic lists the gate capacitor finger
-by finger as well, and LVS merges the parallel fingers.
+Note that the channel of a 10 um gate settles slowly. A DC run at VGS = 1.8 V gave 5.5 kohm per square at tt
+and 7.6 kohm at ss_hot, so the channel time constant R·C'·L²/12 is about 275 ps at ss_hot, one period of 2 f0.
+The PSP model of the kit has no non-quasi-static channel, so the benches do not see this. With the channel
+resistance added by hand as a series resistor of 317 ohm per finger, the worst ripple point of a trial cell
+(ss_hot, 3.63 V, 28 pF) moved from 54.2 to 52.4 mV of excursion, so the slow channel does not hurt the
+excursion, which is set by the charge of the first nanoseconds. That trial was a one-off run and is not repeated
+by any command of the project.
 
 The search (`python3 -m pa_core.bias_design --decap-only` resizes only the decoupling of the stack in the file)
-takes every cell of a grid of 1 to 5 rows and fingers of 10, 15 and 20 um, with as many fingers as fit beside
-the stack and the fewest MIM columns over the cell that keep each MIM under 5,625 um2. It simulates them on the
-ripple bench in order of cell area and keeps the first whose worst excursion is below 42 mV:
+takes 1 or 2 rows, fingers of 10 or 20 um and lengths of 5 or 10 um, with as many fingers as fit beside the
+stack within the 20. For each it adds bare p-well above the rows in steps of 5 um (`gate_space`) and widens
+the gate nest to about a square once the cell is taller than the stack row (`nest_width`), with the fewest MIM
+columns that keep each MIM under 5,625 um2. It simulates the cells on the ripple bench in order of area and
+keeps the first whose worst excursion is below 42 mV. Some of the run:
 
-| rows x fingers x width | MIM | total (pF) | cell (um2) | worst excursion (mV) | ripple (mV) |
-| --- | --- | --- | --- | --- | --- |
-| 1 x 44 x 20 um | 2 of 51.68 x 70.82 um | 18.7 | 8,294 | 69.2 | 51.9 |
-| 2 x 44 x 15 um | 2 of 51.68 x 83.17 um | 24.4 | 9,716 | 56.8 | 38.1 |
-| 3 x 44 x 10 um | 2 of 51.68 x 85.52 um | 24.8 | 9,987 | 56.2 | 37.2 |
-| 2 x 44 x 20 um | 2 of 51.68 x 93.17 um | 29.8 | 10,868 | 49.3 | 31.3 |
-| 4 x 44 x 10 um | 2 of 51.68 x 97.87 um | 30.5 | 11,409 | 48.4 | 29.6 |
-| 3 x 44 x 15 um | 2 of 51.68 x 100.52 um | 32.8 | 11,714 | 46.0 | 27.6 |
-| 5 x 44 x 10 um | 3 of 33.78 x 110.22 um | 35.9 | 12,831 | 43.2 | 24.8 |
-| 3 x 44 x 20 um | 3 of 33.78 x 115.52 um | 40.6 | 13,441 | 39.9 | 22.4 |
+| rows x fingers x width / length | space above (um) | MIM | total (pF) | cell (um2) | worst excursion (mV) | ripple (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 x 6 x 20 / 10 um | 0 | 1 of 68.5 x 76.41 um | 13.1 | 6,077 | 102.6 | 90.2 |
+| 1 x 6 x 20 / 10 um | 35 | 3 of 33.16 x 111.41 um | 21.9 | 12,759 | 74.3 | 51.3 |
+| 2 x 3 x 20 / 10 um | 50 | 4 of 33.87 x 148.76 um | 35.5 | 22,689 | 53.5 | 30.1 |
+| 1 x 6 x 20 / 10 um | 105 | 6 of 27.25 x 181.41 um | 49.8 | 33,472 | 42.5 | 20.8 |
+| 2 x 3 x 20 / 10 um | 85 | 6 of 27.75 x 183.76 um | 51.2 | 34,458 | 41.7 | 20.2 |
 
-The excursion follows the total capacitance, and about 40 pF is needed as before. Cells of about 10,000 um2
-hold 25 pF and leave 56 mV. The 2-row cell of 10,868 um2 stays inside the 50 mV window on the schematic by
-0.7 mV, which leaves nothing for the extracted wiring. The chosen cell of 13,441 um2 is the smallest of the grid
-that meets the 42 mV budget. Most of the remaining area is the stack row and its tracks (about 114 um by 47 um),
-which carry only MIM above them.
+The chosen cell holds 51.2 pF in 34,458 um2, against 40.6 pF in 13,441 um2 with the 132-finger gate
+capacitor. This cell needs more capacitance than the earlier one for the same excursion (35.9 pF gave 43.2 mV
+there and 35.5 pF gives 53.5 mV here). The worst point has moved to ff_cold at 2.97 V, where the DC error of the
+new stack is +10.3 mV and adds to the charge. The cause of the larger ripple has not been looked into.
+
+### Target of 1.76 V
+
+`python3 -m pa_core.bias_design --target 1.76 --out build/bias_stack_176.toml` was run for its stack only (the
+decoupling search was stopped), and its file is not committed. The best stack is 80/1, 80/1 and 100/0.45 um
+(13 fingers), R = 45 kohm and Rp = 6.47 kohm, with 16.2 mV of worst error and 21.0 to 41.3 uA:
+
+| corner | VCAS at 2.97 V | VCAS at 3.3 V | VCAS at 3.63 V |
+| --- | --- | --- | --- |
+| tt | 1.775 V | 1.774 V | 1.766 V |
+| ss_hot | 1.773 V | 1.776 V | 1.773 V |
+| ff_cold | 1.763 V | 1.756 V | 1.744 V |
 
 ## Results
 
-DC bench (`benches/bias_dc.sp`, `python3 -m pa_core.measure.bias dc NETLIST --run FOLDER`), on the schematic and
-on the netlist from `signoff extract signoff/pa_core.toml pa_bias`:
+DC bench (`benches/bias_dc.sp`), on the schematic and on the netlist from `signoff extract
+signoff/pa_core.toml pa_bias`, both run by `make bias-bench`:
 
 | corner | VDDH (V) | VCAS schematic (V) | I schematic (uA) | VCAS extracted (V) | I extracted (uA) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 2.97 | 1.798 | 24.4 | 1.798 | 24.4 |
-| tt | 3.30 | 1.806 | 31.1 | 1.806 | 31.1 |
-| tt | 3.63 | 1.807 | 38.0 | 1.807 | 37.9 |
-| ss_hot | 2.97 | 1.792 | 22.1 | 1.792 | 22.0 |
-| ss_hot | 3.30 | 1.805 | 28.0 | 1.805 | 28.0 |
-| ss_hot | 3.63 | 1.810 | 34.1 | 1.811 | 34.0 |
-| ff_cold | 2.97 | 1.791 | 27.5 | 1.792 | 27.5 |
-| ff_cold | 3.30 | 1.794 | 35.2 | 1.794 | 35.1 |
-| ff_cold | 3.63 | 1.790 | 43.0 | 1.791 | 42.9 |
+| tt | 2.97 | 1.810 | 25.3 | 1.810 | 25.3 |
+| tt | 3.30 | 1.808 | 32.6 | 1.808 | 32.5 |
+| tt | 3.63 | 1.799 | 40.0 | 1.800 | 39.9 |
+| ss_hot | 2.97 | 1.793 | 23.1 | 1.793 | 23.1 |
+| ss_hot | 3.30 | 1.795 | 29.5 | 1.796 | 29.5 |
+| ss_hot | 3.63 | 1.791 | 36.1 | 1.791 | 36.0 |
+| ff_cold | 2.97 | 1.810 | 28.4 | 1.811 | 28.3 |
+| ff_cold | 3.30 | 1.803 | 36.6 | 1.803 | 36.6 |
+| ff_cold | 3.63 | 1.790 | 45.0 | 1.790 | 44.9 |
 
-The DC figures on the schematic are those of the MIM-only cell, because the gate capacitor draws no current.
-The worst error is 10.2 mV on the schematic and 10.6 mV extracted. The bias power is at most 0.16 mW
-(42.9 uA at 3.63 V).
+The worst error is 10.3 mV on the schematic and 10.6 mV extracted. The bias power is at most 0.16 mW
+(45.0 uA at 3.63 V).
 
-Largest terminal voltages over the nine points (schematic and extracted agree within 2 mV):
+Largest terminal voltages over the nine points (schematic and extracted agree within 1 mV):
 
 | device | VGS, VGD, VGB | VDS | VDB, VSB |
 | --- | --- | --- | --- |
-| M1 | 0.70 V of 3.0 V | 0.53 V of 3.0 V | 0.53 V of 1.6 V |
-| M2 | 0.70 V of 3.0 V | 0.70 V of 3.0 V | 0.70 V of 1.6 V |
-| M3 | 0.65 V of 3.0 V | 0.65 V of 3.0 V | 0.65 V of 1.6 V |
+| M1 | 0.68 V of 3.0 V | 0.50 V of 3.0 V | 0.50 V of 1.6 V |
+| M2 | 0.68 V of 3.0 V | 0.68 V of 3.0 V | 0.68 V of 1.6 V |
+| M3 | 0.68 V of 3.0 V | 0.68 V of 3.0 V | 0.68 V of 1.6 V |
 | gate capacitor | 1.81 V of 3.0 V | 0 V of 3.0 V | 0 V of 1.6 V |
 
-Ripple bench (`benches/bias_ripple.sp`, `python3 -m pa_core.measure.bias ripple NETLIST --switch
-PA_SWITCH_NETLIST --run FOLDER`): the `pa_switch` schematic with the ideal drive and off-die tank of the switch
-transient, VPA ramped over 10 cycles, 60 cycles, VCAS from `pa_bias`. Figures are over the last 20 cycles.
+Ripple bench (`benches/bias_ripple.sp`, also in `make bias-bench`): the `pa_switch` schematic with the ideal
+drive and off-die tank of the switch transient, VPA ramped over 10 cycles, 60 cycles, VCAS from `pa_bias`.
+Figures are over the last 20 cycles.
 
 | corner | VDDH (V) | peak-to-peak, schematic bias (mV) | excursion, schematic bias (mV) | peak-to-peak, extracted bias (mV) | excursion, extracted bias (mV) |
 | --- | --- | --- | --- | --- | --- |
-| tt | 2.97 | 17.6 | 30.5 | 22.2 | 31.2 |
-| tt | 3.63 | 17.9 | 38.8 | 22.5 | 39.8 |
-| ss_hot | 2.97 | 13.0 | 21.6 | 17.0 | 22.1 |
-| ss_hot | 3.63 | 13.5 | 39.9 | 17.3 | 40.7 |
-| ff_cold | 2.97 | 22.1 | 26.5 | 27.9 | 27.5 |
-| ff_cold | 3.63 | 22.4 | 24.6 | 28.1 | 26.0 |
+| tt | 2.97 | 14.7 | 37.2 | 17.5 | 37.5 |
+| tt | 3.63 | 14.8 | 25.5 | 17.6 | 26.1 |
+| ss_hot | 2.97 | 10.1 | 16.0 | 13.7 | 16.2 |
+| ss_hot | 3.63 | 10.2 | 13.7 | 13.8 | 14.2 |
+| ff_cold | 2.97 | 20.2 | 41.7 | 22.2 | 42.0 |
+| ff_cold | 3.63 | 20.1 | 20.1 | 22.1 | 20.8 |
 
-The worst excursion is 39.9 mV with the schematic bias and 40.7 mV with the extracted bias, 9.3 mV inside the
-50 mV window. The extracted ripple is 22.5 mV peak to peak at tt against 17.9 mV on the schematic (55 mV in
-the MIM-only cell). Most of the remaining difference is the 0.2 ohm of the Metal5 plate between the VSS pin and
-the bottom plates.
+The worst excursion is 41.7 mV with the schematic bias and 42.0 mV with the extracted bias, 8.0 mV inside the
+50 mV window. The extracted netlist holds 19 `sg13_hv_nmos`, 6 `cap_cmim` and 2 `rppd` instances beside 439
+wiring resistors and 91 wiring capacitors.
 
 ## Layout
 
 The three device nests and the resistor ring sit in a row at the bottom, with one Metal4 track per net above
-them. Every net leaves its nest on Metal3 across the rings. The gate capacitor lies above the tracks, as wide as
-the row, in one nest: a ptap ring and a stripe between each pair of rows on VSS, its NWell and nBuLay ring on
-VDDD, and a substrate ptap ring. Its ring on VDDD reaches the VDDD track at the left end, clear of the exits of
-the stack.
+them. Every net leaves its nest on Metal3 across the rings. The gate capacitor lies above the tracks in one nest:
+a ptap ring and a stripe above each row on VSS, its NWell and nBuLay ring on VDDD, and a substrate ptap ring.
+The nest is 180 um wide and reaches 85 um of bare p-well above the rows, so that the MIM row over it is large
+enough. Its ring on VDDD reaches the VDDD track at the left end, clear of the exits of the stack.
 
 - Every source and drain line of the gate capacitor is stacked from Metal1 to Metal4 and has a column of Via4
   to the Metal5 plate, so VSS reaches each finger straight from the plate.
 - Each row has a Metal2 to Metal4 gate bus, 1.6 um high, from one side of the nest to the other. At both sides
   a via wall 2.4 um wide runs from Metal4 to TopMetal2 over the ring band, and the left wall meets the VCAS track.
-- The Metal5 plate covers the whole cell on VSS, except for 0.65 um around the walls. The three MIMs stand on it
-  over the gate capacitor, the tracks and the stack.
+- The Metal5 plate covers the whole cell on VSS, except for 0.65 um around the walls. The six MIMs stand on it
+  over the gate nest, the tracks and the stack.
 - TopMetal2 runs in bands of 20 um across the cell (Slt.c), joined by the walls and by strips of TopVia2 on
   every top plate.
 - The VCAS pin is on the TopMetal2 of the left wall, and the VSS pin is on the Metal5 plate at the left edge.
 
-The cell measures 115.16 um by 116.72 um (13,441 um2), against 384.6 um by 74.7 um (28,730 um2) with the
-MIM-only decoupling.
+The cell measures 186.3 um by 184.96 um (34,458 um2), against 115.16 um by 116.72 um (13,441 um2) with the
+132-finger gate capacitor.
 
-`signoff run signoff/pa_core.toml --only drc,lvs,pex,lef` passes for `pa_bias` and `pa_switch`: no DRC
-violation, LVS matched, 1,670 fF of wiring in the rc extraction of `pa_bias`, and a LEF of 4 pins. The `guard`
-check passes on the GDS. In the netlist from `signoff extract signoff/pa_core.toml pa_bias`, the resistance from
-the VCAS pin to the MIM top plates is 0.02 to 0.03 ohm, and from the VSS pin to the bottom plates 0.20 to
-0.24 ohm (0.05 to 0.37 ohm and 1.2 to 1.56 ohm in the previous cell), from a solve of the extracted resistor
-network alone.
+`signoff run signoff/pa_core.toml --only drc,lvs,pex,lef,rebuilt` passes for `pa_bias`, `pa_switch` and
+`pa_driver`: no DRC violation, LVS matched, the rc extraction done, the LEF of 4 pins committed and rebuilt. The
+`guard` check passes on the GDS (`tests/test_bias.py`). The resistance from the pins to the plates has not been
+solved again for this cell.
 
 ## Corner crossings
 
@@ -197,10 +223,13 @@ moves by about two thresholds' worth, and the LV row of the switch is at risk at
 
 ## Open points
 
-- The cell is 13,441 um2, above the 10,000 um2 aimed at for `pa_bias`. About 40 pF is still needed, and a cell
-  near 10,000 um2 holds 25 pF. The stack row and its seven tracks take about 5,400 um2 under the MIM, so a
-  denser stack with shorter tracks is the next step, or a lower output resistance of the bias, or a slower
-  start of the drive, which is a change of the plan.
+- The cell is 34,458 um2, and with `pa_switch` and `pa_driver` the cells add up to 43,801 um2 before assembly,
+  above the 35,000 um2 budget of `pa_core` and close to the 50,000 um2 limit. The instance count now trades
+  against area: every gate finger given back holds about 0.87 pF, about 580 um2 of MIM. A faster decay of the
+  start-up charge (a lower output resistance of the bias, or a slower start of the drive) would cut both.
+- This cell needs about 25 % more capacitance than the 132-finger cell for the same excursion, and the reason
+  has not been found.
+- The stack and gate fingers are 20 um wide, twice the W range of the model card.
 - The ripple bench runs on the `pa_switch` schematic. Its wiring on the extracted block will change the ripple.
-- The PSP model has no non-quasi-static channel, so the 11 ps of the gate channel is a hand figure and is not in
-  any simulation.
+- The PSP model has no non-quasi-static channel, so the 275 ps of the 10 um gate channel is a hand figure, and
+  the one run with the channel resistance added by hand is not part of any bench.
