@@ -20,6 +20,8 @@ TARGET = 1.8
 RPPD_WIDTH = 1.0          # um, drawn
 RPPD_SPACE = 0.18         # um between stripes, the PCell minimum
 STRIPE_MAX = 20.0         # um, longest rppd stripe
+# The stack fingers are twice the 10 um W range of the model card, because in range the finger count for 10 mV
+# is 30. tests/test_bias.py holds one 20 um finger within 5 mV of two 10 um fingers.
 FINGER_MAX = 20.0         # um, widest MOS finger that MosArray draws
 
 # DEVICE INSTANCES
