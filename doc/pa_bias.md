@@ -204,6 +204,9 @@ solved again for this cell.
 
 ## Corner crossings
 
+The figures of this section are those of the earlier 30-finger stack and its 40.6 pF cell, and have not been
+run again for the present cell.
+
 `python3 study/crossings/run_crossings.py` runs the DC and ripple benches on the schematic at the crossings that
 the ranges of the specification allow, outside CI, and writes `study/crossings/results.csv`:
 
