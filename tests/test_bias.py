@@ -231,6 +231,61 @@ def test_mim_tiling_just_past_the_area_limit(width, count):
     assert each * length <= 5625.0 and length == 75.0
 
 
+def cells(*pairs):
+    return [bias_design.Decap(1, 20.0, 10.0, 1, 0.0, area=area, capacitance=pf) for area, pf in pairs]
+
+
+@pytest.mark.parametrize("pairs, kept", [
+    (((100, 5.0), (200, 4.0), (300, 6.0)), [5.0, 6.0]),
+    (((100, 4.0), (200, 5.0), (300, 5.0)), [4.0, 5.0]),
+    (((100, 6.0), (200, 5.0), (300, 4.0)), [6.0]),
+])
+def test_front_keeps_only_cells_that_add_capacitance(pairs, kept):
+    assert [decap.capacitance for decap in bias_design.front(cells(*pairs))] == kept
+
+
+@pytest.mark.parametrize("outcomes, index", [
+    ([False, False, True, True, True], 2),
+    ([True] * 4, 0),
+    ([False] * 4, None),
+    ([False] * 6 + [True], 6),
+])
+def test_first_passing_against_a_literal_list(outcomes, index):
+    asked = []
+
+    def passes(at):
+        asked.append(at)
+        return outcomes[at]
+
+    assert bias_design.first_passing(len(outcomes), passes) == index
+    assert len(asked) <= 3
+
+
+def test_instances_past_the_share_are_refused():
+    design = tomllib.loads(BIAS_STACK.read_text())
+    with pytest.raises(measure.BiasError, match="share of 50"):
+        bias_design.decap_candidates(design, instances=51)
+
+
+def test_stack_too_large_for_the_instances_fails():
+    design = tomllib.loads(BIAS_STACK.read_text())
+    # 13 stack fingers, 2 resistors and at least one MIM leave no finger of 16
+    with pytest.raises(measure.BiasError, match="no instance"):
+        bias_design.decap_candidates(design, instances=16)
+
+
+def test_instance_count_against_the_netlist(cell):
+    design = tomllib.loads(BIAS_STACK.read_text())
+    # magic extracts every finger of a multi-finger device as its own instance
+    count = 0
+    for line in cell.spice().splitlines():
+        if line.startswith("X"):
+            fingers = re.search(r"\bng=(\d+)", line)
+            count += int(fingers.group(1)) if fingers else 1
+    assert bias_design.instance_count(design) == count == design["decap"]["instances"]
+    assert count <= 45
+
+
 def test_decoupling_of_a_garbled_result_file_fails(tmp_path):
     path = tmp_path / "bias_stack.toml"
     path.write_text("target_v = 1.8\n[decap\n")

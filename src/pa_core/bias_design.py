@@ -8,13 +8,14 @@ from pathlib import Path
 
 import numpy as np
 from sg13prims.bias import RPPD_HEAD, RPPD_KAPPA, RPPD_SHEET, RPPD_WIDTH_GROWTH
+from sg13prims.quantities import ParamError
 
 from .measure.bias import CORNERS, LIMITS, PAIRS, VDDH_POINTS, WORKERS, BiasError, ngspice, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
 RESULT = Path(__file__).resolve().parent / "bias_stack.toml"
 RUNS = ROOT / "build" / "bias_design"
-TARGET = 1.8
+TARGET = 1.76  # V, VCAS of the switch sizing
 
 # DRAWING LIMITS
 RPPD_WIDTH = 1.0          # um, drawn
@@ -25,11 +26,13 @@ STRIPE_MAX = 20.0         # um, longest rppd stripe
 FINGER_MAX = 20.0         # um, widest MOS finger that MosArray draws
 
 # DEVICE INSTANCES
-# Magic extracts every MOS finger as its own instance, and the transient time of the block grows with them, so
-# the stack and the gate capacitor share a fixed count. VCAS needs about 100 um of stack device width for 10 mV
-# of error, so the stack takes most of it.
-MOS_FINGERS = 20
+# Magic extracts every MOS finger, MIM and rppd as its own instance, and the transient time of the block grows
+# with them. The block holds 400 or fewer, and pa_bias has a share of 50. The search takes 45 of them, so the
+# block keeps a few in hand.
+INSTANCES = 45
+INSTANCE_SHARE = 50
 STACK_FINGERS = 13
+RESISTORS = 2
 
 # SEARCH BOUNDS
 RP_RANGE = (1000.0, 40000.0)
@@ -252,14 +255,15 @@ def search(folder=RUNS, target=TARGET, verbose=True):
 
 # The start of the drive and of VPA puts about 1.3 pC on the cascode gates, which the stack removes through some
 # kohm, so the decoupling is sized on the last 20 cycles of the ripple bench and not on the 1.84 GHz ripple alone.
-# The few gate fingers left by the instance count are made as long as the model card allows, and the MIM row
-# over a taller gate nest holds the rest.
+# The gate fingers left by the instance count are made as long as the model card allows, and the MIM row over
+# the gate nest holds the rest.
 GATE_MODEL = "sg13_hv_nmos"
-GATE_LENGTHS = (5.0, 10.0)          # um, up to the L range of the model card
+GATE_LENGTHS = (10.0,)              # um, the top of the L range of the model card
 GATE_FINGER_WIDTHS = (10.0, 20.0)   # um
-GATE_ROWS = (1, 2)
+GATE_ROWS = range(1, 9)
 SPACE_STEP = 5.0                    # um of bare p-well added above the rows
 SPACE_MAX = 150.0
+AREA_MAX = 35000.0        # um2, the area budget of the whole of pa_core
 EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted wiring
 
 
@@ -270,12 +274,13 @@ class Decap:
     length: float
     fingers: int
     space: float
-    width: float = 0.0         # um, gate nest opening, 0 for as wide as the stack row
+    width: float = 0.0         # um, gate nest opening, 0 for as wide as the stack row or the rows
     mim_count: int = 1
     mim_width: float = 10.0
     mim_length: float = 10.0
     area: float = 0.0          # um2 of the whole cell
     capacitance: float = 0.0   # pF
+    instances: int = 0         # MOS fingers, MIMs and resistors of the whole cell
 
     def section(self):
         return {"mim_w_um": self.mim_width, "mim_l_um": self.mim_length, "mim_count": self.mim_count,
@@ -297,90 +302,121 @@ def mim_tiling(frame, gap, area_max):
     raise BiasError(f"no MIM tiling of {frame.width():.1f} by {frame.height():.1f} um")
 
 
-def gate_budget(design):
-    """Gate capacitor fingers left by the stack fingers of the design."""
-    return MOS_FINGERS - sum(device["fingers"] for device in design["device"])
+def instance_count(design):
+    """MOS fingers, MIMs and resistors of a result file with its decoupling."""
+    decap = design["decap"]
+    return (sum(device["fingers"] for device in design["device"]) + RESISTORS + decap["mim_count"]
+            + decap["gate_rows"] * decap["gate_fingers"])
 
 
-def decap_candidates(design):
-    """Every row count, finger and gate nest height of the grid within the finger count, with its MIM tiling."""
+def decap_candidates(design, instances=INSTANCES):
+    """Every row count, finger count and gate nest height of the grid within the instance count."""
     from pa_core.cells import bias_values
-    from sg13prims.bias import MIM_AREA_MAX, MIM_GAP, CascodeBias
+    from sg13prims.bias import MIM_AREA_MAX, MIM_GAP, CascodeBias, decoupling_pf
 
+    if instances > INSTANCE_SHARE:
+        raise BiasError(f"{instances} instances are above the share of {INSTANCE_SHARE} that pa_bias has")
     target = f"{design['target_v']} V"
-    budget = gate_budget(design)
+    stack = sum(device["fingers"] for device in design["device"])
+    gates = instances - stack - RESISTORS - 1
+    if gates < 1:
+        raise BiasError(f"the stack leaves no instance of the {instances} for the gate capacitor")
+
+    def bias(decap):
+        return CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
+
+    # the stack row is drawn once, the nest and MIM frame follow from it
+    row = bias(Decap(1, GATE_FINGER_WIDTHS[-1], GATE_LENGTHS[-1], 1, 0.0)).plan()
     spaces = [0.0] + [SPACE_STEP * step for step in range(1, int(SPACE_MAX / SPACE_STEP) + 1)]
     found = []
-    for rows, finger, length in itertools.product(GATE_ROWS, GATE_FINGER_WIDTHS, GATE_LENGTHS):
-        probe = Decap(rows, finger, length, 1, 0.0)
-        fit = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section()), target)).plan()["fit"]
-        count = min(fit, budget // rows)
-        if count < 1:
-            continue
-        for space in spaces:
-            decap = Decap(rows, finger, length, count, space)
-            bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
-            frame = bias.plan()
-
-            # a cell taller than the stack row is widened to about a square
-            height = frame["outline"].top - frame["stack"].bottom
-            margin = frame["outline"].width() - frame["opening"][0]
-            if height > frame["right"] - frame["start"]:
-                decap.width = math.floor(height - margin)
-                bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
-                frame = bias.plan()
-            try:
-                decap.mim_count, decap.mim_width, decap.mim_length = mim_tiling(frame["mim"], MIM_GAP, MIM_AREA_MAX)
-            except BiasError:
-                break
-            # the cell spans the plate, from the left end of the tracks and the stack bottom to the nest top
-            decap.area = (frame["right"] - frame["start"]) * (frame["outline"].top - frame["stack"].bottom)
-            bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
-            decap.capacitance = bias.capacitance_pf()
-            found.append(decap)
+    for finger, length, rows in itertools.product(GATE_FINGER_WIDTHS, GATE_LENGTHS, GATE_ROWS):
+        for count in range(1, gates // rows + 1):
+            for space in spaces:
+                decap = Decap(rows, finger, length, count, space)
+                try:
+                    frame = bias(decap).frame(row["stack"], row["tap"])
+                except ParamError:
+                    continue
+                try:
+                    decap.mim_count, decap.mim_width, decap.mim_length = mim_tiling(frame["mim"], MIM_GAP,
+                                                                                    MIM_AREA_MAX)
+                except BiasError:
+                    break
+                decap.instances = stack + RESISTORS + decap.mim_count + rows * count
+                # the cell spans the plate, from the left end of the tracks and the stack bottom to the nest top
+                decap.area = (frame["right"] - frame["start"]) * (frame["outline"].top - frame["stack"].bottom)
+                if decap.instances > instances or decap.area > AREA_MAX:
+                    break
+                decap.capacitance = decoupling_pf(decap.mim_count, decap.mim_width, decap.mim_length,
+                                                  rows * count * finger * length)
+                found.append(decap)
     if not found:
-        raise BiasError(f"the stack leaves no finger of the {MOS_FINGERS} for the gate capacitor")
+        raise BiasError(f"no gate capacitor of the grid fits {instances} instances and {AREA_MAX:.0f} um2")
     return sorted(found, key=lambda item: (item.area, -item.capacitance, item.label()))
 
 
-def size_decap(text, folder=RUNS):
+def front(candidates):
+    """Candidates in order of area that each hold more capacitance than every smaller one."""
+    kept = []
+    for decap in candidates:
+        if not kept or decap.capacitance > kept[-1].capacitance + 1e-9:
+            kept.append(decap)
+    return kept
+
+
+def first_passing(count, passes):
+    """Least index below count for which passes holds, if passes is monotone in the index; None if none does."""
+    low, high = 0, count
+    while low < high:
+        middle = (low + high) // 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle + 1
+    return low if low < count else None
+
+
+def size_decap(text, folder=RUNS, instances=INSTANCES):
     """Smallest cell of the grid whose worst VCAS excursion in the ripple bench stays within the budget."""
     import tomllib
 
     from .cells import bias_values, pa_switch
     from .measure.bias import ripple
     from sg13prims.bias import CascodeBias
-    from sg13prims.quantities import ParamError
 
     design = tomllib.loads(text)
     target = f"{design['target_v']} V"
     switch = Path(folder) / "pa_switch.spice"
     switch.parent.mkdir(parents=True, exist_ok=True)
     switch.write_text(pa_switch().spice())
-    tried = []
-    for decap in decap_candidates(design):
-        # a candidate with less capacitance than one that already failed cannot pass
-        if any(decap.capacitance <= capacitance for capacitance, _ in tried):
-            continue
+
+    # The excursion falls as the capacitance grows, so the front of area against capacitance is bisected.
+    cells = front(decap_candidates(design, instances))
+    measured = {}
+
+    def passes(index):
+        decap = cells[index]
         bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
         try:
             bias.layout()
         except ParamError as error:
-            print(f"decap {decap.label()}: not drawn, {error}")
-            continue
+            raise BiasError(f"decap {decap.label()} is not drawn: {error}") from error
         netlist = Path(folder) / f"pa_bias_{decap.label()}.spice"
         netlist.write_text(bias.spice())
         results = ripple(Path(folder) / f"ripple_{decap.label()}", netlist, switch, design["target_v"])
         worst = max(excursion for _, excursion in results.values())
         ripple_pp = max(peak for peak, _ in results.values())
+        measured[index] = (worst, ripple_pp)
         print(f"decap {decap.rows} rows of {decap.fingers} x {decap.finger:g} um / {decap.length:g} um, "
               f"{decap.space:g} um above, {decap.mim_count} MIM of {decap.mim_width:g} x {decap.mim_length:g} um: "
-              f"{decap.capacitance:.1f} pF, {decap.area:.0f} um2, worst excursion {worst * 1e3:.1f} mV, "
-              f"ripple {ripple_pp * 1e3:.1f} mV")
-        if worst <= EXCURSION_BUDGET:
-            return decap, worst, ripple_pp
-        tried.append((decap.capacitance, worst))
-    raise BiasError(f"no decoupling of the grid keeps the excursion within {EXCURSION_BUDGET * 1e3:.0f} mV")
+              f"{decap.capacitance:.1f} pF, {decap.area:.0f} um2, {decap.instances} instances, "
+              f"worst excursion {worst * 1e3:.1f} mV, ripple {ripple_pp * 1e3:.1f} mV", flush=True)
+        return worst <= EXCURSION_BUDGET
+
+    chosen = first_passing(len(cells), passes)
+    if chosen is None:
+        raise BiasError(f"no decoupling of the grid keeps the excursion within {EXCURSION_BUDGET * 1e3:.0f} mV")
+    return (cells[chosen],) + measured[chosen]
 
 
 # RESULT FILE
@@ -406,6 +442,7 @@ def decap_text(decap, excursion, ripple_pp):
     for key, value in decap.section().items():
         lines.append(f"{key} = \"{value}\"" if isinstance(value, str) else f"{key} = {value:g}")
     lines += [f"capacitance_pf = {decap.capacitance:.2f}", f"area_um2 = {decap.area:.0f}",
+              f"instances = {decap.instances}",
               f"excursion_v = {excursion:.4f}", f"ripple_pp_v = {ripple_pp:.4f}"]
     return "\n".join(lines) + "\n"
 

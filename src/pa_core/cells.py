@@ -22,7 +22,7 @@ CASCODE_GATE_CURRENT = "6 mA"
 DRIVER_DESIGN = dict(first_nmos_width="2 um", ratio=2, fanout_target=3.5, finger_max="2 um", current_margin=1.5)
 
 # BIAS
-BIAS_TARGET = "1.8 V"
+BIAS_TARGET = "1.76 V"  # the default target of pa_core.bias_design
 BIAS_STACK = Path(__file__).resolve().parent / "bias_stack.toml"
 
 

@@ -67,6 +67,12 @@ def space_relation(prefix):
                     holds, SPACE_SOURCE)
 
 
+def decoupling_pf(mim_count, mim_width, mim_length, gate_area):
+    """MIM row and gate capacitor in pF, from um and um2."""
+    mim = MIM_DENSITY * mim_width * mim_length + MIM_PERIMETER * 2 * (mim_width + mim_length)
+    return (mim_count * mim + GATE_DENSITY * gate_area) * 1e-3
+
+
 def rppd_resistance(width, length, bends, space, sheet=RPPD_SHEET):
     weff = width + RPPD_WIDTH_GROWTH
     leff = (bends + 1) * length + (2 / RPPD_KAPPA * weff + space) * bends
@@ -184,9 +190,6 @@ class CascodeBias(Primitive):
         """Drawn gate area of the gate capacitor in um2."""
         return self.gate_rows * self.gate_fingers * self.um("gate_finger") * self.um("gate_length")
 
-    def mim_pf(self):
-        return self.cap_count * self.one_mim_ff() * 1e-3
-
     def one_mim_ff(self):
         width, length = self.um("cap_width"), self.um("cap_length")
         return MIM_DENSITY * width * length + MIM_PERIMETER * 2 * (width + length)
@@ -196,7 +199,7 @@ class CascodeBias(Primitive):
                                getattr(self, prefix + "_bends"), self.um(prefix + "_space"))
 
     def capacitance_pf(self):
-        return self.mim_pf() + GATE_DENSITY * self.gate_area() * 1e-3
+        return decoupling_pf(self.cap_count, self.um("cap_width"), self.um("cap_length"), self.gate_area())
 
     def rppd(self, prefix):
         return {"w": f"{self.um(prefix + '_width'):g}u", "l": f"{self.um(prefix + '_length'):g}u",
