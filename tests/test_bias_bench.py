@@ -27,8 +27,8 @@ def schematic_dc(netlists, tmp_path_factory):
 def test_vcas_at_tt_against_a_literal_and_the_current_by_hand(schematic_dc):
     vcas, current, _ = schematic_dc[("tt", 3.3)]
     assert vcas == pytest.approx(1.76, abs=0.05)
-    # R and Rp are 153.6 and 23.2 squares of 260 ohm with 70 ohm of heads each, about 46.1 kohm in all
-    total = 260 * (153.6 + 23.2) + 140
+    # R and Rp are 172.8 and 24.6 squares of 260 ohm with 70 ohm of heads each, about 51.5 kohm in all
+    total = 260 * (172.8 + 24.6) + 140
     assert current == pytest.approx((3.3 - vcas) / total, rel=0.03)
 
 

@@ -14,10 +14,10 @@ DRIVER_CURRENTS = [  # mA, the first three stages of the pa_driver sizing
     dict(nmos=2.375, pmos=2.281, nmos_gate=0.3499, pmos_gate=0.6471, output=3.059),
 ]
 BIAS_STACK = dict(
-    resistor_width="1 um", resistor_length="18.2 um", resistor_bends=7,
-    peaking_width="1 um", peaking_length="11.05 um", peaking_bends=1,
-    upper_model="sg13_hv_nmos", upper_width="80 um", upper_length="0.7 um", upper_fingers=4,
-    lower_model="sg13_hv_nmos", lower_width="100 um", lower_length="1 um", lower_fingers=5,
+    resistor_width="1 um", resistor_length="18.19 um", resistor_bends=8,
+    peaking_width="1 um", peaking_length="11.75 um", peaking_bends=1,
+    upper_model="sg13_hv_nmos", upper_width="80 um", upper_length="1 um", upper_fingers=4,
+    lower_model="sg13_hv_nmos", lower_width="100 um", lower_length="0.45 um", lower_fingers=5,
 )
 
 # PARAMETER SETS
@@ -89,9 +89,9 @@ CATALOG = {
                                           gate_length="0.45 um", gate_finger="3.08 um", gate_fingers=1, gate_rows=1,
                                           load_current="0 mA", stack_current="0 mA"), None),
     # the pa_bias design point
-    "cascodebias_typ": (CascodeBias, dict(target="1.8 V", **BIAS_STACK, cap_width="27.75 um", cap_length="183.76 um",
-                                          cap_count=6, gate_length="10 um", gate_finger="20 um", gate_fingers=3,
-                                          gate_rows=2, gate_space="85 um", nest_width="180 um"), None),
+    "cascodebias_typ": (CascodeBias, dict(target="1.76 V", **BIAS_STACK, cap_width="65.77 um", cap_length="76.41 um",
+                                          cap_count=4, gate_length="10 um", gate_finger="20 um", gate_fingers=26,
+                                          gate_rows=1), None),
 }
 
 
