@@ -29,7 +29,7 @@ limit that no smallest or typical cell reaches, such as `mosarray_hv` at the lea
 | tapereddriver_min | TaperedDriver | 10 fF from 2.5 fF at fanout 4 (one stage), NMOS 3 x 0.43 um, ratio 1 | 17.66 x 16.41 | 290 |
 | tapereddriver_typ | TaperedDriver | 0.3 pF from 12 fF (three stages), last ratio 1.5, the first three stage currents of pa_driver | 47.74 x 23.43 | 1118 |
 | cascodebias_min | CascodeBias | rppd 0.52 x 0.5 um with one bend, four sg13_lv_nmos of 1 um, one MIM of 39.37 x 40.4 um, one gate finger of 3.08 um | 50.61 x 41.69 | 2110 |
-| cascodebias_typ | CascodeBias | the pa_bias design point | 186.3 x 184.96 | 34458 |
+| cascodebias_typ | CascodeBias | the pa_bias design point | 278.88 x 77.61 | 21644 |
 
 The areas are those of the sign-off's LVS. Parameters not listed take their defaults.
 

@@ -4,8 +4,8 @@
 cascode bias, for the phase path of a polar NB-IoT transmitter at 1.84 GHz. The tank, the load and the PA supply
 VPA are off the die. The output amplitude follows VPA, which the supply modulator sets from the envelope. The
 switching stage `pa_switch`, the driver `pa_driver` and the cascode bias `pa_bias` are laid out as cells and pass
-DRC, LVS, extraction and LEF in `signoff run` (see their own notes). Their areas add up to 43,801 um2 (4,688,
-4,655 and 34,458 um2, the `lvs` areas of `signoff run signoff/pa_core.toml`) before assembly, against the
+DRC, LVS, extraction and LEF in `signoff run` (see their own notes). Their areas add up to 30,987 um2 (4,688,
+4,655 and 21,644 um2, the `lvs` areas of `signoff run signoff/pa_core.toml`) before assembly, against the
 50,000 um2 of the specification. The assembled block follows.
 
 ## Switching stage
