@@ -104,6 +104,16 @@ def test_gate_nest_holds_the_vcas_pin(rows, finger, builds):
         CascodeBias(**values)
 
 
+@pytest.mark.parametrize("space, builds", [("0 um", True), ("1.99 um", False), ("2 um", True)])
+def test_bare_well_above_the_rows_clears_its_stripe(space, builds):
+    values = dict(VALID, gate_space=space)
+    if builds:
+        CascodeBias(**values)
+        return
+    with pytest.raises(ParamError, match="gate_space zero or at least 2 um, .*LU.b"):
+        CascodeBias(**values)
+
+
 def test_mim_area_limit():
     CascodeBias(**dict(VALID, cap_width="75 um", cap_length="75 um"))
     with pytest.raises(ParamError, match="5625"):
@@ -123,9 +133,9 @@ def test_spice_names_kit_devices(cell):
     assert re.search(r"^XR1 VDDH X1 VSS rppd w=1u l=[\d.]+u b=\d+ ps=0.18u$", text, re.MULTILINE)
     assert re.search(r"^XR2 X1 VCAS VSS rppd ", text, re.MULTILINE)
     assert re.search(r"^XM1 VCAS X1 X2 X2 sg13_hv_nmos ", text, re.MULTILINE)
-    assert len(re.findall(r"^XC\d+ VCAS VSS cap_cmim w=33.78u l=115.52u$", text, re.MULTILINE)) == 3
-    # the gate capacitor finger by finger: 3 rows of 44
-    assert len(re.findall(r"^XMC\d+ VSS VCAS VSS VSS sg13_hv_nmos w=20u l=2u ng=1$", text, re.MULTILINE)) == 132
+    assert len(re.findall(r"^XC\d+ VCAS VSS cap_cmim w=65.77u l=76.41u$", text, re.MULTILINE)) == 4
+    # the gate capacitor finger by finger: 1 row of 26
+    assert len(re.findall(r"^XMC\d+ VSS VCAS VSS VSS sg13_hv_nmos w=20u l=10u ng=1$", text, re.MULTILINE)) == 26
     assert not re.search(r"\bm\s*=", text)
 
 
@@ -158,19 +168,19 @@ def drawn_gate_area(cell):
 
 def test_capacitance_against_the_drawn_areas(cell):
     # 4.35 fF/um2 of sg13_hv_nmos gate at 1.8 V and 1.5 fF/um2 of MIM; the stack's own gates are
-    # 2 x 100 um x 2 um and 100 um x 0.45 um
-    gate = drawn_gate_area(cell) - (2 * 100 * 2 + 100 * 0.45)
+    # 2 x 80 um x 1 um and 100 um x 0.45 um
+    gate = drawn_gate_area(cell) - (2 * 80 * 1 + 100 * 0.45)
     mim = region(cell.layout(), "MIM").merged().area() * 1e-6
-    assert gate == pytest.approx(3 * 44 * 20 * 2, rel=0.01)
+    assert gate == pytest.approx(26 * 20 * 10, rel=0.01)
     assert cell.capacitance_pf() == pytest.approx((4.35 * gate + 1.5 * mim) * 1e-3, rel=0.03)
 
 
 def test_gate_capacitor_lies_under_the_mim(cell):
     layout = cell.layout()
     gates = (region(layout, "GatPoly") & region(layout, "Activ")).merged()
-    # the MIM row reaches over part of the stack too, so only the stack's 445 um2 may be left bare
+    # the MIM row reaches over part of the stack too, so only the stack's 205 um2 may be left bare
     bare = gates - region(layout, "MIM")
-    assert bare.area() * 1e-6 <= 2 * 100 * 2 + 100 * 0.45 + 1e-6
+    assert bare.area() * 1e-6 <= 2 * 80 * 1 + 100 * 0.45 + 1e-6
 
 
 def test_mim_beyond_its_frame_is_refused():
@@ -221,6 +231,61 @@ def test_mim_tiling_just_past_the_area_limit(width, count):
     assert each * length <= 5625.0 and length == 75.0
 
 
+def cells(*pairs):
+    return [bias_design.Decap(1, 20.0, 10.0, 1, 0.0, area=area, capacitance=pf) for area, pf in pairs]
+
+
+@pytest.mark.parametrize("pairs, kept", [
+    (((100, 5.0), (200, 4.0), (300, 6.0)), [5.0, 6.0]),
+    (((100, 4.0), (200, 5.0), (300, 5.0)), [4.0, 5.0]),
+    (((100, 6.0), (200, 5.0), (300, 4.0)), [6.0]),
+])
+def test_front_keeps_only_cells_that_add_capacitance(pairs, kept):
+    assert [decap.capacitance for decap in bias_design.front(cells(*pairs))] == kept
+
+
+@pytest.mark.parametrize("outcomes, index", [
+    ([False, False, True, True, True], 2),
+    ([True] * 4, 0),
+    ([False] * 4, None),
+    ([False] * 6 + [True], 6),
+])
+def test_first_passing_against_a_literal_list(outcomes, index):
+    asked = []
+
+    def passes(at):
+        asked.append(at)
+        return outcomes[at]
+
+    assert bias_design.first_passing(len(outcomes), passes) == index
+    assert len(asked) <= 3
+
+
+def test_instances_past_the_share_are_refused():
+    design = tomllib.loads(BIAS_STACK.read_text())
+    with pytest.raises(measure.BiasError, match="share of 50"):
+        bias_design.decap_candidates(design, instances=51)
+
+
+def test_stack_too_large_for_the_instances_fails():
+    design = tomllib.loads(BIAS_STACK.read_text())
+    # 13 stack fingers, 2 resistors and at least one MIM leave no finger of 16
+    with pytest.raises(measure.BiasError, match="no instance"):
+        bias_design.decap_candidates(design, instances=16)
+
+
+def test_instance_count_against_the_netlist(cell):
+    design = tomllib.loads(BIAS_STACK.read_text())
+    # magic extracts every finger of a multi-finger device as its own instance
+    count = 0
+    for line in cell.spice().splitlines():
+        if line.startswith("X"):
+            fingers = re.search(r"\bng=(\d+)", line)
+            count += int(fingers.group(1)) if fingers else 1
+    assert bias_design.instance_count(design) == count == design["decap"]["instances"]
+    assert count <= 45
+
+
 def test_decoupling_of_a_garbled_result_file_fails(tmp_path):
     path = tmp_path / "bias_stack.toml"
     path.write_text("target_v = 1.8\n[decap\n")
@@ -233,11 +298,11 @@ def test_decoupling_of_a_garbled_result_file_fails(tmp_path):
 
 def test_drawn_mim_area(cell):
     mim = region(cell.layout(), "MIM").merged()
-    assert mim.count() == 3
-    assert mim.area() * 1e-6 == pytest.approx(3 * 33.78 * 115.52)
+    assert mim.count() == 4
+    assert mim.area() * 1e-6 == pytest.approx(4 * 65.77 * 76.41)
 
 
-def gate_cap_lines(top, finger=20.0, length=2.0):
+def gate_cap_lines(top, finger=20.0, length=10.0):
     """Source and drain diffusion of every gate-capacitor finger, found from the drawn gates of that size."""
     gates = (region(top, "GatPoly") & region(top, "Activ")).merged()
     cap = db.Region([gate for gate in gates.each()
@@ -256,15 +321,15 @@ def lines_without_via4(top):
 
 
 def test_every_gate_cap_line_has_its_via4_stack(cell):
-    # three rows of 44 fingers of 20 um by 2 um, so 45 lines a row
-    assert len(gate_cap_lines(cell.layout())) == 3 * 45
+    # one row of 26 fingers of 20 um by 10 um, so 27 lines
+    assert len(gate_cap_lines(cell.layout())) == 27
     assert lines_without_via4(cell.layout()) == []
 
 
 def test_a_gate_cap_line_without_its_via4_stack_is_found():
     primitive = pa_bias()
     top = primitive.layout()
-    victim = gate_cap_lines(top)[50].bbox()
+    victim = gate_cap_lines(top)[5].bbox()
     assert decoupling.remove_via4_over(top, victim) > 0
     assert lines_without_via4(top) == [victim]
 
@@ -320,6 +385,23 @@ def test_a_different_target_is_refused():
     design = tomllib.loads(BIAS_STACK.read_text())
     with pytest.raises(ValueError, match="rerun"):
         bias_values(design, target="1.9 V")
+
+
+@pytest.mark.parametrize("corner", list(measure.CORNERS))
+def test_wide_stack_finger_against_two_in_the_model_range(corner, tmp_path):
+    # The stack fingers are 20 um, twice the W range of the model card. At 30 uA one such finger must sit within
+    # 5 mV of the same width as two 10 um fingers, which the card covers.
+    spec = measure.CORNERS[corner]
+    deck = "\n".join([
+        "one 20 um finger against two of 10 um", f".lib cornerMOShv.lib {spec['mos']}", f".temp {spec['temp']}",
+        "I1 0 wide 30u", "I2 0 split 30u",
+        "XW wide wide 0 0 sg13_hv_nmos w=20u l=0.7u ng=1", "XS split split 0 0 sg13_hv_nmos w=20u l=0.7u ng=2",
+        ".control", "op", "print v(wide) v(split)", "quit", ".endc", ".end"])
+    log = measure.ngspice(tmp_path, deck + "\n")
+    found = dict(re.findall(r"^v\((wide|split)\) = ([-+.\deE]+)", log, re.M))
+    assert set(found) == {"wide", "split"}, log
+    assert 0.6 < float(found["split"]) < 0.9
+    assert float(found["wide"]) == pytest.approx(float(found["split"]), abs=0.005)
 
 
 def test_best_peaking_against_a_hand_case():

@@ -8,22 +8,34 @@ from pathlib import Path
 
 import numpy as np
 from sg13prims.bias import RPPD_HEAD, RPPD_KAPPA, RPPD_SHEET, RPPD_WIDTH_GROWTH
+from sg13prims.quantities import ParamError
 
-from .measure.bias import CORNERS, LIMITS, PAIRS, VDDH_POINTS, BiasError, ngspice, read_raw
+from .measure.bias import CORNERS, LIMITS, PAIRS, VDDH_POINTS, WORKERS, BiasError, ngspice, read_raw
 
 ROOT = Path(__file__).resolve().parents[2]
 RESULT = Path(__file__).resolve().parent / "bias_stack.toml"
 RUNS = ROOT / "build" / "bias_design"
-TARGET = 1.8
+TARGET = 1.76  # V, VCAS of the switch sizing
 
 # DRAWING LIMITS
 RPPD_WIDTH = 1.0          # um, drawn
 RPPD_SPACE = 0.18         # um between stripes, the PCell minimum
 STRIPE_MAX = 20.0         # um, longest rppd stripe
-FINGER_MAX = 10.0         # um, widest MOS finger
+# The stack fingers are twice the 10 um W range of the model card, because in range the finger count for 10 mV
+# is 30. tests/test_bias.py holds one 20 um finger within 5 mV of two 10 um fingers.
+FINGER_MAX = 20.0         # um, widest MOS finger that MosArray draws
+
+# DEVICE INSTANCES
+# Magic extracts every MOS finger, MIM and rppd as its own instance, and the transient time of the block grows
+# with them. The block holds 400 or fewer, and pa_bias has a share of 50. The search takes 45 of them, so the
+# block keeps a few in hand.
+INSTANCES = 45
+INSTANCE_SHARE = 50
+STACK_FINGERS = 13
+RESISTORS = 2
 
 # SEARCH BOUNDS
-RP_RANGE = (1000.0, 20000.0)
+RP_RANGE = (1000.0, 40000.0)
 RP_STEP = 10.0
 CURRENT_RANGE = (21e-6, 48e-6)  # the 20 to 50 uA window, less a margin for the extracted wiring
 MARGIN = 0.8  # share of the SOA limit a stack may use at DC, to leave room for ripple and mismatch
@@ -139,7 +151,7 @@ def evaluate(stacks, peakings, folder, drawn=False):
             raise BiasError(f"{corner}: the sweep did not reach the VDDH points {VDDH_POINTS}")
         return vectors
 
-    with ThreadPoolExecutor(len(CORNERS)) as pool:
+    with ThreadPoolExecutor(WORKERS) as pool:
         per_corner = list(pool.map(one, CORNERS))
 
     outcomes = []
@@ -177,6 +189,10 @@ def best_peaking(x1, current, vcas_at, peaking_at, target=TARGET):
     return float(grid[best]), float(errors[best])
 
 
+def stack_fingers(stack):
+    return sum(fingers(width) for _, width, _ in stack.devices)
+
+
 def accept(outcome):
     if outcome.current.min() < CURRENT_RANGE[0] or outcome.current.max() > CURRENT_RANGE[1]:
         return False
@@ -187,10 +203,10 @@ def accept(outcome):
 
 HV = "sg13_hv_nmos"
 LV = "sg13_lv_nmos"
-UPPER = [(HV, w, l) for w, l in itertools.product((50, 100, 200), (0.45, 1.0, 2.0, 4.0))]
-LOWER = [(HV, w, l) for w, l in itertools.product((50, 100, 200), (0.45, 1.0, 2.0))] + \
-        [(LV, w, l) for w, l in itertools.product((10, 40), (0.5, 1.0, 2.0))]
-RESISTANCES = (40e3, 42.5e3, 45e3)
+UPPER = [(HV, w, l) for w, l in itertools.product((40, 60, 80, 100), (0.45, 0.7, 1.0, 2.0))]
+LOWER = [(HV, w, l) for w, l in itertools.product((40, 60, 80, 100), (0.45, 0.7, 1.0))] + \
+        [(LV, w, l) for w, l in itertools.product((20, 40), (0.5, 1.0, 2.0))]
+RESISTANCES = (35e3, 40e3, 45e3)
 REFERENCE_PEAKING = 6000.0
 KEEP = 24
 
@@ -198,18 +214,18 @@ KEEP = 24
 def candidates():
     for upper, lower, wells, resistance in itertools.product(UPPER, LOWER, ("shared", "own"), RESISTANCES):
         yield Stack((upper, upper, lower), wells, resistance)
-    for upper, lower, resistance in itertools.product(UPPER, LOWER[9:], RESISTANCES):
+    for upper, lower, resistance in itertools.product(UPPER, LOWER[12:], RESISTANCES):
         yield Stack((upper, upper, lower, lower), "shared", resistance)
 
 
-def search(folder=RUNS, verbose=True):
-    stacks = list(candidates())
+def search(folder=RUNS, target=TARGET, verbose=True):
+    stacks = [stack for stack in candidates() if stack_fingers(stack) <= STACK_FINGERS]
     first = evaluate(stacks, [REFERENCE_PEAKING] * len(stacks), Path(folder) / "grid")
     ranked = []
     for stack, outcome in zip(stacks, first):
         if not accept(outcome):
             continue
-        peaking, error = best_peaking(outcome.x1, outcome.current, outcome.vcas, REFERENCE_PEAKING)
+        peaking, error = best_peaking(outcome.x1, outcome.current, outcome.vcas, REFERENCE_PEAKING, target)
         ranked.append((error, stack, peaking))
     ranked.sort(key=lambda item: (item[0], item[1].label()))
 
@@ -219,13 +235,13 @@ def search(folder=RUNS, verbose=True):
                       Path(folder) / "check")
     final = []
     for (_, stack, peaking), outcome in zip(chosen, second):
-        peaking, _ = best_peaking(outcome.x1, outcome.current, outcome.vcas, peaking)
+        peaking, _ = best_peaking(outcome.x1, outcome.current, outcome.vcas, peaking, target)
         final.append((stack, peaking))
     third = evaluate([stack for stack, _ in final], [peaking for _, peaking in final], Path(folder) / "final",
                      drawn=True)
     results = []
     for (stack, peaking), outcome in zip(final, third):
-        error = float(np.max(np.abs(outcome.vcas - TARGET)))
+        error = float(np.max(np.abs(outcome.vcas - target)))
         results.append((error, stack, peaking, outcome, accept(outcome)))
         if verbose:
             print(f"{error * 1e3:6.1f} mV  Rp={peaking:7.0f}  I={outcome.current.min() * 1e6:5.1f}.."
@@ -239,11 +255,15 @@ def search(folder=RUNS, verbose=True):
 
 # The start of the drive and of VPA puts about 1.3 pC on the cascode gates, which the stack removes through some
 # kohm, so the decoupling is sized on the last 20 cycles of the ripple bench and not on the 1.84 GHz ripple alone.
-# A 2 um gate keeps the channel time constant near 11 ps at ss_hot, so the gate capacitor follows the 2 f0 ripple.
+# The gate fingers left by the instance count are made as long as the model card allows, and the MIM row over
+# the gate nest holds the rest.
 GATE_MODEL = "sg13_hv_nmos"
-GATE_LENGTH = 2.0                 # um
-GATE_FINGERS_WIDTH = (10.0, 15.0, 20.0)  # um
-GATE_ROWS = (1, 2, 3, 4, 5)
+GATE_LENGTHS = (10.0,)              # um, the top of the L range of the model card
+GATE_FINGER_WIDTHS = (10.0, 20.0)   # um
+GATE_ROWS = range(1, 9)
+SPACE_STEP = 5.0                    # um of bare p-well added above the rows
+SPACE_MAX = 150.0
+AREA_MAX = 35000.0        # um2, the area budget of the whole of pa_core
 EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted wiring
 
 
@@ -251,17 +271,25 @@ EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted
 class Decap:
     rows: int
     finger: float
+    length: float
     fingers: int
-    mim_count: int
-    mim_width: float
-    mim_length: float
-    area: float          # um2 of the whole cell
-    capacitance: float   # pF
+    space: float
+    width: float = 0.0         # um, gate nest opening, 0 for as wide as the stack row or the rows
+    mim_count: int = 1
+    mim_width: float = 10.0
+    mim_length: float = 10.0
+    area: float = 0.0          # um2 of the whole cell
+    capacitance: float = 0.0   # pF
+    instances: int = 0         # MOS fingers, MIMs and resistors of the whole cell
 
     def section(self):
         return {"mim_w_um": self.mim_width, "mim_l_um": self.mim_length, "mim_count": self.mim_count,
-                "gate_model": GATE_MODEL, "gate_l_um": GATE_LENGTH, "gate_finger_um": self.finger,
-                "gate_fingers": self.fingers, "gate_rows": self.rows}
+                "gate_model": GATE_MODEL, "gate_l_um": self.length, "gate_finger_um": self.finger,
+                "gate_fingers": self.fingers, "gate_rows": self.rows, "gate_space_um": self.space,
+                "nest_width_um": self.width}
+
+    def label(self):
+        return f"{self.rows}x{self.fingers}x{self.finger:g}x{self.length:g}+{self.space:g}"
 
 
 def mim_tiling(frame, gap, area_max):
@@ -274,28 +302,81 @@ def mim_tiling(frame, gap, area_max):
     raise BiasError(f"no MIM tiling of {frame.width():.1f} by {frame.height():.1f} um")
 
 
-def decap_candidates(design):
-    """Every row count and finger width of the grid, with the fingers that fit and its MIM tiling."""
+def instance_count(design):
+    """MOS fingers, MIMs and resistors of a result file with its decoupling."""
+    decap = design["decap"]
+    return (sum(device["fingers"] for device in design["device"]) + RESISTORS + decap["mim_count"]
+            + decap["gate_rows"] * decap["gate_fingers"])
+
+
+def decap_candidates(design, instances=INSTANCES):
+    """Every row count, finger count and gate nest height of the grid within the instance count."""
     from pa_core.cells import bias_values
-    from sg13prims.bias import MIM_AREA_MAX, MIM_GAP, CascodeBias
+    from sg13prims.bias import MIM_AREA_MAX, MIM_GAP, CascodeBias, decoupling_pf
 
+    if instances > INSTANCE_SHARE:
+        raise BiasError(f"{instances} instances are above the share of {INSTANCE_SHARE} that pa_bias has")
+    target = f"{design['target_v']} V"
+    stack = sum(device["fingers"] for device in design["device"])
+    gates = instances - stack - RESISTORS - 1
+    if gates < 1:
+        raise BiasError(f"the stack leaves no instance of the {instances} for the gate capacitor")
+
+    def bias(decap):
+        return CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
+
+    # the stack row is drawn once, the nest and MIM frame follow from it
+    row = bias(Decap(1, GATE_FINGER_WIDTHS[-1], GATE_LENGTHS[-1], 1, 0.0)).plan()
+    spaces = [0.0] + [SPACE_STEP * step for step in range(1, int(SPACE_MAX / SPACE_STEP) + 1)]
     found = []
-    for rows, finger in itertools.product(GATE_ROWS, GATE_FINGERS_WIDTH):
-        probe = Decap(rows, finger, 1, 1, 10.0, 10.0, 0.0, 0.0)
-        values = dict(design, decap=probe.section())
-        fit = CascodeBias(name="pa_bias", **bias_values(values)).plan()["fit"]
-        probe.fingers = fit
-        frame = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section()))).plan()["mim"]
-        probe.mim_count, probe.mim_width, probe.mim_length = mim_tiling(frame, MIM_GAP, MIM_AREA_MAX)
-        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=probe.section())))
-        bounds = bias.layout().dbbox()
-        probe.area = bounds.width() * bounds.height()
-        probe.capacitance = bias.capacitance_pf()
-        found.append(probe)
-    return sorted(found, key=lambda item: (item.area, -item.capacitance))
+    for finger, length, rows in itertools.product(GATE_FINGER_WIDTHS, GATE_LENGTHS, GATE_ROWS):
+        for count in range(1, gates // rows + 1):
+            for space in spaces:
+                decap = Decap(rows, finger, length, count, space)
+                try:
+                    frame = bias(decap).frame(row["stack"], row["tap"])
+                except ParamError:
+                    continue
+                try:
+                    decap.mim_count, decap.mim_width, decap.mim_length = mim_tiling(frame["mim"], MIM_GAP,
+                                                                                    MIM_AREA_MAX)
+                except BiasError:
+                    break
+                decap.instances = stack + RESISTORS + decap.mim_count + rows * count
+                # the cell spans the plate, from the left end of the tracks and the stack bottom to the nest top
+                decap.area = (frame["right"] - frame["start"]) * (frame["outline"].top - frame["stack"].bottom)
+                if decap.instances > instances or decap.area > AREA_MAX:
+                    break
+                decap.capacitance = decoupling_pf(decap.mim_count, decap.mim_width, decap.mim_length,
+                                                  rows * count * finger * length)
+                found.append(decap)
+    if not found:
+        raise BiasError(f"no gate capacitor of the grid fits {instances} instances and {AREA_MAX:.0f} um2")
+    return sorted(found, key=lambda item: (item.area, -item.capacitance, item.label()))
 
 
-def size_decap(text, folder=RUNS):
+def front(candidates):
+    """Candidates in order of area that each hold more capacitance than every smaller one."""
+    kept = []
+    for decap in candidates:
+        if not kept or decap.capacitance > kept[-1].capacitance + 1e-9:
+            kept.append(decap)
+    return kept
+
+
+def first_passing(count, passes):
+    """Least index below count for which passes holds, if passes is monotone in the index; None if none does."""
+    low, high = 0, count
+    while low < high:
+        middle = (low + high) // 2
+        if passes(middle):
+            high = middle
+        else:
+            low = middle + 1
+    return low if low < count else None
+
+
+def size_decap(text, folder=RUNS, instances=INSTANCES):
     """Smallest cell of the grid whose worst VCAS excursion in the ripple bench stays within the budget."""
     import tomllib
 
@@ -304,28 +385,38 @@ def size_decap(text, folder=RUNS):
     from sg13prims.bias import CascodeBias
 
     design = tomllib.loads(text)
+    target = f"{design['target_v']} V"
     switch = Path(folder) / "pa_switch.spice"
     switch.parent.mkdir(parents=True, exist_ok=True)
     switch.write_text(pa_switch().spice())
-    tried = []
-    for decap in decap_candidates(design):
-        # a candidate with less capacitance than one that already failed cannot pass
-        if any(decap.capacitance <= capacitance for capacitance, _ in tried):
-            continue
-        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section())))
-        label = f"{decap.rows}x{decap.fingers}x{decap.finger:g}"
-        netlist = Path(folder) / f"pa_bias_{label}.spice"
+
+    # The excursion falls as the capacitance grows, so the front of area against capacitance is bisected.
+    cells = front(decap_candidates(design, instances))
+    measured = {}
+
+    def passes(index):
+        decap = cells[index]
+        bias = CascodeBias(name="pa_bias", **bias_values(dict(design, decap=decap.section()), target))
+        try:
+            bias.layout()
+        except ParamError as error:
+            raise BiasError(f"decap {decap.label()} is not drawn: {error}") from error
+        netlist = Path(folder) / f"pa_bias_{decap.label()}.spice"
         netlist.write_text(bias.spice())
-        results = ripple(Path(folder) / f"ripple_{label}", netlist, switch, design["target_v"])
+        results = ripple(Path(folder) / f"ripple_{decap.label()}", netlist, switch, design["target_v"])
         worst = max(excursion for _, excursion in results.values())
         ripple_pp = max(peak for peak, _ in results.values())
-        print(f"decap {decap.rows} rows of {decap.fingers} x {decap.finger:g} um, {decap.mim_count} MIM of "
-              f"{decap.mim_width:g} x {decap.mim_length:g} um: {decap.capacitance:.1f} pF, {decap.area:.0f} um2, "
-              f"worst excursion {worst * 1e3:.1f} mV, ripple {ripple_pp * 1e3:.1f} mV")
-        if worst <= EXCURSION_BUDGET:
-            return decap, worst, ripple_pp
-        tried.append((decap.capacitance, worst))
-    raise BiasError(f"no decoupling of the grid keeps the excursion within {EXCURSION_BUDGET * 1e3:.0f} mV")
+        measured[index] = (worst, ripple_pp)
+        print(f"decap {decap.rows} rows of {decap.fingers} x {decap.finger:g} um / {decap.length:g} um, "
+              f"{decap.space:g} um above, {decap.mim_count} MIM of {decap.mim_width:g} x {decap.mim_length:g} um: "
+              f"{decap.capacitance:.1f} pF, {decap.area:.0f} um2, {decap.instances} instances, "
+              f"worst excursion {worst * 1e3:.1f} mV, ripple {ripple_pp * 1e3:.1f} mV", flush=True)
+        return worst <= EXCURSION_BUDGET
+
+    chosen = first_passing(len(cells), passes)
+    if chosen is None:
+        raise BiasError(f"no decoupling of the grid keeps the excursion within {EXCURSION_BUDGET * 1e3:.0f} mV")
+    return (cells[chosen],) + measured[chosen]
 
 
 # RESULT FILE
@@ -351,6 +442,7 @@ def decap_text(decap, excursion, ripple_pp):
     for key, value in decap.section().items():
         lines.append(f"{key} = \"{value}\"" if isinstance(value, str) else f"{key} = {value:g}")
     lines += [f"capacitance_pf = {decap.capacitance:.2f}", f"area_um2 = {decap.area:.0f}",
+              f"instances = {decap.instances}",
               f"excursion_v = {excursion:.4f}", f"ripple_pp_v = {ripple_pp:.4f}"]
     return "\n".join(lines) + "\n"
 
@@ -374,13 +466,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pa_core.bias_design")
     parser.add_argument("--out", type=Path, default=RESULT)
     parser.add_argument("--runs", type=Path, default=RUNS)
+    parser.add_argument("--target", type=float, default=TARGET, help="VCAS target in V")
     parser.add_argument("--decap-only", action="store_true",
                         help="keep the stack of the --out file and size only its decoupling")
     args = parser.parse_args(argv)
     if args.decap_only:
         return decap_only(args.out, args.runs)
     try:
-        results = search(args.runs)
+        results = search(args.runs, args.target)
     except BiasError as error:
         print(f"bias_design: {error}", file=sys.stderr)
         return 2
@@ -389,7 +482,9 @@ def main(argv=None):
         print("bias_design: no stack of the grid keeps its current and device voltages inside the limits",
               file=sys.stderr)
         return 1
-    text = result_text(error, stack, peaking, outcome)
+    text = result_text(error, stack, peaking, outcome, args.target)
+    for index, (corner, vddh) in enumerate(itertools.product(CORNERS, VDDH_POINTS)):
+        print(f"vcas {corner} {vddh} V = {outcome.vcas[index]:.4f} V, {outcome.current[index] * 1e6:.1f} uA")
     try:
         decap, excursion, ripple_pp = size_decap(text, args.runs / "decap")
     except BiasError as error:

@@ -25,7 +25,7 @@ DRIVER_DESIGN = dict(first_nmos_width="2 um", ratio=2, fanout_target=3.5, finger
                      line_top="Metal4", line_exit="0.29 um")
 
 # BIAS
-BIAS_TARGET = "1.8 V"
+BIAS_TARGET = "1.76 V"  # the default target of pa_core.bias_design
 BIAS_STACK = Path(__file__).resolve().parent / "bias_stack.toml"
 
 
@@ -90,7 +90,8 @@ def bias_values(design, target=BIAS_TARGET, **overrides):
     values.update(cap_width=f"{decap['mim_w_um']} um", cap_length=f"{decap['mim_l_um']} um",
                   cap_count=decap["mim_count"], gate_model=decap["gate_model"],
                   gate_length=f"{decap['gate_l_um']} um", gate_finger=f"{decap['gate_finger_um']} um",
-                  gate_fingers=decap["gate_fingers"], gate_rows=decap["gate_rows"])
+                  gate_fingers=decap["gate_fingers"], gate_rows=decap["gate_rows"],
+                  gate_space=f"{decap.get('gate_space_um', 0)} um", nest_width=f"{decap.get('nest_width_um', 0)} um")
     values.update(overrides)
     return values
 

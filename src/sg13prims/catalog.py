@@ -14,10 +14,10 @@ DRIVER_CURRENTS = [  # mA, the first three stages of the pa_driver sizing
     dict(nmos=2.428, pmos=2.304, nmos_gate=0.3633, pmos_gate=0.6575, output=3.106),
 ]
 BIAS_STACK = dict(
-    resistor_width="1 um", resistor_length="17.11 um", resistor_bends=8,
-    peaking_width="1 um", peaking_length="10.43 um", peaking_bends=1,
-    upper_model="sg13_hv_nmos", upper_width="100 um", upper_length="2 um", upper_fingers=10,
-    lower_model="sg13_hv_nmos", lower_width="100 um", lower_length="0.45 um", lower_fingers=10,
+    resistor_width="1 um", resistor_length="18.19 um", resistor_bends=8,
+    peaking_width="1 um", peaking_length="11.75 um", peaking_bends=1,
+    upper_model="sg13_hv_nmos", upper_width="80 um", upper_length="1 um", upper_fingers=4,
+    lower_model="sg13_hv_nmos", lower_width="100 um", lower_length="0.45 um", lower_fingers=5,
 )
 
 # PARAMETER SETS
@@ -92,9 +92,9 @@ CATALOG = {
                                           gate_length="0.45 um", gate_finger="3.08 um", gate_fingers=1, gate_rows=1,
                                           load_current="0 mA", stack_current="0 mA"), None),
     # the pa_bias design point
-    "cascodebias_typ": (CascodeBias, dict(target="1.8 V", **BIAS_STACK, cap_width="33.78 um", cap_length="115.52 um",
-                                          cap_count=3, gate_length="2 um", gate_finger="20 um", gate_fingers=44,
-                                          gate_rows=3), None),
+    "cascodebias_typ": (CascodeBias, dict(target="1.76 V", **BIAS_STACK, cap_width="65.77 um", cap_length="76.41 um",
+                                          cap_count=4, gate_length="10 um", gate_finger="20 um", gate_fingers=26,
+                                          gate_rows=1), None),
 }
 
 
