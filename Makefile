@@ -78,13 +78,21 @@ benches: views
 
 # SIZING
 # Not part of CI. `sizing` reads the refined point of `refine` and the extracted switch and writes
-# src/pa_core/sizing.toml, which the cell builders and the benches read; rerun it after a change of widths.
+# src/pa_core/sizing.toml, which the cell builders and the benches read. When it picks other widths or fingers
+# than the views hold, it writes the file, stops with status 3, and must be run once more.
 # The driver sizing writes its own switch schematic, because the cell builder of pa_switch reads the gate current
 # from the driver sizing file.
 CORNER ?= tt
 
-refine: packages
-	$(PYTHON) -m pa_core.refine
+# The search (python3 -m pa_core.refine search) ranks by drain efficiency at ss_hot; the point it found sits on its
+# margins, so the block keeps the point below, which the judge checks over the VCAS window and writes.
+REFINED = --switch-width 800 --cascode-width 500 --coupling 1.15 --upper-length 12.08 --lower-length 14.82 \
+	--tank-l 12 --vcas 1.76
+
+refine: views
+	signoff extract $(CONFIG) pa_switch
+	$(PYTHON) -m pa_core.refine judge $(REFINED) --window 1.6 2.0 0.01 --table doc/reports/well_chosen.csv \
+		--window-table doc/reports/well_window.csv --label chosen --point-out src/pa_core/well_point.toml --jobs 4
 
 sizing: views
 	signoff extract $(CONFIG) pa_switch pa_driver pa_bias

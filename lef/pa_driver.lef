@@ -6,14 +6,14 @@ MACRO pa_driver
   CLASS BLOCK ;
   FOREIGN pa_driver 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 78.180 BY 47.310 ;
+  SIZE 81.730 BY 47.605 ;
   SYMMETRY X Y ;
   PIN INP
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 3.000 46.310 4.000 47.310 ;
+        RECT 3.000 46.605 4.000 47.605 ;
     END
   END INP
   PIN INN
@@ -21,7 +21,7 @@ MACRO pa_driver
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 74.180 46.310 75.180 47.310 ;
+        RECT 77.730 46.605 78.730 47.605 ;
     END
   END INN
   PIN GP
@@ -29,7 +29,7 @@ MACRO pa_driver
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 28.610 46.310 38.090 47.310 ;
+        RECT 30.085 46.605 39.865 47.605 ;
     END
   END GP
   PIN GN
@@ -37,7 +37,7 @@ MACRO pa_driver
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 40.090 46.310 49.570 47.310 ;
+        RECT 41.865 46.605 51.645 47.605 ;
     END
   END GN
   PIN VDDD
@@ -45,7 +45,7 @@ MACRO pa_driver
     USE POWER ;
     PORT
       LAYER TopMetal1 ;
-        RECT 0.030 44.850 78.150 47.310 ;
+        RECT 0.030 45.160 81.700 47.605 ;
     END
   END VDDD
   PIN VSS
@@ -53,46 +53,46 @@ MACRO pa_driver
     USE GROUND ;
     PORT
       LAYER TopMetal1 ;
-        RECT 0.030 0.000 78.150 2.665 ;
+        RECT 0.030 0.000 81.700 2.770 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.030 0.195 78.150 21.340 ;
-      RECT 1.070 1.235 77.110 20.300 ;
-      RECT 2.070 2.235 76.110 19.300 ;
-      POLYGON 20.715 3.165 20.715 8.585 17.800 8.585 17.800 10.395 27.770 10.395 27.770 8.335 28.065 8.335 28.065 3.165 ;
-      POLYGON 50.115 3.165 50.115 8.335 50.410 8.335 50.410 10.395 60.380 10.395 60.380 8.585 57.465 8.585 57.465 3.165 ;
-      POLYGON 12.675 3.175 12.675 8.585 11.130 8.585 11.130 9.185 14.630 9.185 14.630 8.335 14.925 8.335 14.925 3.175 ;
-      POLYGON 63.255 3.175 63.255 8.335 63.550 8.335 63.550 9.185 67.050 9.185 67.050 8.585 65.505 8.585 65.505 3.175 ;
-      POLYGON 8.355 5.125 8.355 8.585 6.810 8.585 6.810 9.185 9.290 9.185 9.290 8.335 9.585 8.335 9.585 5.125 ;
-      POLYGON 68.595 5.125 68.595 8.335 68.890 8.335 68.890 9.185 71.370 9.185 71.370 8.585 69.825 8.585 69.825 5.125 ;
-      POLYGON 4.545 6.335 4.545 8.585 3.000 8.585 3.000 9.185 5.055 9.185 5.055 8.335 5.265 8.335 5.265 6.335 ;
-      POLYGON 72.915 6.335 72.915 8.335 73.125 8.335 73.125 9.185 75.180 9.185 75.180 8.585 73.635 8.585 73.635 6.335 ;
-      RECT 1.860 22.980 76.320 45.690 ;
-      POLYGON 17.800 30.855 17.800 33.780 20.715 33.780 20.715 43.070 28.065 43.070 28.065 34.030 27.770 34.030 27.770 30.855 ;
-      POLYGON 50.410 30.855 50.410 34.030 50.115 34.030 50.115 43.070 57.465 43.070 57.465 33.780 60.380 33.780 60.380 30.855 ;
-      POLYGON 11.130 32.790 11.130 33.780 12.675 33.780 12.675 44.350 14.925 44.350 14.925 34.030 14.630 34.030 14.630 32.790 ;
-      POLYGON 63.550 32.790 63.550 34.030 63.255 34.030 63.255 44.350 65.505 44.350 65.505 33.780 67.050 33.780 67.050 32.790 ;
-      POLYGON 3.000 33.180 3.000 33.780 4.545 33.780 4.545 38.030 5.265 38.030 5.265 34.030 5.055 34.030 5.055 33.180 ;
-      POLYGON 6.810 33.180 6.810 33.780 8.355 33.780 8.355 40.450 9.585 40.450 9.585 34.030 9.290 34.030 9.290 33.180 ;
-      POLYGON 68.890 33.180 68.890 34.030 68.595 34.030 68.595 40.450 69.825 40.450 69.825 33.780 71.370 33.780 71.370 33.180 ;
-      POLYGON 73.125 33.180 73.125 34.030 72.915 34.030 72.915 38.030 73.635 38.030 73.635 33.780 75.180 33.780 75.180 33.180 ;
+      RECT 0.030 0.300 81.700 21.795 ;
+      RECT 1.070 1.340 80.660 20.755 ;
+      RECT 2.070 2.340 79.660 19.755 ;
+      POLYGON 12.675 3.270 12.675 8.640 11.130 8.640 11.130 9.240 14.630 9.240 14.630 8.390 14.925 8.390 14.925 3.270 ;
+      POLYGON 66.805 3.270 66.805 8.390 67.100 8.390 67.100 9.240 70.600 9.240 70.600 8.640 69.055 8.640 69.055 3.270 ;
+      POLYGON 20.660 4.180 20.660 8.640 17.775 8.640 17.775 10.425 29.245 10.425 29.245 8.390 29.540 8.390 29.540 4.180 ;
+      POLYGON 52.190 4.180 52.190 8.390 52.485 8.390 52.485 10.425 63.955 10.425 63.955 8.640 61.070 8.640 61.070 4.180 ;
+      POLYGON 8.355 5.190 8.355 8.640 6.810 8.640 6.810 9.240 9.290 9.240 9.290 8.390 9.585 8.390 9.585 5.190 ;
+      POLYGON 72.145 5.190 72.145 8.390 72.440 8.390 72.440 9.240 74.920 9.240 74.920 8.640 73.375 8.640 73.375 5.190 ;
+      POLYGON 4.545 6.390 4.545 8.640 3.000 8.640 3.000 9.240 5.055 9.240 5.055 8.390 5.265 8.390 5.265 6.390 ;
+      POLYGON 76.465 6.390 76.465 8.390 76.675 8.390 76.675 9.240 78.730 9.240 78.730 8.640 77.185 8.640 77.185 6.390 ;
+      RECT 1.860 23.435 79.870 46.000 ;
+      POLYGON 17.775 31.265 17.775 34.160 20.660 34.160 20.660 41.780 29.540 41.780 29.540 34.410 29.245 34.410 29.245 31.265 ;
+      POLYGON 52.485 31.265 52.485 34.410 52.190 34.410 52.190 41.780 61.070 41.780 61.070 34.160 63.955 34.160 63.955 31.265 ;
+      POLYGON 11.130 33.175 11.130 34.160 12.675 34.160 12.675 44.660 14.925 44.660 14.925 34.410 14.630 34.410 14.630 33.175 ;
+      POLYGON 67.100 33.175 67.100 34.410 66.805 34.410 66.805 44.660 69.055 44.660 69.055 34.160 70.600 34.160 70.600 33.175 ;
+      POLYGON 3.000 33.560 3.000 34.160 4.545 34.160 4.545 38.410 5.265 38.410 5.265 34.410 5.055 34.410 5.055 33.560 ;
+      POLYGON 6.810 33.560 6.810 34.160 8.355 34.160 8.355 40.810 9.585 40.810 9.585 34.410 9.290 34.410 9.290 33.560 ;
+      POLYGON 72.440 33.560 72.440 34.410 72.145 34.410 72.145 40.810 73.375 40.810 73.375 34.160 74.920 34.160 74.920 33.560 ;
+      POLYGON 76.675 33.560 76.675 34.410 76.465 34.410 76.465 38.410 77.185 38.410 77.185 34.160 78.730 34.160 78.730 33.560 ;
     LAYER Metal2 ;
-      POLYGON 0.030 0.000 0.030 2.665 1.070 2.665 1.070 44.850 0.030 44.850 0.030 47.310 78.150 47.310 78.150 44.850 77.110 44.850 77.110 2.665 78.150 2.665 78.150 0.000 ;
-      RECT 3.000 8.585 4.000 33.780 ;
-      RECT 74.180 8.585 75.180 33.780 ;
+      POLYGON 0.030 0.000 0.030 2.770 1.070 2.770 1.070 45.160 0.030 45.160 0.030 47.605 81.700 47.605 81.700 45.160 80.660 45.160 80.660 2.770 81.700 2.770 81.700 0.000 ;
+      RECT 3.000 8.640 4.000 34.160 ;
+      RECT 77.730 8.640 78.730 34.160 ;
     LAYER Metal3 ;
-      POLYGON 4.500 0.000 4.500 2.465 4.260 2.465 4.260 6.625 4.500 6.625 4.500 7.805 4.770 7.805 4.770 11.995 5.810 11.995 5.810 29.255 4.770 29.255 4.770 34.560 4.000 34.560 4.000 8.585 3.000 8.585 3.000 46.070 4.240 46.070 4.240 47.310 28.370 47.310 28.370 46.070 38.090 46.070 38.090 10.995 27.840 10.995 27.840 7.805 28.110 7.805 28.110 3.455 28.350 3.455 28.350 2.465 28.110 2.465 28.110 0.000 ;
-      POLYGON 50.070 0.000 50.070 2.465 49.830 2.465 49.830 3.455 50.070 3.455 50.070 7.805 50.340 7.805 50.340 10.995 40.090 10.995 40.090 46.070 49.810 46.070 49.810 47.310 73.940 47.310 73.940 46.070 75.180 46.070 75.180 8.585 74.180 8.585 74.180 34.560 73.410 34.560 73.410 29.255 72.370 29.255 72.370 11.995 73.410 11.995 73.410 7.805 73.680 7.805 73.680 6.625 73.920 6.625 73.920 2.465 73.680 2.465 73.680 0.000 ;
+      POLYGON 4.500 0.000 4.500 2.570 4.260 2.570 4.260 6.680 4.500 6.680 4.500 7.860 4.770 7.860 4.770 12.025 5.810 12.025 5.810 29.665 4.770 29.665 4.770 34.940 4.000 34.940 4.000 8.640 3.000 8.640 3.000 46.365 4.240 46.365 4.240 47.605 29.845 47.605 29.845 46.365 39.865 46.365 39.865 11.025 29.825 11.025 29.825 8.100 29.585 8.100 29.585 4.710 29.315 4.710 29.315 2.770 29.585 2.770 29.585 0.000 ;
+      POLYGON 52.145 0.000 52.145 2.770 52.415 2.770 52.415 4.710 52.145 4.710 52.145 8.100 51.905 8.100 51.905 11.025 41.865 11.025 41.865 46.365 51.885 46.365 51.885 47.605 77.490 47.605 77.490 46.365 78.730 46.365 78.730 8.640 77.730 8.640 77.730 34.940 76.960 34.940 76.960 29.665 75.920 29.665 75.920 12.025 76.960 12.025 76.960 7.860 77.230 7.860 77.230 6.680 77.470 6.680 77.470 2.570 77.230 2.570 77.230 0.000 ;
     LAYER Metal4 ;
-      POLYGON 4.500 0.000 4.500 2.465 4.260 2.465 4.260 6.625 4.500 6.625 4.500 7.805 4.770 7.805 4.770 11.995 5.810 11.995 5.810 29.255 4.770 29.255 4.770 34.560 4.500 34.560 4.500 37.740 4.260 37.740 4.260 45.050 4.500 45.050 4.500 47.310 28.110 47.310 28.110 45.050 28.350 45.050 28.350 42.780 28.110 42.780 28.110 34.560 27.840 34.560 27.840 30.255 38.090 30.255 38.090 10.995 27.840 10.995 27.840 7.805 28.110 7.805 28.110 3.455 28.350 3.455 28.350 2.465 28.110 2.465 28.110 0.000 ;
-      POLYGON 50.070 0.000 50.070 2.465 49.830 2.465 49.830 3.455 50.070 3.455 50.070 7.805 50.340 7.805 50.340 10.995 40.090 10.995 40.090 30.255 50.340 30.255 50.340 34.560 50.070 34.560 50.070 42.780 49.830 42.780 49.830 45.050 50.070 45.050 50.070 47.310 73.680 47.310 73.680 45.050 73.920 45.050 73.920 37.740 73.680 37.740 73.680 34.560 73.410 34.560 73.410 29.255 72.370 29.255 72.370 11.995 73.410 11.995 73.410 7.805 73.680 7.805 73.680 6.625 73.920 6.625 73.920 2.465 73.680 2.465 73.680 0.000 ;
+      POLYGON 4.500 0.000 4.500 2.570 4.260 2.570 4.260 6.680 4.500 6.680 4.500 7.860 4.770 7.860 4.770 12.025 5.810 12.025 5.810 29.665 4.770 29.665 4.770 34.940 4.500 34.940 4.500 38.120 4.260 38.120 4.260 45.360 4.500 45.360 4.500 47.605 29.585 47.605 29.585 45.160 29.315 45.160 29.315 41.250 29.585 41.250 29.585 34.700 29.825 34.700 29.825 30.665 39.865 30.665 39.865 11.025 29.825 11.025 29.825 8.100 29.585 8.100 29.585 4.710 29.315 4.710 29.315 2.770 29.585 2.770 29.585 0.000 ;
+      POLYGON 52.145 0.000 52.145 2.770 52.415 2.770 52.415 4.710 52.145 4.710 52.145 8.100 51.905 8.100 51.905 11.025 41.865 11.025 41.865 30.665 51.905 30.665 51.905 34.700 52.145 34.700 52.145 41.250 52.415 41.250 52.415 45.160 52.145 45.160 52.145 47.605 77.230 47.605 77.230 45.360 77.470 45.360 77.470 38.120 77.230 38.120 77.230 34.940 76.960 34.940 76.960 29.665 75.920 29.665 75.920 12.025 76.960 12.025 76.960 7.860 77.230 7.860 77.230 6.680 77.470 6.680 77.470 2.570 77.230 2.570 77.230 0.000 ;
     LAYER Metal5 ;
-      RECT 4.500 0.000 28.110 2.665 ;
-      RECT 50.070 0.000 73.680 2.665 ;
-      RECT 4.500 44.850 28.110 47.310 ;
-      RECT 50.070 44.850 73.680 47.310 ;
+      RECT 4.500 0.000 29.585 2.770 ;
+      RECT 52.145 0.000 77.230 2.770 ;
+      RECT 4.500 45.160 29.585 47.605 ;
+      RECT 52.145 45.160 77.230 47.605 ;
   END
 END pa_driver
 

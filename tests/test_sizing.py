@@ -255,3 +255,30 @@ def test_tank_bound_against_the_losses_of_a_simulation(tmp_path):
     assert simulated == pytest.approx(0.8443, abs=0.002)
     assert tank["bound"] == pytest.approx(0.8154, abs=0.002)
     assert tank["bound"] < simulated
+
+
+# FINGERS
+
+def test_finger_choices_of_800_um_in_two_units():
+    # 400 um per unit: 20 fingers of 20 um, 25 of 16 um, 32 of 12.5 um, 40 of 10 um; 21 fingers are off the grid
+    assert sizing.finger_choices(800)[:5] == [20.0, 16.0, 12.5, 10.0, 8.0]
+    assert sizing.finger_choices(500)[:3] == [12.5, 10.0, 6.25]
+    assert min(sizing.finger_choices(500)) >= 0.3
+
+
+def refusing(switch_max, cascode_max):
+    from sg13prims.quantities import ParamError
+
+    def build(switch_finger, cascode_finger):
+        if switch_finger > switch_max or cascode_finger > cascode_max:
+            raise ParamError(f"line current along a {max(switch_finger, cascode_finger)} um finger")
+        return switch_finger, cascode_finger
+    return build
+
+
+def test_fewest_fingers_the_builder_accepts():
+    assert sizing.widest_fingers(refusing(10, 12.5), 800, 500) == (10.0, 12.5)
+    assert sizing.widest_fingers(refusing(12.5, 10), 800, 500) == (12.5, 10.0)
+    assert sizing.widest_fingers(refusing(20, 20), 800, 500) == (20.0, 12.5)
+    with pytest.raises(SizingError, match="line current"):
+        sizing.widest_fingers(refusing(0.1, 0.1), 800, 500)

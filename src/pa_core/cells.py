@@ -25,22 +25,30 @@ DRIVER_DESIGN = dict(first_nmos_width="2 um", ratio=2, fanout_target=3.5, finger
                      line_top="Metal4", line_exit="0.29 um")
 
 # BIAS
-BIAS_TARGET = "1.76 V"  # the default target of pa_core.bias_design
+def bias_target(sizing=design.SIZING):
+    return f"{design.values(sizing)['bias']['vcas_v']:g} V"
 BIAS_STACK = Path(__file__).resolve().parent / "bias_stack.toml"
 
 
-def pa_switch(path=SIZING, gate_current=None, sizing=design.SIZING):
+def switch_pair(switch_width, cascode_width, switch_finger, cascode_finger, path=SIZING, gate_current=None,
+                name="pa_switch"):
+    """The switching pair of given widths and fingers (um), with the straps of the block's currents."""
     # The gate current sizes only the gate straps, so the gate bench can run on a switch built without it.
     if gate_current is None:
         gate_current = f"{GATE_MARGIN * driver_sizing(path)['stage'][-1]['output_ma']:.2f} mA"
+    return SwitchPair(name=name, switch_width=f"{switch_width:g} um", cascode_width=f"{cascode_width:g} um",
+                      switch_finger=f"{switch_finger:g} um", cascode_finger=f"{cascode_finger:g} um",
+                      current=SIDE_CURRENT, gate_current=gate_current, cascode_gate_current=CASCODE_GATE_CURRENT)
+
+
+def pa_switch(path=SIZING, gate_current=None, sizing=design.SIZING):
     values = design.values(sizing)
-    devices = {}
-    for role in ("switch", "cascode"):
-        part = values[role]
-        devices.update({f"{role}_width": f"{part['width_um']:g} um", f"{role}_finger": f"{part['finger_um']:g} um",
-                        f"{role}_length": f"{part['length_um']:g} um"})
-    return SwitchPair(name="pa_switch", current=SIDE_CURRENT, gate_current=gate_current,
-                      cascode_gate_current=CASCODE_GATE_CURRENT, **devices)
+    switch, cascode = values["switch"], values["cascode"]
+    for role, part in (("switch", switch), ("cascode", cascode)):
+        if abs(part["length_um"] - {"switch": 0.13, "cascode": 0.45}[role]) > 1e-9:
+            raise ValueError(f"{sizing} gives a {role} length the switching pair does not draw")
+    return switch_pair(switch["width_um"], cascode["width_um"], switch["finger_um"], cascode["finger_um"], path,
+                       gate_current)
 
 
 def driver_sizing(path=SIZING):
@@ -70,8 +78,9 @@ def pa_driver(path=SIZING):
 
 
 
-def bias_values(design, target=BIAS_TARGET, **overrides):
+def bias_values(design, target=None, **overrides):
     """CascodeBias parameters from the result of pa_core.bias_design."""
+    target = target or bias_target()
     if abs(float(target.split()[0]) - design["target_v"]) > 1e-9:
         raise ValueError(f"{BIAS_STACK.name} was sized for {design['target_v']} V, not {target}; "
                          "rerun python3 -m pa_core.bias_design")

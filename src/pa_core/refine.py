@@ -19,6 +19,7 @@ TABLE = ROOT / "doc" / "reports" / "well_refine.csv"
 WINDOW_TABLE = ROOT / "doc" / "reports" / "well_window.csv"
 POINT_FILE = ROOT / "src" / "pa_core" / "well_point.toml"
 WIRING = "build/extracted/pa_switch.spice"
+WIDTH_STEP = 10e-6  # search grid of the switch and cascode widths
 RUNS = well.RUNS / "refine"
 SEED = 21
 
@@ -237,7 +238,7 @@ def from_unit(vector, base):
     for axis, unit in zip(AXES, np.clip(vector, 0.0, 1.0)):
         value = axis.low + unit * (axis.high - axis.low)
         if axis.name in ("switch_width", "cascode_width"):
-            value = round(value / well.FINGER) * well.FINGER
+            value = round(value / WIDTH_STEP) * WIDTH_STEP
         elif axis.name in ("upper_length", "lower_length"):
             value = round(value * 1e8) / 1e8
         elif axis.name == "tank_capacitance":

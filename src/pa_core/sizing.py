@@ -26,10 +26,11 @@ STRETCH = 2.3          # eq. (10)
 BUDGET = 400           # device instances of the signed-off block
 DESIGN_CORNER = "ss_hot"
 
-# The refined point sets the widths. Fingers stay at 10 um, where the Metal1 line along a switch finger carries
-# its share of the side current (a 12.5 um finger puts 0.601 mA on 0.30 um of Metal2 at the exit).
-SWITCH = dict(model="sg13_lv_nmos", length_um=0.13, finger_um=10.0)
-CASCODE = dict(model="sg13_hv_nmos", length_um=0.45, finger_um=10.0)
+# The refined point sets the widths and the builder the fingers.
+SWITCH = dict(model="sg13_lv_nmos", length_um=0.13)
+CASCODE = dict(model="sg13_hv_nmos", length_um=0.45)
+UNITS = 2          # units per side of the switching pair
+FINGER_MAX = 20.0  # um, SwitchPair finger limit
 
 
 class SizingError(ValueError):
@@ -341,6 +342,39 @@ def cell_instances(folder, cells=("pa_switch", "pa_driver", "pa_bias")):
     return found
 
 
+# FINGERS
+# The fewest fingers whose lines the SwitchPair builder accepts: a wider finger carries more current along its
+# source and drain lines, and the builder refuses a line or an exit over the kit's current density.
+
+def finger_choices(width, units=UNITS, finger_max=FINGER_MAX):
+    """Finger widths on the 0.01 um grid that split the width into whole fingers per unit, widest first."""
+    choices = []
+    per_unit = max(1, math.ceil(width / units / finger_max - 1e-9))
+    while width * 100 / (units * per_unit) >= 30 - 1e-6:
+        hundredths = width * 100 / (units * per_unit)
+        if abs(hundredths - round(hundredths)) < 1e-6:
+            choices.append(round(hundredths) / 100)
+        per_unit += 1
+    return choices
+
+
+def widest_fingers(build, switch_width, cascode_width, limit=400):
+    """The pair of finger widths with the fewest fingers in all that the builder accepts."""
+    from sg13prims.quantities import ParamError
+
+    pairs = sorted(((switch_width / switch + cascode_width / cascode, switch, cascode)
+                    for switch in finger_choices(switch_width) for cascode in finger_choices(cascode_width)),
+                   key=lambda pair: (round(pair[0], 6), -pair[1]))
+    refusals = []
+    for _, switch, cascode in pairs[:limit]:
+        try:
+            build(switch_finger=switch, cascode_finger=cascode)
+            return switch, cascode
+        except ParamError as error:
+            refusals.append(f"{switch:g} and {cascode:g} um: {error}")
+    raise SizingError(f"no finger pair of the first {limit} builds: " + "; ".join(refusals[:3]))
+
+
 # REFINED POINT
 
 def refined_point(path=POINT):
@@ -434,13 +468,23 @@ def budget(views, extracted=None):
     return result
 
 
+def switch_builder(switch_width, cascode_width):
+    from pa_core import cells
+
+    def build(switch_finger, cascode_finger):
+        return cells.switch_pair(switch_width, cascode_width, switch_finger, cascode_finger)
+    return build
+
+
 def size(switch_netlist, run, point_path=POINT, views="build/spice", extracted=None):
     table = corners()
     corner = table[DESIGN_CORNER]
     point = refined_point(point_path)
     vcas = point["vcas_target_v"]
-    switch = dict(SWITCH, width_um=point["switch_width_um"])
-    cascode = dict(CASCODE, width_um=point["cascode_width_um"])
+    widths = point["switch_width_um"], point["cascode_width_um"]
+    switch_finger, cascode_finger = widest_fingers(switch_builder(*widths), *widths)
+    switch = dict(SWITCH, width_um=widths[0], finger_um=switch_finger)
+    cascode = dict(CASCODE, width_um=widths[1], finger_um=cascode_finger)
 
     run = Path(run)
     lv = on_state(run / "dc_switch", switch, corner, corner["vdd"])
@@ -520,6 +564,12 @@ def main(argv=None):
     if not result["tank"]["eq11_capacitor"]:
         print(f"sizing: eq. (11) leaves {result['tank']['eq11_capacitance_pf']:.3f} pF at "
               f"{result['tank']['inductance_nh']:g} nH, so it asks for no tank capacitor")
+    drawn = result["budget"]["pa_switch_schematic"]
+    chosen = 2 * (result["switch"]["fingers"] + result["cascode"]["fingers"])
+    if drawn != chosen:
+        print(f"sizing: the views hold {drawn} switch fingers and the sizing {chosen}; rebuild the views and run "
+              "the sizing again", file=sys.stderr)
+        return 3
     total = result["budget"].get("total_extracted", result["budget"]["total_schematic"])
     if total > BUDGET:
         print(f"sizing: {total} device instances, over the budget of {BUDGET}")

@@ -247,7 +247,7 @@ def ripple(folder, bias_netlist, switch_netlist, target):
 
 
 def main(argv=None):
-    from pa_core.cells import BIAS_TARGET
+    from pa_core.cells import bias_target
 
     parser = argparse.ArgumentParser(prog="python3 -m pa_core.measure.bias")
     parser.add_argument("bench", choices=sorted(DECKS))
@@ -255,7 +255,7 @@ def main(argv=None):
     parser.add_argument("--switch", type=Path, help="pa_switch netlist, for the ripple bench")
     parser.add_argument("--run", type=Path, required=True, help="run folder")
     args = parser.parse_args(argv)
-    target = float(BIAS_TARGET.split()[0])
+    target = float(bias_target().split()[0])
     try:
         if args.bench == "dc":
             rows, summary, over = dc_report(dc(args.run.resolve(), args.netlist.resolve()), target)

@@ -1,4 +1,5 @@
 import argparse
+import functools
 import shutil
 import sys
 import tomllib
@@ -31,7 +32,6 @@ RPPD_WIDTH = 2e-6
 # Max. Current Density IMRPPD, SG13G2 Process Specification Rev. 1.2, section 2.8 Rppd
 RPPD_DENSITY = 1.2e-3 / 1e-6  # A per m of width
 MIM_DENSITY = 1.5e-15 / 1e-12  # F per m2, cap_cmim square plates as in the study decks
-FINGER = 10e-6
 
 # isolated p-well of one cascode, the layout estimate of the study
 BOX_WIDTH = 16e-6
@@ -243,6 +243,15 @@ def class_node(name, wiring):
     return side_nodes(name[-1], wiring)[role]
 
 
+@functools.lru_cache(maxsize=None)
+def finger_counts(switch_um, cascode_um):
+    """Fingers of switch and cascode as the switching pair's builder draws these widths."""
+    from pa_core import sizing
+
+    switch, cascode = sizing.widest_fingers(sizing.switch_builder(switch_um, cascode_um), switch_um, cascode_um)
+    return round(switch_um / switch), round(cascode_um / cascode)
+
+
 def devices(point, wiring=None):
     """Name, model, drain, gate, source and bulk of every transistor of the deck."""
     found = []
@@ -267,6 +276,7 @@ def deck(point, wiring=None, title="pa_core switching core with the cascode well
              "VDDH vddh 0 {vddh}",
              "VDDD vddd 0 {vdd}"]
     saves = ["v(vpa)", "i(vpa)", "v(vcas)", "v(vddh)"]
+    counts = finger_counts(round(point.switch_width * 1e6, 4), round(point.cascode_width * 1e6, 4))
     for label in "pn":
         nodes = side_nodes(label, wiring)
         upper, lower, coupling = point.side(label)
@@ -275,10 +285,10 @@ def deck(point, wiring=None, title="pa_core switching core with the cascode well
         lines += ["", "* SIDE " + side,
                   "XM1%s %s %s %s 0 sg13_lv_nmos w=%.6gu l=0.13u ng=%d" % (
                       side, nodes["switch_drain"], nodes["gate"], nodes["source"], point.switch_width * 1e6,
-                      max(1, round(point.switch_width / FINGER))),
+                      counts[0]),
                   "XM2%s %s vcas %s %s sg13_hv_nmos w=%.6gu l=0.45u ng=%d" % (
                       side, nodes["drain"], nodes["cascode_source"], nodes["well"], point.cascode_width * 1e6,
-                      max(1, round(point.cascode_width / FINGER))),
+                      counts[1]),
                   "XRW%s %s ru%s 0 rppd w=%.6gu l=%.6gu" % (side, nodes["well"], label, point.resistor_width * 1e6,
                                                            upper * 1e6),
                   "VRU%s ru%s %s 0" % (side, label, nodes["cascode_source"]),
