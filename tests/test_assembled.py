@@ -29,9 +29,23 @@ def test_cascodes_go_to_the_side_their_wiring_reaches():
     assert counts == {"p": 2, "n": 3}
 
     # P has two switch nodes of one cascode each, N one of two cascodes (sd, sd__a) beside one of one (sc)
-    assert taps == {"p": "sa", "n": "sd"}
+    assert taps == {"p": ["sa"], "n": ["sd"]}
     assert parse_netlist(text).ports == ["OUTP", "OUTN", "GP", "GN", "VCAS", "VSS", "VDDD", "WELLP", "WELLN", "sa",
                                          "sd"]
+
+
+@pytest.mark.parametrize("tap, taps", [("other", {"p": ["sb"], "n": ["sc"]}),
+                                       ("split", {"p": ["sa", "sb"], "n": ["sd", "sc"]})])
+def test_other_and_split_taps(tap, taps):
+    text, found, _ = assembled.rewrite_switch((CASES / "switch_small.spice").read_text(), tap=tap)
+    assert found == taps
+    assert parse_netlist(text).ports[9:] == taps["p"] + taps["n"]
+
+
+def test_other_tap_without_a_second_net_fails():
+    text = (CASES / "switch_small.spice").read_text().replace(".ends", "Rw18 sa sb 0.1\n.ends")
+    with pytest.raises(AssembledError, match="OUTP share one switch node net"):
+        assembled.rewrite_switch(text, tap="other")
 
 
 def test_cascode_reaching_neither_output_fails():
@@ -159,3 +173,57 @@ def test_garbled_design_point_fails(tmp_path, old, new, words):
 def test_missing_design_point_fails(tmp_path):
     with pytest.raises(AssembledError, match="no design point"):
         assembled.read_point(tmp_path / "none.toml")
+
+
+# VARIANTS
+
+def prepared(tmp_path, variant=None):
+    corner = assembled.corner_table()["ff_cold"]
+    found = {"pa_driver": CASES / "driver_small.spice", "pa_switch": CASES / "switch_small.spice",
+             "pa_bias": CASES / "bias_small.spice"}
+    terminals, _, _ = assembled.prepare(tmp_path / "run", corner, POINT, found, variant=variant)
+    return (tmp_path / "run" / assembled.DECK.name).read_text().splitlines(), terminals
+
+
+def test_default_variant_renders_the_committed_deck(tmp_path):
+    lines, _ = prepared(tmp_path)
+    committed = assembled.DECK.read_text().splitlines()
+    assert [line for line in lines if line.startswith(("X", "V", ".tran"))] == [
+        line for line in committed if line.startswith(("X", "V", ".tran"))]
+
+
+def test_ideal_drive_and_vcas(tmp_path):
+    lines, terminals = prepared(tmp_path, assembled.Variant(edge=25e-12, vcas=1.834))
+    assert "VGP gp 0 PULSE(0 {vddd} 0 2.5e-11 2.5e-11 {per/2-2.5e-11} {per})" in lines
+    assert "VGN gn 0 PULSE(0 {vddd} {per/2} 2.5e-11 2.5e-11 {per/2-2.5e-11} {per})" in lines
+    assert "VCASI vcas 0 1.834" in lines
+    assert not [line for line in lines if line.startswith(("XDRV", "XBIAS"))]
+    assert {device.cell for device in terminals} == {"pa_switch"}
+
+
+def test_split_tap_halves_the_conductance(tmp_path):
+    lines, _ = prepared(tmp_path, assembled.Variant(tap="split"))
+    assert "XSW outp outn gp gn vcas 0 vddd wellp welln swp swp2 swn swn2 pa_switch_wells" in lines
+    # 12.08 um of rppd is 35.1 + 129.2 ohm/um * 12.08 um = 1595.8 ohm, and 3191.6 ohm is 24.43 um
+    assert "XRSP wellp swp 0 rppd w={wres} l=24.43u" in lines
+    assert "XRSN2 welln swn2 0 rppd w={wres} l=24.43u" in lines
+
+
+def test_linear_junction_and_time_step(tmp_path):
+    lines, _ = prepared(tmp_path, assembled.Variant(junction=0.471e-12, steps=256))
+    assert "CIWP wellp vddh 4.71e-13" in lines and "CIWN welln vddh 4.71e-13" in lines
+    assert not [line for line in lines if "isolbox" in line]
+    assert ".tran {per/256} {60*per} 0 {per/256}" in lines
+
+
+@pytest.mark.parametrize("variant, words", [
+    (assembled.Variant(edge=-1e-12), "drive edge"),
+    (assembled.Variant(edge=200e-12), "drive edge"),
+    (assembled.Variant(vcas=3.5), "ideal VCAS"),
+    (assembled.Variant(tap="middle"), "tap must be"),
+    (assembled.Variant(junction=20e-12), "well junction"),
+    (assembled.Variant(steps=16), "steps per period"),
+])
+def test_garbled_variant_fails(tmp_path, variant, words):
+    with pytest.raises(AssembledError, match=words):
+        prepared(tmp_path, variant)

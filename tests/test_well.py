@@ -195,3 +195,17 @@ def test_window_runs_each_mismatch_it_reports(monkeypatch, tmp_path):
     assert {row["mismatch"] for row in rows} == {0.05, -0.05}
     # the raised well reaches 0.45 V, exactly the junction budget
     assert edges == (1.7, 1.71)
+
+
+# BENCH OPTIONS
+def test_linear_junction_and_time_step():
+    lines = well.deck(well.Point(junction=0.471e-12, steps=512)).splitlines()
+    assert "CIWP wp vddh 4.71e-13" in lines and "CIWN wn vddh 4.71e-13" in lines
+    assert not [line for line in lines if "isolbox" in line]
+    assert ".tran {per/512} {60*per} 0 {per/512}" in lines
+
+
+@pytest.mark.parametrize("options", [{"junction": -1e-15}, {"junction": 20e-12}, {"steps": 16}])
+def test_garbled_bench_option_fails(options):
+    with pytest.raises(well.WellError):
+        well.deck(well.Point(**options))

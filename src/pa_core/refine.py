@@ -448,7 +448,7 @@ def start_point(args):
     for key, (flag, _, scale) in well.OPTIONS.items():
         value = getattr(args, key, None)
         if value is not None:
-            values[key] = int(value) if key == "clamp_units" else value * scale
+            values[key] = int(value) if key in well.INTEGERS else value * scale
     return well.Point(**values)
 
 
@@ -457,7 +457,7 @@ def main(argv=None):
     parser.add_argument("action", choices=("search", "judge"))
     for key, (flag, unit, _) in well.OPTIONS.items():
         if key not in ("mismatch",):
-            parser.add_argument(flag, dest=key, type=int if key == "clamp_units" else float, help=unit)
+            parser.add_argument(flag, dest=key, type=int if key in well.INTEGERS else float, help=unit)
     parser.add_argument("--samples", type=int, default=8)
     parser.add_argument("--budget", type=int, default=40, help="candidates in all, each about 19 runs")
     parser.add_argument("--from-point", type=Path, help="start from a point file")

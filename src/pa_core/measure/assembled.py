@@ -5,12 +5,12 @@ import shlex
 import shutil
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import bench, driver, simulator
+from . import bench, driver, simulator, well
 from .extracted import CASCODE, NetlistError, logical_lines, parse_netlist
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -22,6 +22,7 @@ CMIM_DENSITY = 1.5e-15  # F/um2, the square MIM of the cascode bulk study
 
 # INSTANCES OF THE DECK, in the order of their ports
 SWITCH_NODES = ("outp", "outn", "gp", "gn", "vcas", "0", "vddd", "wellp", "welln", "swp", "swn")
+TAPS = ("most", "other", "split")
 DRIVER_NODES = ("inp", "inn", "gp", "gn", "vddd_drv", "0")
 BIAS_NODES = ("vcas", "vddh", "vddd", "0")
 INSTANCES = {"xsw": ("pa_switch", SWITCH_NODES), "xdrv": ("pa_driver", DRIVER_NODES), "xbias": ("pa_bias", BIAS_NODES)}
@@ -152,19 +153,37 @@ def cascode_sides(netlist):
     return sides, nets
 
 
-def switch_node(side, nets):
-    """Node for the well's upper resistor: a cascode source on the switch node net with the most cascodes."""
+def switch_nodes(side, nets):
+    """One cascode source per switch node net of a side, the net with the most cascodes first, then by name."""
     groups = {}
     for source in side.sources:
         groups.setdefault(nets.find(source), []).append(source)
-    chosen = min(groups.values(), key=lambda members: (-len(members), min(members)))
-    return min(chosen)
+    return [min(members) for members in sorted(groups.values(), key=lambda members: (-len(members), min(members)))]
 
 
-def rewrite_switch(text, name="pa_switch_wells"):
+def switch_node(side, nets):
+    """Node for the well's upper resistor: a cascode source on the switch node net with the most cascodes."""
+    return switch_nodes(side, nets)[0]
+
+
+def chosen_taps(side, nets, tap):
+    """Nodes of one side for the upper well resistor: the first net, the next one, or one on every net."""
+    if tap not in TAPS:
+        raise AssembledError(f"tap must be one of {', '.join(TAPS)}, not {tap!r}")
+    found = switch_nodes(side, nets)
+    if tap == "most":
+        return found[:1]
+    if tap == "other":
+        if len(found) < 2:
+            raise AssembledError(f"the cascodes on {side.output} share one switch node net, so there is no other")
+        return found[1:2]
+    return found
+
+
+def rewrite_switch(text, name="pa_switch_wells", tap="most"):
     """The extracted switch with its cascode bulks on WELLP and WELLN and the switch nodes as ports.
 
-    Returns the new netlist text, the node chosen on each side's switch node, and the HV device count per side.
+    Returns the new netlist text, the nodes chosen on each side's switch nodes, and the HV device count per side.
     """
     netlist = parse_netlist(text)
     sides, nets = cascode_sides(netlist)
@@ -172,9 +191,11 @@ def rewrite_switch(text, name="pa_switch_wells"):
     for output, well in WELLS.values():
         for device in sides[output].devices:
             well_of[device.name] = well
-    taps = {label: switch_node(sides[output], nets) for label, (output, _) in WELLS.items()}
-    if nets.find(taps["p"]) == nets.find(taps["n"]):
-        raise AssembledError(f"the switch nodes of both sides are joined through the wiring at {taps['p']}")
+    taps = {label: chosen_taps(sides[output], nets, tap) for label, (output, _) in WELLS.items()}
+    joined = {nets.find(node) for node in taps["p"]} & {nets.find(node) for node in taps["n"]}
+    if joined:
+        node = next(node for node in taps["p"] if nets.find(node) in joined)
+        raise AssembledError(f"the switch nodes of both sides are joined through the wiring at {node}")
     taken = {node.upper() for device in netlist.devices for node in device.nodes} | {p.upper() for p in netlist.ports}
     for _, well in WELLS.values():
         if well in taken:
@@ -184,7 +205,7 @@ def rewrite_switch(text, name="pa_switch_wells"):
     for _, line in logical_lines(text):
         tokens = line.split()
         if tokens and tokens[0].lower() == ".subckt":
-            line = " ".join([".subckt", name, *tokens[2:], "WELLP", "WELLN", taps["p"], taps["n"]])
+            line = " ".join([".subckt", name, *tokens[2:], "WELLP", "WELLN", *taps["p"], *taps["n"]])
         elif tokens and tokens[0].lower() == ".ends":
             line = f".ends {name}"
         elif tokens and tokens[0] in well_of:
@@ -299,8 +320,9 @@ def deck_node(instance, ports, outside, node):
     return f"{instance}.{node.lower()}"
 
 
-def cell_terminals(instance, netlist):
-    cell, outside = INSTANCES[instance]
+def cell_terminals(instance, netlist, outside=None):
+    cell, ports = INSTANCES[instance]
+    outside = outside or ports
     if len(netlist.ports) != len(outside):
         raise AssembledError(f"{netlist.name} has {len(netlist.ports)} ports, the deck connects {len(outside)}")
     found = []
@@ -317,8 +339,8 @@ def cell_terminals(instance, netlist):
     return found
 
 
-def save_list(terminals):
-    nodes = {"outp", "outn", "vpa", "vddd", "vddh", "gp", "gn", "vcas", "wellp", "welln", "swp", "swn"}
+def save_list(terminals, extra=()):
+    nodes = {"outp", "outn", "vpa", "vddd", "vddh", "gp", "gn", "vcas", "wellp", "welln", "swp", "swn", *extra}
     nodes |= {node for device in terminals for node in device.nodes.values() if node != "0"}
     currents = ["vpa", "vddd", "vddh", "vdrv"]
     return "".join(f".save v({node})\n" for node in sorted(nodes)) + "".join(f".save i({name})\n"
@@ -347,14 +369,16 @@ def fundamental(wave, first_cycle, cycles):
     return 2 * abs(np.fft.rfft(differential)[cycles]) / grid.size
 
 
-def power_rows(wave):
+def power_rows(wave, variant=None):
+    variant = variant or Variant()
     _, pout, vpa_power = bench.output_figures(wave)
     grid = bench.CYCLES * bench.PERIOD - bench.KEPT * bench.PERIOD + np.arange(bench.KEPT * bench.POINTS) \
         * bench.PERIOD / bench.POINTS
     vddd_power = mean_power(wave, grid, vector(wave, "v(vddd)"), vector(wave, "i(vddd)"))
     vddh_power = mean_power(wave, grid, vector(wave, "v(vddh)"), vector(wave, "i(vddh)"))
     driver_power = mean_power(wave, grid, vector(wave, "v(vddd)"), vector(wave, "i(vdrv)"), sign=1.0)
-    if pout <= 0 or vpa_power <= 0 or vddd_power <= 0 or vddh_power <= 0:
+    # An ideal drive or VCAS leaves only ring leakage on VDDD or VDDH, which may round to either sign.
+    if pout <= 0 or vpa_power <= 0 or (vddd_power <= 0 and not variant.edge) or (vddh_power <= 0 and not variant.vcas):
         raise AssembledError(f"output {pout:.4g} W and supply powers {vpa_power:.4g}, {vddd_power:.4g} and "
                              f"{vddh_power:.4g} W must be positive")
     earlier = fundamental(wave, 20, 20)
@@ -416,6 +440,87 @@ def voltage_rows(wave, terminals):
     return worst.rows
 
 
+# VARIANTS
+# Run-folder changes that take the bench one step towards the well deck. The default renders the committed deck.
+
+@dataclass(frozen=True)
+class Variant:
+    edge: float = 0.0  # ideal drive on GP and GN in place of pa_driver, edge time in s
+    vcas: float = 0.0  # ideal VCAS in place of pa_bias, V
+    tap: str = "most"  # switch node net of the upper well resistor
+    junction: float = 0.0  # linear capacitor from each well to VDDH in place of the isolbox, F
+    steps: int = 128  # largest time step, per period
+
+    def check(self):
+        if not 0 <= self.edge <= bench.PERIOD / 4:
+            raise AssembledError(f"drive edge {self.edge * 1e12:g} ps must lie between 0 and a quarter period")
+        if not 0 <= self.vcas <= 3.0:
+            raise AssembledError(f"ideal VCAS {self.vcas:g} V must lie between 0 and 3 V")
+        if self.tap not in TAPS:
+            raise AssembledError(f"tap must be one of {', '.join(TAPS)}, not {self.tap!r}")
+        if not 0 <= self.junction <= 10e-12:
+            raise AssembledError(f"well junction {self.junction * 1e12:g} pF must lie between 0 and 10 pF")
+        if not 32 <= self.steps <= 2048:
+            raise AssembledError(f"{self.steps} steps per period must lie between 32 and 2048")
+
+    def words(self):
+        """Command-line options that repeat this variant."""
+        found = []
+        if self.edge:
+            found += ["--edge", f"{self.edge * 1e12:g}"]
+        if self.vcas:
+            found += ["--vcas", f"{self.vcas:g}"]
+        if self.tap != "most":
+            found += ["--tap", self.tap]
+        if self.junction:
+            found += ["--junction-pf", f"{self.junction * 1e12:g}"]
+        if self.steps != 128:
+            found += ["--steps", str(self.steps)]
+        return found
+
+
+def tap_nodes(label, count):
+    return [f"sw{label}" if index == 0 else f"sw{label}{index + 1}" for index in range(count)]
+
+
+def switch_outside(taps):
+    return (*SWITCH_NODES[:-2], *tap_nodes("p", len(taps["p"])), *tap_nodes("n", len(taps["n"])))
+
+
+def split_length(point, count):
+    """rppd length that gives count times the resistance of the upper well resistor at the same width."""
+    width = point["resistor_width_m"]
+    return well.rppd_length(count * well.rppd_resistance(point["to_source_m"], width), width)
+
+
+def vary(text, variant, taps, point):
+    """The rendered deck with the variant's changes."""
+    variant.check()
+    if variant.edge:
+        edge = f"{variant.edge:.6g}"
+        text = substitute(text, r"^XDRV .*$",
+                          f"VGP gp 0 PULSE(0 {{vddd}} 0 {edge} {edge} {{per/2-{edge}}} {{per}})\n"
+                          f"VGN gn 0 PULSE(0 {{vddd}} {{per/2}} {edge} {edge} {{per/2-{edge}}} {{per}})")
+    if variant.vcas:
+        text = substitute(text, r"^XBIAS .*$", f"VCASI vcas 0 {variant.vcas:.6g}")
+    if any(len(nodes) > 1 for nodes in taps.values()):
+        text = substitute(text, r"^XSW .*$", "XSW " + " ".join(switch_outside(taps)) + " pa_switch_wells")
+        for label in "pn":
+            nodes = tap_nodes(label, len(taps[label]))
+            length = split_length(point, len(nodes)) * 1e6
+            lines = [f"XRS{label.upper()}{'' if index == 0 else index + 1} well{label} {node} 0 rppd w={{wres}} "
+                     f"l={length:.4g}u" for index, node in enumerate(nodes)]
+            text = substitute(text, rf"^XRS{label.upper()} well{label} sw{label} 0 rppd .*$", "\n".join(lines))
+    if variant.junction:
+        for label in "PN":
+            text = substitute(text, rf"^XIW{label} .*$",
+                              f"CIW{label} well{label.lower()} vddh {variant.junction:.6g}")
+    if variant.steps != 128:
+        text = substitute(text, r"^\.tran .*$",
+                          f".tran {{per/{variant.steps}}} {{60*per}} 0 {{per/{variant.steps}}}")
+    return text
+
+
 # RUN
 
 def corner_table(path=driver.LIMITS):
@@ -454,45 +559,50 @@ def render(text, corner):
                       f".param vddd={corner['vdd']:g} vddh={corner['vddh']:g} vpa={corner['vpa']:g}")
 
 
-def prepare(folder, corner, point_path, netlists, deck=DECK):
+def prepare(folder, corner, point_path, netlists, deck=DECK, variant=None):
     """Fresh run folder with the rendered deck and its includes; returns the terminals, taps and side counts."""
+    variant = variant or Variant()
+    variant.check()
     spiceinit = simulator.spiceinit(AssembledError)
     for needed in (deck, *netlists.values()):
         if not Path(needed).is_file():
             raise AssembledError(f"missing {needed}")
     point = read_point(point_path)
     texts = {cell: Path(path).read_text() for cell, path in netlists.items()}
-    switch_text, taps, counts = rewrite_switch(texts["pa_switch"])
+    switch_text, taps, counts = rewrite_switch(texts["pa_switch"], tap=variant.tap)
 
-    terminals = []
-    for instance, text in (("xdrv", texts["pa_driver"]), ("xsw", switch_text), ("xbias", texts["pa_bias"])):
-        terminals += cell_terminals(instance, parse_netlist(text))
+    terminals = cell_terminals("xsw", parse_netlist(switch_text), switch_outside(taps))
+    if not variant.edge:
+        terminals += cell_terminals("xdrv", parse_netlist(texts["pa_driver"]))
+    if not variant.vcas:
+        terminals += cell_terminals("xbias", parse_netlist(texts["pa_bias"]))
 
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / deck.name).write_text(render(deck.read_text(), corner))
+    (folder / deck.name).write_text(vary(render(deck.read_text(), corner), variant, taps, point))
     (folder / "pa_driver.spice").write_text(texts["pa_driver"])
     (folder / "pa_switch_wells.spice").write_text(switch_text)
     (folder / "pa_bias.spice").write_text(texts["pa_bias"])
     (folder / "point.inc").write_text(point_include(point, point_path))
-    (folder / "saves.inc").write_text(save_list(terminals))
+    (folder / "saves.inc").write_text(save_list(terminals, switch_outside(taps)[-len(taps["p"]) - len(taps["n"]):]))
     shutil.copy(spiceinit, folder / ".spiceinit")
     return terminals, taps, counts
 
 
-def run(corner_name, folder, point_path, netlists, timeout=TIMEOUT, keep=False):
+def run(corner_name, folder, point_path, netlists, timeout=TIMEOUT, keep=False, variant=None):
+    variant = variant or Variant()
     table = corner_table()
     if corner_name not in table:
         raise AssembledError(f"no corner {corner_name} among {', '.join(sorted(table))}")
     corner = table[corner_name]
     folder = Path(folder)
-    terminals, taps, counts = prepare(folder, corner, point_path, netlists)
+    terminals, taps, counts = prepare(folder, corner, point_path, netlists, variant=variant)
     instances = count_instances(deck_files(folder, DECK.name))
 
     _, wall = simulator.ngspice(folder, DECK.name, error=AssembledError, timeout=timeout)
-    rows, notes = evaluate(folder, corner, terminals, taps, counts)
+    rows, notes = evaluate(folder, corner, terminals, taps, counts, variant)
     rows += [(key, value) for key, value in instances.items()]
     rows.append(("wall_s", wall))
     if not keep:
@@ -500,12 +610,12 @@ def run(corner_name, folder, point_path, netlists, timeout=TIMEOUT, keep=False):
     return rows, notes
 
 
-def evaluate(folder, corner, terminals, taps, counts):
+def evaluate(folder, corner, terminals, taps, counts, variant=None):
     wave = simulator.read_raw(Path(folder) / RAW, axis="time", error=AssembledError)
-    rows = power_rows(wave) + crossing_rows(wave, corner["vdd"])
+    rows = power_rows(wave, variant) + crossing_rows(wave, corner["vdd"])
     vcas = vector(wave, "v(vcas)")[wave["time"] >= (bench.CYCLES - bench.KEPT) * bench.PERIOD]
     rows += [("vcas_min_v", float(vcas.min())), ("vcas_max_v", float(vcas.max()))]
-    notes = [("switch_node_p", taps["p"]), ("switch_node_n", taps["n"]),
+    notes = [("switch_node_p", " ".join(taps["p"])), ("switch_node_n", " ".join(taps["n"])),
              ("cascodes_p", counts["p"]), ("cascodes_n", counts["n"])]
     for key, (value, where, cycle) in sorted(voltage_rows(wave, terminals).items()):
         label = key.replace(" ", "_")
@@ -526,12 +636,21 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, help="run folder, emptied first")
     parser.add_argument("--timeout", type=float, default=TIMEOUT, help="ngspice time limit in seconds")
     parser.add_argument("--keep", action="store_true", help="keep the raw file in the run folder")
+    parser.add_argument("--edge", type=float, default=0.0, help="ideal drive on GP and GN with this edge in ps, "
+                        "in place of pa_driver")
+    parser.add_argument("--vcas", type=float, default=0.0, help="ideal VCAS in V, in place of pa_bias")
+    parser.add_argument("--tap", choices=TAPS, default="most", help="switch node net of the upper well resistor; "
+                        "split puts one on every net, each with its share of the conductance")
+    parser.add_argument("--junction-pf", type=float, default=0.0,
+                        help="linear capacitor from each well to VDDH in place of the isolbox")
+    parser.add_argument("--steps", type=int, default=128, help="largest time step, per period")
     args = parser.parse_args(argv)
+    variant = Variant(args.edge * 1e-12, args.vcas, args.tap, args.junction_pf * 1e-12, args.steps)
     folder = (args.run or ROOT / "build" / "benches" / f"assembled_{args.corner}").resolve()
     netlists = {"pa_driver": args.driver.resolve(), "pa_switch": args.switch.resolve(),
                 "pa_bias": args.bias.resolve()}
     try:
-        rows, notes = run(args.corner, folder, args.point.resolve(), netlists, args.timeout, args.keep)
+        rows, notes = run(args.corner, folder, args.point.resolve(), netlists, args.timeout, args.keep, variant)
     except (OSError, NetlistError, AssembledError, bench.BenchError, driver.DriverError) as error:
         print(f"assembled: {error}", file=sys.stderr)
         return 2

@@ -194,6 +194,8 @@ class Point:
     clamp_units: int = 0  # schottky_nbl1 units of 1 um by 0.3 um, rows of 10
     box_width: float = BOX_WIDTH
     box_length: float = BOX_LENGTH
+    junction: float = 0.0  # linear capacitor from each well to VDDH in place of the isolbox, 0 for the isolbox
+    steps: int = STEPS  # largest time step, per period
 
     def side(self, label):
         """Upper and lower rppd length and coupling of one side, with the mismatch on side P."""
@@ -222,6 +224,10 @@ def check_point(point):
         raise WellError("VCAS %g V or VPA %g V out of range" % (point.vcas, point.vpa))
     if abs(point.mismatch) > 0.5:
         raise WellError("mismatch %g out of range" % point.mismatch)
+    if not 0 <= point.junction <= 10e-12:
+        raise WellError("well junction %g pF out of range" % (point.junction * 1e12))
+    if not 32 <= point.steps <= 2048:
+        raise WellError("%d steps per period out of range" % point.steps)
 
 
 # DECK
@@ -285,7 +291,8 @@ def deck(point, wiring=None, title="pa_core switching core with the cascode well
                   "XCW%s %s %s cap_cmim w=%.6gu l=%.6gu" % (side, nodes["drain"], nodes["well"], plate * 1e6,
                                                            plate * 1e6),
                   "XIW%s %s vddh 0 isolbox w=%.6gu l=%.6gu" % (side, nodes["well"], point.box_width * 1e6,
-                                                              point.box_length * 1e6)]
+                                                              point.box_length * 1e6)
+                  if not point.junction else "CIW%s %s vddh %.6g" % (side, nodes["well"], point.junction)]
         if lower:
             lines += ["XRG%s %s rl%s 0 rppd w=%.6gu l=%.6gu" % (side, nodes["well"], label, point.resistor_width * 1e6,
                                                                lower * 1e6),
@@ -320,7 +327,7 @@ def deck(point, wiring=None, title="pa_core switching core with the cascode well
     lines += ["RL outp outn %g" % RLOAD, "",
               "* The kit's isolation diode gives a false operating point with the wells floating.",
               ".nodeset v(wp)=0 v(wn)=0", "",
-              ".tran {per/%d} {%d*per} 0 {per/%d}" % (STEPS, CYCLES, STEPS), "",
+              ".tran {per/%d} {%d*per} 0 {per/%d}" % (point.steps, CYCLES, point.steps), "",
               ".control", "set num_threads=1", "set filetype=binary",
               "save " + " ".join(dict.fromkeys(saves)), "run", "write run.raw", "quit", ".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -461,7 +468,10 @@ OPTIONS = {
     "mismatch": ("--mismatch", "fraction", 1.0),
     "edge": ("--edge", "ps", 1e-12),
     "clamp_units": ("--clamp-units", "units", 1),
+    "junction": ("--junction-pf", "pF, linear capacitor in place of the isolbox", 1e-12),
+    "steps": ("--steps", "per period", 1),
 }
+INTEGERS = ("clamp_units", "steps")
 
 
 def command(point, corner, wiring_path="build/extracted/pa_switch.spice", run=None):
@@ -471,7 +481,7 @@ def command(point, corner, wiring_path="build/extracted/pa_switch.spice", run=No
     for key, (flag, _, scale) in OPTIONS.items():
         value = getattr(point, key)
         if value != getattr(default, key):
-            words += [flag, "%d" % value if key == "clamp_units" else "%.6g" % (value / scale)]
+            words += [flag, "%d" % value if key in INTEGERS else "%.6g" % (value / scale)]
     words += ["--wiring", str(wiring_path)] if wiring_path else ["--schematic"]
     if run:
         words += ["--run", str(run)]
@@ -483,7 +493,7 @@ def point_from_args(args):
     for key, (flag, _, scale) in OPTIONS.items():
         value = getattr(args, key)
         if value is not None:
-            values[key] = int(value) if key == "clamp_units" else value * scale
+            values[key] = int(value) if key in INTEGERS else value * scale
     return Point(**values)
 
 
@@ -492,7 +502,7 @@ def main(argv=None):
                                      description="one transient of the switching core with the cascode well network")
     parser.add_argument("--corner", required=True, choices=CORNERS)
     for key, (flag, unit, _) in OPTIONS.items():
-        parser.add_argument(flag, dest=key, type=int if key == "clamp_units" else float, help=unit)
+        parser.add_argument(flag, dest=key, type=int if key in INTEGERS else float, help=unit)
     wiring = parser.add_mutually_exclusive_group(required=True)
     wiring.add_argument("--wiring", type=Path, help="extracted pa_switch netlist to lump per side")
     wiring.add_argument("--schematic", action="store_true", help="no wiring")
