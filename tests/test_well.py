@@ -209,3 +209,31 @@ def test_linear_junction_and_time_step():
 def test_garbled_bench_option_fails(options):
     with pytest.raises(well.WellError):
         well.deck(well.Point(**options))
+
+
+# CASCODE FINGERS
+def test_finger_diffusion_against_the_kit_formulas():
+    # 50 fingers of 10 um: AS 98 pm2, AD 95 pm2, PS 539.6 um, PD 519 um in all
+    assert well.finger_diffusion(500e-6, 50) == pytest.approx((1.96e-12, 1.9e-12, 10.792e-6, 10.38e-6))
+    # 25 fingers: AS = AD = 49 pm2, PS = PD = 269.8 um
+    assert well.finger_diffusion(250e-6, 25) == pytest.approx((1.96e-12, 1.96e-12, 10.792e-6, 10.792e-6))
+
+
+def test_cascode_gate_resistance_is_that_of_the_drawn_fingers(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    cascode = [line for line in well.deck(well.Point()).splitlines() if line.startswith("XM2P")]
+    (tmp_path / "g.cir").write_text("\n".join([
+        "cascode gate resistance", ".lib cornerMOShv.lib mos_tt",
+        "VD outp 0 0.3", "VS xp 0 0.1", "VB wp 0 0", "VG vcas 0 1.8 AC 1", "VR one 0 1.8 AC 1",
+        *cascode, "XONE outp one xp wp sg13_hv_nmos w=10u l=0.45u ng=1",
+        ".control", "ac lin 1 1.84e9 1.84e9", "print real(-1/i(vg)) real(-1/i(vr))", ".endc", ".end", ""]))
+    shutil.copy(well.spiceinit(), tmp_path / ".spiceinit")
+    result = subprocess.run(["ngspice", "-b", "g.cir"], cwd=tmp_path, text=True, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    found = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in result.stdout.splitlines()
+             if line.startswith("real(")}
+    assert len(found) == 2, result.stdout[-1000:]
+    # 50 fingers in parallel, each the kit's one-finger gate; one instance of ng=50 reads about 36 ohm
+    assert found["real(-1/i(vg))"] == pytest.approx(found["real(-1/i(vr))"] / 50, rel=0.05)
+    assert found["real(-1/i(vg))"] < 3.0

@@ -32,6 +32,9 @@ RPPD_WIDTH = 2e-6
 RPPD_DENSITY = 1.2e-3 / 1e-6  # A per m of width
 MIM_DENSITY = 1.5e-15 / 1e-12  # F per m2, cap_cmim square plates as in the study decks
 FINGER = 10e-6
+# diffusion lengths of the kit's sg13_hv_nmos subcircuit, outer and shared
+DIFFUSION_OUTER = 0.34e-6
+DIFFUSION_SHARED = 0.38e-6
 
 # isolated p-well of one cascode, the layout estimate of the study
 BOX_WIDTH = 16e-6
@@ -231,6 +234,35 @@ def check_point(point):
 
 
 # DECK
+def finger_diffusion(width, fingers):
+    """Source and drain area and perimeter of one finger: the kit's totals for the whole device over its fingers."""
+    finger = width / fingers
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        area = finger * (DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+        perimeter = 2 * (finger * (inner + 1) + DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+        return area / fingers, area / fingers, perimeter / fingers, perimeter / fingers
+    inner = (fingers - 2) / 2
+    source_area = finger * (2 * DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+    drain_area = finger * DIFFUSION_SHARED / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + inner) + 2 * DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+    drain_perimeter = (finger + DIFFUSION_SHARED) * fingers
+    return (source_area / fingers, drain_area / fingers, source_perimeter / fingers, drain_perimeter / fingers)
+
+
+def cascode_lines(side, drain, source, bulk, width):
+    """One sg13_hv_nmos per finger, as the drawn switch extracts.
+
+    The kit's HV model adds its 35 ohm gate offset (rgo) once per instance whatever the finger count, so a single
+    instance of 50 fingers would put about 36 ohm between VCAS and the cascode gate instead of 1.5 ohm.
+    """
+    fingers = max(1, round(width / FINGER))
+    source_area, drain_area, source_perimeter, drain_perimeter = finger_diffusion(width, fingers)
+    return ["XM2%s_%d %s vcas %s %s sg13_hv_nmos w=%.6gu l=0.45u ng=1 as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu" % (
+        side, index, drain, source, bulk, width / fingers * 1e6, source_area * 1e12, drain_area * 1e12,
+        source_perimeter * 1e6, drain_perimeter * 1e6) for index in range(fingers)]
+
+
 def side_nodes(label, wiring):
     """Pin and device nodes of one side; without wiring the straps are shorts."""
     nodes = {"out": "out" + label, "drain": "d" + label, "cascode_source": "c" + label, "switch_drain": "x" + label,
@@ -282,9 +314,7 @@ def deck(point, wiring=None, title="pa_core switching core with the cascode well
                   "XM1%s %s %s %s 0 sg13_lv_nmos w=%.6gu l=0.13u ng=%d" % (
                       side, nodes["switch_drain"], nodes["gate"], nodes["source"], point.switch_width * 1e6,
                       max(1, round(point.switch_width / FINGER))),
-                  "XM2%s %s vcas %s %s sg13_hv_nmos w=%.6gu l=0.45u ng=%d" % (
-                      side, nodes["drain"], nodes["cascode_source"], nodes["well"], point.cascode_width * 1e6,
-                      max(1, round(point.cascode_width / FINGER))),
+                  *cascode_lines(side, nodes["drain"], nodes["cascode_source"], nodes["well"], point.cascode_width),
                   "XRW%s %s ru%s 0 rppd w=%.6gu l=%.6gu" % (side, nodes["well"], label, point.resistor_width * 1e6,
                                                            upper * 1e6),
                   "VRU%s ru%s %s 0" % (side, label, nodes["cascode_source"]),
