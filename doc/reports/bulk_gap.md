@@ -7,7 +7,7 @@ same coupling, divider and tank. We traced the gap to the way the well deck wrot
 kit's HV model puts its gate offset resistance on every instance whatever its finger count, so the single instance
 saw about 36 ohm between VCAS and its gate instead of 1.5 ohm. The well deck was therefore wrong, and it now writes
 one instance per finger. With the assembled bench as the reference, the design point misses the HV bulk row at
-ff_cold and must move. The last section gives two candidates.
+ff_cold and must move, and the section on the design point gives three candidates.
 
 The 1.526 V quoted for the well deck is its case with the P well 5 % low (mismatch −0.05). The matched well deck
 gave 1.484 V, so the gap between matched benches was 0.18 V and not 0.14 V.
@@ -27,11 +27,11 @@ device on (VG 1.2 V, VD 0.3 V, VS 0.1 V, VB 0 V) at ff_cold and 1.84 GHz, from a
 
 One finger alone reads 73 ohm, about 37 ohm of distributed gate (20 ohm per square, contacted at both ends) and
 the 35 ohm offset, so 50 in parallel give 1.46 ohm. The ng = 50 instance reads as if it divided only the
-distributed part by its fingers. The drain currents of the two forms agree
-at DC, and their junction currents agree within 0.5 % up to 0.7 V of forward bias, so only the dynamics differ.
+distributed part by its fingers. The drain currents of the two forms agree at DC, and their junction currents
+agree within 0.5 % up to 0.7 V of forward bias, so only the dynamics differ.
 
 With 36 ohm in its gate the cascode gate follows the drain through Cgd at 1.84 GHz. Over cycles 40 to 60 at ff_cold,
-the old well deck had a switch node 0.10 V higher on average (0.64 V against 0.54 V) and at its peak (1.50 V against
+the old well deck had its switch node higher on average (0.64 V against 0.54 V) and at its peak (1.50 V against
 1.31 V), so the divider held the well 0.06 V higher (0.35 V against 0.30 V). Its drain peaked 0.12 V lower (3.21 V
 against 3.34 V), and its drain efficiency was 7 points lower.
 
