@@ -32,6 +32,9 @@ RPPD_WIDTH = 2e-6
 # Max. Current Density IMRPPD, SG13G2 Process Specification Rev. 1.2, section 2.8 Rppd
 RPPD_DENSITY = 1.2e-3 / 1e-6  # A per m of width
 MIM_DENSITY = 1.5e-15 / 1e-12  # F per m2, cap_cmim square plates as in the study decks
+# diffusion lengths of the kit's sg13_hv_nmos subcircuit, outer and shared
+DIFFUSION_OUTER = 0.34e-6
+DIFFUSION_SHARED = 0.38e-6
 
 # isolated p-well of one cascode, the layout estimate of the study
 BOX_WIDTH = 16e-6
@@ -194,6 +197,8 @@ class Point:
     clamp_units: int = 0  # schottky_nbl1 units of 1 um by 0.3 um, rows of 10
     box_width: float = BOX_WIDTH
     box_length: float = BOX_LENGTH
+    junction: float = 0.0  # linear capacitor from each well to VDDH in place of the isolbox, 0 for the isolbox
+    steps: int = STEPS  # largest time step, per period
 
     def side(self, label):
         """Upper and lower rppd length and coupling of one side, with the mismatch on side P."""
@@ -222,9 +227,41 @@ def check_point(point):
         raise WellError("VCAS %g V or VPA %g V out of range" % (point.vcas, point.vpa))
     if abs(point.mismatch) > 0.5:
         raise WellError("mismatch %g out of range" % point.mismatch)
+    if not 0 <= point.junction <= 10e-12:
+        raise WellError("well junction %g pF out of range" % (point.junction * 1e12))
+    if not 32 <= point.steps <= 2048:
+        raise WellError("%d steps per period out of range" % point.steps)
 
 
 # DECK
+def finger_diffusion(width, fingers):
+    """Source and drain area and perimeter of one finger: the kit's totals for the whole device over its fingers."""
+    finger = width / fingers
+    if fingers % 2:
+        inner = (fingers - 1) / 2
+        area = finger * (DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+        perimeter = 2 * (finger * (inner + 1) + DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+        return area / fingers, area / fingers, perimeter / fingers, perimeter / fingers
+    inner = (fingers - 2) / 2
+    source_area = finger * (2 * DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+    drain_area = finger * DIFFUSION_SHARED / 2 * fingers
+    source_perimeter = 2 * (finger * (2 + inner) + 2 * DIFFUSION_OUTER + inner * DIFFUSION_SHARED)
+    drain_perimeter = (finger + DIFFUSION_SHARED) * fingers
+    return (source_area / fingers, drain_area / fingers, source_perimeter / fingers, drain_perimeter / fingers)
+
+
+def cascode_lines(side, drain, source, bulk, width, fingers):
+    """One sg13_hv_nmos per finger, as the drawn switch extracts.
+
+    The kit's HV model adds its 35 ohm gate offset (rgo) once per instance whatever the finger count, so a single
+    instance of 50 fingers would put about 36 ohm between VCAS and the cascode gate instead of 1.5 ohm.
+    """
+    source_area, drain_area, source_perimeter, drain_perimeter = finger_diffusion(width, fingers)
+    return ["XM2%s_%d %s vcas %s %s sg13_hv_nmos w=%.6gu l=0.45u ng=1 as=%.6gp ad=%.6gp ps=%.6gu pd=%.6gu" % (
+        side, index, drain, source, bulk, width / fingers * 1e6, source_area * 1e12, drain_area * 1e12,
+        source_perimeter * 1e6, drain_perimeter * 1e6) for index in range(fingers)]
+
+
 def side_nodes(label, wiring):
     """Pin and device nodes of one side; without wiring the straps are shorts."""
     nodes = {"out": "out" + label, "drain": "d" + label, "cascode_source": "c" + label, "switch_drain": "x" + label,
@@ -286,16 +323,16 @@ def deck(point, wiring=None, title="pa_core switching core with the cascode well
                   "XM1%s %s %s %s 0 sg13_lv_nmos w=%.6gu l=0.13u ng=%d" % (
                       side, nodes["switch_drain"], nodes["gate"], nodes["source"], point.switch_width * 1e6,
                       counts[0]),
-                  "XM2%s %s vcas %s %s sg13_hv_nmos w=%.6gu l=0.45u ng=%d" % (
-                      side, nodes["drain"], nodes["cascode_source"], nodes["well"], point.cascode_width * 1e6,
-                      counts[1]),
+                  *cascode_lines(side, nodes["drain"], nodes["cascode_source"], nodes["well"], point.cascode_width,
+                                 counts[1]),
                   "XRW%s %s ru%s 0 rppd w=%.6gu l=%.6gu" % (side, nodes["well"], label, point.resistor_width * 1e6,
                                                            upper * 1e6),
                   "VRU%s ru%s %s 0" % (side, label, nodes["cascode_source"]),
                   "XCW%s %s %s cap_cmim w=%.6gu l=%.6gu" % (side, nodes["drain"], nodes["well"], plate * 1e6,
                                                            plate * 1e6),
                   "XIW%s %s vddh 0 isolbox w=%.6gu l=%.6gu" % (side, nodes["well"], point.box_width * 1e6,
-                                                              point.box_length * 1e6)]
+                                                              point.box_length * 1e6)
+                  if not point.junction else "CIW%s %s vddh %.6g" % (side, nodes["well"], point.junction)]
         if lower:
             lines += ["XRG%s %s rl%s 0 rppd w=%.6gu l=%.6gu" % (side, nodes["well"], label, point.resistor_width * 1e6,
                                                                lower * 1e6),
@@ -330,7 +367,7 @@ def deck(point, wiring=None, title="pa_core switching core with the cascode well
     lines += ["RL outp outn %g" % RLOAD, "",
               "* The kit's isolation diode gives a false operating point with the wells floating.",
               ".nodeset v(wp)=0 v(wn)=0", "",
-              ".tran {per/%d} {%d*per} 0 {per/%d}" % (STEPS, CYCLES, STEPS), "",
+              ".tran {per/%d} {%d*per} 0 {per/%d}" % (point.steps, CYCLES, point.steps), "",
               ".control", "set num_threads=1", "set filetype=binary",
               "save " + " ".join(dict.fromkeys(saves)), "run", "write run.raw", "quit", ".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -471,7 +508,10 @@ OPTIONS = {
     "mismatch": ("--mismatch", "fraction", 1.0),
     "edge": ("--edge", "ps", 1e-12),
     "clamp_units": ("--clamp-units", "units", 1),
+    "junction": ("--junction-pf", "pF, linear capacitor in place of the isolbox", 1e-12),
+    "steps": ("--steps", "per period", 1),
 }
+INTEGERS = ("clamp_units", "steps")
 
 
 def command(point, corner, wiring_path="build/extracted/pa_switch.spice", run=None):
@@ -481,7 +521,7 @@ def command(point, corner, wiring_path="build/extracted/pa_switch.spice", run=No
     for key, (flag, _, scale) in OPTIONS.items():
         value = getattr(point, key)
         if value != getattr(default, key):
-            words += [flag, "%d" % value if key == "clamp_units" else "%.6g" % (value / scale)]
+            words += [flag, "%d" % value if key in INTEGERS else "%.6g" % (value / scale)]
     words += ["--wiring", str(wiring_path)] if wiring_path else ["--schematic"]
     if run:
         words += ["--run", str(run)]
@@ -493,7 +533,7 @@ def point_from_args(args):
     for key, (flag, _, scale) in OPTIONS.items():
         value = getattr(args, key)
         if value is not None:
-            values[key] = int(value) if key == "clamp_units" else value * scale
+            values[key] = int(value) if key in INTEGERS else value * scale
     return Point(**values)
 
 
@@ -502,7 +542,7 @@ def main(argv=None):
                                      description="one transient of the switching core with the cascode well network")
     parser.add_argument("--corner", required=True, choices=CORNERS)
     for key, (flag, unit, _) in OPTIONS.items():
-        parser.add_argument(flag, dest=key, type=int if key == "clamp_units" else float, help=unit)
+        parser.add_argument(flag, dest=key, type=int if key in INTEGERS else float, help=unit)
     wiring = parser.add_mutually_exclusive_group(required=True)
     wiring.add_argument("--wiring", type=Path, help="extracted pa_switch netlist to lump per side")
     wiring.add_argument("--schematic", action="store_true", help="no wiring")
