@@ -84,14 +84,14 @@ benches: views
 # from the driver sizing file.
 CORNER ?= tt
 
-# The search (python3 -m pa_core.refine search) ranks by drain efficiency at ss_hot; the point it found sits on its
-# margins, so the block keeps the point below, which the judge checks over the VCAS window and writes.
-REFINED = --switch-width 800 --cascode-width 500 --coupling 1.15 --upper-length 12.08 --lower-length 14.82 \
-	--tank-l 12 --vcas 1.76
+# The judge checks the chosen point at the three corners, over the VCAS range of pa_bias and both well
+# mismatches, sweeps the VCAS window and writes the point file.
+REFINED = --switch-width 800 --cascode-width 500 --coupling 1.15 --upper-length 5 --lower-length 14.82 \
+	--tank-l 12 --vcas 2.0
 
 refine: views
 	signoff extract $(CONFIG) pa_switch
-	$(PYTHON) -m pa_core.refine judge $(REFINED) --window 1.6 2.0 0.01 --table doc/reports/well_chosen.csv \
+	$(PYTHON) -m pa_core.refine judge $(REFINED) --window 1.8 2.15 0.01 --table doc/reports/well_chosen.csv \
 		--window-table doc/reports/well_window.csv --label chosen --point-out src/pa_core/well_point.toml --jobs 4
 
 sizing: views
@@ -128,8 +128,8 @@ bias-bench: views
 
 # ASSEMBLED TRANSIENT
 # Not part of CI. The extracted driver, switch and bias at one corner, with the switch's cascodes moved into
-# their wells in the run folder only. One run takes about 4 minutes.
-POINT ?= tests/cases/assembled/point.toml
+# their wells in the run folder only. One run takes about 2 minutes.
+POINT ?= src/pa_core/sizing.toml
 
 assembled: views
 	signoff extract $(CONFIG) pa_driver pa_switch pa_bias

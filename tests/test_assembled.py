@@ -156,10 +156,10 @@ def test_design_point_reads_back():
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("capacitance_pf = 1.15", "capacitance_pf = \"1.15\"", "must be a number"),
-    ("to_vss_um = 14.82", "to_vss_um = 0", "must be above 0"),
+    ("coupling_pf = 1.15", "coupling_pf = \"1.15\"", "must be a number"),
+    ("ground_l_um = 14.82", "ground_l_um = 0", "must be above 0"),
     ("inductance_nh = 12.0", "", "inductance_nh must be a number"),
-    ("model = \"isolbox\"", "model = \"capacitor\"", "isolbox"),
+    ("box_w_um = 16.0", "box_w_um = -16.0", "must be above 0"),
     ("[tank]", "[tank", "cannot be read"),
 ])
 def test_garbled_design_point_fails(tmp_path, old, new, words):

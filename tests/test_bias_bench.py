@@ -26,14 +26,14 @@ def schematic_dc(netlists, tmp_path_factory):
 
 def test_vcas_at_tt_against_a_literal_and_the_current_by_hand(schematic_dc):
     vcas, current, _ = schematic_dc[("tt", 3.3)]
-    assert vcas == pytest.approx(1.76, abs=0.05)
-    # R and Rp are 172.8 and 24.6 squares of 260 ohm with 70 ohm of heads each, about 51.5 kohm in all
-    total = 260 * (172.8 + 24.6) + 140
+    assert vcas == pytest.approx(2.0, abs=0.05)
+    # R and Rp are 134.3 and 28.3 squares of 260 ohm with 70 ohm of heads each, about 42.4 kohm in all
+    total = 260 * (134.3 + 28.3) + 140
     assert current == pytest.approx((3.3 - vcas) / total, rel=0.03)
 
 
 def test_every_point_holds_the_window_and_the_limits(schematic_dc):
-    rows, summary, over = measure.dc_report(schematic_dc, 1.76)
+    rows, summary, over = measure.dc_report(schematic_dc, 2.0)
     figures = dict(summary)
     assert figures["vcas_error_v"] <= 0.05
     assert 20 <= figures["ibias_min_ua"] and figures["ibias_max_ua"] <= 50
@@ -47,12 +47,12 @@ def test_extracted_netlist_holds_the_window(tmp_path):
     result = subprocess.run(["signoff", "extract", "signoff/pa_core.toml", "pa_bias"], cwd=ROOT,
                             capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    _, summary, over = measure.dc_report(measure.dc(tmp_path, ROOT / "build" / "extracted" / "pa_bias.spice"), 1.76)
+    _, summary, over = measure.dc_report(measure.dc(tmp_path, ROOT / "build" / "extracted" / "pa_bias.spice"), 2.0)
     assert dict(summary)["vcas_error_v"] <= 0.05 and over == []
 
 
 def test_ripple_stays_in_the_window(netlists, tmp_path):
-    results = measure.ripple(tmp_path, netlists[0], netlists[1], 1.76)
+    results = measure.ripple(tmp_path, netlists[0], netlists[1], 2.0)
     assert len(results) == 6
     assert max(excursion for _, excursion in results.values()) <= 0.05
 

@@ -12,13 +12,13 @@ from sg13prims.primitive import Device
 
 SWITCH_CDL = """.SUBCKT pa_switch OUTP OUTN GP GN VCAS VSS VDDD
 MS0 X0 GP VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
-MC0 OUTP VCAS X0 VSS sg13_hv_nmos w=250u l=0.45u ng=25
+MC0 OUTP VCAS X0 VSS sg13_hv_nmos w=250u l=0.45u ng=20
 MS1 X1 GN VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
-MC1 OUTN VCAS X1 VSS sg13_hv_nmos w=250u l=0.45u ng=25
+MC1 OUTN VCAS X1 VSS sg13_hv_nmos w=250u l=0.45u ng=20
 MS2 X2 GP VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
-MC2 OUTP VCAS X2 VSS sg13_hv_nmos w=250u l=0.45u ng=25
+MC2 OUTP VCAS X2 VSS sg13_hv_nmos w=250u l=0.45u ng=20
 MS3 X3 GN VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40
-MC3 OUTN VCAS X3 VSS sg13_hv_nmos w=250u l=0.45u ng=25
+MC3 OUTN VCAS X3 VSS sg13_hv_nmos w=250u l=0.45u ng=20
 .ENDS pa_switch
 """
 

@@ -24,13 +24,13 @@ def test_netlist_lines(switch):
     assert switch.spice().splitlines() == [
         ".subckt pa_switch OUTP OUTN GP GN VCAS VSS VDDD",
         "XS0 X0 GP VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
-        "XC0 OUTP VCAS X0 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        "XC0 OUTP VCAS X0 VSS sg13_hv_nmos w=250u l=0.45u ng=20",
         "XS1 X1 GN VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
-        "XC1 OUTN VCAS X1 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        "XC1 OUTN VCAS X1 VSS sg13_hv_nmos w=250u l=0.45u ng=20",
         "XS2 X2 GP VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
-        "XC2 OUTP VCAS X2 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        "XC2 OUTP VCAS X2 VSS sg13_hv_nmos w=250u l=0.45u ng=20",
         "XS3 X3 GN VSS VSS sg13_lv_nmos w=400u l=0.13u ng=40",
-        "XC3 OUTN VCAS X3 VSS sg13_hv_nmos w=250u l=0.45u ng=25",
+        "XC3 OUTN VCAS X3 VSS sg13_hv_nmos w=250u l=0.45u ng=20",
         ".ends pa_switch",
     ]
 
@@ -82,7 +82,7 @@ def test_layout_passes_the_symmetry_check(switch, tmp_path, capsys):
 
 def test_gate_exits_have_equal_length(switch):
     metal3 = region(switch.layout(), "Metal3").merged()
-    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().width() == 7590)
+    tall = sorted(polygon.bbox().height() for polygon in metal3.each() if polygon.bbox().width() == 7920)
     assert len(tall) == 2 and tall[0] == tall[1]
 
 
@@ -99,8 +99,8 @@ def test_lines_at_30_ma_against_hand_calculation(switch):
 
 def test_drawn_line_exits_are_wide_at_the_activ_edges(switch):
     # just inside the Activ edge that faces its bar, every switch source line and every cascode drain line is a
-    # Metal2 exit of two pitches less Mn.e, 2 x 0.51 - 0.24 and 2 x 0.83 - 0.24 um, against the 0.375 um and 0.6 um
-    # that 0.75 mA and 1.2 mA need at 2 mA/um
+    # Metal2 exit of two pitches less Mn.e, 2 x 0.51 - 0.24 and 2 x 0.83 - 0.24 um, against the 0.375 um and 0.75 um
+    # that 0.75 mA and 1.5 mA need at 2 mA/um (30 mA over 20 cascode drain lines of a side)
     cell = switch.layout()
     dbu = cell.layout().dbu
     thick = region(cell, "ThickGateOx")
@@ -117,13 +117,13 @@ def test_drawn_line_exits_are_wide_at_the_activ_edges(switch):
         found[role] += [round(piece.bbox().width() * dbu, 3) for piece in (metal2 & band).merged().each()
                         if box.left <= piece.bbox().center().x <= box.right]
     assert sorted(set(found["switch"])) == [0.78] and len(found["switch"]) == 4 * 21
-    assert sorted(set(found["cascode"])) == [1.42] and len(found["cascode"]) == 4 * 13
+    assert sorted(set(found["cascode"])) == [1.42] and len(found["cascode"]) == 4 * 10
 
 
 def test_gate_rows_carry_half_a_side(switch):
-    # each row segment feeds one of the two units of a side, 15.17 mA / 2 on Metal2 at 2 mA/um
-    assert switch.gate_row_current() == pytest.approx(7.585)
-    assert switch.gate_row.drawn_width == pytest.approx(3.795)
+    # each row segment feeds one of the two units of a side, 1.2 x 13.19 mA = 15.83 mA / 2 on Metal2 at 2 mA/um
+    assert switch.gate_row_current() == pytest.approx(7.915)
+    assert switch.gate_row.drawn_width == pytest.approx(3.96)
 
 
 def test_gate_current_moves_the_straps_and_not_the_netlist():
@@ -250,9 +250,10 @@ MIN_SET = dict(switch_width="10 um", switch_finger="5 um", cascode_width="10 um"
 
 
 def test_pa_switch_keeps_the_tap_column_and_tgo_margin(switch):
-    # 25 cascode fingers of 0.83 um pitch and 0.3 um of ends, then 0.18 um of tap and 0.7 um of TGO.b each side
-    assert switch.core_width() == pytest.approx(21.05)
-    assert switch.unit_width() == pytest.approx(21.05 + 2 * 0.88)
+    # 40 switch fingers of 0.51 um pitch and 0.3 um of ends (20 cascode fingers of 0.83 um take 16.9 um), then
+    # 0.18 um of tap and 0.7 um of TGO.b each side
+    assert switch.core_width() == pytest.approx(20.7)
+    assert switch.unit_width() == pytest.approx(20.7 + 2 * 0.88)
 
 
 def test_cascode_gate_current_just_past_the_widest_plate():

@@ -44,7 +44,7 @@ def test_switch_finger_current_against_the_supply_current(currents):
 
 
 def test_gate_exit_against_the_kit_rule(currents, capsys):
-    # The Metal3 exit of GP carries every side P switch gate current to its pin: 2 mA/um over 7.59 um, and the
+    # The Metal3 exit of GP carries every side P switch gate current to its pin: 2 mA/um over 7.92 um, and the
     # RMS of the summed gate waves of the fingers whose gate the extracted netlist puts on GP.
     gates = {device.name: net_of(device.nodes[1]) for device in read_netlist(currents["netlist"]).devices}
     waves = [row["gate_wave"] for row in currents["fingers"] if gates[row["device"]] == "GP"]
@@ -57,6 +57,6 @@ def test_gate_exit_against_the_kit_rule(currents, capsys):
     line = next(line for line in lines if line.startswith("current_density: GP Metal3: least margin"))
     width, current, limit = (float(value) for value in
                              re.search(r"([\d.]+) um carries ([\d.]+) mA, limit ([\d.]+) mA", line).groups())
-    assert width == pytest.approx(7.59)
-    assert limit == pytest.approx(2.0 * 7.59)
+    assert width == pytest.approx(7.92)
+    assert limit == pytest.approx(2.0 * 7.92)
     assert current == pytest.approx(hand, rel=0.01)

@@ -270,7 +270,7 @@ GATE_ROWS = range(1, 9)
 SPACE_STEP = 5.0                    # um of bare p-well added above the rows
 SPACE_MAX = 150.0
 AREA_MAX = 35000.0        # um2, the area budget of the whole of pa_core
-EXCURSION_BUDGET = 0.042  # V, the 0.05 V window less a margin for the extracted wiring
+EXCURSION_BUDGET = 0.0435  # V, the 0.05 V window less 6.5 mV, about the ripple extraction added at 1.76 V
 
 
 @dataclass

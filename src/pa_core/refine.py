@@ -15,7 +15,7 @@ from pa_core.measure.extracted import NetlistError
 from pa_core.measure.simulator import SimulationError
 
 ROOT = Path(__file__).resolve().parents[2]
-TABLE = ROOT / "doc" / "reports" / "well_refine.csv"
+TABLE = ROOT / "build" / "well" / "refine.csv"
 WINDOW_TABLE = ROOT / "doc" / "reports" / "well_window.csv"
 POINT_FILE = ROOT / "src" / "pa_core" / "well_point.toml"
 WIRING = "build/extracted/pa_switch.spice"
@@ -23,8 +23,9 @@ WIDTH_STEP = 10e-6  # search grid of the switch and cascode widths
 RUNS = well.RUNS / "refine"
 SEED = 21
 
-# VCAS that pa_bias holds around its target, and the allowance beyond it on each side
-BIAS_LOW = -0.010
+# VCAS that pa_bias holds around its target (worst distance over the last 20 cycles of its extracted ripple bench,
+# ripple included), and the allowance beyond it on each side
+BIAS_LOW = -0.044
 BIAS_HIGH = 0.044
 BIAS_ALLOWANCE = 0.03
 MISMATCH = 0.05

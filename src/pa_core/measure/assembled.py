@@ -45,7 +45,7 @@ class AssembledError(RuntimeError):
 # DESIGN POINT
 
 def read_point(path):
-    """Coupling, well divider, tank and junction of the design point, in SI units."""
+    """Coupling, well divider, tank and well junction of the sizing file, in SI units."""
     path = Path(path)
     if not path.is_file():
         raise AssembledError(f"no design point file {path}")
@@ -63,19 +63,15 @@ def read_point(path):
         return float(value)
 
     point = {
-        "coupling_f": 1e-12 * number("coupling", "capacitance_pf"),
-        "resistor_width_m": 1e-6 * number("well_resistors", "width_um"),
-        "to_source_m": 1e-6 * number("well_resistors", "to_source_um"),
-        "to_vss_m": 1e-6 * number("well_resistors", "to_vss_um"),
+        "coupling_f": 1e-12 * number("well", "coupling_pf"),
+        "resistor_width_m": 1e-6 * number("well", "rppd_w_um"),
+        "to_source_m": 1e-6 * number("well", "source_l_um"),
+        "to_vss_m": 1e-6 * number("well", "ground_l_um"),
         "tank_h": 1e-9 * number("tank", "inductance_nh"),
         "tank_f": 1e-12 * number("tank", "capacitance_pf", zero=True),
-        "box_width_m": 1e-6 * number("well_junction", "width_um"),
-        "box_length_m": 1e-6 * number("well_junction", "length_um"),
+        "box_width_m": 1e-6 * number("well", "box_w_um"),
+        "box_length_m": 1e-6 * number("well", "box_l_um"),
     }
-    if data.get("well_junction", {}).get("model") != "isolbox":
-        raise AssembledError(f"{path}: [well_junction] model must be \"isolbox\", the deck holds no other")
-    if data.get("bias", {}).get("vcas") != "pa_bias":
-        raise AssembledError(f"{path}: [bias] vcas must be \"pa_bias\", the deck makes VCAS with no other source")
     return point
 
 
@@ -628,8 +624,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     parser = argparse.ArgumentParser(prog="python3 -m pa_core.measure.assembled")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--point", type=Path, default=ROOT / "tests" / "cases" / "assembled" / "point.toml",
-                        help="design point TOML: coupling, well resistors, tank, well junction")
+    parser.add_argument("--point", type=Path, default=ROOT / "src" / "pa_core" / "sizing.toml",
+                        help="sizing file: the [well] and [tank] sections")
     parser.add_argument("--driver", type=Path, default=EXTRACTED / "pa_driver.spice")
     parser.add_argument("--switch", type=Path, default=EXTRACTED / "pa_switch.spice")
     parser.add_argument("--bias", type=Path, default=EXTRACTED / "pa_bias.spice")

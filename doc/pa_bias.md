@@ -2,10 +2,44 @@
 
 `pa_bias` makes VCAS, the common gate of the two `sg13_hv_nmos` cascodes of `pa_switch`. It is drawn by
 `CascodeBias`. An `rppd` current out of VDDH flows through a peaking resistor into a stack of three
-`sg13_hv_nmos`, so VCAS follows threshold voltages and not VDDH. VCAS is decoupled to VSS by four `cap_cmim`
+`sg13_hv_nmos`, so VCAS follows threshold voltages and not VDDH. VCAS is decoupled to VSS by six `cap_cmim`
 drawn over a thick-oxide gate capacitor of long fingers. The cell holds 45 device instances in its extracted
-netlist (39 MOS fingers, 4 MIMs and 2 resistors), against 19 MOS fingers and 6 MIMs in the previous cell and 162
-MOS fingers in the one before, because the transient time of the block grows with every instance.
+netlist (37 MOS fingers, 6 MIMs and 2 resistors), against 162 MOS fingers two steps before, because the transient
+time of the block grows with every instance.
+
+## At the 2.0 V target
+
+The sizing moved the VCAS target from 1.76 V to 2.0 V (pa_core: the PA switching core, section Sizing), and
+`python3 -m pa_core.bias_design` (target from `src/pa_core/sizing.toml`) sized the cell again. The sections after
+this one describe the 1.76 V cell of the step before and were not rewritten; their method holds, their figures do
+not.
+
+| part | at 2.0 V |
+| --- | --- |
+| stack | `sg13_hv_nmos` 40/2, 40/2 and 40/0.7 um, 2 fingers each, own wells |
+| R, Rp | 35 kohm (1 um by 18.22 um, 6 bends), 7.42 kohm (1 um by 13.59 um, 1 bend) |
+| gate capacitor | 1 row of 31 fingers of 20 um by 10 um, 20 um of bare p-well above |
+| MIM | 6 of 51.83 um by 96.41 um |
+| decoupling | 72.0 pF |
+| cell | 32,287 um2, 45 device instances |
+
+At 2.0 V the DC error of the stack is up to 19.5 mV, and the decoupling search found no cell that held the
+excursion within the 42 mV it used before: 65.2 pF gave 45.5 mV and 74.3 pF 42.2 mV. Its budget is now 43.5 mV,
+the 0.05 V window less 6.5 mV for the ripple that extraction added at 1.76 V, and it took the 72.0 pF cell at
+43.0 mV on the schematic.
+
+| corner | VCAS at 2.97 V | at 3.3 V | at 3.63 V | bias current |
+| --- | --- | --- | --- | --- |
+| tt | 1.990 V | 2.008 V | 2.016 V | 23.2 to 38.2 uA |
+| ss_hot | 1.981 V | 2.006 V | 2.020 V | 21.1 to 34.3 uA |
+| ff_cold | 1.986 V | 1.998 V | 1.999 V | 26.1 to 43.3 uA |
+
+The table is the DC bench on the extracted cell (`python3 -m pa_core.measure.bias dc` on the netlist of `signoff
+extract signoff/pa_core.toml pa_bias`), which agrees with the schematic search to 0.3 mV. The ripple bench on the
+extracted cell (`python3 -m pa_core.measure.bias ripple` with the schematic `pa_switch`) gave a worst excursion of
+45.3 mV from 2.0 V (tt and ss_hot at 3.63 V) and 14.9 to 28.9 mV of ripple, inside the 0.05 V window. The cell
+passes DRC, LVS, extraction and LEF in `signoff run signoff/pa_core.toml`. It is 2.4 times the area of the 1.76 V
+cell, because the DC error takes more of the window at 2.0 V and the rest must come from capacitance.
 
 ## Circuit
 

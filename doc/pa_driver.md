@@ -29,11 +29,11 @@ ngspice runs at a time.
 
 | quantity | value |
 | --- | --- |
-| switch gate charge at 1.2 V, tt | 1.528 pC (0.764 pC per 400 um, inside the 0.63 to 0.86 pC of the design review) |
-| effective gate load | 1.274 pF |
+| switch gate charge at 1.2 V, tt | 1.532 pC (0.766 pC per 400 um, inside the 0.63 to 0.86 pC of the design review) |
+| effective gate load | 1.277 pF |
 | first stage | 2 um NMOS, 4 um PMOS, 11.96 fF effective input |
-| stages | ceil(ln(1274 / 11.96) / ln 3.5) = 4 |
-| fanout | (1274 / 11.96) ^ (1/4) = 3.212 |
+| stages | ceil(ln(1277 / 11.96) / ln 3.5) = 4 |
+| fanout | (1277 / 11.96) ^ (1/4) = 3.214 |
 | last-stage PMOS to NMOS ratio | 1.75 |
 
 Every stage before the last has a PMOS to NMOS ratio of 2. Stage widths follow from the total gate width of the
@@ -42,23 +42,27 @@ first stage times the fanout to the power of the stage index, split by the ratio
 | stage | fingers | NMOS | PMOS |
 | --- | --- | --- | --- |
 | 1 | 1 | 2.00 um | 4.00 um |
-| 2 | 2 | 6.42 um | 12.84 um |
-| 3 | 4 | 20.64 um | 41.28 um |
-| 4 | 14 | 72.38 um | 126.56 um |
+| 2 | 2 | 6.42 um | 12.86 um |
+| 3 | 4 | 20.68 um | 41.32 um |
+| 4 | 16 | 72.48 um | 126.88 um |
 
 The NMOS fingers are at most 6 um (`finger_max`), which sets the first three stages. The last stage would take 13
-fingers by width and takes 14 for its line current (see Current density). Both chains hold 84 device instances,
-against 264 when every line left its finger on 0.3 um of Metal2 (1, 4, 12 and 49 fingers). A finger_max of 5 um
-gives 96 instances and 2 % less area. We keep 6 um because the block holds at most 400 instances and the switch
-alone holds 260.
+fingers by width and takes 16 for its line current at the tank and VCAS of the sizing file (see Current density).
+Both chains hold 92 device instances, against 264 when every line left its finger on 0.3 um of Metal2 (1, 4, 12
+and 49 fingers). We keep 6 um because the block holds at most 400 instances and the switch alone holds 240.
 
 The last-stage ratio sets where the two gate signals cross. A crossing below mid-rail leaves both switches off
 and interrupts the tank current, so the crossing must stay above mid-rail on the extracted chain at every corner,
 and under the 5 % of the stretch row. The extracted chain crosses 0.7 to 2.9 points lower than its schematic (see
 Results), so the generator aims at +4 % on the schematic at tt, inside +3 to +5 %. It runs the driver bench at tt
 for ratios from 1 to 3 in steps of 0.125 and takes the one nearest +4 % inside that band. Three lie inside:
-1.625 gives +3.05 %, 1.75 gives +4.09 % and 1.875 gives +4.93 %. The search runs on chains whose finger count
-follows from the width alone, so the generator runs the drawn chain once more, and it crosses at +4.17 %.
+1.625 gives +3.15 %, 1.75 gives +4.23 % and 1.875 gives +5.10 %. The search runs on chains whose finger count
+follows from the width alone, so the generator runs the drawn chain once more, and it crosses at +4.51 %. Since
+the sizing file sets the benches' tank (12 nH, no capacitor) and VCAS (2.0 V), these figures come from `make
+driver-sizing` with them; the Results below were run with the earlier 18 nH and 0.2 pF tank and VCAS of 1.8 V,
+and the driver's figures at the sizing point are those of the assembled transient (pa_core: the PA switching
+core, section Assembled transient): +2.16 to +2.32 % at tt, +2.73 to +2.84 % at ss_hot and +0.53 to +0.70 % at
+ff_cold, with 13.57, 10.06 and 16.83 mW of VDDD power.
 
 Fewer fingers moved the schematic crossing about one point down at a given ratio, and the schematic netlist
 differs only in the finger count (`ng`). The 264-instance chain took 1.625 by the same search. Before that, a ratio of 1.5

@@ -26,7 +26,8 @@ and the pattern maps every unit onto a unit of the other side under the mirror a
 sides see the same layout. With four units per side the pattern is A B B A B A A B, which also gives both sides
 one centroid. Other unit counts are refused, because they have no such pattern.
 
-A unit is one switch of 40 fingers of 10 um with its cascode of 25 fingers of 10 um directly above it. From the
+A unit is one switch of 40 fingers of 10 um with its cascode of 20 fingers of 12.5 um directly above it (the sizing
+picks the fewest fingers the builder accepts, see pa_core: the PA switching core, section Sizing). From the
 bottom up the array holds:
 
 - the gate rows GP and GN on Metal2, under Metal1 gate sheets that run from each unit's gate bar down over
@@ -92,9 +93,11 @@ The check passes at all three corners. On a 0.5 um mesh the Metal1 margins read 
 cells are longer than the via pitch. On a 0.125 um mesh the line figures stay within 2 % of the 0.25 um ones,
 and only a local figure of the gate plate beside its poly contacts falls, from 1.99 to 1.57.
 
-The gate rows and exits follow the output current of the driver. With the 84-instance driver they are 3.795 um
-of Metal2 and 7.59 um of Metal3, and `make currents` at ff_cold reads 11.05 mA through an exit, a margin of 1.37,
-with every path passing. The other corners were not run again for this driver.
+The gate rows and exits follow the output current of the driver. With the 92-instance driver at the tank and VCAS
+of the sizing file they are 3.96 um of Metal2 and 7.92 um of Metal3, and `make currents` at ff_cold reads 11.25 mA
+through an exit, a margin of 1.41, with every path passing. The other corners were not run again for this driver.
+The current-density tables above were run with 25 cascode fingers of 10 um per unit and were not run again for
+the 20 fingers of 12.5 um, which `make currents` passes at ff_cold.
 
 The cascode gate current had been estimated at 1 mA and the VCAS bar was 0.6 um of Metal1 with three Via1 at
 each pin. The first metered run put 4.2 mA RMS into each pin, because the even harmonics of the cascode gate
@@ -122,12 +125,13 @@ own, because the drawn layout is judged by the check.
 | --- | --- |
 | DRC, kit KLayout deck without density | no violation |
 | LVS, Magic and Netgen | 8 devices and 7 ports match |
-| extraction (rc) | 260 finger devices, 2,808 resistors, 1,088 fF of wiring |
-| area | 4,693 um2 (98.40 um by 47.69 um) |
+| extraction (rc) | 240 finger devices, 2,681 resistors, 1,100 fF of wiring |
+| area | 4,900 um2 (97.00 um by 50.52 um) |
 | faults | `guard_ring_removed` fails `guard`; `cascode_gate_open` fails LVS; `drain_stub_narrow_one_unit`, `units_swapped` and `gate_via_removed_one_unit` fail `symmetry`; `drain_strap_narrow` fails `current_density` |
 
-The cell grew by 207 um2 (from 45.56 um to 47.66 um of height) for the VCAS strap and its gap above the output bar;
-the gate exits of the 84-instance driver (7.59 um) add 0.03 um to it.
+The cell grew by 207 um2 (from 45.56 um to 47.66 um of height) for the VCAS strap and its gap above the output bar.
+The 12.5 um cascode fingers make it 2.5 um taller and the 20 cascode fingers 1.4 um narrower, and the gate exits of
+7.92 um add the rest.
 `cascode_gate_open` cuts the gate plate of the last unit at its boundary and removes the Via1 from that plate to
 the VCAS strap, because the strap joins every unit, so a cut of the plate alone leaves the gates on VCAS.
 `drain_strap_narrow` draws the TopMetal1 output stub of the first unit 0.5 um wide between its output bar and its

@@ -13,14 +13,14 @@ The deck is `benches/assembled_tran.sp`, and `python3 -m pa_core.measure.assembl
 | switch | extracted `pa_switch`, every `sg13_hv_nmos` bulk rewritten to WELLP or WELLN |
 | bias | extracted `pa_bias` from VDDH, its VCAS tied to the switch's VCAS port |
 | coupling, per side | `cap_cmim` from the output to the well, 27.69 um square (1.15 pF at 1.5 fF/um2) |
-| well resistors, per side | `rppd` 2 um by 12.08 um from the well to the switch node (1.60 kohm at res_typ), 2 um by 14.82 um from the well to VSS (1.95 kohm) |
+| well resistors, per side | `rppd` 2 um by 5 um from the well to the switch node (0.68 kohm at res_typ), 2 um by 14.82 um from the well to VSS (1.95 kohm) |
 | well junction, per side | the kit's `isolbox`, 16 um by 62 um, from the well to its ring on VDDH |
 | tank and load | 6 nH from VPA into each output with a series resistor for Q = 30, no capacitor, 200 ohm across the outputs |
 | supplies | VDDD, VDDH and VPA of the corner, VPA ramped from 0 V to 1.2 V over the first 10 cycles |
 
-The coupling, resistors, tank and well junction are read from a design point file given by `--point` (the default is `tests/cases/assembled/point.toml`, the point found at the second review). The sizing will write the final values later. The run covers 60 cycles with a maximum step of T/128. The corners are tt, ss_hot and ff_cold of the locked limits, with their MOS, resistor, capacitor and diode sections, temperature, VDDD and VDDH.
+The coupling, resistors, tank and well junction are read from the `[well]` and `[tank]` sections of the sizing file given by `--point` (by default `src/pa_core/sizing.toml`), and VCAS comes from `pa_bias` at its target of 2.0 V. The run covers 60 cycles with a maximum step of T/128. The corners are tt, ss_hot and ff_cold of the locked limits, with their MOS, resistor, capacitor and diode sections, temperature, VDDD and VDDH.
 
-The side of each cascode is found from the wiring, not from node names. The wiring resistors of the extracted switch are joined into nets, and a cascode belongs to the output whose net holds exactly one of its two channel nodes. A cascode that reaches neither output, or both, stops the run. In the present layout each side has 50 cascode fingers on two switch-node nets of 25 fingers each. The upper well resistor is connected to one node of one of these nets, the one with the most cascodes and then the lowest node name, because the point has one resistor per side.
+The side of each cascode is found from the wiring, not from node names. The wiring resistors of the extracted switch are joined into nets, and a cascode belongs to the output whose net holds exactly one of its two channel nodes. A cascode that reaches neither output, or both, stops the run. In the present layout each side has 40 cascode fingers on two switch-node nets of 20 fingers each. The upper well resistor is connected to one node of one of these nets, the one with the most cascodes and then the lowest node name, because the point has one resistor per side.
 
 The figures are computed as follows:
 
@@ -32,49 +32,56 @@ The figures are computed as follows:
 
 ## Results
 
+`python3 -m pa_core.measure.assembled --corner <corner> --point src/pa_core/sizing.toml --run
+build/benches/assembled_<corner> --driver build/extracted_final/pa_driver.spice --switch
+build/extracted_final/pa_switch.spice --bias build/extracted_final/pa_bias.spice`, with the netlists of `signoff
+extract signoff/pa_core.toml pa_switch pa_driver pa_bias` copied to `build/extracted_final` (SHA-256 prefixes
+`b9a1323e2d75` for the bias, `03bd82421ca9` for the driver and `293aad8f21c6` for the switch), gave:
+
 | figure | tt | ss_hot | ff_cold | limit |
 | --- | --- | --- | --- | --- |
-| output power | 13.32 dBm | 12.18 dBm | 13.97 dBm | 11 dBm or more |
-| drain efficiency | 58.7 % | 52.3 % | 63.1 % | 45 % or more |
-| total efficiency | 43.3 % | 40.1 % | 44.8 % | 35 % or more |
-| VPA power | 36.57 mW | 31.63 mW | 39.52 mW | |
-| driver power (VDDD) | 12.89 mW | 9.58 mW | 15.98 mW | |
-| VDDH power | 0.096 mW | 0.065 mW | 0.153 mW | |
-| gate crossing, worst | +2.20 % | +3.34 % | +0.56 % | within 5 % (stretch) |
-| gate crossing, least | +2.05 % | +3.23 % | +0.40 % | not below 0 |
-| VCAS over the last 20 cycles | 1.817 to 1.844 V | 1.814 to 1.826 V | 1.789 to 1.833 V | |
-| LV peak, switch | 1.294 V (VGD) | 1.191 V (VDS) | 1.349 V (VDS) | 1.6 V |
-| LV peak, driver | 1.249 V (VGB) | 1.139 V (VGB) | 1.360 V (VGB) | 1.6 V |
-| HV terminal peak, cascode | 2.319 V (VGB) | 2.249 V (VGB) | 2.317 V (VGB) | 3.0 V |
-| HV terminal peak, bias | 1.846 V (VGD) | 1.827 V (VGD) | 1.835 V (VGD) | 3.0 V |
-| HV bulk peak, cascode | 1.550 V (VDB) | 1.405 V (VDB) | **1.663 V** (VDB) | 1.6 V |
-| HV bulk peak, bias | 0.694 V (VSB) | 0.663 V (VSB) | 0.715 V (VSB) | 1.6 V |
-| junction forward, cascode | 0.431 V, cycle 10.2 | 0.372 V, cycle 10.4 | 0.479 V, cycle 10.6 | 0.5 V |
-| junction forward, driver | 0.050 V | 0.060 V | 0.040 V | 0.5 V |
+| output power | 13.45 dBm | 12.41 dBm | 14.02 dBm | 11 dBm or more |
+| drain efficiency | 57.5 % | 53.1 % | 60.5 % | 45 % or more |
+| total efficiency | 42.5 % | 40.6 % | 43.0 % | 35 % or more |
+| VPA power | 38.49 mW | 32.84 mW | 41.69 mW | |
+| driver power (VDDD) | 13.57 mW | 10.06 mW | 16.83 mW | |
+| VDDH power | 0.098 mW | 0.062 mW | 0.154 mW | |
+| gate crossing, worst | +2.32 % | +2.84 % | +0.70 % | within 5 % (stretch) |
+| gate crossing, least | +2.16 % | +2.73 % | +0.53 % | not below 0 |
+| VCAS over the last 20 cycles | 2.012 to 2.036 V | 1.995 to 2.004 V | 1.992 to 2.032 V | |
+| LV peak, switch | 1.484 V (VGD) | 1.364 V (VDS) | 1.545 V (VDS) | 1.6 V |
+| LV peak, driver | 1.254 V (VGB) | 1.144 V (VGB) | 1.364 V (VGB) | 1.6 V |
+| HV terminal peak, cascode | 2.361 V (VGB) | 2.274 V (VGB) | 2.364 V (VGB) | 3.0 V |
+| HV terminal peak, bias | 2.033 V (VGS) | 2.003 V (VGS) | 2.027 V (VGS) | 3.0 V |
+| HV bulk peak, cascode | 1.389 V (VSB) | 1.243 V (VSB) | 1.494 V (VSB) | 1.6 V |
+| HV bulk peak, bias | 0.769 V (VDB) | 0.737 V (VDB) | 0.792 V (VDB) | 1.6 V |
+| junction forward, cascode | 0.368 V, cycle 10.2 | 0.310 V, cycle 10.4 | 0.410 V, cycle 10.6 | 0.5 V |
+| junction forward, driver | 0.055 V | 0.065 V | 0.044 V | 0.5 V |
 | isolation forward, cascode wells | 0 V | 0 V | 0 V | 0.1 V |
-| settling, cycles 41 to 60 against 21 to 40 | −0.002 dB | −0.003 dB | −0.001 dB | |
-| ngspice wall time, one thread | 238 s | 232 s | 241 s | |
+| settling, cycles 41 to 60 against 21 to 40 | −0.0001 dB | −0.0002 dB | −0.0001 dB | |
+| ngspice wall time, one thread | 107 s | 103 s | 102 s | |
 
-Every corner has the same deck size: 699 devices (686 MOS fingers, 5 resistors and capacitors of `pa_bias`, and the 8 elements of the two well networks), 5,667 wiring resistors and 377 wiring capacitors, or 6,743 instances. The bench adds 5 tank and load elements and 6 sources.
+Every corner has the same deck size: 385 devices (240 MOS fingers of the switch, 96 of the driver, 45 devices of
+`pa_bias`, and the coupling MIMs and `rppd` of the two well networks with their `isolbox`), 4,214 wiring resistors
+and 365 wiring capacitors, 4,964 instances with the 5 tank and load elements and the 6 sources.
 
-The runs were made from the top of the repository on the branch `assembled-tran`, with `PDK_ROOT=/opt/pdk`, `OMP_NUM_THREADS=1` and `PYTHONPATH=src`, after `make views` and `signoff extract signoff/pa_core.toml pa_driver pa_switch pa_bias`. The netlists had SHA-256 prefixes `47839cb2a4f3` (driver), `2845b7d12efa` (switch) and `4cd376f527f5` (bias).
+Every voltage row holds its limit and its design bound at the three corners (0.45 V of junction, 1.58 V of LV and
+HV bulk peak). The least margins are at ff_cold: 0.035 V on the switch's peak, 0.040 V on the junction and 0.086 V
+on the cascode's bulk. `pa_bias` holds VCAS 0.036 V above its target at tt, inside the window of 1.89 V to 2.09 V.
+The driver draws 13.57 mW at tt, over the 12 mW of the plan's budget.
 
-| corner | command |
-| --- | --- |
-| tt | `python3 -m pa_core.measure.assembled --corner tt --run build/benches/assembled_tt --keep` |
-| ss_hot | `python3 -m pa_core.measure.assembled --corner ss_hot --run build/benches/assembled_ss_hot --keep` |
-| ff_cold | `python3 -m pa_core.measure.assembled --corner ff_cold --run build/benches/assembled_ff_cold --keep` |
-
-`make assembled CORNER=NAME` runs the extraction and the same command without `--keep`. The tt and ff_cold runs ran together, and ss_hot ran alone, while other jobs shared the machine. An earlier run of tt and ss_hot with the same deck, before the cycle of each peak was printed, gave every figure to the printed digits, in 255 s and 243 s.
+The first run of this bench, at the point of the second review (0.56 kohm replaced by a 12.08 um `rppd` to the
+switch node, VCAS near 1.8 V from the 1.80 V `pa_bias`, the switch with 50 cascode fingers of 10 um and the driver
+of 264 instances), read 1.663 V of cascode drain-to-bulk voltage at ff_cold. That figure led to the corrected well
+deck and the new point (HV bulk gap between the well deck and the assembled transient).
 
 ## Observations
 
-- The cascode's drain-to-bulk voltage is over its 1.6 V limit at ff_cold (1.663 V). It is set in the steady state, not in the ramp. From the raw file of that run, the drains peak at 3.335 V and the wells at 1.674 V over cycles 40 to 60, against 3.089 V and 1.540 V at tt (1.550 V of VDB). The two sides agree to 0.3 mV.
-- The junction forward voltage of the cascodes is below 0.5 V at every corner, but at ff_cold the margin is 0.021 V, short of the 0.05 V that the retune of the design point aims for (Architecture, Device voltage limits). It peaks at the end of the VPA ramp (cycles 10.2 to 10.6), as on the schematic.
-- `pa_bias` holds VCAS at 1.79 to 1.84 V under the load of the switch, above the 1.76 V of the point found on the study deck. The point was searched with an ideal drive, an ideal VCAS and the switch's wiring alone, so the real driver, the bias and the higher VCAS all differ from that search. Which of them moves the HV bulk row was not separated.
-- Power and efficiency meet their rows with room at every corner. Total efficiency is 40.1 % at ss_hot, at the budget of 40 %, and the driver draws 12.9 mW at tt, over its budget of 12 mW (Architecture, Budgets).
-- The gates cross above mid-rail at every corner, 0.40 % at the least (ff_cold).
-- One transient takes about 240 s for 699 devices (0.34 s per device), against the 150 s and 400 devices of the budget.
+- The cascode's bulk peak is now a source-to-bulk voltage late in the run (cycle 59 to 60), where before it was
+  the drain-to-bulk voltage. The junction still peaks at the end of the VPA ramp (cycles 10.2 to 10.6).
+- Total efficiency is 40.6 % at ss_hot, 0.6 points over the 40 % budget of the plan.
+- One transient takes about 105 s for 385 devices (0.27 s per device), inside the 150 s and 400 devices of the
+  budget.
 
 ## Not run
 
