@@ -40,8 +40,9 @@ from a measured gate load: `make driver-sizing` runs the switch gate bench and t
 `src/pa_core/driver_sizing.toml`. `make driver-bench CORNER=ss_hot` runs the
 driver bench at one corner of the specification (tt, ss_hot or ff_cold). In the same way `make bias-design`
 searches the cascode bias stack and its decoupling and rewrites `src/pa_core/bias_stack.toml`, and `make
-bias-bench` runs the bias DC and ripple benches on the schematic and on the netlist of `signoff extract`. None of
-these targets is part of CI. The tests run the driver bench at tt, the bias DC bench on the schematic and on the
+bias-bench` runs the bias DC and ripple benches on the schematic and on the netlist of `signoff extract`. `make
+assembled CORNER=ff_cold` runs the extracted driver, switch and bias together with the well network and the tank
+of the sizing file (about 2 minutes on one thread). None of these targets is part of CI. The tests run the driver bench at tt, the bias DC bench on the schematic and on the
 extracted netlist, and the bias ripple bench on the schematic, at every corner and both ends of VDDH.
 
 ## Using the library

@@ -54,14 +54,15 @@ The chosen tank departs from eq. (10) and (11), for these reasons:
 
 - The tank is 12 nH with no capacitor, against 3.64 nH and 1.67 pF. Its loaded Q is 1.44 and its bound 95.2 %.
   The cascode is most of the series resistance (5.5 of 6.5 ohm), and at a loaded Q of 4.8 the circulating current
-  it carries and the 71 % bound of the tank cost more than the output gains. On the well deck with the eq. (10)
-  and (11) tank (3.86 nH and 1.57 pF, an earlier drain capacitance), drain efficiency at ss_hot was 42.2 % against
-  51.4 % at 12 nH (both on the deck before the cascode correction below, `python3 -m pa_core.refine judge
-  --coupling 1.15 --upper-length 12.08 --lower-length 14.82 --tank-l 3.86 --tank-c 1.57 --vcas 1.76`), under the
-  45 % of the specification.
+  it carries and the 71 % bound of the tank cost more than the output gains. On the well deck at the chosen point
+  with the eq. (10) and (11) tank, drain efficiency at ss_hot is 45.6 % against 53.2 % at 12 nH, and the junction
+  (0.517 V) and the cascode's bulk (1.671 V) break their limits at ff_cold (`python3 -m pa_core.refine judge
+  --switch-width 800 --cascode-width 500 --coupling 1.15 --upper-length 5 --lower-length 14.82 --tank-l 3.64
+  --tank-c 1.67 --vcas 2.0 --table build/well/eq2.csv --label eq2`).
 - At 12 nH, eq. (11) asks for 0.23 pF with Cs at VPA and 0.05 pF with Cs averaged over the drain swing. The drain
   capacitance is two to seven times larger below 1 V of drain, where the cascode conducts into its source node,
-  so the small-signal value at VPA reads low, and the search found no capacitor better than any.
+  so the small-signal value at VPA reads low. On the first well deck a tank capacitor up to 0.3 pF raised the
+  junction, and the corrected deck was not searched for one.
 - The widths stay at 800 um and 500 um, the planning point. A search over widths on the first well deck moved them
   to 780 um and 510 um for less than a point, on a deck later found to misread the cascode (below), and 510 um does
   not split into whole fingers of the drawn units.
