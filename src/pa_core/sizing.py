@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pa_core.measure.simulator import SimulationError, ngspice, read_raw, spiceinit
+from pa_core.measure.simulator import (SimulationError, corner_libraries, corner_table, ngspice, read_raw,
+                                       spiceinit)
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
@@ -116,26 +117,11 @@ def best(candidates, key):
 # CORNERS
 
 def corners(path=LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no limits file {path}")
-    table = {}
-    for corner in tomllib.loads(path.read_text()).get("corner", []):
-        table[corner["name"]] = dict(process=corner["process"], vdd=float(corner["vdd"]), temp=float(corner["temp"]),
-                                     res=corner.get("res", "typ"), cap=corner.get("cap", "typ"),
-                                     **{key: float(value) for key, value in corner.get("params", {}).items()})
-    if not table:
-        raise SizingError(f"{path} lists no corner")
-    return table
+    return corner_table(path, SizingError)
 
 
 def corner_lines(corner):
-    return "\n".join([f".lib cornerMOSlv.lib mos_{corner['process']}",
-                      f".lib cornerMOShv.lib mos_{corner['process']}",
-                      f".lib cornerRES.lib res_{corner['res']}",
-                      f".lib cornerCAP.lib cap_{corner['cap']}",
-                      f".lib cornerDIO.lib dio_{corner['process']}",
-                      f".temp {corner['temp']:g}"])
+    return "\n".join(corner_libraries(corner) + [f".temp {corner['temp']:g}"])
 
 
 def fresh(folder):

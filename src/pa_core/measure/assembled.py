@@ -520,21 +520,11 @@ def vary(text, variant, taps, point):
 # RUN
 
 def corner_table(path=driver.LIMITS):
-    path = Path(path)
-    if not path.is_file():
-        raise AssembledError(f"no limits file {path}")
-    found = {}
-    for corner in tomllib.loads(path.read_text()).get("corner", []):
-        params = corner.get("params", {})
-        try:
-            found[corner["name"]] = dict(process=corner["process"], vdd=float(corner["vdd"]),
-                                         temp=float(corner["temp"]), res=corner.get("res", "typ"),
-                                         cap=corner.get("cap", "typ"), vddh=float(params["vddh"]),
-                                         vpa=float(params["vpa"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise AssembledError(f"{path}: corner {corner.get('name')} lacks or garbles {error}")
-    if not found:
-        raise AssembledError(f"{path} lists no corner")
+    found = simulator.corner_table(path, AssembledError)
+    for name, corner in found.items():
+        missing = [key for key in ("vddh", "vpa") if key not in corner]
+        if missing:
+            raise AssembledError(f"{path}: corner {name} lacks or garbles {', '.join(missing)}")
     return found
 
 

@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import time
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +42,36 @@ def ngspice(folder, deck_name, error=SimulationError, timeout=600):
     if re.search(r"^\s*Error", result.stdout, re.MULTILINE | re.IGNORECASE):
         raise error(f"ngspice reported an error, see {folder / 'ngspice.log'}")
     return result.stdout, wall
+
+
+# CORNERS
+
+def corner_table(path, error=SimulationError):
+    """Corners of the limits file by name: process, vdd, temp, the resistor and capacitor sections (typ unless
+    given), their params, and each param also as a key of its own."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"no limits file {path}")
+    found = {}
+    for corner in tomllib.loads(path.read_text()).get("corner", []):
+        try:
+            params = {key: float(value) for key, value in corner.get("params", {}).items()}
+            found[corner["name"]] = dict(params, name=corner["name"], process=corner["process"],
+                                         vdd=float(corner["vdd"]), temp=float(corner["temp"]),
+                                         res=corner.get("res", "typ"), cap=corner.get("cap", "typ"), params=params)
+        except (KeyError, TypeError, ValueError) as problem:
+            raise error(f"{path}: corner {corner.get('name')} lacks or garbles {problem}")
+    if not found:
+        raise error(f"{path} lists no corner")
+    return found
+
+
+def corner_libraries(corner):
+    """The kit's corner sections of a corner, one .lib line each."""
+    process = corner["process"]
+    return [f".lib cornerMOSlv.lib mos_{process}", f".lib cornerMOShv.lib mos_{process}",
+            f".lib cornerRES.lib res_{corner['res']}", f".lib cornerCAP.lib cap_{corner['cap']}",
+            f".lib cornerDIO.lib dio_{process}"]
 
 
 # RAW FILES

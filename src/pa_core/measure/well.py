@@ -2,7 +2,6 @@ import argparse
 import functools
 import shutil
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +9,8 @@ import numpy as np
 
 from pa_core.measure import extracted
 from pa_core.measure.extracted import NetlistError, net_of
-from pa_core.measure.simulator import SimulationError, ngspice, read_raw, spiceinit
+from pa_core.measure.simulator import (SimulationError, corner_libraries, corner_table, ngspice, read_raw,
+                                       spiceinit)
 
 ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff" / "pa_core.limits.toml"
@@ -141,14 +141,10 @@ def read_wiring(path):
 
 # CORNERS
 def corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    found = {}
-    for corner in table.get("corner", []):
-        params = corner.get("params", {})
-        if "vddh" not in params:
-            raise WellError("corner %s has no vddh" % corner.get("name"))
-        found[corner["name"]] = corner
+    found = corner_table(path, WellError)
+    for name, corner in found.items():
+        if "vddh" not in corner:
+            raise WellError("corner %s has no vddh" % name)
     missing = [name for name in CORNERS if name not in found]
     if missing:
         raise WellError("%s holds no corner %s" % (path, " ".join(missing)))
@@ -156,14 +152,8 @@ def corners(path=LIMITS):
 
 
 def corner_include(corner):
-    process = corner["process"]
-    lines = ["* corner %s, from the specification" % corner["name"],
-             ".lib cornerMOSlv.lib mos_%s" % process,
-             ".lib cornerMOShv.lib mos_%s" % process,
-             ".lib cornerRES.lib res_%s" % corner.get("res", "typ"),
-             ".lib cornerCAP.lib cap_%s" % corner.get("cap", "typ"),
-             ".lib cornerDIO.lib dio_%s" % process,
-             ".param vdd=%g vddh=%g" % (corner["vdd"], corner["params"]["vddh"]),
+    lines = ["* corner %s, from the specification" % corner["name"], *corner_libraries(corner),
+             ".param vdd=%g vddh=%g" % (corner["vdd"], corner["vddh"]),
              ".temp %g" % corner["temp"]]
     return "\n".join(lines) + "\n"
 
