@@ -37,7 +37,7 @@ against 3.34 V), and its drain efficiency was 7 points lower.
 
 ## Runs
 
-Every run is at ff_cold with the point of the brief: switch 800 um, cascode 500 um, coupling 1.15 pF, `rppd` 2 um
+Every run is at ff_cold with the point of the second review: switch 800 um, cascode 500 um, coupling 1.15 pF, `rppd` 2 um
 by 12.08 um to the switch node and by 14.82 um to VSS, tank 12 nH with no capacitor, `isolbox` 16 um by 62 um.
 The well deck has an ideal drive with 25 ps edges and an ideal VCAS of 1.834 V, the high case of the 1.76 V target.
 LV peak is that of the switches, and the assembled junction figure is that of `pa_switch`. Each figure is the
@@ -179,9 +179,10 @@ A lower VCAS target would raise both figures.
 
 ## Not run
 
-- The well network search, the margins table and the VCAS window were not rerun with the corrected deck. The chosen
-  point of the well network note (780 um and 510 um devices, 0.979 pF) and the point of the brief were both found
-  with the single-instance cascode, so their margins no longer hold.
+- The first well network search was not rerun with the corrected deck. Its point (780 um and 510 um devices,
+  0.979 pF) and the point of the second review were both found with the single-instance cascode, so their margins
+  no longer hold. The point chosen after this study was judged on the corrected deck, with its VCAS window (pa_core:
+  the PA switching core, section Sizing).
 - Candidates at the low and high VCAS cases, with the wells 5 % apart, at the corner crossings, and with `pa_bias`
   retargeted rather than replaced by a source.
 - The same device form is written elsewhere. The study decks have one `ng={nghv}` cascode per side, and the
