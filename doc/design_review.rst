@@ -8,9 +8,8 @@ draw (seed 90417) that passed every check of that time. W1 to W6 come from the r
 arrangement chosen by the cascode bulk study (attempt 4 with a divider), run on its schematic decks with an ideal
 drive (``study/hv_bulk/review``, whose ``results.csv`` gives the command of each run). M1 to M4 are measurements of the
 second review on the landed cells, and V1 to V5 the findings of its reviewer. C1 was found by the first run of the
-current-density check. Each row gives the failing case, its
-severity, the fix, and what covers it now or which open item will. Rows that name an open item are not covered
-yet.
+current-density check. N1 corrects the notes. Each row gives the failing case, its severity, the fix, and what
+covers it now or which open item will. Rows that name an open item are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -297,6 +296,12 @@ yet.
        1.8 um Metal2 and Metal3 strap that runs to pins on both layers at both edges, all sized for 6 mA a unit.
      - ``current_density`` on ``pa_switch`` (VCAS margin 1.30 at ff_cold) and
        ``test_vcas_strap_and_plate_for_the_cascode_gate_current``.
+   * - N1
+     - The drive alignment was unstated, though a lagging rising edge crosses the gates below mid-rail. The drawn
+       cells miss the HV terminal and AM-PM rows.
+     - moderate
+     - Stated in the pa_core note and the open rows.
+     - Reading the notes.
 
 Noted, not serious: AM linearity stayed within 0.5 dB in the planning runs, AM-PM came out at 7 deg to 18 deg
 against the 5 deg stretch row, and a quarter-width switch lowered drain efficiency by 8 points at tt.

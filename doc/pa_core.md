@@ -174,7 +174,7 @@ limit.
 
 | port | direction | description |
 | --- | --- | --- |
-| INP, INN | input | phase-path drive, CMOS levels on VDDD |
+| INP, INN | input | the two halves of one differential square wave on VDDD, switching together |
 | OUTP, OUTN | inout | cascode drains, to the off-die tank and load |
 | VDDD | supply | driver and isolation-ring supply, 1.2 V nominal |
 | VDDH | supply | bias supply and the rings of the cascode wells, 3.3 V nominal |
@@ -188,6 +188,10 @@ The block is designed for VPA from 0 V to 1.2 V and must be started and stopped 
 2. The drive toggling on INP and INN.
 3. VPA ramped up from 0 V, no faster than over 5 carrier cycles. The benches use 10 cycles.
 4. For a stop, VPA ramped down to 0 V before the drive stops.
+
+INP and INN must switch at the same instant. Every figure of these notes is for a rail-to-rail differential drive
+with 50 ps edges and no delay between its halves, and a rising edge that lags the falling one pulls the gate
+crossing below mid-rail, where both switches are off.
 
 While VPA is above 0 V the drive must never skip or hold a cycle. With one gate held high the tank current
 builds up in the switch that stays on, and at the next turn-off the cascode drain rises far beyond every device

@@ -128,12 +128,12 @@ mirrored, right of it, so the two chains are exact mirror images and the last st
 
 ## Results
 
-The driver bench `benches/driver_tran.sp` runs `pa_driver` into `pa_switch` with the off-die tank, an ideal VCAS
-of 1.8 V, VPA ramped from 0 to 1.2 V over the first 10 cycles and a rail-to-rail differential drive with 50 ps
-edges, for 60 cycles. `python3 -m pa_core.measure.driver --corner NAME` prints the figures over the last 20
-cycles. The crossing is the worst of both crossings per cycle, where any crossing below mid-rail counts before any
-above it, and the least crossing is the margin to mid-rail. The skew compares like edges of the two sides half a
-period apart.
+The driver bench `benches/driver_tran.sp` runs `pa_driver` into `pa_switch` with the off-die tank, an ideal VCAS of
+1.8 V, VPA ramped from 0 to 1.2 V over the first 10 cycles and a rail-to-rail differential drive with 50 ps edges
+whose two halves switch at the same instant, for 60 cycles. `python3 -m pa_core.measure.driver --corner NAME` prints
+the figures over the last 20 cycles. The crossing is the worst of both crossings per cycle, where any crossing below
+mid-rail counts before any above it, and the least crossing is the margin to mid-rail. The skew compares like edges
+of the two sides half a period apart.
 
 The schematic runs are `make driver-bench CORNER=NAME`, on `build/spice/pa_driver.spice` and
 `build/spice/pa_switch.spice`. The extracted runs use the two netlists that `signoff extract signoff/pa_core.toml
@@ -154,10 +154,11 @@ One extracted run takes 497 to 523 s on one thread, against 10 s for the schemat
 
 The extracted gates cross above mid-rail at the three corners, by 0.93 % at least (ff_cold), and under the 5 % of
 the stretch row (3.36 % at ss_hot). The schematic at ss_hot crosses at 6.24 %, past 5 %, but the stretch row is
-judged on the extracted block. Extraction slows every edge by about a quarter and raises the VDDD power by 18 to
-21 %, which is the wiring capacitance of both cells. It moves the crossing 0.7 to 2.9 points down, most where the
-edges are slowest. The skew of the extracted runs comes from the wiring of the two chains and of the switch, which
-are mirror images, so it stays under 0.4 ps.
+judged on the extracted block. These crossings need INP and INN to switch together. A lag of the rising edge behind
+the falling one passes through both chains and pulls the crossing below mid-rail. Extraction slows every edge by
+about a quarter and raises the VDDD power by 18 to 21 %, which is the wiring capacitance of both cells. It moves the
+crossing 0.7 to 2.9 points down, most where the edges are slowest. The skew of the extracted runs comes from the
+wiring of the two chains and of the switch, which are mirror images, so it stays under 0.4 ps.
 
 The extracted chain of 264 instances (last-stage ratio 1.625, lines on 0.3 um of Metal2) was run with the same
 commands before this one:

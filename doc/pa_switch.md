@@ -139,4 +139,5 @@ OUTP row, and the check reads 12.45 mA there against 7.5 mA with the clean ff_co
 
 The strap resistance and drain capacitance of each side and the time of one extracted transient are in the
 report on the extracted switching cell, which was run on the layout before the line exits and the VCAS strap.
-The HV bulk row cannot be met by this cell, as the cascode bulk study shows, and it stays open.
+Neither the HV bulk row nor the HV terminal row (cascode drain to source) can be met by this cell, whose
+cascodes sit in the switch p-well at VSS, and both stay open.
