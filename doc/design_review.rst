@@ -92,7 +92,7 @@ covers it now or which open item will. Rows that name an open item are not cover
      - serious
      - VPA must be at 0 V whenever the drive is not toggling, which the port table of ``pa_core`` will state.
        A stop and restart in that order is added to the voltage bench.
-     - Open: ``miss:stop_restart_with_vpa``. Not simulated yet, because the core and its driver are not built.
+     - Open: the ``tran`` bench has no stop and restart case yet.
    * - L1
      - The top device of the diode stack has its gate and drain at VCAS and its bulk at VSS, so VDB is 1.7 V to
        1.9 V against 1.6 V for both NMOS types.
@@ -176,7 +176,8 @@ covers it now or which open item will. Rows that name an open item are not cover
        (``a4_divider_mim.cir``) misses the junction row by 0.014 V with no box at ff_cold and costs 5 points of
        drain efficiency. The well must be drawn, its junction capacitance must reach the netlist that signoff
        simulates, and the coupling and divider retuned to it.
-     - Open: ``miss:cascode_well_capacitance``. Runs ``box_*`` of the review and ``tune_a4d_box*``,
+     - Open: the redraw of ``pa_switch`` with its wells and the own-netlist issue. Runs ``box_*`` of the review
+       and ``tune_a4d_box*``,
        ``tune_a4s_tank16_box*`` and ``tune_a4dm_*`` of ``study/hv_bulk/tuning.csv``, ``a4dm_*`` of
        ``results.csv``.
    * - W2
@@ -196,7 +197,7 @@ covers it now or which open item will. Rows that name an open item are not cover
      - The operating conditions of ``pa_core`` forbid a skipped or held cycle while VPA is above 0 V and give
        the figures. With the documented order (VPA down, drive stopped, drive restarted, VPA up) every row
        holds. An on-die drain clamp was not tried, because it adds drain capacitance.
-     - Open: ``miss:stop_restart_with_vpa``. Review runs ``stop_hold_p``, ``miss_hold_p_*``,
+     - Open: the ``tran`` bench has no stop and restart case yet. Review runs ``stop_hold_p``, ``miss_hold_p_*``,
        ``stop_both_off`` and ``order_documented*``.
    * - W4
      - The order of VDDH and VCAS against VPA was not written down. VCAS rising through its window with VPA
@@ -213,8 +214,8 @@ covers it now or which open item will. Rows that name an open item are not cover
      - moderate
      - The window for ``pa_bias`` is 1.70 V to 1.95 V, and the four well resistors are to be laid out common
        centroid. ``pa_bias`` gives 1.789 V to 1.844 V at the three corners.
-     - Review runs ``mm_split_vcas*`` and ``mm_p_*``; study runs ``a4db_*``. ``miss:bias_vcas_at_crossings``
-       stays open.
+     - Review runs ``mm_split_vcas*`` and ``mm_p_*``; study runs ``a4db_*``. The bias at the corner
+       crossings stays open (``study:corner_crossings``).
    * - W6
      - VPA has about 4 % of headroom. At ff_cold VPA = 1.26 V gives 1.617 V drain-to-bulk and 1.32 V gives
        1.714 V.
@@ -243,7 +244,7 @@ covers it now or which open item will. Rows that name an open item are not cover
        ``isolbox``, and without the junction the divider's source junction reaches 0.93 V to 1.05 V.
      - serious
      - An own extracted netlist adds one capacitor from each isolated p-well to its ring.
-     - Open: the own-netlist issue and ``miss:cascode_well_capacitance``.
+     - Open: the own-netlist issue.
    * - M4
      - A fault draw (12 faults) left a missing Via4 stack on a decoupling line of ``pa_bias`` that every check
        passes, and a parameter draw (72 sets) gave 3 crashes, 3 DRC-dirty layouts and 35 refusals inside the

@@ -157,7 +157,7 @@ The chosen arrangement was run with VCAS from 1.40 V to 2.05 V in steps of 0.05 
 
 So every row holds at every corner for VCAS between 1.60 V and 2.00 V, at the 0.05 V resolution of the sweep, with the two sides equal. With 5 % between the wells of the two sides (W5 of the review below) the window is 1.70 V to 1.95 V, and `pa_bias` must keep VCAS, ripple and start-up included, in that narrower window at every corner.
 
-With the schematic of `pa_bias` in place of the VCAS source (deck `a4_divider_bias.cir`, runs `a4db_*`), VCAS stayed between 1.789 V and 1.844 V over the whole transient, and between 1.811 V and 1.842 V over the last 20 cycles, at the three corners. Every row holds, with figures within 0.02 V and 0.1 point of those with an ideal VCAS. The bias misses the window at some corner crossings outside the three CI corners (1.50 V to 2.11 V, listed as `miss:bias_vcas_at_crossings`), so the window does not yet hold over the whole specification range.
+With the schematic of `pa_bias` in place of the VCAS source (deck `a4_divider_bias.cir`, runs `a4db_*`), VCAS stayed between 1.789 V and 1.844 V over the whole transient, and between 1.811 V and 1.842 V over the last 20 cycles, at the three corners. Every row holds, with figures within 0.02 V and 0.1 point of those with an ideal VCAS. The bias misses the window at some corner crossings outside the three CI corners (1.50 V to 2.11 V, open with the bench runs at the crossings), so the window does not yet hold over the whole specification range.
 
 ## Review of the change
 
@@ -174,8 +174,8 @@ Four of them add operating conditions, one narrows the VCAS window, and one is o
   point), found no setting that holds from no junction capacitance to 1.2 times its estimate. The best
   (`a4_divider_mim.cir`) misses by 0.014 V on the junction with no box (0.514 V at ff_cold, run
   `a4dm_no_box_ff_cold`), meets every row with the estimate but with 0.004 V left on the HV bulk row, and drops
-  the drain efficiency to 45.2 % to 47.0 % at ss_hot. This is open as `miss:cascode_well_capacitance`, and the assembly must draw the well
-  and put its capacitance into the netlist that signoff simulates before the coupling and divider are retuned.
+  the drain efficiency to 45.2 % to 47.0 % at ss_hot. This stays open until the assembly draws the well
+  and puts its capacitance into the netlist that signoff simulates, and the coupling and divider are retuned.
 - The drive must never skip or hold a cycle while VPA is up (W3), its phase may move by no more than about 11
   degrees per cycle (W2), VCAS must be settled before VPA rises (W4), and VPA must stay below 1.24 V (W6). The
   operating conditions of `pa_core` state them.

@@ -262,8 +262,8 @@ The stack stays inside its own voltage limits there (at most 0.78 V on any termi
 2.11 V on the gate capacitor), but VCAS leaves the 0.05 V window by up to 0.31 V. The three HV thresholds of the
 stack move together with process and temperature, and the locked corners pair slow with hot and fast with cold,
 where the two shifts cancel. At a crossing they add. The switch node follows VCAS less one HV threshold, so it
-moves by about two thresholds' worth, and the LV row of the switch is at risk at ss_cold. This is listed as
-`miss:bias_vcas_at_crossings` until the block's own bench has been run at the crossings.
+moves by about two thresholds' worth, and the LV row of the switch is at risk at ss_cold. The block's own bench
+has not been run at the crossings, and that stays open as `study:corner_crossings`.
 
 ## Open points
 
