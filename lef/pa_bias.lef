@@ -85,7 +85,7 @@ MACRO pa_bias
       RECT 4.900 97.280 327.380 97.580 ;
     LAYER Metal3 ;
       RECT 51.020 3.900 51.980 40.890 ;
-      POLYGON 62.500 3.900 62.500 43.090 63.680 43.090 63.680 49.690 64.640 49.690 64.640 3.900 ;
+      POLYGON 62.500 3.900 62.500 43.090 63.690 43.090 63.690 49.690 64.640 49.690 64.640 3.900 ;
       RECT 5.460 4.710 6.260 45.290 ;
       RECT 21.520 4.710 22.320 47.490 ;
       RECT 37.580 4.710 38.380 36.490 ;

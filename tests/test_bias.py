@@ -15,6 +15,7 @@ from sg13prims.kit import LAYERS, new_layout, pcell
 from sg13prims.kit import region
 from sg13prims.quantities import ParamError
 from sg13prims.bias import CascodeBias, rppd_resistance
+from sg13prims.catalog import build
 
 CASES = Path(__file__).parent / "cases" / "bias"
 spec = importlib.util.spec_from_file_location("bias_raw_cases", CASES / "raw.py")
@@ -343,6 +344,44 @@ def test_drawn_resistor_squares(cell):
     expected = sum(part["w_um"] * ((part["b"] + 1) * part["l_um"] + part["b"] * (2 * part["w_um"] + part["ps_um"]))
                    for part in (design["resistor"], design["peaking"]))
     assert body.area() * 1e-6 == pytest.approx(expected, rel=0.01)
+
+
+def head_exit_gaps(top):
+    """Space under 1 um between the two Metal3 exits of each rppd over runs of more than 1 um, left resistor first."""
+    exits = region(top, "Metal3").merged()
+    gaps = []
+    for block in sorted(region(top, "EXTBlock").merged().each(), key=lambda polygon: polygon.bbox().left):
+        pair = exits.interacting(db.Region(block))
+        assert pair.count() == 2
+        first, second = sorted(pair.each(), key=lambda polygon: polygon.bbox().left)
+        pairs = db.Region(first).separation_check(db.Region(second), 1000, False, db.Metrics.Projection, None, 1001,
+                                                  None, False)
+        found = [edge_pair.distance() for edge_pair in pairs.each()]
+        gaps.append(round(min(found) / 1000, 3) if found else None)
+    return gaps
+
+
+def test_head_exits_of_the_pa_bias_stand_mn_e_apart(cell):
+    # R has 6 bends, so its heads lie at opposite ends. Rp has one, and its heads stand 0.18 + 0.04 um apart,
+    # where Mn.e asks for 0.24 um.
+    assert head_exit_gaps(cell.layout()) == [None, 0.24]
+
+
+@pytest.mark.parametrize("name, gaps", [("cascodebias_min", [0.24, 0.24]), ("cascodebias_typ", [None, 0.24])])
+def test_head_exits_of_the_catalog_sets_stand_mn_e_apart(name, gaps):
+    assert head_exit_gaps(build(name).layout()) == gaps
+
+
+@pytest.mark.parametrize("resistor_space, peaking_space, gaps", [
+    ("0.18 um", "0.36 um", [0.24, 0.40]),
+    ("0.36 um", "0.18 um", [0.40, 0.24]),
+    ("0.19 um", "0.2 um", [0.24, 0.24]),
+    ("0.2 um", "0.69 um", [0.24, 0.73]),
+])
+def test_head_exits_keep_mn_e_and_no_more(resistor_space, peaking_space, gaps):
+    # heads are 0.04 um narrower than the stripes, so they stand the stripe space + 0.04 um apart
+    primitive = CascodeBias(**dict(MIN_SET, resistor_space=resistor_space, peaking_space=peaking_space))
+    assert head_exit_gaps(primitive.layout()) == gaps
 
 
 def test_every_stack_node_is_labelled_on_metal(cell):

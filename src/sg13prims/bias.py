@@ -2,7 +2,8 @@ import math
 
 import klayout.db as db
 
-from .kit import DENSITY_SOURCE, SLIT_WIDTH, TEXT_DATATYPE, layer, new_layout, pcell, rule, snap, units
+from .kit import (DENSITY_SOURCE, GRID, METAL_RULES, SLIT_WIDTH, TEXT_DATATYPE, layer, new_layout, pcell, rule, snap,
+                  units)
 from .mos import MosArray
 from .primitive import Device, Primitive, box, rect
 from .quantities import Count, Param, ParamError, Relation
@@ -55,6 +56,21 @@ BAND = 20.0             # TopMetal2 band height, under the 30 um of Slt.c
 BAND_GAP = 2.5
 CHANNEL_GAP = 1.0       # VCAS track to the gate nest
 VCAS_PIN = 10.0         # TopMetal2 pin on the left wall, centred on the gate nest
+
+
+def head_inset(first, second):
+    """How far each Metal3 exit of two heads side by side stops short of its inner edge, for Mn.e between them.
+
+    An odd bend count puts both heads at one end, and their exits run up to the tracks, far over the 1 um of Mn.e.
+    The head stacks keep the full head width for M2.d, over a run of only 0.3 um.
+    """
+    if first.bottom >= second.top or second.bottom >= first.top:
+        return 0.0
+    gap = max(first.left, second.left) - min(first.right, second.right)
+    short = METAL_RULES["Metal3"]["wide_space"] - gap
+    if short <= 1e-9:
+        return 0.0
+    return round(math.ceil(round(short / 2 / GRID, 6)) * GRID, 3)
 
 
 def space_relation(prefix):
@@ -393,10 +409,17 @@ class CascodeBias(Primitive):
             x += bound.width() + gap
         nets = [("VDDH", "X1"), ("X1", "VCAS")]
         for found, (first, second) in zip(heads, nets):
+            inset = head_inset(*found)
+            leftmost = min(head.left for head in found)
             for head, net in zip(found, (first, second)):
                 ViaStack(bottom="Metal1", top="Metal3", width=f"{snap(head.width())} um",
                          height=f"{snap(head.height())} um", current=self.amps("stack_current")).draw_at(cell, snap(head.left), snap(head.bottom))
-                self.exits.append((net, snap(head.left), snap(head.right), snap(head.bottom), snap(head.top)))
+                left, right = snap(head.left), snap(head.right)
+                if head.left <= leftmost + 1e-9:
+                    right = snap(right - inset)
+                else:
+                    left = snap(left + inset)
+                self.exits.append((net, left, right, snap(head.bottom), snap(head.top)))
         tap = ring.tap_outer.moved(origin)
         self.ring_exit(cell, "VSS", tap.left + 0.5, tap.top - 0.3, 0.3)
         return ring.outer.moved(origin)

@@ -89,13 +89,15 @@ is refused when it is built. The smallest sets of the catalog follow:
   fingers, is refused when it is built, and the refusal names the stage and the rule.
 - CascodeBias: a MIM under 4 um is refused (its TopVia2 strips) and a MIM of 2 um or less breaks TM1.a. A straight
   rppd shorts the Metal3 exits of its two heads (VCAS to VDDH), so the bends are at least 1, declared. The heads are
-  0.04 um narrower than the rppd and 0.3 um tall, so their stacks meet M2.d from a width of 0.52 um, declared. The
-  stripe space is at most 2 Rppd.b (0.36 um), or at least 0.69 um with an odd bend count, declared. Between the two
-  the PCell breaks pSD.b or EXTB.b, and an even count from 0.4 um on draws a single head. The gate nest must be as
-  tall as the 10 um VCAS pin on its wall (Pin.h), declared, which one row of fingers meets from 3.08 um, and a
-  finger is at least 0.43 um (M1.d), declared. The MIM row depends on the planned frame, so it is checked when the
-  cell is drawn. A row that leaves 30 um of the Metal5 plate uncovered is refused (Slt.c.M5), and so is a row of
-  MIMs too short to reach the TopMetal2 band at the VCAS walls, whose top plates would be open.
+  0.04 um narrower than the rppd and 0.3 um tall, so their stacks meet M2.d from a width of 0.52 um, declared. With
+  an odd bend count both heads lie at one end, and above the head stacks their Metal3 exits are narrowed on the
+  inner side so that they stand at least 0.24 um (Mn.e) apart. The stripe space is at most 2 Rppd.b (0.36 um), or
+  at least 0.69 um with an odd bend count, declared. Between the two the PCell breaks pSD.b or EXTB.b, and an even
+  count from 0.4 um on draws a single head. The gate nest must be as tall as the 10 um VCAS pin on its wall (Pin.h),
+  declared, which one row of fingers meets from 3.08 um, and a finger is at least 0.43 um (M1.d), declared. The MIM
+  row depends on the planned frame, so it is checked when the cell is drawn. A row that leaves 30 um of the Metal5
+  plate uncovered is refused (Slt.c.M5), and so is a row of MIMs too short to reach the TopMetal2 band at the VCAS
+  walls, whose top plates would be open.
 
 ## Sign-off
 
