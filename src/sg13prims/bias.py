@@ -70,7 +70,7 @@ def head_inset(first, second):
     short = METAL_RULES["Metal3"]["wide_space"] - gap
     if short <= 1e-9:
         return 0.0
-    return round(math.ceil(round(short / 2 / GRID, 6)) * GRID, 3)
+    return snap(math.ceil(round(short / 2 / GRID, 6)) * GRID)
 
 
 def space_relation(prefix):
